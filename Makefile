@@ -1,0 +1,35 @@
+# zarbiq build and test entry points
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias ota cmfb vgswitch tgate driver
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/zarbiq.toml
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlist step check bench clean
+
+all: netlist
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# DESIGN RUNS
+step: netlist
+	signoff sim $(CONFIG) step --corner tt
+
+bench: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS
+check:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

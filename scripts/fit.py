@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Second-order discrete-time fit of the step record."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+SIGNAL_NAMES = ("phi1", "vind", "voutd")
+MIN_BASELINE = 5           # samples at the first input level
+MIN_RECORD = 60            # samples after the step
+RANK_TOLERANCE = 1e-9      # relative to the largest singular value
+SAMPLE_LEAD = 20e-9        # sample this long before PHI1 falls
+EVAL_HZ = 2000.0
+
+
+class FitError(Exception):
+    pass
+
+
+# RECORD
+def load_record(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FitError(f"no record at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise FitError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise FitError(f"{path}:{number}: not a number: {line.strip()}")
+    if not header or header[0] != "time":
+        raise FitError(f"{path}: no header with a time column")
+    if len(rows) < 10:
+        raise FitError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise FitError(f"{path}: time does not increase")
+    record = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in SIGNAL_NAMES if name not in record]
+    if missing:
+        raise FitError(f"{path}: missing columns {', '.join(missing)}")
+    return record
+
+
+def falling_edges(time, wave):
+    """Times where wave falls through the middle of its range."""
+    middle = 0.5 * (np.max(wave) + np.min(wave))
+    if np.max(wave) - np.min(wave) <= 0:
+        raise FitError("the clock never moves")
+    above = wave > middle
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (wave[index] - middle) / (wave[index] - wave[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_phase_ends(record):
+    """Input and output once a period, just before PHI1 falls."""
+    time = record["time"]
+    edges = falling_edges(time, record["phi1"]) - SAMPLE_LEAD
+    edges = edges[edges > time[0]]
+    if edges.size < MIN_BASELINE + MIN_RECORD:
+        raise FitError(f"record truncated: {edges.size} periods")
+    period = np.median(np.diff(edges))
+    if np.max(np.diff(edges)) > 1.5 * period:
+        raise FitError("clock edges missing inside the record")
+    if time[-1] < edges[-1] + 0.25 * period:
+        edges = edges[:-1]
+    inputs = np.interp(edges, time, record["vind"])
+    outputs = np.interp(edges, time, record["voutd"])
+    return edges, period, inputs, outputs
+
+
+# FIT
+def fit_second_order(inputs, outputs):
+    """y[n] = -a1 y[n-1] - a2 y[n-2] + b0 u[n] + b1 u[n-1] + c, by least squares."""
+    columns = np.column_stack([
+        -outputs[1:-1], -outputs[:-2], inputs[2:], inputs[1:-1], np.ones(inputs.size - 2)])
+    target = outputs[2:]
+    singular = np.linalg.svd(columns, compute_uv=False)
+    if singular[-1] <= RANK_TOLERANCE * singular[0]:
+        raise FitError("rank-deficient fit: gain and offset can't be separated")
+
+    moved = np.abs(inputs - inputs[0]) > 1e-6
+    baseline = int(np.argmax(moved)) if moved.any() else inputs.size
+    if baseline < MIN_BASELINE:
+        raise FitError(f"baseline of {baseline} samples, at least {MIN_BASELINE} needed")
+    if inputs.size - baseline < MIN_RECORD:
+        raise FitError(f"record of {inputs.size - baseline} samples after the step, at least {MIN_RECORD} needed")
+    solution, _, _, _ = np.linalg.lstsq(columns, target, rcond=None)
+    residual = target - columns @ solution
+    a1, a2, b0, b1, offset = solution
+    return {"a1": a1, "a2": a2, "b0": b0, "b1": b1, "offset": offset,
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def response(coefficients, frequency, sample_rate):
+    z = np.exp(1j * 2 * math.pi * frequency / sample_rate)
+    c = coefficients
+    return (c["b0"] + c["b1"] / z) / (1 + c["a1"] / z + c["a2"] / z ** 2)
+
+
+def figures(coefficients, sample_rate):
+    c = coefficients
+    denominator = 1 + c["a1"] + c["a2"]
+    if abs(denominator) < 1e-12:
+        raise FitError("the fitted filter has a pole at DC")
+    dc_gain = (c["b0"] + c["b1"]) / denominator
+    poles = np.roots([1.0, c["a1"], c["a2"]])
+    if np.any(np.abs(poles) >= 1) or np.any(np.abs(poles) == 0):
+        raise FitError(f"fitted poles not inside the unit circle: {poles}")
+    if abs(poles[0].imag) < 1e-12:
+        raise FitError(f"fitted poles are real: {poles}, no natural frequency")
+    s = np.log(poles[0].astype(complex)) * sample_rate
+    omega = abs(s)
+    quality = omega / (-2 * s.real)
+    gain_eval = abs(response(c, EVAL_HZ, sample_rate))
+    return {
+        "dc_gain_db": 20 * math.log10(abs(dc_gain)),
+        "dc_gain_sign": 1.0 if dc_gain > 0 else -1.0,
+        "gain_2k_db": 20 * math.log10(gain_eval),
+        "f0_hz": omega / (2 * math.pi),
+        "q": quality,
+        "offset_mv": 1e3 * c["offset"] / denominator,
+        "fit_residual_uv": 1e6 * c["residual_rms"],
+    }
+
+
+def fit_record(path):
+    record = load_record(path)
+    _, period, inputs, outputs = sample_phase_ends(record)
+    coefficients = fit_second_order(inputs, outputs)
+    return figures(coefficients, 1.0 / period)
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else "step.dat"
+    try:
+        result = fit_record(path)
+    except FitError as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
