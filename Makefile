@@ -5,10 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias ota cmfb vgswitch tgate driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/zarbiq.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all netlist step check bench clean
+.PHONY: all netlist venv step check bench clean
 
 all: netlist
 
@@ -20,15 +22,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# PYTHON
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
 # DESIGN RUNS
-step: netlist
+step: netlist venv
 	signoff sim $(CONFIG) step --corner tt
 
-bench: netlist
+bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS
-check:
+check: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -53,7 +53,7 @@ xdut vdd 0 en phi1 phi2 vocm inp inn outp outn zarbiq
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save phi1_src inp_src inn_src outp outn xdut.v1p xdut.v1n vidd#branch
+.save phi1_src inp_src inn_src outp outn vocm xdut.v1p xdut.v1n vidd#branch
 .control
 set num_threads=1
 set wr_singlescale
@@ -68,24 +68,13 @@ meas tran idd_avg avg i(vidd) from=$&t_from to=$&t_to
 let idd_ua = 1e6*idd_avg
 print idd_ua
 
-* SWING PER SIDE
-let vref = vocm_level
-meas tran v1p_max max xdut.v1p from=$&t_from to=$&t_to
-meas tran v1p_min min xdut.v1p from=$&t_from to=$&t_to
-meas tran v1n_max max xdut.v1n from=$&t_from to=$&t_to
-meas tran v1n_min min xdut.v1n from=$&t_from to=$&t_to
-let up = v1p_max - vref
-let down = vref - v1p_min
-let v1p_swing_mv = 1e3*(up + down + abs(up - down))/2
-let up = v1n_max - vref
-let down = vref - v1n_min
-let v1n_swing_mv = 1e3*(up + down + abs(up - down))/2
-print v1p_swing_mv v1n_swing_mv
-
 * RECORD FOR THE FIT
 let phi1 = v(phi1_src)
 let vind = v(inp_src) - v(inn_src)
 let voutd = v(outp) - v(outn)
-wrdata step.dat phi1 vind voutd
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let vref = v(vocm)
+wrdata step.dat phi1 vind voutd v1p v1n vref
 .endc
 .end

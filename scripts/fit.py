@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-SIGNAL_NAMES = ("phi1", "vind", "voutd")
+SIGNAL_NAMES = ("phi1", "vind", "voutd", "v1p", "v1n", "vref")
 MIN_BASELINE = 5           # samples at the first input level
 MIN_RECORD = 60            # samples after the step
 RANK_TOLERANCE = 1e-9      # relative to the largest singular value
@@ -119,11 +119,9 @@ def figures(coefficients, sample_rate):
     poles = np.roots([1.0, c["a1"], c["a2"]])
     if np.any(np.abs(poles) >= 1) or np.any(np.abs(poles) == 0):
         raise FitError(f"fitted poles not inside the unit circle: {poles}")
-    if abs(poles[0].imag) < 1e-12:
-        raise FitError(f"fitted poles are real: {poles}, no natural frequency")
-    s = np.log(poles[0].astype(complex)) * sample_rate
-    omega = abs(s)
-    quality = omega / (-2 * s.real)
+    s_poles = np.log(poles.astype(complex)) * sample_rate
+    omega = math.sqrt(abs((s_poles[0] * s_poles[1]).real))
+    quality = omega / (-(s_poles[0] + s_poles[1]).real)
     gain_eval = abs(response(c, EVAL_HZ, sample_rate))
     return {
         "dc_gain_db": 20 * math.log10(abs(dc_gain)),
@@ -136,15 +134,28 @@ def figures(coefficients, sample_rate):
     }
 
 
+# SWING
+def peak_swing(record):
+    """Largest excursion of each first-integrator output from VOCM, in mV."""
+    swing = {}
+    for side in ("v1p", "v1n"):
+        excursion = record[side] - record["vref"]
+        swing[f"{side}_swing_mv"] = 1e3 * float(max(np.max(excursion), -np.min(excursion)))
+    return swing
+
+
 def fit_record(path):
     record = load_record(path)
     _, period, inputs, outputs = sample_phase_ends(record)
     coefficients = fit_second_order(inputs, outputs)
-    return figures(coefficients, 1.0 / period)
+    result = figures(coefficients, 1.0 / period)
+    result.update(peak_swing(record))
+    return result
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else "step.dat"
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "step.dat")
     try:
         result = fit_record(path)
     except FitError as error:
