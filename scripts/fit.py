@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 SIGNAL_NAMES = ("phi1", "vind", "voutd", "v1p", "v1n", "vref")
 MIN_BASELINE = 5           # samples at the first input level
 MIN_RECORD = 60            # samples after the step
@@ -21,36 +23,10 @@ class FitError(Exception):
 
 # RECORD
 def load_record(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise FitError(f"no record at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise FitError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number: {line.strip()}")
-    if not header or header[0] != "time":
-        raise FitError(f"{path}: no header with a time column")
-    if len(rows) < 10:
-        raise FitError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FitError(f"{path}: time does not increase")
-    record = {name: data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in SIGNAL_NAMES if name not in record]
-    if missing:
-        raise FitError(f"{path}: missing columns {', '.join(missing)}")
-    return record
+    try:
+        return wrdata.read(path, SIGNAL_NAMES)
+    except wrdata.RecordError as error:
+        raise FitError(str(error))
 
 
 def falling_edges(time, wave):

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Output noise estimate of the biquad, 10 Hz to 2 kHz, from OTA .noise and kT/C terms."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import capplan
+import wrdata
+
+BOLTZMANN = 1.380649e-23
+BAND_HZ = (10.0, 2000.0)
+THERMAL_BAND_HZ = (200e3, 1e6)     # input-referred floor of the OTA, above its flicker corner
+CLOCK_HZ = capplan.CLOCK_HZ
+POINTS = 4000
+
+
+class NoiseError(Exception):
+    pass
+
+
+# TRANSFERS PER PERIOD
+# w1[n] = w1[n-1] + K1 u[n] - K5 x[n-1] + q1[n]/CA
+# (1 + K6) x[n] = x[n-1] + K4 w1[n] + q2[n]/CB
+def transfers(units, unit_farad, frequency):
+    """Output per input volt, per coulomb into summing node 1, per coulomb into summing node 2."""
+    k1, k4, k5, k6 = capplan.coefficients(units)
+    z = np.exp(2j * math.pi * frequency / CLOCK_HZ)
+    denominator = (1 + k6) * z ** 2 + (k4 * k5 - k6 - 2) * z + 1
+    ca = units["ca"] * unit_farad
+    cb = units["cb"] * unit_farad
+    return {"input": k1 * k4 * z / denominator,
+            "sum1": k4 * z / (ca * denominator),
+            "sum2": (z - 1) / (cb * denominator)}
+
+
+def band_power(density_squared, frequency):
+    """Integral of a one-sided power density over the band, trapezoidal."""
+    return float(np.sum(0.5 * (density_squared[1:] + density_squared[:-1]) * np.diff(frequency)))
+
+
+# OTA DENSITY
+def ota_density(record):
+    """Input-referred density of the OTA from output noise over noise gain, and the sampled fold."""
+    frequency = record["frequency"]
+    if frequency[0] > BAND_HZ[0] or frequency[-1] < THERMAL_BAND_HZ[1]:
+        raise NoiseError(f"noise record spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"needs {BAND_HZ[0]:g} to {THERMAL_BAND_HZ[1]:g} Hz")
+    if np.any(record["onoise"] <= 0) or np.any(record["gain"] <= 0):
+        raise NoiseError("noise record holds a density or gain that is not positive")
+    input_referred = record["onoise"] / record["gain"]
+    floor = (frequency >= THERMAL_BAND_HZ[0]) & (frequency <= THERMAL_BAND_HZ[1])
+    thermal = float(np.median(input_referred[floor]))
+    low = frequency <= BAND_HZ[1]
+    thermal_output = thermal * float(np.median(record["gain"][low]))
+    # the phase-end sample carries the whole output variance of the closed loop, spread white to fs/2
+    sampled = 2 * band_power(record["onoise"] ** 2, frequency) / CLOCK_HZ
+    fold = sampled / thermal_output ** 2
+    return frequency, input_referred, thermal, fold
+
+
+def ota_transfers(units, unit_farad, frequency):
+    """Output per volt at each OTA input. The capacitors that see a shifted summing node or output
+    turn it into charge; C6 sees OTA2's shift on both plates and drops out."""
+    h = transfers(units, unit_farad, frequency)
+    farad = {name: count * unit_farad for name, count in units.items()}
+    ota1 = (farad["c1"] + farad["c5"]) * h["sum1"] + farad["c4"] * h["sum2"]
+    ota2 = 1 + farad["c4"] * h["sum2"] - farad["c5"] * h["sum1"]
+    return ota1, ota2
+
+
+# ESTIMATE
+def estimate(units, unit_farad, temperature_c, record):
+    kelvin = temperature_c + 273.15
+    frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], POINTS)
+    h = transfers(units, unit_farad, frequency)
+    farad = {name: count * unit_farad for name, count in units.items()}
+    terms = {}
+
+    # kT/C, one sample a phase on each side
+    charge_density = {name: 2 * (4 * BOLTZMANN * kelvin * farad[name]) / CLOCK_HZ for name in ("c1", "c5", "c4", "c6")}
+    terms["ktc_c1"] = band_power(charge_density["c1"] * np.abs(h["sum1"]) ** 2, frequency)
+    terms["ktc_c5"] = band_power(charge_density["c5"] * np.abs(h["sum1"]) ** 2, frequency)
+    terms["ktc_c4"] = band_power(charge_density["c4"] * np.abs(h["sum2"]) ** 2, frequency)
+    terms["ktc_c6"] = band_power(charge_density["c6"] * np.abs(h["sum2"]) ** 2, frequency)
+
+    # OTA, flicker as measured and the thermal floor folded by sampling
+    noise_frequency, input_referred, thermal, fold = ota_density(record)
+    density = np.interp(np.log(frequency), np.log(noise_frequency), input_referred)
+    effective = density ** 2 + thermal ** 2 * (fold - 1)
+    ota1, ota2 = ota_transfers(units, unit_farad, frequency)
+    terms["ota1"] = band_power(effective * np.abs(ota1) ** 2, frequency)
+    terms["ota2"] = band_power(effective * np.abs(ota2) ** 2, frequency)
+
+    result = {f"noise_{name}_uv": 1e6 * math.sqrt(power) for name, power in terms.items()}
+    result["ota_thermal_nv"] = 1e9 * thermal
+    result["ota_fold_factor"] = fold
+    result["noise_uv"] = 1e6 * math.sqrt(sum(terms.values()))
+    return result
+
+
+def unit_capacitance(path):
+    record = wrdata.read(path, ("cunit",), scale="frequency", min_rows=2)
+    values = record["cunit"]
+    if np.any(values <= 0) or np.ptp(values) > 0.01 * np.mean(values):
+        raise NoiseError(f"{path}: unit capacitance not steady over frequency")
+    return float(np.mean(values))
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise NoiseError("SIGNOFF_TEMP is not set")
+        units = capplan.read_units([os.path.join(root, "spice", name) for name in ("integ1.spice", "integ2.spice")])
+        record = wrdata.read(os.path.join(folder, "noise_ota.dat"), ("onoise", "gain"), scale="frequency")
+        unit_farad = unit_capacitance(os.path.join(folder, "noise_cap.dat"))
+        result = estimate(units, unit_farad, float(os.environ["SIGNOFF_TEMP"]), record)
+    except (OSError, ValueError, wrdata.RecordError, capplan.PlanError, NoiseError) as error:
+        print(f"noise estimate failed: {error}", file=sys.stderr)
+        return 1
+    result["unit_cap_ff"] = 1e15 * unit_farad
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,41 @@
+"""Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+
+import os
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+def read(path, required, scale="time", min_rows=10):
+    if not os.path.isfile(path):
+        raise RecordError(f"no record at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
+    if not header or header[0] != scale:
+        raise RecordError(f"{path}: no header with a {scale} column")
+    if len(rows) < min_rows:
+        raise RecordError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: {scale} does not increase")
+    record = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in required if name not in record]
+    if missing:
+        raise RecordError(f"{path}: missing columns {', '.join(missing)}")
+    return record
