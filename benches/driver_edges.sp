@@ -3,6 +3,7 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include build/xschem/driver.spice
+.option method=gear reltol=1e-4
 .param vdd=1.2
 .param period=5u
 .param t_en=1u
@@ -49,7 +50,7 @@ xwrstb rstb 0 cparasitic c=20f
 .control
 set num_threads=1
 option numdgt=7
-tran 20p 12u
+tran 0.1n 8u 0 5n
 
 * EN LOW LEVELS
 meas tran p1e_off find v(p1e) at=0.5u
@@ -60,12 +61,17 @@ meas tran rst_off find v(rst) at=0.5u
 meas tran rstb_off find v(rstb) at=0.5u
 print p1e_off p1eb_off p1l_off p1lb_off rst_off rstb_off
 
+* EN HIGH LEVELS
+meas tran rst_on find v(rst) at=7u
+meas tran rstb_on find v(rstb) at=7u
+print rst_on rstb_on
+
 * EDGES
-* Edges taken in the second period after EN rises; fall time is 90 to 10 percent of vdd.
+* Edges are taken in the first period after EN rises. Fall time is 90 to 10 percent of vdd.
 let v90 = 0.9*$&vdd
 let v10 = 0.1*$&vdd
 let vmid = 0.5*$&vdd
-let t_from = 2*$&period
+let t_from = 1.5u
 meas tran p1e_fall trig v(p1e) val=v90 fall=1 td=t_from targ v(p1e) val=v10 fall=1 td=t_from
 meas tran p2e_fall trig v(p2e) val=v90 fall=1 td=t_from targ v(p2e) val=v10 fall=1 td=t_from
 meas tran p1e_mid when v(p1e)=vmid fall=1 td=t_from
@@ -91,7 +97,7 @@ print p1e_fall_ns p2e_fall_ns p1_skew_ns p2_skew_ns p1_lag_ns p2_lag_ns
 print p1_late_skew_ns p2_late_skew_ns gap_ns
 
 * SUPPLY CURRENT
-meas tran idd_avg avg i(vidd) from=t_from to=t_from+$&period
+meas tran idd_avg avg i(vidd) from=2u to=7u
 let driver_ua = 1e6*idd_avg
 print driver_ua
 .endc

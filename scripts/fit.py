@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+import clock
 import wrdata
 
 SIGNAL_NAMES = ("phi1", "vind", "voutd", "v1p", "v1n", "vref")
@@ -29,29 +30,15 @@ def load_record(path):
         raise FitError(str(error))
 
 
-def falling_edges(time, wave):
-    """Times where wave falls through the middle of its range."""
-    middle = 0.5 * (np.max(wave) + np.min(wave))
-    if np.max(wave) - np.min(wave) <= 0:
-        raise FitError("the clock never moves")
-    above = wave > middle
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    share = (wave[index] - middle) / (wave[index] - wave[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def sample_phase_ends(record):
     """Input and output once a period, just before PHI1 falls."""
     time = record["time"]
-    edges = falling_edges(time, record["phi1"]) - SAMPLE_LEAD
-    edges = edges[edges > time[0]]
+    try:
+        edges, period = clock.phase_ends(time, record["phi1"], SAMPLE_LEAD)
+    except clock.ClockError as error:
+        raise FitError(str(error))
     if edges.size < MIN_BASELINE + MIN_RECORD:
         raise FitError(f"record truncated: {edges.size} periods")
-    period = np.median(np.diff(edges))
-    if np.max(np.diff(edges)) > 1.5 * period:
-        raise FitError("clock edges missing inside the record")
-    if time[-1] < edges[-1] + 0.25 * period:
-        edges = edges[:-1]
     inputs = np.interp(edges, time, record["vind"])
     outputs = np.interp(edges, time, record["voutd"])
     return edges, period, inputs, outputs

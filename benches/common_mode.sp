@@ -1,0 +1,67 @@
+* zarbiq common-mode settling: both OTAs switched, a 50 mV step of VOCM
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include build/xschem/bias.spice
+.include build/xschem/driver.spice
+.include build/xschem/ota.spice
+.include build/xschem/cmfb.spice
+.include build/xschem/vgswitch.spice
+.include build/xschem/tgate.spice
+.include spice/integ1.spice
+.include spice/integ2.spice
+.include spice/zarbiq.spice
+.param vdd=1.2
+
+* TIMING
+* Supply ramp and EN as in the step record, then 15 periods before VOCM steps
+* in the middle of phase 2, and 110 us after it.
+.param period=5u
+.param vocm_level=0.5
+.param vocm_step=0.05
+.param t_en=15u
+.param t_step={t_en + 15*period + 1.25u}
+.param t_stop={t_step + 110u}
+.csparam t_en={t_en}
+.csparam t_stop={t_stop}
+
+* SUPPLY
+vsup vdd 0 pwl(0 0 10u {vdd})
+
+* ENABLE AND CLOCK
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
+ren en_src en 1k
+vphi1 phi1_src 0 pulse(0 {vdd} 2.575u 2n 2n 2.348u {period})
+vphi2 phi2_src 0 pulse(0 {vdd} 0.075u 2n 2n 2.348u {period})
+rphi1 phi1_src phi1 1k
+rphi2 phi2_src phi2 1k
+
+* REFERENCE AND INPUT
+* The inputs follow the reference, so the differential input stays zero.
+vocm vocm_src 0 pwl(0 {vocm_level} {t_step} {vocm_level} {t_step + 10n} {vocm_level + vocm_step})
+rocm vocm_src vocm 10k
+rinp vocm_src inp 1k
+rinn vocm_src inn 1k
+
+* DEVICE UNDER TEST
+xdut vdd 0 en phi1 phi2 vocm inp inn outp outn zarbiq
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.save phi1_src vocm outp outn xdut.v1p xdut.v1n xdut.xinteg1.sump xdut.xinteg1.sumn xdut.xinteg2.sump xdut.xinteg2.sumn
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 10n $&t_stop $&t_en 50n
+
+let phi1 = v(phi1_src)
+let vref = v(vocm)
+let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
+let cm2 = (v(outp) + v(outn))/2
+let sum1 = (v(xdut.xinteg1.sump) + v(xdut.xinteg1.sumn))/2
+let sum2 = (v(xdut.xinteg2.sump) + v(xdut.xinteg2.sumn))/2
+wrdata common_mode.dat phi1 vref cm1 cm2 sum1 sum2
+.endc
+.end

@@ -1,0 +1,53 @@
+"""Types out xschem/bias.sch from the sizes below."""
+import os
+
+from schlib import Sheet
+
+R_CORE_L = "265u"
+R_ICM_L = "367u"
+R_HIGH_L = "64u"
+
+sheet = Sheet(columns=6)
+for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("opin", "VBP"), ("opin", "VBPC"),
+                   ("opin", "VBNC"), ("opin", "VCMB"), ("opin", "VICM")]:
+    sheet.pin(kind, name)
+
+# BETA MULTIPLIER
+sheet.pmos("M1", "2u", "2u", "VBP", "VBP", "VDD", "VDD", "VBP reference diode, 0.5 uA")
+sheet.pmos("M2", "2u", "2u", "VCMB", "VBP", "VDD", "VDD", "1:1 mirror of M1")
+sheet.nmos("M3", "1u", "2u", "VCMB", "VCMB", "VSS", "VSS", "VCMB reference diode, 0.5 uA")
+sheet.nmos("M4", "4u", "2u", "VBP", "VCMB", "deg", "VSS", "K=4 against M3, 4 fingers", ng=4)
+sheet.res("rppd", "R1", "0.5u", R_CORE_L, "deg", "VSS", "VSS",
+          "rppd: flat TC, sets 0.5 uA")
+
+# CASCODE REFERENCES
+sheet.pmos("M5", "0.5u", "2u", "VBPC", "VBPC", "VDD", "VDD", "VBPC reference diode, 0.5 uA")
+sheet.nmos("M6", "0.84u", "2u", "VBPC", "VCMB", "VSS", "VSS", "W=0.84u: 0.5 uA at its higher Vds")
+sheet.pmos("M7", "2u", "2u", "VBNC", "VBP", "VDD", "VDD", "1:1 mirror of M1")
+sheet.nmos("M8", "0.25u", "2u", "VBNC", "VBNC", "VSS", "VSS", "VBNC reference diode, 0.5 uA")
+
+# INPUT COMMON MODE
+sheet.pmos("M9", "2u", "2u", "VICM", "VBP", "VDD", "VDD", "1:1 mirror of M1, PTAT")
+sheet.res("rppd", "R2", "0.5u", R_ICM_L, "VICM", "icm_x", "VSS",
+          "R2/R1 sets the PTAT half of VICM")
+sheet.res("rhigh", "R3", "0.5u", R_HIGH_L, "icm_x", "VSS", "VSS",
+          "rhigh TC flattens VICM to 0.15-0.3 V")
+sheet.cmim("C1", "30u", "30u", "VICM", "VSS", "1.35 pF against switch kicks")
+
+# START-UP
+sheet.nmos("M10", "0.5u", "1u", "VBP", "start", "VCMB", "VSS", "kick from VBP into VCMB")
+sheet.pmos("M11", "0.15u", "30u", "start_x", "VBNC", "VBPC", "VDD",
+           "L=30u: Vsg under 0.4 V once running, leg under 10 nA")
+sheet.pmos("M12", "0.3u", "0.5u", "start", "enb", "start_x", "VDD", "opens the leg while EN is low")
+sheet.nmos("M13", "0.3u", "1u", "start", "VCMB", "VSS", "VSS", "holds start low once running")
+sheet.nmos("M14", "0.3u", "0.5u", "start", "enb", "VSS", "VSS", "holds start low while EN is low")
+
+# ENABLE
+sheet.pmos("M15", "0.3u", "0.13u", "enb", "EN", "VDD", "VDD", "EN inverter")
+sheet.nmos("M16", "0.15u", "0.13u", "enb", "EN", "VSS", "VSS", "EN inverter")
+sheet.pmos("M17", "0.3u", "0.5u", "VBP", "EN", "VDD", "VDD", "VBP to VDD when off")
+sheet.pmos("M18", "0.3u", "0.5u", "VBPC", "EN", "VDD", "VDD", "VBPC to VDD when off")
+sheet.nmos("M19", "0.3u", "0.5u", "VCMB", "enb", "VSS", "VSS", "VCMB to VSS when off")
+sheet.nmos("M20", "0.3u", "0.5u", "VBNC", "enb", "VSS", "VSS", "VBNC to VSS when off")
+
+sheet.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "bias.sch"), os.path.basename(__file__))

@@ -1,0 +1,92 @@
+"""Types out xschem/driver.sch from the sizes below."""
+import os
+
+from schlib import Sheet
+
+# SIZES
+S = dict(
+    buf_n=("0.3u", "0.13u"), buf_p=("0.6u", "0.13u"),
+    gate_n=("0.3u", "0.13u"), gate_p=("0.6u", "0.13u"),
+    nand_n=("0.3u", "0.13u"), nand_p=("0.6u", "0.13u"),
+    early_n=("0.15u", "0.37u"), early_p=("0.46u", "0.37u"),
+    eb_n=("0.15u", "0.37u"), eb_p=("0.46u", "0.37u"),
+    delay_n=("0.15u", "2.6u"), delay_p=("0.3u", "2.6u"),
+    late_n=("0.3u", "0.13u"), late_p=("0.6u", "0.13u"),
+)
+
+sheet = Sheet(columns=8)
+for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "PHI1"), ("ipin", "PHI2"),
+                   ("opin", "P1E"), ("opin", "P1EB"), ("opin", "P1L"), ("opin", "P1LB"),
+                   ("opin", "P2E"), ("opin", "P2EB"), ("opin", "P2L"), ("opin", "P2LB"),
+                   ("opin", "RST"), ("opin", "RSTB")]:
+    sheet.pin(kind, name)
+
+count = [0]
+
+
+DEFAULT_NOTE = dict(buf="small, fast internal edge", gate="small, fast internal edge",
+                    nand="small, fast internal edge", early="matched to the pair",
+                    eb="matched to the pair", delay="L=2.6u sets the late lag",
+                    late="105 fF, edge not timed")
+
+
+def device(kind, size, d, g, s, note):
+    count[0] += 1
+    note = note or DEFAULT_NOTE[size.rsplit("_", 1)[0]]
+    w, l = S[size]
+    body = "VSS" if kind == "nmos" else "VDD"
+    getattr(sheet, kind)(f"M{count[0]}", w, l, d, g, s, body, note)
+
+
+def inverter(a, y, size, note_n="", note_p=""):
+    device("pmos", size + "_p", y, a, "VDD", note_p)
+    device("nmos", size + "_n", y, a, "VSS", note_n)
+
+
+def nand(a, b, y, size, note=""):
+    device("pmos", size + "_p", y, a, "VDD", note)
+    device("pmos", size + "_p", y, b, "VDD", "")
+    device("nmos", size + "_n", y, a, y + "_x", "")
+    device("nmos", size + "_n", y + "_x", b, "VSS", "")
+
+
+def nor(a, b, y, size, note=""):
+    device("pmos", size + "_p", y + "_x", a, "VDD", note)
+    device("pmos", size + "_p", y, b, y + "_x", "")
+    device("nmos", size + "_n", y, a, "VSS", "")
+    device("nmos", size + "_n", y, b, "VSS", "")
+
+
+# ENABLE AND RESET
+inverter("EN", "enb", "buf", "input buffer", "input buffer")
+inverter("enb", "eni", "buf")
+inverter("eni", "RST", "buf", "RST load 20 fF", "")
+inverter("enb", "RSTB", "buf", "RSTB load 20 fF", "")
+
+for phase in ("1", "2"):
+    phi = "PHI" + phase
+    inb, inp = f"inb{phase}", f"in{phase}"
+    # INPUT BUFFER
+    inverter(phi, inb, "buf", "input buffer")
+    inverter(inb, inp, "buf")
+
+    # EARLY PAIR
+    nor(inp, "enb", f"ne{phase}", "gate", "early gate, EN forces high")
+    nand(inb, "eni", f"neb{phase}", "nand", "early complement gate")
+    inverter(f"ne{phase}", f"P{phase}E", "early",
+             "L=0.37u: 2 ns fall into 65 fF", "rise not timed")
+    inverter(f"neb{phase}", f"P{phase}EB", "eb",
+             "fall not timed", "W=0.46u: rise centred on PxE fall")
+
+    # DELAY TO LATE PAIR
+    inverter(inp, f"d{phase}", "delay", "L=2.6u sets the late lag", "L=2.6u sets the late lag")
+    inverter(f"d{phase}", f"ind{phase}", "delay")
+    inverter(f"ind{phase}", f"inbd{phase}", "buf")
+
+    # LATE PAIR
+    nand(f"ind{phase}", "eni", f"nl{phase}", "gate", "late gate, EN forces low")
+    nor(f"inbd{phase}", "enb", f"nlb{phase}", "gate", "late complement gate")
+    inverter(f"nl{phase}", f"P{phase}L", "late", "105 fF, edge not timed")
+    inverter(f"nlb{phase}", f"P{phase}LB", "late", "105 fF, edge not timed")
+
+sheet.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "driver.sch"), os.path.basename(__file__))
