@@ -8,8 +8,8 @@ S = dict(
     buf_n=("0.3u", "0.13u"), buf_p=("0.6u", "0.13u"),
     gate_n=("0.3u", "0.13u"), gate_p=("0.6u", "0.13u"),
     nand_n=("0.3u", "0.13u"), nand_p=("0.6u", "0.13u"),
-    early_n=("0.15u", "0.37u"), early_p=("0.46u", "0.37u"),
-    eb_n=("0.15u", "0.37u"), eb_p=("0.46u", "0.37u"),
+    early_n=("0.15u", "1.0u"), early_p=("0.46u", "1.0u"),
+    eb_n=("0.15u", "1.0u"), eb_p=("0.46u", "1.0u"),
     delay_n=("0.15u", "2.6u"), delay_p=("0.3u", "2.6u"),
     late_n=("0.3u", "0.13u"), late_p=("0.6u", "0.13u"),
 )
@@ -74,7 +74,7 @@ for phase in ("1", "2"):
     nor(inp, "enb", f"ne{phase}", "gate", "early gate, EN forces high")
     nand(inb, "eni", f"neb{phase}", "nand", "early complement gate")
     inverter(f"ne{phase}", f"P{phase}E", "early",
-             "L=0.37u: 2 ns fall into 65 fF", "rise not timed")
+             "L=1u: 2 ns fall into eight gates and 25 fF of wire", "rise not timed")
     inverter(f"neb{phase}", f"P{phase}EB", "eb",
              "fall not timed", "W=0.46u: rise centred on PxE fall")
 

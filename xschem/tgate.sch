@@ -22,4 +22,4 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
 T {PMOS 1.2u/0.13u: worst Ron 167k near 0.55 V at ss, 1.14 V, -40 C} 140 90 0 0 0.2 0.2 {}
-T {9 tau of 4 units (270 fF) in 0.41 us} 140 110 0 0 0.2 0.2 {}
+T {9 tau of 4 units (265 fF) in 0.40 us} 140 110 0 0 0.2 0.2 {}
