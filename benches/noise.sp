@@ -44,6 +44,11 @@ vocm vocm 0 {vocm_level}
 ecmc cmc 0 vol='v(vcmb) + 20*((v(v1p) + v(v1n))/2 - v(vocm))'
 vsense cmc_sense cmc 0
 
+* BIAS RESISTOR
+* The bias core's rppd, fed by 1 uA, shows that the kit's resistors make noise
+itest 0 rtest dc 1u ac 1
+xrtest rtest 0 0 rppd w=0.5e-6 l=265e-6 b=0 m=1
+
 * UNIT CAPACITOR
 vcap unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=6.5u l=6.5u
@@ -58,7 +63,7 @@ option numdgt=7
 alter vprobe acmag=1
 ac dec 20 1 100meg
 let gain = mag(v(v1p) - v(v1n))
-let cunit = abs(imag(i(vcap)))/(2*pi*frequency)
+let cunit = mag(imag(i(vcap))/(2*pi*frequency))
 wrdata noise_cap.dat cunit
 alter vprobe acmag=0
 
@@ -68,5 +73,15 @@ setplot noise1
 let onoise = onoise_spectrum
 let gain = ac1.gain
 wrdata noise_ota.dat onoise gain
+
+* RESISTOR NOISE
+op
+let rohm = v(rtest)/1e-6
+set rvalue = "$&rohm"
+noise v(rtest) itest lin 3 1k 3k
+setplot noise3
+let rnoise = onoise_spectrum
+let rohm = rnoise*0 + $rvalue
+wrdata noise_resistor.dat rnoise rohm
 .endc
 .end

@@ -55,8 +55,10 @@ def ota_density(record):
     thermal = float(np.median(input_referred[floor]))
     low = frequency <= BAND_HZ[1]
     thermal_output = thermal * float(np.median(record["gain"][low]))
-    # the phase-end sample carries the whole output variance of the closed loop, spread white to fs/2
-    sampled = 2 * band_power(record["onoise"] ** 2, frequency) / CLOCK_HZ
+    # The phase-end sample carries the closed loop's whole thermal variance, spread white to fs/2.
+    # Below the floor's band the flicker part is left out, since it does not fold.
+    thermal_density = np.where(frequency < THERMAL_BAND_HZ[0], (thermal * record["gain"]) ** 2, record["onoise"] ** 2)
+    sampled = 2 * band_power(thermal_density, frequency) / CLOCK_HZ
     fold = sampled / thermal_output ** 2
     return frequency, input_referred, thermal, fold
 
@@ -101,6 +103,12 @@ def estimate(units, unit_farad, temperature_c, record):
     return result
 
 
+def resistor_noise_ratio(record, temperature_c):
+    """Measured resistor noise over the thermal noise of its value, which must be near 1."""
+    expected = np.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * record["rohm"])
+    return float(np.median(record["rnoise"] / expected))
+
+
 def unit_capacitance(path):
     record = wrdata.read(path, ("cunit",), scale="frequency", min_rows=2)
     values = record["cunit"]
@@ -118,7 +126,11 @@ def main(argv):
         units = capplan.read_units([os.path.join(root, "spice", name) for name in ("integ1.spice", "integ2.spice")])
         record = wrdata.read(os.path.join(folder, "noise_ota.dat"), ("onoise", "gain"), scale="frequency")
         unit_farad = unit_capacitance(os.path.join(folder, "noise_cap.dat"))
-        result = estimate(units, unit_farad, float(os.environ["SIGNOFF_TEMP"]), record)
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        result = estimate(units, unit_farad, temperature, record)
+        resistor = wrdata.read(os.path.join(folder, "noise_resistor.dat"), ("rnoise", "rohm"),
+                               scale="frequency", min_rows=2)
+        result["resistor_noise_ratio"] = resistor_noise_ratio(resistor, temperature)
     except (OSError, ValueError, wrdata.RecordError, capplan.PlanError, NoiseError) as error:
         print(f"noise estimate failed: {error}", file=sys.stderr)
         return 1

@@ -48,6 +48,14 @@ def test_fold_of_flat_density():
     assert result["ota_thermal_nv"] == pytest.approx(100.0, rel=1e-6)
 
 
+def test_flicker_is_not_folded():
+    record = wrdata.read(case("noise_flicker.dat"), ("onoise", "gain"), scale="frequency")
+    flicker = noise_estimate.estimate(UNITS, UNIT, 27.0, record)
+    flat = noise_estimate.estimate(UNITS, UNIT, 27.0, flat_record())
+    assert flicker["ota_fold_factor"] == pytest.approx(10.0, rel=2e-2)
+    assert flicker["noise_ota1_uv"] > 2 * flat["noise_ota1_uv"]
+
+
 def test_ota_offsets_reach_output_as_two_and_zero():
     ota1, ota2 = noise_estimate.ota_transfers(UNITS, UNIT, np.array([0.0]))
     assert abs(ota1[0]) == pytest.approx(2.0, rel=1e-9)
@@ -79,8 +87,16 @@ def test_command_fails_without_records(tmp_path):
     assert "noise_uv" not in done.stdout
 
 
+def test_resistor_noise_ratio_of_thermal_noise():
+    ohm = np.array([100e3, 100e3])
+    thermal = np.sqrt(4 * 1.380649e-23 * 300.0 * ohm)
+    assert noise_estimate.resistor_noise_ratio({"rnoise": thermal, "rohm": ohm}, 26.85) == pytest.approx(1.0, rel=1e-6)
+    assert noise_estimate.resistor_noise_ratio({"rnoise": thermal / 2, "rohm": ohm}, 26.85) == pytest.approx(0.5, rel=1e-6)
+
+
 def test_command_reads_its_folder(tmp_path):
-    for name, target in (("noise_flat_100nv.dat", "noise_ota.dat"), ("noise_cap_64ff.dat", "noise_cap.dat")):
+    for name, target in (("noise_flat_100nv.dat", "noise_ota.dat"), ("noise_cap_64ff.dat", "noise_cap.dat"),
+                         ("noise_resistor_100k.dat", "noise_resistor.dat")):
         (tmp_path / target).write_text(open(case(name)).read())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_estimate.py")],

@@ -23,8 +23,13 @@ def main():
     flat = {"onoise": np.full(frequency.size, 100e-9), "gain": np.ones(frequency.size)}
     write("noise_flat_100nv.dat", flat, frequency)
     write("noise_garbled.dat", flat, frequency, garble=40)
+    flicker = {"onoise": 100e-9 * np.sqrt(1 + 1e5 / frequency), "gain": np.ones(frequency.size)}
+    write("noise_flicker.dat", flicker, frequency)
     short = frequency <= 1e5
     write("noise_short_span.dat", {name: value[short] for name, value in flat.items()}, frequency[short])
+    ohm = np.full(3, 100e3)
+    write("noise_resistor_100k.dat", {"rnoise": np.sqrt(4 * 1.380649e-23 * 300.15 * ohm), "rohm": ohm},
+          np.array([1e3, 2e3, 3e3]))
     write("noise_cap_64ff.dat", {"cunit": np.full(3, 64e-15)}, np.array([1e3, 1e4, 1e5]))
 
 
