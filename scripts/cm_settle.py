@@ -9,7 +9,7 @@ import numpy as np
 import clock
 import wrdata
 
-COLUMNS = ("phi1", "vref", "cm1", "cm2", "sum1", "sum2")
+COLUMNS = ("phi1", "vsrc", "vref", "cm1", "cm2", "sum1", "sum2")
 SAMPLE_LEAD = 20e-9        # sample this long before PHI1 falls
 BAND = 1e-3                # settled within 1 mV of the final value
 MIN_AFTER = 10             # samples after the step
@@ -21,7 +21,8 @@ class SettleError(Exception):
 
 
 def step_time(time, reference):
-    """First crossing of the reference half-way to its new level."""
+    """First crossing of the reference source half-way to its new level. The VOCM pin itself
+    carries switching kicks through its source resistance, so it can't time the step."""
     start, end = reference[0], reference[-1]
     if abs(end - start) < 10e-3:
         raise SettleError("no step of VOCM in the record")
@@ -46,7 +47,7 @@ def analyse(record):
         edges, _ = clock.phase_ends(time, record["phi1"], SAMPLE_LEAD)
     except clock.ClockError as error:
         raise SettleError(str(error))
-    start = step_time(time, record["vref"])
+    start = step_time(time, record["vsrc"])
     after = edges[edges > start]
     if after.size < MIN_AFTER:
         raise SettleError(f"record truncated: {after.size} periods after the step")

@@ -32,8 +32,11 @@ def read(path, required, scale="time", min_rows=10):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: {scale} does not increase")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RecordError(f"{path}: {scale} goes backwards")
+    # ngspice prints 8 digits, so two time points close together can print alike; keep the first
+    data = data[np.concatenate([[True], step > 0])]
     record = {name: data[:, index] for index, name in enumerate(header)}
     missing = [name for name in required if name not in record]
     if missing:

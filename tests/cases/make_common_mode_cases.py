@@ -16,19 +16,21 @@ def record(tau1, tau2, offset1=0.0, offset2=0.0, stop=STOP, step=0.05, bumps=(0.
     time = np.arange(0.0, stop, PERIOD / POINTS)
     phase = (time % PERIOD) / PERIOD
     phi1 = np.where((phase > 0.5) & (phase < 0.95), 1.2, 0.0)
-    vref = np.where(time < STEP_AT, 0.5, 0.5 + step)
+    vsrc = np.where(time < STEP_AT, 0.5, 0.5 + step)
+    # the pin carries a 150 mV kick early on, as when EN rises
+    vref = vsrc + 0.15 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2)
     since = np.clip(time - STEP_AT, 0.0, None)
-    cm1 = vref + offset1 - step * np.exp(-since / tau1) * (time >= STEP_AT)
-    cm2 = vref + offset2 - step * np.exp(-since / tau2) * (time >= STEP_AT)
+    cm1 = vsrc + offset1 - step * np.exp(-since / tau1) * (time >= STEP_AT)
+    cm2 = vsrc + offset2 - step * np.exp(-since / tau2) * (time >= STEP_AT)
     # summing nodes: a bump on each before the step
     sum1 = 0.2 + bumps[0] * np.exp(-((time - 10e-6) / 2e-6) ** 2)
     sum2 = 0.2 + bumps[1] * np.exp(-((time - 30e-6) / 2e-6) ** 2)
-    return np.column_stack([time, phi1, vref, cm1, cm2, sum1, sum2])
+    return np.column_stack([time, phi1, vsrc, vref, cm1, cm2, sum1, sum2])
 
 
 def write(name, data):
     with open(os.path.join(FOLDER, name), "w") as handle:
-        handle.write(" time phi1 vref cm1 cm2 sum1 sum2\n")
+        handle.write(" time phi1 vsrc vref cm1 cm2 sum1 sum2\n")
         for row in data:
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
