@@ -4,61 +4,60 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=INN}
-C {opin.sym} -400 -280 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -400 -250 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=CMC}
-C {ipin.sym} -400 -190 0 0 {name=p8 lab=VBP}
-C {ipin.sym} -400 -160 0 0 {name=p9 lab=VBPC}
-C {ipin.sym} -400 -130 0 0 {name=p10 lab=VBNC}
-T {VBNC is not used: the NMOS cascodes are regulated by MB1 and MB2} -460 -100 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=INP}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=INN}
+C {opin.sym} -400 -480 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -400 -450 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=CMC}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=VBPC}
+C {ipin.sym} -400 -330 0 0 {name=p10 lab=VBNC}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=2u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {tail: 7 x VBP reference, 3.5 uA} -60 -355 0 0 0.2 0.2 {}
+T {tail: 7 x VBP reference, 3.2 uA} -60 -355 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPS1 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=VBP}
-C {lab_pin.sym} 320 -370 0 0 {name=l7 lab=YN}
-C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=VDD}
-T {source: 2.5 x reference, 1.25 uA} 240 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPS1B l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=VBP}
+C {lab_pin.sym} 320 -570 0 0 {name=l7 lab=TN}
+C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=VDD}
+T {source: stack of two 10u/2u, 1.1 uA, area for offset} 240 -555 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPS2 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 620 -370 0 0 {name=l11 lab=YP}
-C {lab_pin.sym} 620 -400 0 0 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPS1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=TN}
+C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 320 -370 0 0 {name=l11 lab=YN}
+C {lab_pin.sym} 320 -400 0 0 {name=l12 lab=VDD}
+T {source: upper half of the stack} 240 -355 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPS2B l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=VBP}
+C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=TP}
+C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=VDD}
+T {source: as MPS1B} 540 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPS2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l17 lab=TP}
+C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=VBP}
+C {lab_pin.sym} 620 -370 0 0 {name=l19 lab=YP}
+C {lab_pin.sym} 620 -400 0 0 {name=l20 lab=VDD}
 T {source: as MPS1} 540 -355 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MBL1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -430 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 920 -370 0 0 {name=l15 lab=GN}
-C {lab_pin.sym} 920 -400 0 0 {name=l16 lab=VDD}
-T {booster load: 0.25 uA} 840 -355 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MBL2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=VBP}
-C {lab_pin.sym} 1220 -370 0 0 {name=l19 lab=GP}
-C {lab_pin.sym} 1220 -400 0 0 {name=l20 lab=VDD}
-T {booster load: as MBL1} 1140 -355 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l21 lab=TAIL}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 20 -170 0 0 {name=l23 lab=XN}
 C {lab_pin.sym} 20 -200 0 0 {name=l24 lab=TAIL}
-T {input: 10 um2 for flicker noise and offset, well on TAIL} -60 -155 0 0 0.2 0.2 {}
+T {input: 20 um2 for offset and flicker noise, well on TAIL} -60 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 280 -200 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 320 -170 0 0 {name=l27 lab=XP}
@@ -79,44 +78,138 @@ C {lab_pin.sym} 920 -170 0 0 {name=l35 lab=OUTP}
 C {lab_pin.sym} 920 -200 0 0 {name=l36 lab=VDD}
 T {cascode: as MPC1} 840 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l37 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=GN}
 C {lab_pin.sym} 20 30 0 0 {name=l39 lab=XN}
 C {lab_pin.sym} 20 0 0 0 {name=l40 lab=VSS}
-T {cascode: L=2u, its gain is multiplied by MB1} -60 45 0 0 0.2 0.2 {}
+T {cascode: small gate keeps the booster fast} -60 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC2 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=GP}
 C {lab_pin.sym} 320 30 0 0 {name=l43 lab=XP}
 C {lab_pin.sym} 320 0 0 0 {name=l44 lab=VSS}
 T {cascode: as MNC1} 240 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l45 lab=GN}
-C {lab_pin.sym} 580 0 0 0 {name=l46 lab=XN}
-C {lab_pin.sym} 620 30 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l48 lab=VSS}
-T {booster: weak inversion, its Vgs sets XN near 0.15 V} 540 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l45 lab=XN}
+C {lab_pin.sym} -20 200 0 0 {name=l46 lab=CMC}
+C {lab_pin.sym} 20 230 0 0 {name=l47 lab=SN}
+C {lab_pin.sym} 20 200 0 0 {name=l48 lab=VSS}
+T {sink: stack of two 7.3u/2u, width puts CMC on VCMB} -60 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l49 lab=GP}
-C {lab_pin.sym} 880 0 0 0 {name=l50 lab=XP}
-C {lab_pin.sym} 920 30 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 920 0 0 0 {name=l52 lab=VSS}
-T {booster: as MB1} 840 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS1B l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=SN}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=CMC}
+C {lab_pin.sym} 20 430 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
+T {sink: lower half, L=2u as in the VCMB diode} -60 445 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l53 lab=XN}
-C {lab_pin.sym} -20 200 0 0 {name=l54 lab=CMC}
-C {lab_pin.sym} 20 230 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l56 lab=VSS}
-T {sink: 3 uA, width puts CMC on VCMB at balance} -60 245 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l57 lab=XP}
-C {lab_pin.sym} 280 200 0 0 {name=l58 lab=CMC}
-C {lab_pin.sym} 320 230 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 320 200 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l53 lab=XP}
+C {lab_pin.sym} 280 200 0 0 {name=l54 lab=CMC}
+C {lab_pin.sym} 320 230 0 0 {name=l55 lab=SP}
+C {lab_pin.sym} 320 200 0 0 {name=l56 lab=VSS}
 T {sink: as MS1} 240 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MS2B l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l57 lab=SP}
+C {lab_pin.sym} 280 400 0 0 {name=l58 lab=CMC}
+C {lab_pin.sym} 320 430 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 320 400 0 0 {name=l60 lab=VSS}
+T {sink: as MS1B} 240 445 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRC l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l62 lab=VBNC}
+C {lab_pin.sym} 620 30 0 0 {name=l63 lab=XREF}
+C {lab_pin.sym} 620 0 0 0 {name=l64 lab=VSS}
+T {replica cascode: quarter of MNC1, XREF tracks the sink's need} 540 45 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MRS l=4u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l65 lab=XREF}
+C {lab_pin.sym} 580 200 0 0 {name=l66 lab=CMC}
+C {lab_pin.sym} 620 230 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l68 lab=VSS}
+T {replica sink: about 0.3 uA} 540 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1180 -600 0 0 {name=l70 lab=VBP}
+C {lab_pin.sym} 1220 -570 0 0 {name=l71 lab=BTN}
+C {lab_pin.sym} 1220 -600 0 0 {name=l72 lab=VDD}
+T {booster tail: 0.25 uA} 1140 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MBA1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l73 lab=BTN}
+C {lab_pin.sym} 1180 -400 0 0 {name=l74 lab=XN}
+C {lab_pin.sym} 1220 -370 0 0 {name=l75 lab=GN}
+C {lab_pin.sym} 1220 -400 0 0 {name=l76 lab=BTN}
+T {booster pair: narrow, so BTN leaves room above GN} 1140 -355 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MBR1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 0 {name=l77 lab=BTN}
+C {lab_pin.sym} 1480 -400 0 0 {name=l78 lab=XREF}
+C {lab_pin.sym} 1520 -370 0 0 {name=l79 lab=BDN}
+C {lab_pin.sym} 1520 -400 0 0 {name=l80 lab=BTN}
+T {booster pair: as MBA1} 1440 -355 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MBO1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l81 lab=GN}
+C {lab_pin.sym} 1180 -200 0 0 {name=l82 lab=BDN}
+C {lab_pin.sym} 1220 -170 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1220 -200 0 0 {name=l84 lab=VSS}
+T {booster mirror: long for gain at 125 C} 1140 -155 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MBD1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 0 {name=l85 lab=BDN}
+C {lab_pin.sym} 1480 -200 0 0 {name=l86 lab=BDN}
+C {lab_pin.sym} 1520 -170 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1520 -200 0 0 {name=l88 lab=VSS}
+T {booster mirror: as MBO1} 1440 -155 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MBT2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -630 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 1780 -600 0 0 {name=l90 lab=VBP}
+C {lab_pin.sym} 1820 -570 0 0 {name=l91 lab=BTP}
+C {lab_pin.sym} 1820 -600 0 0 {name=l92 lab=VDD}
+T {booster tail: as MBT1} 1740 -555 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MBA2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 0 {name=l93 lab=BTP}
+C {lab_pin.sym} 1780 -400 0 0 {name=l94 lab=XP}
+C {lab_pin.sym} 1820 -370 0 0 {name=l95 lab=GP}
+C {lab_pin.sym} 1820 -400 0 0 {name=l96 lab=BTP}
+T {booster pair: as MBA1} 1740 -355 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -400 0 0 {name=MBR2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -430 0 0 {name=l97 lab=BTP}
+C {lab_pin.sym} 2080 -400 0 0 {name=l98 lab=XREF}
+C {lab_pin.sym} 2120 -370 0 0 {name=l99 lab=BDP}
+C {lab_pin.sym} 2120 -400 0 0 {name=l100 lab=BTP}
+T {booster pair: as MBA1} 2040 -355 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MBO2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 0 {name=l101 lab=GP}
+C {lab_pin.sym} 1780 -200 0 0 {name=l102 lab=BDP}
+C {lab_pin.sym} 1820 -170 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1820 -200 0 0 {name=l104 lab=VSS}
+T {booster mirror: as MBO1} 1740 -155 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -200 0 0 {name=MBD2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 0 {name=l105 lab=BDP}
+C {lab_pin.sym} 2080 -200 0 0 {name=l106 lab=BDP}
+C {lab_pin.sym} 2120 -170 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 2120 -200 0 0 {name=l108 lab=VSS}
+T {booster mirror: as MBO1} 2040 -155 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CC1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l109 lab=OUTP}
+C {lab_pin.sym} 900 230 0 0 {name=l110 lab=OUTN}
+T {compensation: one unit across the outputs} 840 245 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CC2 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=l111 lab=OUTN}
+C {lab_pin.sym} 1200 230 0 0 {name=l112 lab=OUTP}
+T {compensation: as CC1, plates swapped for symmetry} 1140 245 0 0 0.2 0.2 {}
