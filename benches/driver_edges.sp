@@ -22,8 +22,13 @@ vphi2 phi2_src 0 pulse(0 {vdd} 0.075u 2n 2n 2.348u {period})
 rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
+* VCMB REFERENCE
+* A bench 0.5 uA into an NMOS diode stands in for the bias cell
+xrcmb vcmb vcmb 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+icmb vdd_src vcmb 0.5u
+
 * DEVICE UNDER TEST
-xdut vdd 0 en phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
+xdut vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
 
 * GATE LOADS
 * Switch gates as MIM stand-ins, wire as cparasitic, both outside the cell

@@ -21,7 +21,7 @@
 .subckt half1 VDD VSS INP INN OAP OAN V1P V1N V2P V2N VOCM VICM VBP VBPC VBNC VCMB
 + P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB SUMP SUMN CMC
 xota VDD VSS SUMN SUMP OAP OAN CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB cmfb
+xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
 xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=45
 xcan SUMN V1N cap_cmim w=6.5u l=6.5u m=45
 xc1p C1PB C1PA cap_cmim w=6.5u l=6.5u m=2
@@ -63,7 +63,7 @@ xw5nb C5NB VSS cparasitic c=3f
 .subckt half2 VDD VSS V1P V1N OAP OAN V2P V2N VOCM VICM VBP VBPC VBNC VCMB
 + P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB SUMP SUMN CMC
 xota VDD VSS SUMN SUMP OAP OAN CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V2P V2N CMC VOCM VCMB P1L P1LB P2L P2LB cmfb
+xcmfb VDD VSS V2P V2N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
 xcbp SUMP V2P cap_cmim w=6.5u l=6.5u m=43
 xcbn SUMN V2N cap_cmim w=6.5u l=6.5u m=43
 xc4p C4PB C4PA cap_cmim w=6.5u l=6.5u m=4

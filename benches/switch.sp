@@ -50,8 +50,13 @@ vocm vocm_src 0 {vocm_level}
 rocm vocm_src vocm 10k
 cocm vocm 0 2p
 
+* VCMB REFERENCE
+* A bench 0.5 uA into an NMOS diode stands in for the bias cell
+xrcmb vcmb vcmb 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+icmb vdd vcmb 0.5u
+
 * DRIVER
-xdrv vdd 0 en phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
+xdrv vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
 
 * TEST CIRCUIT
 * The switch under test samples VICM onto a C1-size plate (2 units and its lead). Its dummy

@@ -5,7 +5,7 @@
 * AMPLIFIER
 * OUTP - OUTN = A (INP - INN), so the P-side summing node is the inverting input
 xota VDD VSS SUMN SUMP V1P V1N CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB cmfb
+xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
 
 * INTEGRATING CAPACITORS
 * 45 units of 6.5 x 6.5 um (about 64 fF each); top plate on the summing node

@@ -4,7 +4,7 @@
 
 * AMPLIFIER
 xota VDD VSS SUMN SUMP V2P V2N CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V2P V2N CMC VOCM VCMB P1L P1LB P2L P2LB cmfb
+xcmfb VDD VSS V2P V2N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
 
 * INTEGRATING CAPACITORS
 xcbp SUMP V2P cap_cmim w=6.5u l=6.5u m=43

@@ -2,7 +2,7 @@
 .subckt zarbiq VDD VSS EN PHI1 PHI2 VOCM INP INN OUTP OUTN
 
 xbias VDD VSS EN VBP VBPC VBNC VCMB VICM bias
-xdriver VDD VSS EN PHI1 PHI2 P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB driver
+xdriver VDD VSS EN VCMB PHI1 PHI2 P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB driver
 
 xinteg1 VDD VSS INP INN V1P V1N OUTP OUTN VOCM VICM VBP VBPC VBNC VCMB
 + P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB integ1

@@ -15,6 +15,8 @@ C {ipin.sym} -400 -190 0 0 {name=p8 lab=P1L}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=P1LB}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=P2L}
 C {ipin.sym} -400 -100 0 0 {name=p11 lab=P2LB}
+C {ipin.sym} -400 -70 0 0 {name=p12 lab=RST}
+C {ipin.sym} -400 -40 0 0 {name=p13 lab=RSTB}
 
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CSP model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=CMC}
@@ -132,3 +134,42 @@ C {lab_pin.sym} 1000 50 0 0 {name=l70 lab=P2LB}
 C {lab_pin.sym} 1040 80 0 0 {name=l71 lab=TOPN}
 C {lab_pin.sym} 1040 50 0 0 {name=l72 lab=VDD}
 T {sense switch: as MN1/MP1} 840 95 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 420 0 0 {name=l1001 lab=CMC}
+C {lab_pin.sym} -20 450 0 0 {name=l1002 lab=RST}
+C {lab_pin.sym} 20 480 0 0 {name=l1003 lab=VCMB}
+C {lab_pin.sym} 20 450 0 0 {name=l1004 lab=VSS}
+T {reset: CMC follows VCMB until the bias is up} -60 495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MN10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 420 0 0 {name=l1005 lab=TOPP}
+C {lab_pin.sym} 280 450 0 0 {name=l1006 lab=RST}
+C {lab_pin.sym} 320 480 0 0 {name=l1007 lab=VCMB}
+C {lab_pin.sym} 320 450 0 0 {name=l1008 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MN11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 420 0 0 {name=l1009 lab=TOPN}
+C {lab_pin.sym} 580 450 0 0 {name=l1010 lab=RST}
+C {lab_pin.sym} 620 480 0 0 {name=l1011 lab=VCMB}
+C {lab_pin.sym} 620 450 0 0 {name=l1012 lab=VSS}
+T {reset: refresh tops at VCMB} 240 495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=MN12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 620 0 0 {name=l1013 lab=BOTP}
+C {lab_pin.sym} -20 650 0 0 {name=l1014 lab=RST}
+C {lab_pin.sym} 20 680 0 0 {name=l1015 lab=VOCM}
+C {lab_pin.sym} 20 650 0 0 {name=l1016 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 650 0 0 {name=MP12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 620 0 0 {name=l1017 lab=VOCM}
+C {lab_pin.sym} 100 650 0 0 {name=l1018 lab=RSTB}
+C {lab_pin.sym} 140 680 0 0 {name=l1019 lab=BOTP}
+C {lab_pin.sym} 140 650 0 0 {name=l1020 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 650 0 0 {name=MN13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 620 0 0 {name=l1021 lab=BOTN}
+C {lab_pin.sym} 280 650 0 0 {name=l1022 lab=RST}
+C {lab_pin.sym} 320 680 0 0 {name=l1023 lab=VOCM}
+C {lab_pin.sym} 320 650 0 0 {name=l1024 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 650 0 0 {name=MP13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 620 0 0 {name=l1025 lab=VOCM}
+C {lab_pin.sym} 400 650 0 0 {name=l1026 lab=RSTB}
+C {lab_pin.sym} 440 680 0 0 {name=l1027 lab=BOTN}
+C {lab_pin.sym} 440 650 0 0 {name=l1028 lab=VDD}
+T {reset: refresh bottoms at VOCM, so every capacitor starts at its settled charge} -60 695 0 0 0.2 0.2 {}

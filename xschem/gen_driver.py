@@ -15,7 +15,7 @@ S = dict(
 )
 
 sheet = Sheet(columns=8)
-for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "PHI1"), ("ipin", "PHI2"),
+for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("ipin", "VCMB"), ("ipin", "PHI1"), ("ipin", "PHI2"),
                    ("opin", "P1E"), ("opin", "P1EB"), ("opin", "P1L"), ("opin", "P1LB"),
                    ("opin", "P2E"), ("opin", "P2EB"), ("opin", "P2L"), ("opin", "P2LB"),
                    ("opin", "RST"), ("opin", "RSTB")]:
@@ -57,11 +57,19 @@ def nor(a, b, y, size, note=""):
     device("nmos", size + "_n", y, b, "VSS", "")
 
 
-# ENABLE AND RESET
-inverter("EN", "enb", "buf", "input buffer", "input buffer")
-inverter("enb", "eni", "buf")
-inverter("eni", "RST", "buf", "RST load 20 fF", "")
-inverter("enb", "RSTB", "buf", "RSTB load 20 fF", "")
+# RESET RELEASE
+# The cell holds its EN-low state (virtual-ground switches closed, signal switches open,
+# outputs reset) after EN rises until VCMB has been up for about 8 us, so the switches
+# hand over to a settled bias, with VICM and every summing node charged. Released on EN alone, the CMFB starts from CMC
+# near 0 V and kicks both outputs up by about 0.4 V.
+sheet.pmos("M1", "0.3u", "0.5u", "ready_b", "EN", "VDD", "VDD", "precharges ready_b while EN is low")
+sheet.nmos("M2", "0.15u", "20u", "ready_b", "VCMB", "VSS", "VSS", "minimum W/L, about 20 nA once the bias is up")
+sheet.cmim("C1", "13u", "13u", "ready_b", "VSS", "250 fF, about 8 us to release, as long as VICM takes to charge CA and CB")
+count[0] = 2
+inverter("ready_b", "run", "buf")
+inverter("run", "hold", "buf")
+inverter("run", "RST", "buf", "RST load 20 fF", "")
+inverter("hold", "RSTB", "buf", "RSTB load 20 fF", "")
 
 for phase in ("1", "2"):
     phi = "PHI" + phase
@@ -71,8 +79,8 @@ for phase in ("1", "2"):
     inverter(inb, inp, "buf")
 
     # EARLY PAIR
-    nor(inp, "enb", f"ne{phase}", "gate", "early gate, EN forces high")
-    nand(inb, "eni", f"neb{phase}", "nand", "early complement gate")
+    nor(inp, "hold", f"ne{phase}", "gate", "early gate, hold forces high")
+    nand(inb, "run", f"neb{phase}", "nand", "early complement gate")
     inverter(f"ne{phase}", f"P{phase}E", "early",
              "L=1u: 2 ns fall into eight gates and 25 fF of wire", "rise not timed")
     inverter(f"neb{phase}", f"P{phase}EB", "eb",
@@ -84,8 +92,8 @@ for phase in ("1", "2"):
     inverter(f"ind{phase}", f"inbd{phase}", "buf")
 
     # LATE PAIR
-    nand(f"ind{phase}", "eni", f"nl{phase}", "gate", "late gate, EN forces low")
-    nor(f"inbd{phase}", "enb", f"nlb{phase}", "gate", "late complement gate")
+    nand(f"ind{phase}", "run", f"nl{phase}", "gate", "late gate, hold forces low")
+    nor(f"inbd{phase}", "hold", f"nlb{phase}", "gate", "late complement gate")
     inverter(f"nl{phase}", f"P{phase}L", "late", "105 fF, edge not timed")
     inverter(f"nlb{phase}", f"P{phase}LB", "late", "105 fF, edge not timed")
 
