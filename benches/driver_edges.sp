@@ -31,15 +31,16 @@ icmb vdd_src vcmb 0.5u
 xdut vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
 
 * GATE LOADS
-* Switch gates as MIM stand-ins, wire as cparasitic, both outside the cell
-xg1e p1e 0 cap_cmim w=5.16u l=5.16u m=1
-xg1eb p1eb 0 cap_cmim w=5.16u l=5.16u m=1
-xg2e p2e 0 cap_cmim w=5.16u l=5.16u m=1
-xg2eb p2eb 0 cap_cmim w=5.16u l=5.16u m=1
-xg1l p1l 0 cap_cmim w=7.3u l=7.3u m=1
-xg1lb p1lb 0 cap_cmim w=7.3u l=7.3u m=1
-xg2l p2l 0 cap_cmim w=7.3u l=7.3u m=1
-xg2lb p2lb 0 cap_cmim w=7.3u l=7.3u m=1
+* Switch gates as MIM stand-ins (eight gates, about 6 fF early and 20 fF late), wire as
+* cparasitic, both outside the cell
+xg1e p1e 0 cap_cmim w=2u l=2u m=1
+xg1eb p1eb 0 cap_cmim w=2u l=2u m=1
+xg2e p2e 0 cap_cmim w=2u l=2u m=1
+xg2eb p2eb 0 cap_cmim w=2u l=2u m=1
+xg1l p1l 0 cap_cmim w=3.65u l=3.65u m=1
+xg1lb p1lb 0 cap_cmim w=3.65u l=3.65u m=1
+xg2l p2l 0 cap_cmim w=3.65u l=3.65u m=1
+xg2lb p2lb 0 cap_cmim w=3.65u l=3.65u m=1
 xw1e p1e 0 cparasitic c=25f
 xw1eb p1eb 0 cparasitic c=25f
 xw2e p2e 0 cparasitic c=25f
@@ -55,7 +56,7 @@ xwrstb rstb 0 cparasitic c=20f
 .control
 set num_threads=1
 option numdgt=7
-tran 0.1n 8u 0 5n
+tran 0.1n 33u 0 5n
 
 * EN LOW LEVELS
 meas tran p1e_off find v(p1e) at=0.5u
@@ -67,16 +68,17 @@ meas tran rstb_off find v(rstb) at=0.5u
 print p1e_off p1eb_off p1l_off p1lb_off rst_off rstb_off
 
 * EN HIGH LEVELS
-meas tran rst_on find v(rst) at=7u
-meas tran rstb_on find v(rstb) at=7u
+meas tran rst_on find v(rst) at=32u
+meas tran rstb_on find v(rstb) at=32u
 print rst_on rstb_on
 
 * EDGES
-* Edges are taken in the first period after EN rises. Fall time is 90 to 10 percent of vdd.
+* The cell holds its EN-low state for up to 10 us after EN rises, so edges are taken
+* from 25 us on. Fall time is 90 to 10 percent of vdd.
 let v90 = 0.9*$&vdd
 let v10 = 0.1*$&vdd
 let vmid = 0.5*$&vdd
-let t_from = 1.5u
+let t_from = 25.5u
 meas tran p1e_fall trig v(p1e) val=v90 fall=1 td=t_from targ v(p1e) val=v10 fall=1 td=t_from
 meas tran p2e_fall trig v(p2e) val=v90 fall=1 td=t_from targ v(p2e) val=v10 fall=1 td=t_from
 meas tran p1e_mid when v(p1e)=vmid fall=1 td=t_from
@@ -102,7 +104,7 @@ print p1e_fall_ns p2e_fall_ns p1_skew_ns p2_skew_ns p1_lag_ns p2_lag_ns
 print p1_late_skew_ns p2_late_skew_ns gap_ns
 
 * SUPPLY CURRENT
-meas tran idd_avg avg i(vidd) from=2u to=7u
+meas tran idd_avg avg i(vidd) from=27u to=32u
 let driver_ua = 1e6*idd_avg
 print driver_ua
 .endc

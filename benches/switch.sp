@@ -16,20 +16,23 @@
 .param vicm_level=0.2
 .param vocm_level=0.5
 .param period=5u
-.param t_en=3.5u
-.param t_edge=4.925u
+.param t_en=0.5u
+.param t_edge=19.925u
+.param t_stop={t_edge + 2*period + 0.6u}
 .param t_count={t_edge + 75n}
 .param f_cap=1meg
 .csparam vdd={vdd}
 .csparam vicm_level={vicm_level}
 .csparam sw_ratio={sw_w/sw_l}
 .csparam t_edge={t_edge}
+.csparam t_stop={t_stop}
 .csparam t_count={t_count}
 .csparam period={period}
 .csparam f_cap={f_cap}
 
 * SUPPLY, ENABLE AND CLOCK
-* EN rises while PHI1 is high, so the first falling edge of P1E is the end of phase 1
+* The driver holds its EN-low state for several microseconds after EN rises, up to 10 us
+* at slow_cold, so the edges are measured at the end of the fourth phase 1.
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 ren en_src en 1k
@@ -193,7 +196,7 @@ let cox = cgg_on - 2*col
 let ch = abs(imag(i(vchr)))/w_cap
 
 * TRANSIENT
-tran 0.1n 15.5u 0 0.5n
+tran 0.1n $&t_stop 0 2n
 
 * DRIVER EDGES
 let v10 = 0.1*vdd

@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Runs are at tt unless a corner is named.
+
+## Bias
+
+- **Start-up leg drew 12 nA at tt and 22 nA at fast_hot.** The pull-up PMOS had its source at VBP and its gate at VCMB, which left 0.46 V of source-gate voltage once the core ran. We moved it to source VBPC and gate VBNC and lengthened it to 30 um, which brought the leg to 4.3 nA at fast_hot.
+- **VICM left its 0.15 to 0.3 V range with an all-rppd resistor** (0.142 V at slow_cold, 0.297 V at fast_hot). The PTAT slope and moderate inversion spread it by more than 2:1. About half of the resistance is now rhigh, whose negative temperature coefficient gives 0.164 to 0.247 V.
+- **The VBPC branch drew 0.60 uA instead of 0.5 uA.** Its sink NMOS in weak inversion sat at 0.64 V drain-source against 0.29 V on the diode it mirrors. Narrowing it from 1 um to 0.84 um fixed it.
+
+## Driver
+
+- **Early-pair skew reached 0.23 ns at fs.** PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed corners pull them apart. A weak cross-coupled latch made it worse (0.32 ns at tt) because it fights the leading edge. The PMOS width now centres the spread, which leaves -0.20 to +0.21 ns in the driver's own bench. The fs value is still over 0.2 ns and is listed as pending.
+- **The early fall was 0.87 ns with the real gate load.** The last stage was sized for 65 fF, but eight switch or dummy gates and 25 fF of wire come to about 31 fF. Its length went from 0.37 um to 1 um, which gives 1.99 ns in the switch bench.
+- **The outputs jumped to 0.93 V and the summing nodes to 0.44 V when EN rose.** The output reset held the outputs at VOCM, but CMC floated near 0 V through EN low, so the NMOS sinks were off when the bias came up and the CMFB took seven periods to pull the outputs back, with CA carrying the rise into the summing nodes. We now reset the CMFB with the outputs (CMC and the refresh capacitors to VCMB and VOCM), and the driver holds the whole EN-low state until VCMB has been up for several microseconds.
+- **A 0.45 us hold kicked the outputs down by 0.15 V.** It released CMC while VCMB still overshot by 20 mV. A 1 us hold left VICM at 0.05 V, because with every virtual-ground switch closed VICM charges CA and CB from its 0.5 uA branch. The hold is now about 6 us at tt, set by a minimum NMOS on VCMB discharging 250 fF, so it scales with the bias current as VICM's charging does.
+
+## Switches
+
+- **The dummy in and out test read 1.0 fC either way.** Both phases were low at the start, so the operating point failed and the summing node began 4.3 mV below VICM, which swamped the count. With EN low closing every virtual-ground switch, the operating point holds every node at VICM.
+- **The budget asked for a dummy below the kit's minimum width** (0.136 um against a 0.30 um switch). The switch is sized to the minimum dummy instead: 0.34 um at a 0.87 ns fall, and 0.35 um once the fall was 2 ns (0.34 um left the dummy 6% over and 0.36 um 3.5% under).
+
+## OTA and CMFB
+
+- **The plain folded cascode reached only 47 to 58 dB.** The NMOS Early voltage is 1.3 to 3 V at about 0.25 V drain-source, so the folding nodes are too low in resistance. The NMOS cascodes are now gain-boosted.
+- **A one-transistor booster set the folding node at its own gate-source voltage**, 0.15 V at tt and near zero at fast_hot, where the gain fell to 34 dB. A PMOS-input differential booster referenced to a replica of the VBNC cascode now holds the folding nodes at 0.15 to 0.19 V.
+- **OTA1's phase-2 margin was 62 degrees.** With feedback near 1 and a light load the loop crossed at 19 to 22 MHz, near the booster and folding-node poles. The NMOS cascodes went to 10/1 um and one unit of compensation was added each way across the outputs, which gives 80 degrees at 11 MHz.
+- **Input offset sigma was 2.3 mV** with a 10 um2 pair and single sinks, because the weak-inversion sinks have nearly the pair's gm. A 20 um2 pair and stacked sources and sinks give 1.36 mV over 30 fixed seeds. A single 4 um sink was tried on the way, and its length mismatch to the VCMB diode moved CMC by -19 mV at slow_cold.
+
+## Benches and measurements
+
+- **The loop bench's .op outputs landed 55 mV from the transient.** Tying both OTA inputs to fixed levels multiplies a 10 uV tie error by the open-loop gain. Each tie now carries a DC servo from the outputs, which gives 0.003 mV.
+- **The loop bench read OTA1's unity-gain frequency as 2 kHz at slow_cold.** The 1 kH tie inductor resonates with the summing node near 3 kHz. The sweep now starts at 100 kHz and takes the last falling crossing.
+- **split.py rejected the first real record.** The driver kicks P1E about 45 mV above VDD just before the fall, and the script took the maximum as the high level. The resting level is now the median of the flat top.
+- **The Sheu-Hu tests passed a wrong formula**, because pytest's default absolute tolerance of 1e-12 swallows any femtocoulomb value in SI units. The tests compare in fC against an independent formula, and broken copies of the script (factor 2, sign, rising edge, dropped VL) fail them.
+- **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
+- **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
+- **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
