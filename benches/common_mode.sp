@@ -54,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10n $&t_stop $&t_en 250n
+tran 10n $&t_stop $&t_en 100n
 
 let phi1 = v(phi1_src)
 let vsrc = v(vocm_src)

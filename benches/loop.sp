@@ -196,9 +196,11 @@ ijb2n 0 ob2n dc 0 ac 0
 * TIES
 * Open (1e15 Ohm) during the transient and shorted after it. Each tie source is
 * its node's final transient value plus a DC servo term from the outputs
-* (summing node follows its own output by 0.5, CMC follows the output common
-* mode), because tying both OTA inputs to fixed levels leaves the outputs at
-* the mercy of the open-loop gain. The 1 kH inductor resonates with the summing
+* (summing nodes follow the differential output by +/-0.25, CMC follows the
+* output common mode), because tying both OTA inputs to fixed levels leaves the
+* outputs at the mercy of the open-loop gain. The summing-node servo is
+* differential only: one on each output also moved the input common mode, and
+* at slow_cold that loop latched with the pair cut off. The 1 kH inductor resonates with the summing
 * node near 3 kHz, so the loop sweeps start at 100 kHz, where the ties are open.
 .subckt tie node control1 control2 gain1=0.5 gain2=0
 vtie src servo1 dc 0
@@ -207,17 +209,17 @@ eservo2 servo2 0 control2 0 {gain2}
 rtie src mid 1e15
 ltie mid node 1k
 .ends tie
-xtsa1p sa1p a1p 0 tie
-xtsa1n sa1n a1n 0 tie
+xtsa1p sa1p a1p a1n tie gain1=0.25 gain2=-0.25
+xtsa1n sa1n a1n a1p tie gain1=0.25 gain2=-0.25
 xtca1 ca1 a1p a1n tie gain1=0.5 gain2=0.5
-xtsa2p sa2p a2p 0 tie
-xtsa2n sa2n a2n 0 tie
+xtsa2p sa2p a2p a2n tie gain1=0.25 gain2=-0.25
+xtsa2n sa2n a2n a2p tie gain1=0.25 gain2=-0.25
 xtca2 ca2 a2p a2n tie gain1=0.5 gain2=0.5
-xtsb1p sb1p b1p 0 tie
-xtsb1n sb1n b1n 0 tie
+xtsb1p sb1p b1p b1n tie gain1=0.25 gain2=-0.25
+xtsb1n sb1n b1n b1p tie gain1=0.25 gain2=-0.25
 xtcb1 cb1 b1p b1n tie gain1=0.5 gain2=0.5
-xtsb2p sb2p b2p 0 tie
-xtsb2n sb2n b2n 0 tie
+xtsb2p sb2p b2p b2n tie gain1=0.25 gain2=-0.25
+xtsb2n sb2n b2n b2p tie gain1=0.25 gain2=-0.25
 xtcb2 cb2 b2p b2n tie gain1=0.5 gain2=0.5
 
 * TRANSIENT REFERENCES
@@ -267,10 +269,11 @@ foreach node sa1p sa1n ca1 sa2p sa2n ca2 sb1p sb1n cb1 sb2p sb2n cb2 oa1p oa1n o
   let final = v($node)[length(v($node)) - 1]
   alter @vr{$node}[dc] = $&final
 end
-foreach tie sa1p:a1p sa1n:a1n sa2p:a2p sa2n:a2n sb1p:b1p sb1n:b1n sb2p:b2p sb2n:b2n
+foreach tie sa1p:a1p:a1n sa1n:a1n:a1p sa2p:a2p:a2n sa2n:a2n:a2p sb1p:b1p:b1n sb1n:b1n:b1p sb2p:b2p:b2n sb2n:b2n:b2p
   strslice node $tie 0 4
   strslice output $tie 5 3
-  let final = v($node)[length(v($node)) - 1] - 0.5*v($output)[length(v($output)) - 1]
+  strslice other $tie 9 3
+  let final = v($node)[length(v($node)) - 1] - 0.25*v($output)[length(v($output)) - 1] + 0.25*v($other)[length(v($other)) - 1]
   alter @v.xt{$node}.vtie[dc] = $&final
   alter @r.xt{$node}.rtie[resistance] = 1m
 end

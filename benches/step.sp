@@ -59,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10n $&t_stop $&t_base 250n
+tran 10n $&t_stop $&t_base 100n
 
 * SUPPLY CURRENT
 let t_from = t_base

@@ -57,6 +57,15 @@ def nor(a, b, y, size, note=""):
     device("nmos", size + "_n", y, b, "VSS", "")
 
 
+def schmitt(a, y):
+    device("pmos", "buf_p", "st_p", a, "VDD", "Schmitt trigger on the slow ready_b ramp")
+    device("pmos", "buf_p", y, a, "st_p", "")
+    device("nmos", "buf_n", "st_n", a, "VSS", "")
+    device("nmos", "buf_n", y, a, "st_n", "")
+    device("pmos", "buf_p", "VSS", y, "st_p", "hysteresis feedback")
+    device("nmos", "buf_n", "VDD", y, "st_n", "hysteresis feedback")
+
+
 # RESET RELEASE
 # The cell holds its EN-low state (virtual-ground switches closed, signal switches open,
 # outputs reset) after EN rises until VCMB has been up for about 8 us, so the switches
@@ -66,7 +75,7 @@ sheet.pmos("M1", "0.3u", "0.5u", "ready_b", "EN", "VDD", "VDD", "precharges read
 sheet.nmos("M2", "0.15u", "20u", "ready_b", "VCMB", "VSS", "VSS", "minimum W/L, about 20 nA once the bias is up")
 sheet.cmim("C1", "13u", "13u", "ready_b", "VSS", "250 fF, about 8 us to release, as long as VICM takes to charge CA and CB")
 count[0] = 2
-inverter("ready_b", "run", "buf")
+schmitt("ready_b", "run")
 inverter("run", "hold", "buf")
 inverter("run", "RST", "buf", "RST load 20 fF", "")
 inverter("hold", "RSTB", "buf", "RSTB load 20 fF", "")
