@@ -260,6 +260,9 @@ vrob2n rob2n 0 dc 0
 .save i(vja1p) i(vja1n) i(vja2p) i(vja2n) i(vjb1p) i(vjb1n) i(vjb2p) i(vjb2n)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 
 * SETTLE SWITCHED
 tran 10n $&t_stop 0 20n
@@ -295,8 +298,8 @@ end
 set op_distance_mv = "$&op_distance_mv"
 
 * LOOP GAINS
-* Each loop takes a voltage run and a current run. The A and B copies are
-* probed together because they share no signal node.
+* Each loop takes a voltage run and a current run, which scripts/loop_margin.py
+* combines. The A and B copies are probed together because they share no signal node.
 foreach ota 1 2
   alter @vja{$ota}p[acmag] = 0.5
   alter @vja{$ota}n[acmag] = 0.5
@@ -307,7 +310,11 @@ foreach ota 1 2
   ac dec 20 100k 1g
   let tva = -(v(oa{$ota}p) - v(oa{$ota}n))/(v(a{$ota}p) - v(a{$ota}n))
   let tvb = -(v(ob{$ota}p) - v(ob{$ota}n))/(v(b{$ota}p) - v(b{$ota}n))
-  set voltage_plot = $curplot
+  let tva_re = real(tva)
+  let tva_im = imag(tva)
+  let tvb_re = real(tvb)
+  let tvb_im = imag(tvb)
+  wrdata loop_v_ota{$ota}.dat tva_re tva_im tvb_re tvb_im
   alter @vja{$ota}p[acmag] = 0
   alter @vja{$ota}n[acmag] = 0
   alter @vjb{$ota}p[acmag] = 0
@@ -322,26 +329,16 @@ foreach ota 1 2
   ac dec 20 100k 1g
   let tia = 2/(i(vja{$ota}p) - i(vja{$ota}n)) - 1
   let tib = 2/(i(vjb{$ota}p) - i(vjb{$ota}n)) - 1
-  let ta = ({$voltage_plot}.tva*tia - 1)/({$voltage_plot}.tva + tia + 2)
-  let tb = ({$voltage_plot}.tvb*tib - 1)/({$voltage_plot}.tvb + tib + 2)
+  let tia_re = real(tia)
+  let tia_im = imag(tia)
+  let tib_re = real(tib)
+  let tib_im = imag(tib)
+  wrdata loop_i_ota{$ota}.dat tia_re tia_im tib_re tib_im
   alter @ija{$ota}p[acmag] = 0
   alter @ija{$ota}n[acmag] = 0
   alter @ijb{$ota}p[acmag] = 0
   alter @ijb{$ota}n[acmag] = 0
 
-  let tdb = db(ta)
-  let tph = 180/pi*cph(ta)
-  meas ac ugf_a when tdb=0 fall=last
-  meas ac ph_a find tph at=ugf_a
-  let tdb = db(tb)
-  let tph = 180/pi*cph(tb)
-  meas ac ugf_b when tdb=0 fall=last
-  meas ac ph_b find tph at=ugf_b
-  let ota{$ota}_pm_phase1 = 180 + ph_a
-  let ota{$ota}_pm_phase2 = 180 + ph_b
-  let ota{$ota}_ugf_phase1_mhz = ugf_a/1e6
-  let ota{$ota}_ugf_phase2_mhz = ugf_b/1e6
-  print ota{$ota}_pm_phase1 ota{$ota}_pm_phase2 ota{$ota}_ugf_phase1_mhz ota{$ota}_ugf_phase2_mhz
 end
 echo op_distance_mv = $op_distance_mv
 .endc

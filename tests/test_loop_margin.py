@@ -1,0 +1,67 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCRIPT = os.path.join(ROOT, "scripts", "loop_margin.py")
+
+
+def two_pole_crossing(gain, first_hz, second_hz):
+    """Closed form of |T| = 1 for gain / ((1 + jf/p1)(1 + jf/p2)), and its phase margin."""
+    a, b = 1 / first_hz ** 2, 1 / second_hz ** 2
+    square = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b * (gain ** 2 - 1))) / (2 * a * b)
+    crossing = math.sqrt(square)
+    return crossing, 180 - math.degrees(math.atan(crossing / first_hz) + math.atan(crossing / second_hz))
+
+
+def run(case):
+    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(HERE, "cases", "loop", case))
+    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+
+
+def figures(case):
+    done = run(case)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("name, gain, first, second", [
+    ("ota1_{}_phase1", 1e4, 100, 10e6),
+    ("ota1_{}_phase2", 2e4, 100, 20e6),
+    ("ota2_{}_phase1", 5e3, 200, 5e6),
+    ("ota2_{}_phase2", 1e4, 100, 3e6),
+])
+def test_known_two_pole_loops(name, gain, first, second):
+    result = figures("good")
+    crossing, margin = two_pole_crossing(gain, first, second)
+    assert result[name.format("ugf") + "_mhz"] == pytest.approx(crossing / 1e6, rel=5e-3)
+    assert result[name.format("pm")] == pytest.approx(margin, abs=0.3)
+
+
+def test_flipped_feedback_fails():
+    done = run("flipped")
+    assert done.returncode != 0
+    assert "not negative feedback" in done.stderr
+
+
+def test_garbled_record_fails():
+    done = run("garbled")
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_loop_without_crossing_fails():
+    done = run("no_crossing")
+    assert done.returncode != 0
+    assert "never falls through 0 dB" in done.stderr
+
+
+def test_missing_records_fail(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert "_pm_" not in done.stdout
