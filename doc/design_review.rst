@@ -38,12 +38,12 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - A dummy on the OTA input takes and returns its charge on the summing node and cancels nothing.
      - serious
      - Every dummy sits on the capacitor plate, sized from the plate-side budget.
-     - switch bench, ``dq_dummy_in_fc`` against ``dq_dummy_out_fc``.
+     - switch bench: the dummy's own charge ``q_dummy_fc`` against the plate-side share ``q_total_fc``, and the charge left on CA over two periods with the dummies in and out (``dq_dummy_in_fc``, project row at +/- 0.05 fC). Each plate has two switches whose shares nearly cancel, so the in and out figures are close (0.017 and 0.016 fC at tt).
    * - R6
      - The inverter fall time spreads 2.4 times between ss at low supply and hot and ff at high supply and cold.
      - serious
      - Early fall near 2 ns at tt, held within 1 to 4 ns at every corner and the driver's own extremes.
-     - switch bench rows on fall, skew and lag at the locked corners. The crossing runs (ss 1.14 V 125 C, ff 1.26 V -40 C, sf, fs) are not run yet.
+     - switch bench rows on fall, skew and lag at the locked corners. The driver's own bench ``benches/driver_edges.sp`` was run at the crossings with an earlier stand-in load (fall 1.3 to 3.2 ns, skew up to 0.207 ns at fs). The crossings with the final driver are not run yet.
    * - R7
      - OTA gain falling from 70 dB to 60 dB over the swing gives -65.7 dB THD from the OTAs alone.
      - serious
@@ -63,7 +63,7 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - Power-up and EN leave the summing nodes near VOCM, above the PMOS pair's range at slow_cold.
      - serious
      - EN low closes every virtual-ground switch and opens every signal switch.
-     - startup bench, summing-node common mode after EN rises (project row).
+     - cmfb bench, which runs the whole circuit from a supply ramp with EN low and prints the peak summing-node common mode after EN (project row, at most 300 mV). The startup bench prints bias current only.
    * - L1
      - A bias stuck at zero, or a common-mode loop at a rail, passes a settling row.
      - serious
@@ -117,5 +117,5 @@ Each finding below has a failing case worked by hand, the fix that the design ca
    * - Power-up with EN low
      - With EN low the OTA outputs are undefined. When EN rises and the common-mode loop lifts them to VOCM, CA couples the rise into the summing nodes.
      - serious
-     - In EN low, output-reset transmission gates hold both OTAs' outputs at VOCM. The step record starts from a supply ramp with EN low and no preset voltages.
-     - step bench (supply ramp, EN, no initial conditions), startup bench summing-node common mode.
+     - In EN low, output-reset transmission gates hold both OTAs' outputs at VOCM. The reset alone still let CMC start near 0 V, so the outputs rose to 0.93 V and the summing nodes to 0.44 V at tt. The CMFB is now reset too (CMC and its refresh capacitors to VCMB and VOCM), and the driver holds the EN-low state until the bias and VICM are up. The step record starts from a supply ramp with EN low and no preset voltages.
+     - step bench (supply ramp, EN, no initial conditions), cmfb bench ``sum_cm_peak_mv`` (195 mV at tt, project row at most 300 mV). Not run yet at slow_cold.

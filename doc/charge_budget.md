@@ -42,21 +42,21 @@ The switch bench follows the test circuit of Chen et al., Weak Inversion Charge 
 
 The fall rate U is 0.8 VDD over the measured 10-90% fall time of P1E. Charges are counted positive for electrons onto the plate.
 
-Run at tt through `signoff sim` with the driver schematic, at the end of the fourth phase 1 after EN, fall time 2.0 ns (U = 0.48 V/ns):
+Run at tt through `signoff sim` with the driver schematic, at the end of the fourth phase 1 after EN, fall time 1.99 ns (U = 0.48 V/ns):
 
 | part | plate side |
 |---|---|
-| Qa, measured | 0.120 fC |
+| Qa, measured | 0.137 fC |
 | Qa, Sheu-Hu | 0.127 fC |
 | Qc, overlap | 0.143 fC |
-| Qb, weak inversion | 0.004 fC |
-| total | 0.267 fC |
+| Qb, weak inversion | 0.002 fC |
+| total | 0.282 fC |
 
-The Sheu-Hu value is 6% over the measured early charge. The weak-inversion remainder is about 1.5% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
+The Sheu-Hu value is 7% under the measured early charge. The weak-inversion remainder is below 1% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
 
 ## Dummy width
 
-The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the fall rate. The bench measures it directly on a copy of the hold circuit whose switch is held off and whose dummy is driven by P1EB. At tt it takes 0.279 fC against the plate-side share of 0.267 fC, 4% over. The kit's minimum width is 0.15 um, so the dummy can't be narrowed. We size the switch to the dummy instead: 0.34u left the dummy 6% over and 0.36u left it 3.5% under at the 2 ns fall, so the switch is 0.35u.
+The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the fall rate. The bench measures it directly on a copy of the hold circuit whose switch is held off and whose dummy is driven by P1EB. At tt it takes 0.303 fC against the plate-side share of 0.282 fC, 7% over. Between runs with the same sizes and small changes elsewhere in the driver the two figures moved by up to 0.024 fC (0.267 to 0.283 fC for the share, 0.279 to 0.303 fC for the dummy), which is the bench's resolution today. The kit's minimum width is 0.15 um, so the dummy can't be narrowed. We size the switch to the dummy instead: 0.34u left the dummy 6% over and 0.36u left it 3.5% under at the 2 ns fall, so the switch is 0.35u.
 
 The plate-side share falls with the fall rate, while the dummy's charge does not. From the expressions with the tt device numbers of the 0.34u switch:
 
@@ -73,7 +73,7 @@ Over the 1 to 4 ns window that the driver holds, the mismatch between dummy and 
 
 Two copies of a C1 plate are switched to VICM in phase 2 and to a 45-unit capacitor, standing in for the summing node, in phase 1. One copy has its dummies driven and the other has their gates at VSS. We count the electrons into the 45-unit capacitor over two periods, between the same points of phase 1. The stand-in summing node has no OTA, so its level moves by the counted charge over CA, and the next transfer changes by C1/CA of that charge (about 4%).
 
-Without dummies the residual is small because each plate has two switches. The VICM switch leaves its plate-side share on the plate at the end of phase 2, and that share passes into CA in phase 1. The summing-node switch then leaves its own share on the plate when it opens, which takes the same charge back out of CA. The residual is the difference of the two shares, not their sum (0.016 fC at tt, against 0.27 fC for one share). The dummy-alone figure is therefore the direct check of the budget, and the in/out pair shows only what is left once the two shares and their dummies nearly cancel.
+Without dummies the residual is small because each plate has two switches. The VICM switch leaves its plate-side share on the plate at the end of phase 2, and that share passes into CA in phase 1. The summing-node switch then leaves its own share on the plate when it opens, which takes the same charge back out of CA. The residual is the difference of the two shares, not their sum (0.029 fC at tt, against 0.28 fC for one share). The dummy-alone figure is therefore the direct check of the budget, and the in/out pair shows only what is left once the two shares and their dummies nearly cancel.
 
 ## Results
 
@@ -81,19 +81,19 @@ Bench `switch`, run at tt through `signoff sim` with the driver cell and its gat
 
 | figure | tt |
 |---|---|
-| fall_ns | 2.00 |
+| fall_ns | 1.99 |
 | skew_ns | 0.03 |
-| lag_ns | 3.42 |
+| lag_ns | 3.41 |
 | vth_v | 0.486 |
-| q_total_fc | 0.267 |
-| q_early_fc | 0.120 |
+| q_total_fc | 0.282 |
+| q_early_fc | 0.137 |
 | q_sheu_hu_fc | 0.127 |
-| q_late_fc | 0.147 |
+| q_late_fc | 0.146 |
 | q_overlap_fc | 0.143 |
-| q_weak_fc | 0.004 |
-| q_dummy_fc | 0.279 |
-| dq_dummy_in_fc | -0.017 |
-| dq_dummy_out_fc | -0.016 |
-| peak_offset_ns | -0.04 |
+| q_weak_fc | 0.002 |
+| q_dummy_fc | 0.303 |
+| dq_dummy_in_fc | -0.009 |
+| dq_dummy_out_fc | -0.029 |
+| peak_offset_ns | -0.11 |
 
-With the dummies in, the charge left on CA over two periods is 0.017 fC, and without them 0.016 fC. Both are differences of two nearly equal shares, and the dummies cancel in pairs as the shares do, so the pair shows no gain from the dummies at this level. What it does show is that the residual stays under 0.05 fC either way. The earlier run at the first phase 1 after EN gave 0.007 fC with and 0.030 fC without, which tells how close these figures are to the bench's own resolution. The current peak comes 0.04 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate a little, so we split at the replica threshold and report the peak only as a cross-check. slow_cold and fast_hot have not been run with the final sizes.
+With the dummies in, the charge left on CA over two periods is 0.009 fC, and without them 0.029 fC. Both are differences of two nearly equal shares, and the dummies cancel in pairs as the shares do, so the pair is a weak test of the dummy, and an earlier run gave 0.017 fC against 0.016 fC. What it does show is that the residual stays well under 0.05 fC at tt. At fast_hot the count reads -0.094 fC with the dummies and -0.081 fC without. We take this for leakage of the off switches into the bench's stand-in summing node at 125 C, which has no OTA to hold it, but no run with every gate held off has confirmed it yet. The current peak comes 0.11 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate a little, so we split at the replica threshold and report the peak only as a cross-check. At slow_cold and fast_hot the switch bench gives a fall of 2.21 and 2.19 ns, a skew of -0.09 and -0.05 ns, and a lag of 3.27 and 3.74 ns.

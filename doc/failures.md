@@ -15,6 +15,8 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The outputs jumped to 0.93 V and the summing nodes to 0.44 V when EN rose.** The output reset held the outputs at VOCM, but CMC floated near 0 V through EN low, so the NMOS sinks were off when the bias came up and the CMFB took seven periods to pull the outputs back, with CA carrying the rise into the summing nodes. We now reset the CMFB with the outputs (CMC and the refresh capacitors to VCMB and VOCM), and the driver holds the whole EN-low state until VCMB has been up for several microseconds.
 - **A 0.45 us hold kicked the outputs down by 0.15 V.** It released CMC while VCMB still overshot by 20 mV. A 1 us hold left VICM at 0.05 V, because with every virtual-ground switch closed VICM charges CA and CB from its 0.5 uA branch. The hold is now about 6 us at tt, set by a minimum NMOS on VCMB discharging 250 fF, so it scales with the bias current as VICM's charging does.
 
+- **The step and cmfb records stopped on 'timestep too small' at the reset release**, at slow_cold with a 250 ns step limit and at fast_hot with 100 ns. The release node ramps down over microseconds, and the plain inverter that read it sat in its linear region while every phase gate behind it switched. A Schmitt trigger now reads the release node, and both records run at all three corners with a 100 ns limit.
+
 ## Switches
 
 - **The dummy in and out test read 1.0 fC either way.** Both phases were low at the start, so the operating point failed and the summing node began 4.3 mV below VICM, which swamped the count. With EN low closing every virtual-ground switch, the operating point holds every node at VICM.
@@ -30,9 +32,11 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Benches and measurements
 
 - **The loop bench's .op outputs landed 55 mV from the transient.** Tying both OTA inputs to fixed levels multiplies a 10 uV tie error by the open-loop gain. Each tie now carries a DC servo from the outputs, which gives 0.003 mV.
+- **The loop bench's operating point landed 482 mV from the transient at slow_cold.** Each summing-node tie followed its own output, which also moved the input common mode, and with the pair near the top of its input range that loop latched with the pair cut off. The summing-node servo is now differential only (0.001 mV at slow_cold).
 - **The loop bench read OTA1's unity-gain frequency as 2 kHz at slow_cold.** The 1 kH tie inductor resonates with the summing node near 3 kHz. The sweep now starts at 100 kHz and takes the last falling crossing.
 - **split.py rejected the first real record.** The driver kicks P1E about 45 mV above VDD just before the fall, and the script took the maximum as the high level. The resting level is now the median of the flat top.
 - **The Sheu-Hu tests passed a wrong formula**, because pytest's default absolute tolerance of 1e-12 swallows any femtocoulomb value in SI units. The tests compare in fC against an independent formula, and broken copies of the script (factor 2, sign, rising edge, dropped VL) fail them.
 - **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
 - **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
+- **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt. Both counts grow alike with and without dummies, which points to leakage of the off switches at 125 C into the bench's stand-in summing node, which has no OTA to hold it (a few picoamperes would do). That cause is not yet confirmed. The row is pending until the bench subtracts a copy with every gate held off.
 - **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
