@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 CLOCK_HZ = 200e3
 BRANCHES = {"c1": ("integ1", "xc1p"), "c5": ("integ1", "xc5p"), "ca": ("integ1", "xcap"),
             "c4": ("integ2", "xc4p"), "c6": ("integ2", "xc6p"), "cb": ("integ2", "xcbp")}
@@ -78,14 +80,7 @@ def figures(units):
 
 def main(argv):
     paths = argv[1:] or ["spice/integ1.spice", "spice/integ2.spice"]
-    try:
-        result = figures(read_units(paths))
-    except (OSError, PlanError) as error:
-        print(f"capacitor plan: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("capacitor plan", lambda: figures(read_units(paths)), (OSError, PlanError))
 
 
 if __name__ == "__main__":

@@ -68,14 +68,8 @@ def analyse(record):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "common_mode.dat")
-    try:
-        result = analyse(wrdata.read(path, COLUMNS))
-    except (wrdata.RecordError, SettleError) as error:
-        print(f"common-mode settling failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("common-mode settling", lambda: analyse(wrdata.read(path, COLUMNS)),
+                         (wrdata.RecordError, SettleError))
 
 
 if __name__ == "__main__":

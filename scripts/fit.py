@@ -119,14 +119,7 @@ def fit_record(path):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "step.dat")
-    try:
-        result = fit_record(path)
-    except FitError as error:
-        print(f"fit failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("fit", lambda: fit_record(path), FitError)
 
 
 if __name__ == "__main__":

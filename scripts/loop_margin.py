@@ -61,22 +61,20 @@ def read_loop(folder, ota):
     return voltage["frequency"], loops
 
 
+def margins(folder):
+    result = {}
+    for ota in (1, 2):
+        frequency, loops = read_loop(folder, ota)
+        for phase, loop in loops.items():
+            ugf, pm = margin(frequency, loop)
+            result[f"ota{ota}_pm_{phase}"] = pm
+            result[f"ota{ota}_ugf_{phase}_mhz"] = ugf / 1e6
+    return result
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    result = {}
-    try:
-        for ota in (1, 2):
-            frequency, loops = read_loop(folder, ota)
-            for phase, loop in loops.items():
-                ugf, pm = margin(frequency, loop)
-                result[f"ota{ota}_pm_{phase}"] = pm
-                result[f"ota{ota}_ugf_{phase}_mhz"] = ugf / 1e6
-    except (wrdata.RecordError, MarginError) as error:
-        print(f"loop margin failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("loop margin", lambda: margins(folder), (wrdata.RecordError, MarginError))
 
 
 if __name__ == "__main__":

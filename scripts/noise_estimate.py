@@ -117,27 +117,26 @@ def unit_capacitance(path):
     return float(np.mean(values))
 
 
+def run_estimate(folder):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise NoiseError("SIGNOFF_TEMP is not set")
+    units = capplan.read_units([os.path.join(root, "spice", name) for name in ("integ1.spice", "integ2.spice")])
+    record = wrdata.read(os.path.join(folder, "noise_ota.dat"), ("onoise", "gain"), scale="frequency")
+    unit_farad = unit_capacitance(os.path.join(folder, "noise_cap.dat"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    result = estimate(units, unit_farad, temperature, record)
+    resistor = wrdata.read(os.path.join(folder, "noise_resistor.dat"), ("rnoise", "rohm"),
+                           scale="frequency", min_rows=2)
+    result["resistor_noise_ratio"] = resistor_noise_ratio(resistor, temperature)
+    result["unit_cap_ff"] = 1e15 * unit_farad
+    return result
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    try:
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise NoiseError("SIGNOFF_TEMP is not set")
-        units = capplan.read_units([os.path.join(root, "spice", name) for name in ("integ1.spice", "integ2.spice")])
-        record = wrdata.read(os.path.join(folder, "noise_ota.dat"), ("onoise", "gain"), scale="frequency")
-        unit_farad = unit_capacitance(os.path.join(folder, "noise_cap.dat"))
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        result = estimate(units, unit_farad, temperature, record)
-        resistor = wrdata.read(os.path.join(folder, "noise_resistor.dat"), ("rnoise", "rohm"),
-                               scale="frequency", min_rows=2)
-        result["resistor_noise_ratio"] = resistor_noise_ratio(resistor, temperature)
-    except (OSError, ValueError, wrdata.RecordError, capplan.PlanError, NoiseError) as error:
-        print(f"noise estimate failed: {error}", file=sys.stderr)
-        return 1
-    result["unit_cap_ff"] = 1e15 * unit_farad
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.report("noise estimate", lambda: run_estimate(folder),
+                         (OSError, ValueError, wrdata.RecordError, capplan.PlanError, NoiseError))
 
 
 if __name__ == "__main__":

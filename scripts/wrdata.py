@@ -1,6 +1,7 @@
 """Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -42,3 +43,15 @@ def read(path, required, scale="time", min_rows=10):
     if missing:
         raise RecordError(f"{path}: missing columns {', '.join(missing)}")
     return record
+
+
+def report(label, compute, errors):
+    """Print the figures that compute returns as name = value, or the error; gives the exit code."""
+    try:
+        result = compute()
+    except errors as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
