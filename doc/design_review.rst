@@ -118,4 +118,4 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - With EN low the OTA outputs are undefined. When EN rises and the common-mode loop lifts them to VOCM, CA couples the rise into the summing nodes.
      - serious
      - In EN low, output-reset transmission gates hold both OTAs' outputs at VOCM. The reset alone still let CMC start near 0 V, so the outputs rose to 0.93 V and the summing nodes to 0.44 V at tt. The CMFB is now reset too (CMC and its refresh capacitors to VCMB and VOCM), and the driver holds the EN-low state until the bias and VICM are up. The step record starts from a supply ramp with EN low and no preset voltages.
-     - step bench (supply ramp, EN, no initial conditions), cmfb bench ``sum_cm_peak_mv`` (195 mV at tt, project row at most 300 mV). Not run yet at slow_cold.
+     - step bench (supply ramp, EN, no initial conditions), cmfb bench ``sum_cm_peak_mv`` (197, 213 and 251 mV at tt, slow_cold and fast_hot, project row at most 300 mV).

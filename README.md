@@ -48,36 +48,45 @@ The capacitor plan is C1 = C5 = 2, C4 = C6 = 4, CA = 45 and CB = 43 units of 6.5
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at tt (1.2 V, 27 C), from `signoff sim signoff/zarbiq.toml BENCH --corner tt` on the committed tree. Nothing here comes from a model or a layout yet.
+Every figure below is from the schematic with estimated wire loads, from the `signoff run signoff/zarbiq.toml` that `.ci/run` made on a clean clone on 2026-12-25. Nothing here comes from a model or a layout yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Supply current | 14.88 uA | at most 20 uA | step |
-| DC gain | -0.001 dB | 0 +/- 0.2 dB | step |
-| Gain at 2.0 kHz | -3.006 dB | -3.0 +/- 0.5 dB | step |
-| Natural frequency | 2001.4 Hz | 1920 to 2080 Hz | step |
-| Q | 0.707 | 0.66 to 0.76 | step |
-| Peak swing of v1, P and N side | 156.5 mV, 154.9 mV | at most 200 mV (project) | step |
-| Phase margin, OTA1 phase 1 and 2 | 89.2, 80.0 deg | at least 60 deg | loop |
-| Phase margin, OTA2 phase 1 and 2 | 87.6, 88.5 deg | at least 60 deg | loop |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 | 5.74, 11.0 MHz | at least 1 MHz (project) | loop |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 | 3.68, 3.07 MHz | at least 1 MHz (project) | loop |
-| Loop operating point from the transient | 0.002 mV | at most 5 mV (project) | loop |
-| Common-mode settling after a 50 mV VOCM step | 33.6 us | at most 100 us | cmfb |
-| Common-mode error, OTA1 and OTA2 | 0.29, 0.94 mV | +/- 20 mV | cmfb |
-| Summing-node common mode, peak after EN | 197 mV | at most 300 mV (project) | cmfb |
-| Bias start-up after a supply ramp, after EN | 0.13, 0.34 us | at most 50 us | startup |
-| Bias current over its working point, ramp and EN | 1.000, 1.000 | 0.95 to 1.05 | startup |
-| Output noise, 10 Hz to 2 kHz (estimate) | 119.6 uV | at most 300 uV | noise |
-| Early phase fall time | 1.99 ns | 1 to 4 ns (project) | switch |
-| Early pair skew | 0.03 ns | +/- 0.2 ns (project) | switch |
-| Late pair lag | 3.41 ns | at least 2 ns (project) | switch |
-| Turn-off charge on the plate, total and dummy | 0.282, 0.303 fC | none | switch |
-| Charge left on CA over two periods, dummies in | -0.009 fC | +/- 0.05 fC (project) | switch |
+| Figure | tt | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Supply current (uA) | 14.88 | 9.50 | **24.44** | at most 20 | step |
+| DC gain (dB) | -0.001 | 0.000 | -0.004 | 0 +/- 0.2 | step |
+| Gain at 2.0 kHz (dB) | -3.006 | -3.005 | -3.008 | -3.0 +/- 0.5 | step |
+| Natural frequency (Hz) | 2001.4 | | | 1920 to 2080, tt | step |
+| Q | 0.7068 | 0.7068 | 0.7067 | 0.66 to 0.76 | step |
+| Peak swing of v1, P side (mV) | 156.5 | 141.8 | 176.9 | at most 200 (project) | step |
+| Peak swing of v1, N side (mV) | 154.9 | 156.1 | 166.9 | at most 200 (project) | step |
+| Phase margin, OTA1 phase 1 (deg) | 89.2 | 102.2 | 85.8 | at least 60 | loop |
+| Phase margin, OTA1 phase 2 (deg) | 80.0 | 83.0 | 77.8 | at least 60 | loop |
+| Phase margin, OTA2 phase 1 (deg) | 87.6 | 88.8 | 87.0 | at least 60 | loop |
+| Phase margin, OTA2 phase 2 (deg) | 88.5 | 92.7 | 87.5 | at least 60 | loop |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 5.74, 11.0 | 7.95, 13.0 | 4.80, 9.07 | at least 1 (project) | loop |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 3.68, 3.07 | 4.46, 3.84 | 2.91, 2.45 | at least 1 (project) | loop |
+| Loop operating point from the transient (mV) | 0.002 | 0.001 | 0.080 | at most 5 (project) | loop |
+| Common-mode settling after a 50 mV VOCM step (us) | 33.6 | 33.6 | 33.6 | at most 100 | cmfb |
+| Common-mode error, OTA1 (mV) | 0.29 | -11.61 | 8.40 | +/- 20 | cmfb |
+| Common-mode error, OTA2 (mV) | 0.94 | -11.49 | 8.98 | +/- 20 | cmfb |
+| Summing-node common mode, peak after EN (mV) | 197 | 213 | 251 | at most 300 (project) | cmfb |
+| Bias start-up after a supply ramp (us) | 0.13 | 0.23 | 0.05 | at most 50 | startup |
+| Bias start-up after EN (us) | 0.34 | 0.52 | 0.17 | at most 50 | startup |
+| Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 119.6 | 91.6 | 187.2 | at most 300 | noise |
+| Bias resistor noise over its thermal noise | 1.003 | 1.004 | 1.002 | 0.9 to 1.1 (project) | noise |
+| Early phase fall time (ns) | 1.99 | 2.21 | 2.19 | 1 to 4 (project) | switch |
+| Early pair skew (ns) | 0.03 | -0.09 | -0.05 | +/- 0.2 (project) | switch |
+| Late pair lag (ns) | 3.41 | 3.27 | 3.74 | at least 2 (project) | switch |
+| Charge left on CA over two periods, dummies in (fC) | -0.009 | -0.013 | **-0.094** | +/- 0.05 (project) | switch |
+
+The two figures in bold miss their limits and stand in `signoff/pending`. The supply current rises 1.6 times from tt to fast_hot because the beta multiplier's current follows the mobility, and the OTAs mirror it. The fast_hot charge count takes in what we read as switch leakage into the bench's stand-in summing node. At tt the switch bench also gives a plate-side turn-off charge of 0.282 fC against 0.303 fC taken by the dummy (see `doc/charge_budget.md`).
+
+signoff notes that the step, cmfb and switch benches reach their first operating point only through ngspice's transient fallback. The step and cmfb records start from a supply of 0 V, where no operating point is defined, and the switch bench's stand-in summing nodes hang on 10 GOhm. Each record is taken well after that start.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration, with the OTA's thermal floor folded by sampling (fold factor 91 at tt). The offset, THD and model agreement rows need the real-number model and are pending.
 
-CPU time on one core of this machine, from the same runs (`/usr/bin/time` around `signoff sim`):
+CPU time on one core of this machine, from single-bench runs of `signoff sim` on the same tree, timed with `/usr/bin/time`. The whole `signoff run` took 391 s of wall time on 8 cores.
 
 | Bench | tt | slow_cold |
 |---|---|---|
