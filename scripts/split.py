@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 RECORD = "switch_turnoff.txt"
 DEVICE = "switch_device.txt"
 COLUMNS = ["time", "v(p1e)", "v(hold)", "v(vin)", "vhold#branch"]
@@ -56,32 +58,11 @@ def read_device(path):
 
 
 def read_record(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} is missing")
-    with open(path) as handle:
-        line = handle.readline()
-        while line.startswith("#"):
-            line = handle.readline()
-        header = line.split()
-        if header != COLUMNS:
-            raise RecordError(f"{path}: header {header} is not {COLUMNS}")
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if len(fields) != len(COLUMNS):
-                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
-    data = np.array(rows)
-    if len(data) < 10:
-        raise RecordError(f"{path}: only {len(data)} rows")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return data
+    try:
+        record = wrdata.read(path, COLUMNS[1:], header_exact=COLUMNS)
+    except wrdata.RecordError as error:
+        raise RecordError(str(error))
+    return np.column_stack([record[name] for name in COLUMNS])
 
 
 # SPLIT

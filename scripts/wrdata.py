@@ -10,15 +10,22 @@ class RecordError(Exception):
     pass
 
 
-def read(path, required, scale="time", min_rows=10):
+def read(path, required, scale="time", min_rows=10, header_exact=None):
+    """Columns by name. Lines starting with # are skipped. With header_exact the header must be
+    exactly that list, so a record whose columns were written in another order is refused."""
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
     with open(path) as handle:
-        header = handle.readline().split()
+        line = handle.readline()
+        while line.startswith("#"):
+            line = handle.readline()
+        header = line.split()
+        if header_exact is not None and header != list(header_exact):
+            raise RecordError(f"{path}: header {header} is not {list(header_exact)}")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
-            if not fields:
+            if not fields or fields[0].startswith("#"):
                 continue
             if len(fields) != len(header):
                 raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")

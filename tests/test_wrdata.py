@@ -40,3 +40,11 @@ def test_short_line_fails(tmp_path):
     rows[5] = "4"
     with pytest.raises(wrdata.RecordError, match="1 fields"):
         wrdata.read(write(tmp_path, rows), ("a",))
+
+
+def test_exact_header_refuses_another_order(tmp_path):
+    rows = ["# a comment line", " time b a"] + [f"{t} 1 2" for t in range(12)]
+    path = write(tmp_path, rows)
+    assert wrdata.read(path, ("a", "b"))["a"][0] == 2
+    with pytest.raises(wrdata.RecordError, match="header"):
+        wrdata.read(path, ("a", "b"), header_exact=("time", "a", "b"))
