@@ -24,7 +24,6 @@
 .param t_step={t_base + 10*period + 1.25u}
 .param t_stop={t_base + 110*period + 1u}
 .csparam period={period}
-.csparam vocm_level={vocm_level}
 .csparam t_base={t_base}
 .csparam t_stop={t_stop}
 
