@@ -173,16 +173,12 @@ def split(data, device):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    try:
+
+    def compute():
         device = read_device(os.path.join(folder, DEVICE))
-        data = read_record(os.path.join(folder, RECORD))
-        figures = split(data, device)
-    except RecordError as error:
-        print(f"split: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return split(read_record(os.path.join(folder, RECORD)), device)
+
+    return wrdata.report("split", compute, RecordError)
 
 
 if __name__ == "__main__":
