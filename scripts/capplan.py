@@ -64,7 +64,13 @@ def poles(units):
     return np.roots([1 + k6, k4 * k5 - k6 - 2, 1])
 
 
+def swing_ratio_at(units, frequency):
+    """Amplitude of v1 over that of v2 at one frequency."""
+    return float(np.abs(first_response(units, frequency) / output_response(units, frequency)))
+
+
 def figures(units):
+    passband = np.linspace(10.0, 2000.0, 400)
     s_poles = np.log(poles(units).astype(complex)) * CLOCK_HZ
     omega = math.sqrt(abs((s_poles[0] * s_poles[1]).real))
     grid = np.linspace(1.0, CLOCK_HZ / 2, 20000)
@@ -75,6 +81,9 @@ def figures(units):
         "q": omega / (-(s_poles[0] + s_poles[1]).real),
         "swing_ratio": float(np.max(np.abs(first_response(units, grid)))
                              / np.max(np.abs(output_response(units, grid)))),
+        "swing_ratio_1k": swing_ratio_at(units, 1000.0),
+        "swing_ratio_passband": float(np.max(np.abs(first_response(units, passband)
+                                                     / output_response(units, passband)))),
     }
 
 

@@ -1,16 +1,18 @@
 * First integrator: OTA1 with its CMFB, CA in feedback, C1 from the input, C5 from v2
-.subckt integ1 VDD VSS INP INN V1P V1N V2P V2N VOCM VICM VBP VBPC VBNC VCMB
-+ P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB
+.subckt integ1 VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM
++ VBP VBPC VBNC VCMB P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB
 
 * AMPLIFIER
-* OUTP - OUTN = A (INP - INN), so the P-side summing node is the inverting input
-xota VDD VSS SUMN SUMP V1P V1N CMC VBP VBPC VBNC ota
+* OUTP - OUTN = A (INP - INN), so the P-side summing node is the inverting input.
+* The OTA output (OAP, OAN) and the network it drives (V1P, V1N) are separate pins,
+* joined by the level above, so a bench can break the loop between them.
+xota VDD VSS SUMN SUMP OAP OAN CMC VBP VBPC VBNC ota
 xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
 
 * INTEGRATING CAPACITORS
-* 45 units of 6.5 x 6.5 um (about 64 fF each); top plate on the summing node
-xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=45
-xcan SUMN V1N cap_cmim w=6.5u l=6.5u m=45
+* 54 units of 6.5 x 6.5 um (about 64 fF each); top plate on the summing node
+xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=54
+xcan SUMN V1N cap_cmim w=6.5u l=6.5u m=54
 
 * INPUT BRANCH C1
 * The input is crossed (INN feeds the P side) so the filter is non-inverting at DC

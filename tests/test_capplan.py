@@ -26,6 +26,24 @@ def test_first_integrator_swing_stays_near_output():
     assert result["swing_ratio"] <= 1.1
 
 
+def test_first_integrator_below_output_at_thd_frequency():
+    result = capplan.figures(capplan.read_units(NETLISTS))
+    assert result["swing_ratio_1k"] <= 1.0
+
+
+def test_first_integrator_inside_ota_range_over_passband():
+    # 0.8 Vpp differential output is 0.2 V per side; the OTA is tested over +/-0.22 V
+    result = capplan.figures(capplan.read_units(NETLISTS))
+    assert result["swing_ratio_passband"] <= 0.22 / 0.2
+
+
+def test_equal_coupling_and_damping_swing_first_integrator_past_output_at_1k():
+    units = {"c1": 2, "c5": 2, "ca": 45, "c4": 4, "c6": 4, "cb": 43}
+    figures = capplan.figures(units)
+    assert figures["swing_ratio_1k"] == pytest.approx(1.061, abs=0.002)
+    assert figures["swing_ratio_passband"] == pytest.approx(1.224, abs=0.002)
+
+
 def test_unequal_input_and_feedback_branches_move_dc_gain():
     units = {"c1": 1, "c5": 3, "ca": 45, "c4": 4, "c6": 4, "cb": 43}
     assert capplan.figures(units)["dc_gain_db"] == pytest.approx(-9.542, abs=0.01)
