@@ -48,7 +48,7 @@ xdut vdd 0 en phi1 phi2 vocm inp inn outp outn zarbiq
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save phi1_src vocm_src vocm outp outn xdut.v1p xdut.v1n xdut.xinteg1.sump xdut.xinteg1.sumn xdut.xinteg2.sump xdut.xinteg2.sumn
+.save phi1_src vocm_src vocm outp outn xdut.v1p xdut.v1n xdut.s1p xdut.s1n xdut.s2p xdut.s2n
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,8 +61,8 @@ let vsrc = v(vocm_src)
 let vref = v(vocm)
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(outp) + v(outn))/2
-let sum1 = (v(xdut.xinteg1.sump) + v(xdut.xinteg1.sumn))/2
-let sum2 = (v(xdut.xinteg2.sump) + v(xdut.xinteg2.sumn))/2
+let sum1 = (v(xdut.s1p) + v(xdut.s1n))/2
+let sum2 = (v(xdut.s2p) + v(xdut.s2n))/2
 wrdata common_mode.dat phi1 vsrc vref cm1 cm2 sum1 sum2
 .endc
 .end

@@ -2,174 +2,68 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include build/xschem/bias.spice
+.include build/xschem/driver.spice
 .include build/xschem/ota.spice
 .include build/xschem/cmfb.spice
 .include build/xschem/tgate.spice
 .include build/xschem/vgswitch.spice
+.include spice/integ1.spice
+.include spice/integ2.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 .param vocm_level=0.5
 .param vicm_level=0.2
+.param t_en=0.5u
 .param period=5u
 .param t_stop={20*period + 2.3u}
 .csparam t_stop={t_stop}
 
-* INTEGRATOR NETWORKS
-* Copies of the first and second integrators with each OTA output brought out
-* (OAP, OAN) apart from the network it drives (V1P, V1N or V2P, V2N), so a
-* probe can be placed between them. Summing nodes and CMC are pins for the ties.
-.subckt half1 VDD VSS INP INN OAP OAN V1P V1N V2P V2N VOCM VICM VBP VBPC VBNC VCMB
-+ P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB SUMP SUMN CMC
-xota VDD VSS SUMN SUMP OAP OAN CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V1P V1N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
-xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=45
-xcan SUMN V1N cap_cmim w=6.5u l=6.5u m=45
-xc1p C1PB C1PA cap_cmim w=6.5u l=6.5u m=2
-xc1n C1NB C1NA cap_cmim w=6.5u l=6.5u m=2
-xs1pi C1PA INN P1L P1LB VDD VSS tgate
-xs1ni C1NA INP P1L P1LB VDD VSS tgate
-xs1pr C1PA VOCM P2L P2LB VDD VSS tgate
-xs1nr C1NA VOCM P2L P2LB VDD VSS tgate
-xg1ps C1PB SUMP P1E P1EB VSS vgswitch
-xg1ns C1NB SUMN P1E P1EB VSS vgswitch
-xg1pr C1PB VICM P2E P2EB VSS vgswitch
-xg1nr C1NB VICM P2E P2EB VSS vgswitch
-xc5p C5PB C5PA cap_cmim w=6.5u l=6.5u m=2
-xc5n C5NB C5NA cap_cmim w=6.5u l=6.5u m=2
-xs5pi C5PA V2P P1L P1LB VDD VSS tgate
-xs5ni C5NA V2N P1L P1LB VDD VSS tgate
-xs5pr C5PA VOCM P2L P2LB VDD VSS tgate
-xs5nr C5NA VOCM P2L P2LB VDD VSS tgate
-xg5ps C5PB SUMP P1E P1EB VSS vgswitch
-xg5ns C5NB SUMN P1E P1EB VSS vgswitch
-xg5pr C5PB VICM P2E P2EB VSS vgswitch
-xg5nr C5NB VICM P2E P2EB VSS vgswitch
-xrstp V1P VOCM RST RSTB VDD VSS tgate
-xrstn V1N VOCM RST RSTB VDD VSS tgate
-xwsp SUMP VSS cparasitic c=12f
-xwsn SUMN VSS cparasitic c=12f
-xwop V1P VSS cparasitic c=25f
-xwon V1N VSS cparasitic c=25f
-xw1pa C1PA VSS cparasitic c=5f
-xw1na C1NA VSS cparasitic c=5f
-xw1pb C1PB VSS cparasitic c=3f
-xw1nb C1NB VSS cparasitic c=3f
-xw5pa C5PA VSS cparasitic c=5f
-xw5na C5NA VSS cparasitic c=5f
-xw5pb C5PB VSS cparasitic c=3f
-xw5nb C5NB VSS cparasitic c=3f
-.ends half1
-
-.subckt half2 VDD VSS V1P V1N OAP OAN V2P V2N VOCM VICM VBP VBPC VBNC VCMB
-+ P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB SUMP SUMN CMC
-xota VDD VSS SUMN SUMP OAP OAN CMC VBP VBPC VBNC ota
-xcmfb VDD VSS V2P V2N CMC VOCM VCMB P1L P1LB P2L P2LB RST RSTB cmfb
-xcbp SUMP V2P cap_cmim w=6.5u l=6.5u m=43
-xcbn SUMN V2N cap_cmim w=6.5u l=6.5u m=43
-xc4p C4PB C4PA cap_cmim w=6.5u l=6.5u m=4
-xc4n C4NB C4NA cap_cmim w=6.5u l=6.5u m=4
-xs4pi C4PA V1P P1L P1LB VDD VSS tgate
-xs4ni C4NA V1N P1L P1LB VDD VSS tgate
-xs4pr C4PA VOCM P2L P2LB VDD VSS tgate
-xs4nr C4NA VOCM P2L P2LB VDD VSS tgate
-xg4pr C4PB VICM P1E P1EB VSS vgswitch
-xg4nr C4NB VICM P1E P1EB VSS vgswitch
-xg4ps C4PB SUMP P2E P2EB VSS vgswitch
-xg4ns C4NB SUMN P2E P2EB VSS vgswitch
-xc6p C6PB C6PA cap_cmim w=6.5u l=6.5u m=4
-xc6n C6NB C6NA cap_cmim w=6.5u l=6.5u m=4
-xs6pi C6PA V2P P2L P2LB VDD VSS tgate
-xs6ni C6NA V2N P2L P2LB VDD VSS tgate
-xs6pr C6PA VOCM P1L P1LB VDD VSS tgate
-xs6nr C6NA VOCM P1L P1LB VDD VSS tgate
-xg6ps C6PB SUMP P2E P2EB VSS vgswitch
-xg6ns C6NB SUMN P2E P2EB VSS vgswitch
-xg6pr C6PB VICM P1E P1EB VSS vgswitch
-xg6nr C6NB VICM P1E P1EB VSS vgswitch
-xrstp V2P VOCM RST RSTB VDD VSS tgate
-xrstn V2N VOCM RST RSTB VDD VSS tgate
-xwsp SUMP VSS cparasitic c=12f
-xwsn SUMN VSS cparasitic c=12f
-xwop V2P VSS cparasitic c=40f
-xwon V2N VSS cparasitic c=40f
-xw4pa C4PA VSS cparasitic c=8f
-xw4na C4NA VSS cparasitic c=8f
-xw4pb C4PB VSS cparasitic c=3f
-xw4nb C4NB VSS cparasitic c=3f
-xw6pa C6PA VSS cparasitic c=8f
-xw6na C6NA VSS cparasitic c=8f
-xw6pb C6PB VSS cparasitic c=3f
-xw6nb C6NB VSS cparasitic c=3f
-.ends half2
-
-* SUPPLY
+* SUPPLY AND ENABLE
+* EN is low at the start of the transient and high for the held operating point
 vsup vdd 0 {vdd}
+ven en_src 0 dc {vdd} pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
+ren en_src en 1k
 
-* REFERENCE DIODES
-* Bench-only 0.5 uA sources stand in for the bias cell.
-xrbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-ibp vbp 0 0.5u
-xrbpc vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-ibpc vbpc 0 0.5u
-xrbnc vbnc vbnc 0 0 sg13_lv_nmos w=0.25u l=2u ng=1 m=1
-ibnc vdd vbnc 0.5u
-xrcmb vcmb vcmb 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-icmb vdd vcmb 0.5u
+* CLOCK
+* PHI1 is high from t = 0 and the run stops 2.3 us into phase 1, so each source's
+* DC value is its held level. Copy B's driver takes the two phases crossed, so B is
+* held in phase 2.
+vphi1 phi1_src 0 pulse({vdd} 0 2.35u 2n 2n 2.648u {period})
+vphi2 phi2_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.348u {period})
+rphi1a phi1_src phi1a 1k
+rphi2a phi2_src phi2a 1k
+rphi1b phi2_src phi1b 1k
+rphi2b phi1_src phi2b 1k
 
-* VICM, VOCM AND INPUTS
-* One set for each copy, so the A and B copies share only supplies, reference
-* diodes and phase lines.
-vicma vicma_src 0 {vicm_level}
-ricma vicma_src vicma 1k
-xdecapa vicma 0 cap_cmim w=20u l=20u m=1
+* REFERENCES AND INPUTS
+* Each copy has its own bias cell and driver, so each VICM carries one biquad's switches
 vocma vocma_src 0 {vocm_level}
 rocma vocma_src vocma 10k
 rinpa vocma_src inpa 1k
 rinna vocma_src inna 1k
-vicmb vicmb_src 0 {vicm_level}
-ricmb vicmb_src vicmb 1k
-xdecapb vicmb 0 cap_cmim w=20u l=20u m=1
 vocmb vocmb_src 0 {vocm_level}
 rocmb vocmb_src vocmb 10k
 rinpb vocmb_src inpb 1k
 rinnb vocmb_src innb 1k
 
-* PHASES
-* Phase 1 starts at t = 0 and the run stops 2.3 us into phase 1, so each
-* source's DC value is its held level. The B copy has the phases swapped and
-* is held in phase 2.
-vp1e p1e_src 0 pulse({vdd} 0 2.35u 2n 2n 2.646u {period})
-vp1eb p1eb_src 0 pulse(0 {vdd} 2.35u 2n 2n 2.646u {period})
-vp1l p1l_src 0 pulse({vdd} 0 2.355u 2n 2n 2.641u {period})
-vp1lb p1lb_src 0 pulse(0 {vdd} 2.355u 2n 2n 2.641u {period})
-vp2e p2e_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.348u {period})
-vp2eb p2eb_src 0 pulse({vdd} 0 2.5u 2n 2n 2.348u {period})
-vp2l p2l_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.353u {period})
-vp2lb p2lb_src 0 pulse({vdd} 0 2.5u 2n 2n 2.353u {period})
-rp1e p1e_src p1e 1k
-rp1eb p1eb_src p1eb 1k
-rp1l p1l_src p1l 1k
-rp1lb p1lb_src p1lb 1k
-rp2e p2e_src p2e 1k
-rp2eb p2eb_src p2eb 1k
-rp2l p2l_src p2l 1k
-rp2lb p2lb_src p2lb 1k
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-
 * HELD IN PHASE 1
-xa1 vdd 0 inpa inna oa1p oa1n a1p a1n a2p a2n vocma vicma vbp vbpc vbnc vcmb
-+ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb sa1p sa1n ca1 half1
-xa2 vdd 0 a1p a1n oa2p oa2n a2p a2n vocma vicma vbp vbpc vbnc vcmb
-+ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb sa2p sa2n ca2 half2
+xbiasa vdd 0 en vbpa vbpca vbnca vcmba vicma bias
+xdrva vdd 0 en vcmba phi1a phi2a p1ea p1eba p1la p1lba p2ea p2eba p2la p2lba rsta rstba driver
+xa1 vdd 0 inpa inna oa1p oa1n a1p a1n a2p a2n sa1p sa1n ca1 vocma vicma vbpa vbpca vbnca vcmba
++ p1ea p1eba p1la p1lba p2ea p2eba p2la p2lba rsta rstba integ1
+xa2 vdd 0 a1p a1n oa2p oa2n a2p a2n sa2p sa2n ca2 vocma vicma vbpa vbpca vbnca vcmba
++ p1ea p1eba p1la p1lba p2ea p2eba p2la p2lba rsta rstba integ2
 cloadap a2p 0 1p
 cloadan a2n 0 1p
 
 * HELD IN PHASE 2
-xb1 vdd 0 inpb innb ob1p ob1n b1p b1n b2p b2n vocmb vicmb vbp vbpc vbnc vcmb
-+ p2e p2eb p2l p2lb p1e p1eb p1l p1lb rst rstb sb1p sb1n cb1 half1
-xb2 vdd 0 b1p b1n ob2p ob2n b2p b2n vocmb vicmb vbp vbpc vbnc vcmb
-+ p2e p2eb p2l p2lb p1e p1eb p1l p1lb rst rstb sb2p sb2n cb2 half2
+xbiasb vdd 0 en vbpb vbpcb vbncb vcmbb vicmb bias
+xdrvb vdd 0 en vcmbb phi1b phi2b p1eb_ p1ebb p1lb_ p1lbb p2eb_ p2ebb p2lb_ p2lbb rstb_ rstbb driver
+xb1 vdd 0 inpb innb ob1p ob1n b1p b1n b2p b2n sb1p sb1n cb1 vocmb vicmb vbpb vbpcb vbncb vcmbb
++ p1eb_ p1ebb p1lb_ p1lbb p2eb_ p2ebb p2lb_ p2lbb rstb_ rstbb integ1
+xb2 vdd 0 b1p b1n ob2p ob2n b2p b2n sb2p sb2n cb2 vocmb vicmb vbpb vbpcb vbncb vcmbb
++ p1eb_ p1ebb p1lb_ p1lbb p2eb_ p2ebb p2lb_ p2lbb rstb_ rstbb integ2
 cloadbp b2p 0 1p
 cloadbn b2n 0 1p
 
