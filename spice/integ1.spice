@@ -44,20 +44,4 @@ xg5nr C5NB VICM P2E P2EB VSS vgswitch
 xrstp V1P VOCM RST RSTB VDD VSS tgate
 xrstn V1N VOCM RST RSTB VDD VSS tgate
 
-* WIRE LOADS
-* summing node: two plates' routing and the OTA gate lead, about 60 um of Metal2
-xwsp SUMP VSS cparasitic c=12f
-xwsn SUMN VSS cparasitic c=12f
-* output: CA bottom plate over the array, the CMFB and the route to integ2
-xwop V1P VSS cparasitic c=25f
-xwon V1N VSS cparasitic c=25f
-* switched plates: bottom plate to substrate (about 1 fF a unit) and the switch leads
-xw1pa C1PA VSS cparasitic c=5f
-xw1na C1NA VSS cparasitic c=5f
-xw1pb C1PB VSS cparasitic c=3f
-xw1nb C1NB VSS cparasitic c=3f
-xw5pa C5PA VSS cparasitic c=5f
-xw5na C5NA VSS cparasitic c=5f
-xw5pb C5PB VSS cparasitic c=3f
-xw5nb C5NB VSS cparasitic c=3f
 .ends integ1

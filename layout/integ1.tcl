@@ -1,0 +1,698 @@
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ1.tcl
+
+# DEVICE TABLE
+# name type w l drain gate source bulk; w in um is the whole device, split evenly over the
+# places it takes in the rows below
+set device_table {
+    MT      p 14   2    TAIL  VBP   VDD   VDD
+    MPS1B   p 10   2    TN    VBP   VDD   VDD
+    MPS2B   p 10   2    TP    VBP   VDD   VDD
+    MPS1    p 10   2    YN    VBP   TN    VDD
+    MPS2    p 10   2    YP    VBP   TP    VDD
+    M1      p 20   1    XN    SUMN  TAIL  TAIL
+    M2      p 20   1    XP    SUMP  TAIL  TAIL
+    MPC1    p 12   2    OAN   VBPC  YN    VDD
+    MPC2    p 12   2    OAP   VBPC  YP    VDD
+    MNC1    n 10   1    OAN   GN    XN    VSS
+    MNC2    n 10   1    OAP   GP    XP    VSS
+    MS1     n 7.3  2    XN    CMC   SN    VSS
+    MS1B    n 7.3  2    SN    CMC   VSS   VSS
+    MS2     n 7.3  2    XP    CMC   SP    VSS
+    MS2B    n 7.3  2    SP    CMC   VSS   VSS
+    MRC     n 2.5  1    VDD   VBNC  XREF  VSS
+    MRS     n 0.9  4    XREF  CMC   VSS   VSS
+    MBT1    p 1    2    BTN   VBP   VDD   VDD
+    MBA1    p 1    2    GN    XN    BTN   BTN
+    MBR1    p 1    2    BDN   XREF  BTN   BTN
+    MBO1    n 0.5  4    GN    BDN   VSS   VSS
+    MBD1    n 0.5  4    BDN   BDN   VSS   VSS
+    MBT2    p 1    2    BTP   VBP   VDD   VDD
+    MBA2    p 1    2    GP    XP    BTP   BTP
+    MBR2    p 1    2    BDP   XREF  BTP   BTP
+    MBO2    n 0.5  4    GP    BDP   VSS   VSS
+    MBD2    n 0.5  4    BDP   BDP   VSS   VSS
+
+    CMN1    n 0.3  0.13 BOTP  P1L   VOCM  VSS
+    CMP1    p 0.6  0.13 BOTP  P1LB  VOCM  VDD
+    CMN2    n 0.3  0.13 TOPP  P1L   VCMB  VSS
+    CMP2    p 0.6  0.13 TOPP  P1LB  VCMB  VDD
+    CMN3    n 0.3  0.13 BOTN  P1L   VOCM  VSS
+    CMP3    p 0.6  0.13 BOTN  P1LB  VOCM  VDD
+    CMN4    n 0.3  0.13 TOPN  P1L   VCMB  VSS
+    CMP4    p 0.6  0.13 TOPN  P1LB  VCMB  VDD
+    CMN5    n 0.3  0.13 BOTP  P2L   V1P   VSS
+    CMP5    p 0.6  0.13 BOTP  P2LB  V1P   VDD
+    CMN6    n 0.3  0.13 TOPP  P2L   CMC   VSS
+    CMP6    p 0.6  0.13 TOPP  P2LB  CMC   VDD
+    CMN7    n 0.3  0.13 BOTN  P2L   V1N   VSS
+    CMP7    p 0.6  0.13 BOTN  P2LB  V1N   VDD
+    CMN8    n 0.3  0.13 TOPN  P2L   CMC   VSS
+    CMP8    p 0.6  0.13 TOPN  P2LB  CMC   VDD
+    CMN9    n 0.3  0.13 CMC   RST   VCMB  VSS
+    CMN10   n 0.3  0.13 TOPP  RST   VCMB  VSS
+    CMN11   n 0.3  0.13 TOPN  RST   VCMB  VSS
+    CMN12   n 0.3  0.13 BOTP  RST   VOCM  VSS
+    CMP12   p 0.6  0.13 BOTP  RSTB  VOCM  VDD
+    CMN13   n 0.3  0.13 BOTN  RST   VOCM  VSS
+    CMP13   p 0.6  0.13 BOTN  RSTB  VOCM  VDD
+
+    S1PIN   n 0.3  0.13 C1PA  P1L   INN   VSS
+    S1PIP   p 1.2  0.13 INN   P1LB  C1PA  VDD
+    S1NIN   n 0.3  0.13 C1NA  P1L   INP   VSS
+    S1NIP   p 1.2  0.13 INP   P1LB  C1NA  VDD
+    S1PRN   n 0.3  0.13 C1PA  P2L   VOCM  VSS
+    S1PRP   p 1.2  0.13 VOCM  P2LB  C1PA  VDD
+    S1NRN   n 0.3  0.13 C1NA  P2L   VOCM  VSS
+    S1NRP   p 1.2  0.13 VOCM  P2LB  C1NA  VDD
+    S5PIN   n 0.3  0.13 C5PA  P1L   V2P   VSS
+    S5PIP   p 1.2  0.13 V2P   P1LB  C5PA  VDD
+    S5NIN   n 0.3  0.13 C5NA  P1L   V2N   VSS
+    S5NIP   p 1.2  0.13 V2N   P1LB  C5NA  VDD
+    S5PRN   n 0.3  0.13 C5PA  P2L   VOCM  VSS
+    S5PRP   p 1.2  0.13 VOCM  P2LB  C5PA  VDD
+    S5NRN   n 0.3  0.13 C5NA  P2L   VOCM  VSS
+    S5NRP   p 1.2  0.13 VOCM  P2LB  C5NA  VDD
+    RSTPN   n 0.3  0.13 V1P   RST   VOCM  VSS
+    RSTPP   p 1.2  0.13 VOCM  RSTB  V1P   VDD
+    RSTNN   n 0.3  0.13 V1N   RST   VOCM  VSS
+    RSTNP   p 1.2  0.13 VOCM  RSTB  V1N   VDD
+
+    G1PS    n 0.35 0.13 C1PB  P1E   SUMP  VSS
+    G1PSD   n 0.15 0.13 C1PB  P1EB  C1PB  VSS
+    G1NS    n 0.35 0.13 C1NB  P1E   SUMN  VSS
+    G1NSD   n 0.15 0.13 C1NB  P1EB  C1NB  VSS
+    G1PR    n 0.35 0.13 C1PB  P2E   VICM  VSS
+    G1PRD   n 0.15 0.13 C1PB  P2EB  C1PB  VSS
+    G1NR    n 0.35 0.13 C1NB  P2E   VICM  VSS
+    G1NRD   n 0.15 0.13 C1NB  P2EB  C1NB  VSS
+    G5PS    n 0.35 0.13 C5PB  P1E   SUMP  VSS
+    G5PSD   n 0.15 0.13 C5PB  P1EB  C5PB  VSS
+    G5NS    n 0.35 0.13 C5NB  P1E   SUMN  VSS
+    G5NSD   n 0.15 0.13 C5NB  P1EB  C5NB  VSS
+    G5PR    n 0.35 0.13 C5PB  P2E   VICM  VSS
+    G5PRD   n 0.15 0.13 C5PB  P2EB  C5PB  VSS
+    G5NR    n 0.35 0.13 C5NB  P2E   VICM  VSS
+    G5NRD   n 0.15 0.13 C5NB  P2EB  C5NB  VSS
+}
+
+# CAPACITORS
+# unit 6.5 x 6.5 um cap_cmim; name top bottom
+set unit_cap 6.5
+set single_caps {
+    CC1  OAP  OAN
+    CC2  OAN  OAP
+    CSP  CMC  V1P
+    CSN  CMC  V1N
+    CRP  TOPP BOTP
+    CRN  TOPN BOTN
+}
+# integrating array: columns left to right, each CA column one net pair (9 units); the centre
+# column holds C1 and C5 of both sides, placed symmetrically about its middle unit
+set array_rows 9
+set ca_columns {CAP CAN CAP CAN CAP CAN - CAN CAP CAN CAP CAN CAP}
+set ca_nets {CAP {SUMP V1P} CAN {SUMN V1N}}
+set centre_column {C1P C1N C5P C5N DUMMY C5N C5P C1N C1P}
+set centre_nets {C1P {C1PB C1PA} C1N {C1NB C1NA} C5P {C5PB C5PA} C5N {C5NB C5NA} DUMMY {VSS VSS}}
+
+# ROWS
+# bottom to top; D:NAME is a dummy shaped like NAME with every terminal on the row's dummy net,
+# T is a tap to the row's well or substrate, | starts a new well
+set rows {
+    {n VSS {T G1PS G1PSD G1NS G1NSD G1PR G1PRD G1NR G1NRD T G5PS G5PSD G5NS G5NSD G5PR G5PRD G5NR G5NRD T
+            S1PIN S1NIN S1PRN S1NRN S5PIN S5NIN S5PRN S5NRN RSTPN RSTNN T
+            CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
+    {p VDD {T S1PIP S1NIP S1PRP S1NRP S5PIP S5NIP S5PRP S5NRP RSTPP RSTNP T
+            CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP12 CMP13 T}}
+    {n VSS {T D:MS1B MS1B MS2B MS2B MS1B D:MS1B T D:MS1 MS1 MS2 MS2 MS1 D:MS1 T
+            D:MNC1 MNC1 MNC2 MNC2 MNC1 D:MNC1 T MRC MRS MBO1 MBD1 MBD2 MBO2 T}}
+    {p VDD {T D:MT MT MT D:MT T D:MPS1B MPS1B MPS2B MPS2B MPS1B D:MPS1B T
+            D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T D:MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
+    {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
+}
+
+# PORTS
+set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
+           P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
+
+# GEOMETRY
+set grid 0.005
+set stub_width 0.28
+set track_width 0.3
+set track_pitch 0.8
+set trunk_width 0.3
+set trunk_pitch 0.8
+set via_size 0.2
+set topvia_size 0.62
+set channel_margin 1.2
+set unit_gap 0.6
+set well_gap 3.0
+set well_margin 0.4
+set tap_width 1.0
+set tap_height 1.0
+set cap_pitch_x 8.7
+set cap_pitch_y 10.5
+set plate [expr {$unit_cap + 1.2}]
+set lane_pitch 0.7
+# the kit's 0.22 um leaves a small device's gate contact too close to its drain and source pads
+set gate_to_polycont 0.45
+
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    global cell_box
+    lassign $cell_box($cell) x1 y1 x2 y2
+    box [on_grid [expr {$x + $x1}]]um [on_grid [expr {$y + $y1}]]um [on_grid [expr {$x + $x1}]]um [on_grid [expr {$y + $y1}]]um
+    getcell $cell
+}
+
+# DEVICE CELLS
+units microns
+snap internal
+
+proc device_cell {type w l} {
+    global cell_box terminal gate_to_polycont
+    set key "$type/$w/$l"
+    if {[info exists terminal($key)]} {
+        return $key
+    }
+    set name [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $l nf 1 topc 0 botc 1 \
+        gate_to_polycont $gate_to_polycont]
+    load $name
+    select top cell
+    set cell_box($name) [box values]
+    foreach pin {D S G} {
+        findlabel $pin
+        lassign [box values] x1 y1 x2 y2
+        set terminal($key,$pin) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    set terminal($key) $name
+    load integ1
+    return $key
+}
+
+proc cap_cell {} {
+    global cell_box unit_cap cap_name
+    if {![info exists cap_name]} {
+        set cap_name [magic::gencell_makecell sg13g2::cap_cmim w $unit_cap l $unit_cap]
+        load $cap_name
+        select top cell
+        set cell_box($cap_name) [box values]
+        load integ1
+    }
+    return $cap_name
+}
+
+foreach {name type w l drain gate source bulk} $device_table {
+    set device($name) [list $type $w $l $drain $gate $source $bulk]
+}
+cap_cell
+
+load integ1
+snap internal
+box 0 0 0 0
+select clear
+
+# UNIT PLACES
+# Every drawn unit leaves stubs: {net x y direction}, up from a drain, source or tap, down from a gate
+set stubs {}
+set row_units {}
+set use_count [dict create]
+foreach row $rows {
+    foreach entry [lindex $row 2] {
+        if {[info exists device($entry)]} {
+            dict incr use_count $entry
+        }
+    }
+}
+foreach name [array names device] {
+    if {![dict exists $use_count $name]} {
+        error "device $name is placed in no row"
+    }
+}
+
+proc unit_shape {name} {
+    global device use_count
+    lassign $device($name) type w l
+    set count [dict get $use_count $name]
+    return [list $type [on_grid [expr {double($w) / $count}]] $l]
+}
+
+set x_start 0.0
+set row_index 0
+set row_layout {}
+foreach row $rows {
+    lassign $row type well entries
+    set x $x_start
+    set units {}
+    set well_net $well
+    set groups {}
+    set group_start $x
+    foreach entry $entries {
+        if {$entry eq "|"} {
+            lappend groups [list $well_net $group_start [expr {$x - $unit_gap}]]
+            set x [expr {$x + $well_gap}]
+            set group_start $x
+            set well_net ""
+            continue
+        }
+        if {$well_net eq ""} {
+            set well_net $entry
+            continue
+        }
+        if {$entry eq "T"} {
+            set half [expr {$tap_width / 2.0}]
+            lappend units [list tap [expr {$x + $half}] $well_net]
+            set x [expr {$x + $tap_width + $unit_gap}]
+            continue
+        }
+        if {[string match D:* $entry]} {
+            set shape [unit_shape [string range $entry 2 end]]
+            set nets [list $well_net $well_net $well_net]
+        } else {
+            set shape [unit_shape $entry]
+            lassign $device($entry) dtype w l drain gate source bulk
+            if {$dtype ne $type} {
+                error "$entry is not a ${type}mos"
+            }
+            if {$bulk ne $well_net} {
+                error "$entry has bulk $bulk in a $well_net well"
+            }
+            set nets [list $drain $gate $source]
+        }
+        set key [device_cell {*}$shape]
+        set cell $terminal($key)
+        lassign $cell_box($cell) x1 y1 x2 y2
+        set centre [expr {$x - $x1}]
+        lappend units [list mos $centre $key $nets]
+        set x [expr {$centre + $x2 + $unit_gap}]
+    }
+    lappend groups [list $well_net $group_start [expr {$x - $unit_gap}]]
+    lappend row_layout [list $type $units $groups]
+}
+
+# ROW HEIGHTS AND CHANNEL NETS
+# channel k lies below row k; its lower tracks take what row k-1 brings up, its upper tracks
+# what row k brings down; the top channel's upper tracks take the capacitor lines
+set row_count [llength $row_layout]
+for {set k 0} {$k <= $row_count} {incr k} {
+    set channel_nets($k,lower) {}
+    set channel_nets($k,upper) {}
+}
+set index 0
+foreach row $row_layout {
+    lassign $row type units groups
+    set top 0.0
+    set bottom 0.0
+    foreach unit $units {
+        if {[lindex $unit 0] eq "tap"} {
+            set top [expr {max($top, $tap_height / 2.0)}]
+            set bottom [expr {min($bottom, -$tap_height / 2.0)}]
+            lappend channel_nets([expr {$index + 1}],lower) [lindex $unit 2]
+            continue
+        }
+        lassign $unit kind centre key nets
+        lassign $cell_box($terminal($key)) x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+        lassign $nets drain gate source
+        lappend channel_nets([expr {$index + 1}],lower) $drain $source
+        lappend channel_nets($index,upper) $gate
+    }
+    set row_extent($index) [list $bottom $top]
+    incr index
+}
+
+# capacitor lines, known before placement: {net} for each line into the top channel
+set cap_line_nets {}
+foreach {name top bottom} $single_caps {
+    lappend cap_line_nets $top $bottom
+}
+foreach column $ca_columns {
+    if {$column ne "-"} {
+        lappend cap_line_nets {*}[dict get $ca_nets $column]
+    }
+}
+foreach {key nets} $centre_nets {
+    lappend cap_line_nets {*}$nets
+}
+lappend cap_line_nets VSS
+lappend channel_nets($row_count,upper) {*}$cap_line_nets
+
+for {set k 0} {$k <= $row_count} {incr k} {
+    foreach half {lower upper} {
+        set channel_nets($k,$half) [lsort -unique $channel_nets($k,$half)]
+    }
+}
+
+# trunks for every net that is in more than one half-channel, and for every port
+set net_places [dict create]
+for {set k 0} {$k <= $row_count} {incr k} {
+    foreach half {lower upper} {
+        foreach net $channel_nets($k,$half) {
+            dict lappend net_places $net "$k,$half"
+        }
+    }
+}
+set trunk_nets {}
+dict for {net places} $net_places {
+    if {[llength $places] > 1 || [lsearch $ports $net] >= 0} {
+        lappend trunk_nets $net
+    }
+}
+set trunk_nets [lsort $trunk_nets]
+foreach net $ports {
+    if {![dict exists $net_places $net]} {
+        error "port $net reaches no channel"
+    }
+}
+set trunk_count [llength $trunk_nets]
+set trunk_left [expr {-$channel_margin - $trunk_count * $trunk_pitch}]
+set index 0
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {$trunk_left + $index * $trunk_pitch}]
+    incr index
+}
+
+# Y POSITIONS
+set y 0.0
+for {set k 0} {$k <= $row_count} {incr k} {
+    set y [expr {$y + $channel_margin}]
+    foreach half {lower upper} {
+        foreach net $channel_nets($k,$half) {
+            set track_y($k,$half,$net) $y
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    set y [expr {$y + $channel_margin - $track_pitch}]
+    if {$k < $row_count} {
+        lassign $row_extent($k) bottom top
+        set row_y($k) [on_grid [expr {$y - $bottom}]]
+        set y [expr {$row_y($k) + $top}]
+    }
+}
+set top_channel_y $y
+
+# DRAW ROWS
+set index 0
+foreach row $row_layout {
+    lassign $row type units groups
+    set yc $row_y($index)
+    lassign $row_extent($index) bottom top
+    foreach unit $units {
+        if {[lindex $unit 0] eq "tap"} {
+            lassign $unit kind x net
+            set hw [expr {$tap_width / 2.0}]
+            set hh [expr {$tap_height / 2.0}]
+            if {$type eq "n"} {
+                set diff psd
+                set contact psc
+            } else {
+                set diff nsd
+                set contact nsc
+            }
+            rect $diff [expr {$x - $hw}] [expr {$yc - $hh}] [expr {$x + $hw}] [expr {$yc + $hh}]
+            rect $contact [expr {$x - $hw + 0.12}] [expr {$yc - $hh + 0.12}] [expr {$x + $hw - 0.12}] [expr {$yc + $hh - 0.12}]
+            rect metal1 [expr {$x - $hw + 0.07}] [expr {$yc - $hh + 0.07}] [expr {$x + $hw - 0.07}] [expr {$yc + $hh - 0.07}]
+            square via1 $x $yc $via_size
+            lappend stubs [list $net $x [expr {$yc - 0.2}] up [expr {$index + 1}]]
+            continue
+        }
+        lassign $unit kind centre key nets
+        place $terminal($key) $centre $yc
+        lassign $nets drain gate source
+        foreach pin {D S} net [list $drain $source] {
+            lassign $terminal($key,$pin) tx ty
+            # widen the drain and source pads, which are under Metal1's minimum area on a small device
+            rect metal1 [expr {$centre + $tx - 0.13}] [expr {$yc + $ty}] [expr {$centre + $tx + 0.13}] [expr {$yc + $ty + 0.4}]
+            lappend stubs [list $net [expr {$centre + $tx}] [expr {$yc + $ty}] up [expr {$index + 1}]]
+        }
+        lassign $terminal($key,G) tx ty
+        lappend stubs [list $gate [expr {$centre + $tx}] [expr {$yc + $ty}] down $index]
+    }
+    if {$type eq "p"} {
+        foreach group $groups {
+            lassign $group net x1 x2
+            rect nwell [expr {$x1 - $well_margin}] [expr {$yc + $bottom - $well_margin}] \
+                [expr {$x2 + $well_margin}] [expr {$yc + $top + $well_margin}]
+        }
+    }
+    incr index
+}
+
+# CAPACITORS
+# a unit's top plate reaches its lines through TopMetal1, a TopVia1 onto a Metal5 island in the
+# gap beside the unit, and Via4; the island keeps the bottom plate's Metal5 free of the top net
+set cap_lines {}
+set cap $cap_name
+set half_plate [expr {$plate / 2.0}]
+set mim_half [expr {$unit_cap / 2.0}]
+
+proc top_drop {x y side net line_x} {
+    # island and TopVia1 in the gap on one side (up or down) of a plate edge at y
+    global cap_lines via_size topvia_size
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set near [expr {$y + $sign * 0.3}]
+    set far [expr {$y + $sign * 2.5}]
+    set via_centre [expr {$y + $sign * 0.61}]
+    set x1 [expr {min($x, $line_x) - 0.4}]
+    set x2 [expr {max($x, $line_x) + 0.4}]
+    rect metal5 $x1 [expr {min($near, $far)}] $x2 [expr {max($near, $far)}]
+    square via5 $x $via_centre $topvia_size
+    set strap_end [expr {$via_centre + $sign * 0.63}]
+    set strap_start [expr {$y - $sign * 1.5}]
+    rect metal6 [expr {$x - 2.0}] [expr {min($strap_start, $strap_end)}] [expr {$x + 2.0}] [expr {max($strap_start, $strap_end)}]
+    set via4_y [expr {$y + $sign * 1.9}]
+    square via4 $line_x $via4_y $via_size
+    lappend cap_lines [list $net $line_x $via4_y]
+}
+
+proc bottom_drop {x y net} {
+    # Via4 in the bottom plate's margin below the MIM
+    global cap_lines via_size topvia_size
+    set via4_y [expr {$y + 0.3}]
+    square via4 $x $via4_y $via_size
+    lappend cap_lines [list $net $x $via4_y]
+}
+
+set array_left [expr {$trunk_left + 0.0}]
+set array_columns [expr {[llength $ca_columns] + 2}]
+set array_bottom [expr {$top_channel_y + 6.0}]
+set array_x0 [expr {40.0}]
+
+proc unit_centre {column row} {
+    global array_x0 array_bottom cap_pitch_x cap_pitch_y plate
+    return [list [expr {$array_x0 + $column * $cap_pitch_x}] [expr {$array_bottom + $plate / 2.0 + $row * $cap_pitch_y}]]
+}
+
+# dummy ring, columns 0 and n+1, rows 0 and array_rows+1, all Metal5 joined and tied to VSS
+set last_column [expr {$array_columns - 1}]
+set last_row [expr {$array_rows + 1}]
+for {set column 0} {$column <= $last_column} {incr column} {
+    for {set row 0} {$row <= $last_row} {incr row} {
+        if {$column != 0 && $column != $last_column && $row != 0 && $row != $last_row} {
+            continue
+        }
+        lassign [unit_centre $column $row] xc yc
+        place $cap $xc $yc
+        # tie the top plate to the plate below it, on the side away from the array
+        if {$row == $last_row} {
+            set side up
+        } elseif {$row == 0} {
+            set side down
+        } elseif {$column == 0} {
+            set side left
+        } else {
+            set side right
+        }
+        switch $side {
+            up    { rect metal5 [expr {$xc - 2.0}] [expr {$yc + $half_plate}] [expr {$xc + 2.0}] [expr {$yc + $half_plate + 2.2}]
+                    square via5 $xc [expr {$yc + $half_plate + 1.3}] $topvia_size
+                    rect metal6 [expr {$xc - 2.0}] [expr {$yc}] [expr {$xc + 2.0}] [expr {$yc + $half_plate + 2.0}] }
+            down  { rect metal5 [expr {$xc - 2.0}] [expr {$yc - $half_plate - 2.2}] [expr {$xc + 2.0}] [expr {$yc - $half_plate}]
+                    square via5 $xc [expr {$yc - $half_plate - 1.3}] $topvia_size
+                    rect metal6 [expr {$xc - 2.0}] [expr {$yc - $half_plate - 2.0}] [expr {$xc + 2.0}] [expr {$yc}] }
+            left  { rect metal5 [expr {$xc - $half_plate - 2.2}] [expr {$yc - 2.0}] [expr {$xc - $half_plate}] [expr {$yc + 2.0}]
+                    square via5 [expr {$xc - $half_plate - 1.3}] $yc $topvia_size
+                    rect metal6 [expr {$xc - $half_plate - 2.0}] [expr {$yc - 2.0}] [expr {$xc}] [expr {$yc + 2.0}] }
+            right { rect metal5 [expr {$xc + $half_plate}] [expr {$yc - 2.0}] [expr {$xc + $half_plate + 2.2}] [expr {$yc + 2.0}]
+                    square via5 [expr {$xc + $half_plate + 1.3}] $yc $topvia_size
+                    rect metal6 [expr {$xc}] [expr {$yc - 2.0}] [expr {$xc + $half_plate + 2.0}] [expr {$yc + 2.0}] }
+        }
+    }
+}
+lassign [unit_centre 0 0] ring_x1 ring_y1
+lassign [unit_centre $last_column $last_row] ring_x2 ring_y2
+set h $half_plate
+rect metal5 [expr {$ring_x1 - $h}] [expr {$ring_y1 - $h}] [expr {$ring_x2 + $h}] [expr {$ring_y1 + $h}]
+rect metal5 [expr {$ring_x1 - $h}] [expr {$ring_y2 - $h}] [expr {$ring_x2 + $h}] [expr {$ring_y2 + $h}]
+rect metal5 [expr {$ring_x1 - $h}] [expr {$ring_y1 - $h}] [expr {$ring_x1 + $h}] [expr {$ring_y2 + $h}]
+rect metal5 [expr {$ring_x2 - $h}] [expr {$ring_y1 - $h}] [expr {$ring_x2 + $h}] [expr {$ring_y2 + $h}]
+bottom_drop [expr {$ring_x1 + 0.0}] [expr {$ring_y1 - $h}] VSS
+
+# CA columns: Metal5 joined down the column, a TopMetal1 strap over the top plates
+set column 1
+foreach kind $ca_columns {
+    if {$kind eq "-"} {
+        set centre_index $column
+        incr column
+        continue
+    }
+    lassign [dict get $ca_nets $kind] top_net bottom_net
+    for {set row 1} {$row <= $array_rows} {incr row} {
+        lassign [unit_centre $column $row] xc yc
+        place $cap $xc $yc
+    }
+    lassign [unit_centre $column 1] xc y_first
+    lassign [unit_centre $column $array_rows] xc y_last
+    rect metal5 [expr {$xc - $h}] [expr {$y_first - $h}] [expr {$xc + $h}] [expr {$y_last + $h}]
+    rect metal6 [expr {$xc - 2.0}] [expr {$y_first}] [expr {$xc + 2.0}] [expr {$y_last}]
+    top_drop $xc [expr {$y_first - $h}] down $top_net [expr {$xc - 2.6}]
+    bottom_drop [expr {$xc + 2.6}] [expr {$y_first - $h}] $bottom_net
+    incr column
+}
+
+# centre column: one Metal4 lane a net under the column
+set lane_nets {}
+foreach {key nets} $centre_nets {
+    foreach net $nets {
+        if {[lsearch $lane_nets $net] < 0} {
+            lappend lane_nets $net
+        }
+    }
+}
+lassign [unit_centre $centre_index 1] centre_x y_first
+set lane_count [llength $lane_nets]
+set index 0
+foreach net $lane_nets {
+    set lane_x($net) [expr {$centre_x + ($index - ($lane_count - 1) / 2.0) * $lane_pitch}]
+    incr index
+}
+set row 1
+set lane_top [dict create]
+foreach key $centre_column {
+    lassign [dict get $centre_nets $key] top_net bottom_net
+    lassign [unit_centre $centre_index $row] xc yc
+    place $cap $xc $yc
+    top_drop $xc [expr {$yc + $h}] up $top_net $lane_x($top_net)
+    bottom_drop $lane_x($bottom_net) [expr {$yc - $h}] $bottom_net
+    incr row
+}
+
+# single capacitors right of the array, one unit each
+lassign [unit_centre [expr {$last_column + 2}] 0] single_x single_y
+foreach {name top_net bottom_net} $single_caps {
+    place $cap $single_x $single_y
+    top_drop $single_x [expr {$single_y - $h}] down $top_net [expr {$single_x - 2.6}]
+    bottom_drop [expr {$single_x + 2.6}] [expr {$single_y - $h}] $bottom_net
+    set single_x [expr {$single_x + $cap_pitch_x}]
+}
+
+# Metal4 lines: every lane and drop runs down to its track in the top channel, and the lines of
+# one net in the centre column become one lane
+set top_channel $row_count
+set lines [dict create]
+foreach line $cap_lines {
+    lassign $line net x y
+    set key "$net/[on_grid $x]"
+    if {[dict exists $lines $key]} {
+        set y [expr {max($y, [dict get $lines $key])}]
+    }
+    dict set lines $key $y
+}
+dict for {key y} $lines {
+    lassign [split $key /] net x
+    set ty $track_y($top_channel,upper,$net)
+    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {$ty - $trunk_width / 2.0}] [expr {$x + $trunk_width / 2.0}] [expr {$y + 0.15}]
+    square via3 $x $ty $via_size
+    lappend stubs [list $net $x $ty line $top_channel]
+}
+
+# STUBS, TRACKS AND TRUNKS
+set track_span [dict create]
+foreach stub $stubs {
+    lassign $stub net x y direction channel
+    if {$direction eq "up"} {
+        set half lower
+    } else {
+        set half upper
+    }
+    set ty $track_y($channel,$half,$net)
+    set key "$channel,$half,$net"
+    if {$direction ne "line"} {
+        set hw [expr {$stub_width / 2.0}]
+        if {$direction eq "up"} {
+            rect metal2 [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$ty + 0.15}]
+        } else {
+            rect metal2 [expr {$x - $hw}] [expr {$ty - 0.15}] [expr {$x + $hw}] $y
+        }
+        square via2 $x $ty $via_size
+    }
+    if {[dict exists $track_span $key]} {
+        lassign [dict get $track_span $key] x1 x2
+        dict set track_span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set track_span $key [list $x $x]
+    }
+}
+set trunk_span [dict create]
+dict for {key span} $track_span {
+    lassign [split $key ,] channel half net
+    lassign $span x1 x2
+    set ty $track_y($channel,$half,$net)
+    if {[info exists trunk_x($net)]} {
+        set x1 [expr {min($x1, $trunk_x($net))}]
+        square via3 $trunk_x($net) $ty $via_size
+        if {[dict exists $trunk_span $net]} {
+            lassign [dict get $trunk_span $net] y1 y2
+            dict set trunk_span $net [list [expr {min($y1, $ty)}] [expr {max($y2, $ty)}]]
+        } else {
+            dict set trunk_span $net [list $ty $ty]
+        }
+    }
+    set hw [expr {$track_width / 2.0}]
+    rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $hw}] [expr {$x2 + 0.2}] [expr {$ty + $hw}]
+}
+dict for {net span} $trunk_span {
+    lassign $span y1 y2
+    set x $trunk_x($net)
+    set hw [expr {$trunk_width / 2.0}]
+    rect metal4 [expr {$x - $hw}] [expr {$y1 - 0.3}] [expr {$x + $hw}] [expr {$y2 + 0.3}]
+}
+
+# PORT LABELS
+foreach net $ports {
+    lassign [dict get $trunk_span $net] y1 y2
+    set x $trunk_x($net)
+    box [on_grid [expr {$x - 0.1}]]um [on_grid $y1]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y1 + 0.2}]]um
+    label $net c metal4
+    port make
+}
+
+# OUTPUT
+select clear
+set out build/layout
+if {[info exists env(INTEG1_OUT)]} {
+    set out $env(INTEG1_OUT)
+}
+file mkdir $out
+gds write $out/integ1.gds
+if {[feedback count] > 0} {
+    feedback save $out/integ1.feedback
+}
+puts "integ1: [llength $stubs] stubs, $trunk_count trunks, [llength [dict keys $lines]] capacitor lines"
+
