@@ -138,9 +138,9 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 set grid 0.005
 set stub_width 0.28
 set track_width 0.3
-set track_pitch 0.8
+set track_pitch 0.6
 set trunk_width 0.3
-set trunk_pitch 0.8
+set trunk_pitch 0.6
 set via_size 0.2
 set topvia_size 0.62
 set channel_margin 1.2
@@ -492,7 +492,7 @@ proc bottom_drop {x y net} {
 set array_left [expr {$trunk_left + 0.0}]
 set array_columns [expr {[llength $ca_columns] + 2}]
 set array_bottom [expr {$top_channel_y + 6.0}]
-set array_x0 [expr {40.0}]
+set array_x0 [expr {$half_plate + 1.2}]
 
 proc unit_centre {column row} {
     global array_x0 array_bottom cap_pitch_x cap_pitch_y plate
@@ -593,16 +593,26 @@ foreach key $centre_column {
     incr row
 }
 
-# single capacitors right of the array, one unit each
-lassign [unit_centre [expr {$last_column + 2}] 0] single_x single_y
+# single capacitors right of the device rows, below the top channel, three to a row
+set row_right 0.0
+foreach row $row_layout {
+    foreach unit [lindex $row 1] {
+        set row_right [expr {max($row_right, [lindex $unit 1])}]
+    }
+}
+set index 0
 foreach {name top_net bottom_net} $single_caps {
+    set single_x [expr {$row_right + 6.0 + $h + ($index % 3) * $cap_pitch_x}]
+    set single_y [expr {4.0 + $h + ($index / 3) * $cap_pitch_y}]
+    # the upper row's lines run beside the lower row's, which pass under it
+    set offset [expr {$index / 3 == 0 ? 2.6 : 1.6}]
     place $cap $single_x $single_y
-    top_drop $single_x [expr {$single_y - $h}] down $top_net [expr {$single_x - 2.6}]
-    bottom_drop [expr {$single_x + 2.6}] [expr {$single_y - $h}] $bottom_net
-    set single_x [expr {$single_x + $cap_pitch_x}]
+    top_drop $single_x [expr {$single_y - $h}] down $top_net [expr {$single_x - $offset}]
+    bottom_drop [expr {$single_x + $offset}] [expr {$single_y - $h}] $bottom_net
+    incr index
 }
 
-# Metal4 lines: every lane and drop runs down to its track in the top channel, and the lines of
+# Metal4 lines: every lane and drop runs to its track in the top channel, and the lines of
 # one net in the centre column become one lane
 set top_channel $row_count
 set lines [dict create]
@@ -617,7 +627,7 @@ foreach line $cap_lines {
 dict for {key y} $lines {
     lassign [split $key /] net x
     set ty $track_y($top_channel,upper,$net)
-    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {$ty - $trunk_width / 2.0}] [expr {$x + $trunk_width / 2.0}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {min($ty, $y) - 0.15}] [expr {$x + $trunk_width / 2.0}] [expr {max($ty, $y) + 0.15}]
     square via3 $x $ty $via_size
     lappend stubs [list $net $x $ty line $top_channel]
 }
