@@ -3,46 +3,78 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include build/xschem/bias.spice
+.include build/xschem/driver.spice
 .include build/xschem/ota.spice
+.include build/xschem/cmfb.spice
+.include build/xschem/tgate.spice
+.include build/xschem/vgswitch.spice
+.include spice/integ1.spice
+.include spice/integ2.spice
 .param vdd=1.2
+.option method=gear reltol=1e-4
 .param vocm_level=0.5
+.param t_en=0.5u
+.param period=5u
+.param t_stop={20*period + 2.3u}
+.csparam t_stop={t_stop}
 
-* SUPPLY AND BIAS
+* SUPPLY AND ENABLE
+* EN is low at the start of the transient and high for the held operating point
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
+ven en_src 0 dc {vdd} pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
+ren en_src en 1k
+
+* CLOCK
+* PHI1 is high from t = 0 and the run stops 2.3 us into phase 1, so each source's
+* DC value is its held level
+vphi1 phi1_src 0 pulse({vdd} 0 2.35u 2n 2n 2.648u {period})
+vphi2 phi2_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.348u {period})
+rphi1 phi1_src phi1 1k
+rphi2 phi2_src phi2 1k
+
+* REFERENCES AND INPUTS
+* OTA2's outputs are held at VOCM, an AC ground for C5
+vocm vocm_src 0 {vocm_level}
+rocm vocm_src vocm 10k
+rinp vocm_src inp 1k
+rinn vocm_src inn 1k
+vv2 v2 0 {vocm_level}
+
+* FIRST INTEGRATOR
 xbias vdd 0 en vbp vbpc vbnc vcmb vicm bias
+xdrv vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
+xinteg vdd 0 inp inn oap oan v1p v1n v2 v2 sump sumn cmc vocm vicm vbp vbpc vbnc vcmb
++ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ1
 
-* FEEDBACK CONFIGURATION OF PHASE 1
-* CA around the OTA, C1 and C5 from each summing node to their driven plates,
-* C4 and the CMFB sense capacitors on each output, wire loads as in the integrator.
-* The summing nodes get their DC level through noiseless bench inductors that
-* stay open far below 10 Hz.
-xota vdd 0 sumn_gate sump v1p v1n cmc vbp vbpc vbnc ota
-vprobe sumn sumn_gate dc 0 ac 0
-xcap sump v1p cap_cmim w=6.5u l=6.5u m=45
-xcan sumn v1n cap_cmim w=6.5u l=6.5u m=45
-xc1p sump input cap_cmim w=6.5u l=6.5u m=2
-xc1n sumn 0 cap_cmim w=6.5u l=6.5u m=2
-xc5p sump 0 cap_cmim w=6.5u l=6.5u m=2
-xc5n sumn 0 cap_cmim w=6.5u l=6.5u m=2
-xc4p v1p 0 cap_cmim w=6.5u l=6.5u m=4
-xc4n v1n 0 cap_cmim w=6.5u l=6.5u m=4
-xsensep v1p cmc_sense cap_cmim w=6.5u l=6.5u m=1
-xsensen v1n cmc_sense cap_cmim w=6.5u l=6.5u m=1
-xwsp sump 0 cparasitic c=12f
-xwsn sumn 0 cparasitic c=12f
-xwop v1p 0 cparasitic c=25f
-xwon v1n 0 cparasitic c=25f
-lsump sump vicm 1e12
-lsumn sumn vicm 1e12
-vin input 0 dc 0 ac 0
+* SECOND INTEGRATOR AS A LOAD
+* Its C4 loads v1 in phase 1 as in the biquad. OTA2's output is left off its network,
+* so its noise does not reach v1, and its inputs and CMC are tied after the transient.
+xinteg2 vdd 0 v1p v1n o2p o2n v2 v2 s2p s2n cmc2 vocm vicm vbp vbpc vbnc vcmb
++ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ2
 
-* COMMON-MODE CONTROL
-* A noiseless bench loop stands in for the switched-capacitor CMFB, which
-* has no DC path in a held phase.
-vocm vocm 0 {vocm_level}
-ecmc cmc 0 vol='v(vcmb) + 20*((v(v1p) + v(v1n))/2 - v(vocm))'
-vsense cmc_sense cmc 0
+* LOOP BREAK
+* The OTA output drives its network through these sources; a differential step here
+* gives the OTA's own gain and the closed loop's response to it.
+vxp oap v1p dc 0 ac 0
+vxn oan v1n dc 0 ac 0
+
+* TIES
+* Open (1e15 Ohm) during the transient, shorted after it, each to its node's final
+* value plus a DC servo term, as in the loop bench. The 1e12 H inductors are open
+* far below 10 Hz.
+.subckt tie node control1 control2 gain1=0.5 gain2=0
+vtie src servo1 dc 0
+eservo1 servo1 servo2 control1 0 {gain1}
+eservo2 servo2 0 control2 0 {gain2}
+rtie src mid 1e15
+ltie mid node 1e12
+.ends tie
+xtsump sump v1p v1n tie gain1=0.25 gain2=-0.25
+xtsumn sumn v1n v1p tie gain1=0.25 gain2=-0.25
+xtcmc cmc v1p v1n tie gain1=0.5 gain2=0.5
+xts2p s2p 0 0 tie gain1=0
+xts2n s2n 0 0 tie gain1=0
+xtcmc2 cmc2 0 0 tie gain1=0
 
 * BIAS RESISTOR
 * The bias core's rppd, fed by 1 uA, shows that the kit's resistors make noise
@@ -53,22 +85,49 @@ xrtest rtest 0 0 rppd w=0.5e-6 l=265e-6 b=0 m=1
 vcap unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=6.5u l=6.5u
 
+.ic v(sump)=0.2 v(sumn)=0.2 v(oap)={vocm_level} v(oan)={vocm_level} v(cmc)=0.3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
+* SETTLE SWITCHED
+tran 10n $&t_stop 0 20n
+
+* TIE TO THE TRANSIENT
+foreach tie sump:v1p:v1n sumn:v1n:v1p
+  strslice node $tie 0 4
+  strslice output $tie 5 3
+  strslice other $tie 9 3
+  let final = v($node)[length(v($node)) - 1] - 0.25*v($output)[length(v($output)) - 1] + 0.25*v($other)[length(v($other)) - 1]
+  alter @v.xt{$node}.vtie[dc] = $&final
+  alter @r.xt{$node}.rtie[resistance] = 1m
+end
+let final = v(cmc)[length(v(cmc)) - 1] - 0.5*v(v1p)[length(v(v1p)) - 1] - 0.5*v(v1n)[length(v(v1n)) - 1]
+alter @v.xtcmc.vtie[dc] = $&final
+alter @r.xtcmc.rtie[resistance] = 1m
+foreach node s2p s2n cmc2
+  let final = v($node)[length(v($node)) - 1]
+  alter @v.xt{$node}.vtie[dc] = $&final
+  alter @r.xt{$node}.rtie[resistance] = 1m
+end
+
 * NOISE GAIN FROM THE OTA INPUT
-alter vprobe acmag=1
+* With vx at the break, the OTA's gain is (oap - oan)/(sumn - sump) and the network
+* returns (v1p - v1n)/vx, so an input-referred source sees A (v1p - v1n)/vx.
+alter vxp acmag=0.5
+alter vxn acmag=0.5
+alter vxn acphase=180
 ac dec 20 1 100meg
-let gain = mag(v(v1p) - v(v1n))
+let gain = mag((v(oap) - v(oan))/(v(sumn) - v(sump)))*mag(v(v1p) - v(v1n))
 let cunit = mag(imag(i(vcap))/(2*pi*frequency))
 wrdata noise_cap.dat cunit
-alter vprobe acmag=0
+alter vxp acmag=0
+alter vxn acmag=0
 
 * OUTPUT NOISE
-noise v(v1p, v1n) vin dec 20 1 100meg
+noise v(v1p, v1n) vcap dec 20 1 100meg
 setplot noise1
 let onoise = onoise_spectrum
 let gain = ac1.gain
