@@ -72,9 +72,17 @@ def margins(folder):
     return result
 
 
+def first_integrator(folder):
+    """OTA1 alone, with the lower of its two margins, for the drawn first integrator."""
+    result = {name: value for name, value in margins(folder).items() if name.startswith("ota1_")}
+    result["pm_min_deg"] = min(result["ota1_pm_phase1"], result["ota1_pm_phase2"])
+    return result
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    return wrdata.report("loop margin", lambda: margins(folder), (wrdata.RecordError, MarginError))
+    compute = first_integrator if "--ota1" in argv[1:] else margins
+    return wrdata.report("loop margin", lambda: compute(folder), (wrdata.RecordError, MarginError))
 
 
 if __name__ == "__main__":

@@ -18,13 +18,13 @@ def two_pole_crossing(gain, first_hz, second_hz):
     return crossing, 180 - math.degrees(math.atan(crossing / first_hz) + math.atan(crossing / second_hz))
 
 
-def run(case):
+def run(case, *options):
     environment = dict(os.environ, SIGNOFF_DIR=os.path.join(HERE, "cases", "loop", case))
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+    return subprocess.run([sys.executable, SCRIPT, *options], capture_output=True, text=True, env=environment)
 
 
-def figures(case):
-    done = run(case)
+def figures(case, *options):
+    done = run(case, *options)
     assert done.returncode == 0, done.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
@@ -40,6 +40,26 @@ def test_known_two_pole_loops(name, gain, first, second):
     crossing, margin = two_pole_crossing(gain, first, second)
     assert result[name.format("ugf") + "_mhz"] == pytest.approx(crossing / 1e6, rel=5e-3)
     assert result[name.format("pm")] == pytest.approx(margin, abs=0.3)
+
+
+@pytest.mark.parametrize("case", ["good", "swapped"])
+def test_first_integrator_takes_the_lower_margin(case):
+    lower = min(two_pole_crossing(1e4, 100, 10e6)[1], two_pole_crossing(2e4, 100, 20e6)[1])
+    result = figures(case, "--ota1")
+    assert result["pm_min_deg"] == pytest.approx(lower, abs=0.3)
+    assert not any(name.startswith("ota2_") for name in result)
+
+
+def test_swapped_copies_swap_the_phases():
+    good, swapped = figures("good"), figures("swapped")
+    assert swapped["ota1_pm_phase1"] == pytest.approx(good["ota1_pm_phase2"], abs=1e-6)
+    assert swapped["ota1_pm_phase2"] == pytest.approx(good["ota1_pm_phase1"], abs=1e-6)
+
+
+def test_first_integrator_fails_on_a_flipped_loop():
+    done = run("flipped", "--ota1")
+    assert done.returncode != 0
+    assert "not negative feedback" in done.stderr
 
 
 def test_flipped_feedback_fails():

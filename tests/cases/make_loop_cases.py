@@ -51,6 +51,9 @@ def main():
         write(os.path.join(FOLDER, "flipped"), ota, loops)
     for ota, loops in good.items():
         write(os.path.join(FOLDER, "garbled"), ota, loops, garble=(ota == 2))
+    swapped = {1: {"a": good[1]["b"], "b": good[1]["a"]}, 2: good[2]}
+    for ota, loops in swapped.items():
+        write(os.path.join(FOLDER, "swapped"), ota, loops)
     short = {1: {"a": (two_pole(10, 100, 10e6), 0.3), "b": good[1]["b"]}, 2: good[2]}
     for ota, loops in short.items():
         write(os.path.join(FOLDER, "no_crossing"), ota, loops)
