@@ -16,6 +16,7 @@ MIN_RECORD = 60            # samples after the step
 RANK_TOLERANCE = 1e-9      # relative to the largest singular value
 SAMPLE_LEAD = 20e-9        # sample this long before PHI1 falls
 EVAL_HZ = 2000.0
+MAX_RESIDUAL = 60e-6       # rms; 20 uV of white noise on the samples gives up to 52 uV and moves f0 and Q by under 1%
 
 
 class FitError(Exception):
@@ -61,10 +62,11 @@ def fit_second_order(inputs, outputs):
     if inputs.size - baseline < MIN_RECORD:
         raise FitError(f"record of {inputs.size - baseline} samples after the step, at least {MIN_RECORD} needed")
     solution, _, _, _ = np.linalg.lstsq(columns, target, rcond=None)
-    residual = target - columns @ solution
+    residual = float(np.sqrt(np.mean((target - columns @ solution) ** 2)))
+    if residual > MAX_RESIDUAL:
+        raise FitError(f"fit residual of {1e6 * residual:.1f} uV rms, at most {1e6 * MAX_RESIDUAL:.0f} uV")
     a1, a2, b0, b1, offset = solution
-    return {"a1": a1, "a2": a2, "b0": b0, "b1": b1, "offset": offset,
-            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+    return {"a1": a1, "a2": a2, "b0": b0, "b1": b1, "offset": offset, "residual_rms": residual}
 
 
 def response(coefficients, frequency, sample_rate):

@@ -2,13 +2,17 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import capplan  # noqa: E402
 import fit  # noqa: E402
+
+PLAN = {"c1": 2, "c5": 2, "ca": 54, "c4": 6, "c6": 5, "cb": 54}
 
 
 def case(name):
@@ -69,3 +73,28 @@ def test_command_prints_figures():
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     for name in ("dc_gain_db", "gain_2k_db", "f0_hz", "q", "v1p_swing_mv", "v1n_swing_mv"):
         assert name in names
+
+
+def noisy_plan_samples(noise_rms, seed):
+    """The plan's difference equation sampled once a period, -0.2 V to +0.2 V, with white noise."""
+    k1, k4, k5, k6 = capplan.coefficients(PLAN)
+    inputs = np.concatenate([np.full(10, -0.2), np.full(110, 0.2)])
+    outputs = np.full(inputs.size, -0.2)
+    for n in range(2, inputs.size):
+        outputs[n] = ((2 + k6 - k4 * k5) * outputs[n - 1] - outputs[n - 2] + k1 * k4 * inputs[n - 1]) / (1 + k6)
+    return inputs, outputs + np.random.default_rng(seed).normal(0.0, noise_rms, inputs.size)
+
+
+def test_noise_at_the_residual_bound_moves_f0_and_q_by_under_one_percent():
+    plan = capplan.figures(PLAN)
+    for seed in range(20):
+        inputs, outputs = noisy_plan_samples(20e-6, seed)
+        result = fit.figures(fit.fit_second_order(inputs, outputs), 200e3)
+        assert result["f0_hz"] == pytest.approx(plan["f0_hz"], rel=0.01)
+        assert result["q"] == pytest.approx(plan["q"], rel=0.01)
+
+
+def test_noisier_record_is_refused():
+    inputs, outputs = noisy_plan_samples(100e-6, 1)
+    with pytest.raises(fit.FitError, match="residual"):
+        fit.fit_second_order(inputs, outputs)
