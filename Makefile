@@ -9,8 +9,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist venv step check bench clean
+.PHONY: all netlist venv step check bench clean layout layout-png
 
 all: netlist
 
@@ -36,6 +37,17 @@ step: netlist venv
 
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl layout/build.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/integ1.gds venv
+	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 
 # TESTS
 check: venv

@@ -11,6 +11,8 @@ import klayout.db as db
 # KIT LAYERS
 # GDS numbers from the kit's layer map (sg13g2.map) and the layer list of its KLayout deck
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+MIM = (36, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -177,9 +179,53 @@ def wide_metal(layout, cell):
     return result
 
 
-def measure(path, cell_name=None):
+# NETLIST CROSS-CHECK
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def netlist_devices(path):
+    """MOS gates and MIM units in a SPICE netlist, counting m= and ng=."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"no netlist at {path}")
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    mos = mim = 0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0][0].upper() in "XMC":
+            continue
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            copies = int(float(parameters.get("m", "1")))
+            fingers = int(float(parameters.get("ng", "1")))
+        except ValueError:
+            raise LayoutError(f"{path}: unreadable m or ng in: {line.strip()}")
+        if any(model in fields for model in MOS_MODELS):
+            mos += copies * fingers
+        elif "cap_cmim" in fields:
+            mim += copies
+    if mos + mim == 0:
+        raise LayoutError(f"{path} holds no MOS and no cap_cmim")
+    return mos, mim
+
+
+def layout_devices(layout, cell):
+    gates = region(layout, cell, GATPOLY) & region(layout, cell, ACTIV)
+    return gates.count(), region(layout, cell, MIM).count()
+
+
+def measure(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
-    result = latchup(layout, cell)
+    result = {}
+    if netlist:
+        # the layout measured must be the one whose extraction is simulated
+        drawn = layout_devices(layout, cell)
+        listed = netlist_devices(netlist)
+        if drawn != listed:
+            raise LayoutError(f"{path} has {drawn[0]} gates and {drawn[1]} MIM units, "
+                              f"{netlist} has {listed[0]} and {listed[1]}")
+        result["gates"], result["mim_units"] = drawn
+    result.update(latchup(layout, cell))
     result.update(wide_metal(layout, cell))
     return result
 
@@ -188,9 +234,11 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist whose devices the layout must hold (default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv[1:])
     try:
-        result = measure(args.gds, args.cell)
+        result = measure(args.gds, args.cell, args.netlist)
     except LayoutError as error:
         print(f"rules failed: {error}", file=sys.stderr)
         return 1

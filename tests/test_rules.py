@@ -189,7 +189,8 @@ def test_worst_margin_across_layers(tmp_path):
 
 # COMMAND LINE
 def run(*args):
-    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True, env=environment)
 
 
 def test_prints_figures(tmp_path):
@@ -235,3 +236,49 @@ def test_unknown_cell_fails(tmp_path):
     completed = run(path, "--cell", "integ1")
     assert completed.returncode != 0
     assert "no cell integ1" in completed.stderr
+
+
+# NETLIST CROSS-CHECK
+GATPOLY = (5, 0)
+MIM = (36, 0)
+
+
+def one_of_each(tmp_path):
+    boxes = tie(0, 0) + [(ACTIV, (3, 0, 4, 1)), (GATPOLY, (3.4, -0.2, 3.6, 1.2)), (MIM, (10, 10, 16.5, 16.5))]
+    return write(tmp_path / "case.gds", boxes)
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt case A B VSS\n" + text + ".ends\n")
+    return str(path)
+
+
+def test_matching_netlist_passes(tmp_path):
+    path = netlist(tmp_path, "X1 A B A VSS sg13_lv_nmos w=0.2u l=1u\nX2 A B cap_cmim w=6.5u l=6.5u\n")
+    result = rules.measure(one_of_each(tmp_path), netlist=path)
+    assert (result["gates"], result["mim_units"]) == (1, 1)
+
+
+@pytest.mark.parametrize("text", [
+    "X1 A B A VSS sg13_lv_nmos w=0.2u l=1u ng=2\nX2 A B cap_cmim w=6.5u l=6.5u\n",
+    "X1 A B A VSS sg13_lv_nmos w=0.2u l=1u\nX2 A B cap_cmim w=6.5u l=6.5u m=2\n",
+    "X2 A B cap_cmim w=6.5u l=6.5u\n",
+])
+def test_netlist_of_another_layout_fails(tmp_path, text):
+    completed = run(one_of_each(tmp_path), "--netlist", netlist(tmp_path, text))
+    assert completed.returncode != 0
+    assert "gates" in completed.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    completed = run(one_of_each(tmp_path), "--netlist", str(tmp_path / "none.spice"))
+    assert completed.returncode != 0
+    assert "no netlist" in completed.stderr
+
+
+def test_netlist_taken_from_the_environment(tmp_path):
+    path = netlist(tmp_path, "X1 A B A VSS sg13_lv_nmos w=0.2u l=1u\n")
+    completed = subprocess.run([sys.executable, SCRIPT, one_of_each(tmp_path)], capture_output=True, text=True,
+                               env={**os.environ, "SIGNOFF_NETLIST": path})
+    assert completed.returncode != 0
