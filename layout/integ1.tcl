@@ -138,9 +138,10 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 set grid 0.005
 set stub_width 0.28
 set track_width 0.3
-set track_pitch 0.6
+set track_pitch 1.0
 set trunk_width 0.3
-set trunk_pitch 0.6
+set trunk_pitch 1.0
+set shield_width 0.24
 set via_size 0.2
 set topvia_size 0.62
 set channel_margin 1.2
@@ -152,7 +153,9 @@ set tap_height 1.0
 set cap_pitch_x 8.7
 set cap_pitch_y 10.5
 set plate [expr {$unit_cap + 1.2}]
-set lane_pitch 0.7
+set lane_pitch 0.5
+set lane_width 0.25
+set centre_gap 5.5
 # the kit's 0.22 um leaves a small device's gate contact too close to its drain and source pads
 set gate_to_polycont 0.45
 
@@ -389,11 +392,18 @@ foreach net $trunk_nets {
 }
 
 # Y POSITIONS
+# a VSS shield runs between every two tracks of a channel
 set y 0.0
+set shield_tracks {}
 for {set k 0} {$k <= $row_count} {incr k} {
     set y [expr {$y + $channel_margin}]
+    set first 1
     foreach half {lower upper} {
         foreach net $channel_nets($k,$half) {
+            if {!$first} {
+                lappend shield_tracks [list $k [expr {$y - $track_pitch / 2.0}]]
+            }
+            set first 0
             set track_y($k,$half,$net) $y
             set y [expr {$y + $track_pitch}]
         }
@@ -494,9 +504,20 @@ set array_columns [expr {[llength $ca_columns] + 2}]
 set array_bottom [expr {$top_channel_y + 6.0}]
 set array_x0 [expr {$half_plate + 1.2}]
 
+# the centre column has wide gaps either side for its lanes
+set centre_index [expr {[lsearch $ca_columns -] + 1}]
+set centre_shift [expr {$centre_gap - ($cap_pitch_x - $plate)}]
+
 proc unit_centre {column row} {
-    global array_x0 array_bottom cap_pitch_x cap_pitch_y plate
-    return [list [expr {$array_x0 + $column * $cap_pitch_x}] [expr {$array_bottom + $plate / 2.0 + $row * $cap_pitch_y}]]
+    global array_x0 array_bottom cap_pitch_x cap_pitch_y plate centre_index centre_shift
+    set x [expr {$array_x0 + $column * $cap_pitch_x}]
+    if {$column >= $centre_index} {
+        set x [expr {$x + $centre_shift}]
+    }
+    if {$column > $centre_index} {
+        set x [expr {$x + $centre_shift}]
+    }
+    return [list $x [expr {$array_bottom + $plate / 2.0 + $row * $cap_pitch_y}]]
 }
 
 # dummy ring, columns 0 and n+1, rows 0 and array_rows+1, all Metal5 joined and tied to VSS
@@ -548,7 +569,6 @@ bottom_drop [expr {$ring_x1 + 0.0}] [expr {$ring_y1 - $h}] VSS
 set column 1
 foreach kind $ca_columns {
     if {$kind eq "-"} {
-        set centre_index $column
         incr column
         continue
     }
@@ -566,30 +586,56 @@ foreach kind $ca_columns {
     incr column
 }
 
-# centre column: one Metal4 lane a net under the column
-set lane_nets {}
+# centre column: one Metal4 lane a net in the gaps beside it, top plates on the left and bottom
+# plates on the right, with a VSS lane either side of every net lane, because a lane beside
+# another plate's lane adds to that capacitor or couples the two sides
+set top_lane_nets {}
+set bottom_lane_nets {}
 foreach {key nets} $centre_nets {
-    foreach net $nets {
-        if {[lsearch $lane_nets $net] < 0} {
-            lappend lane_nets $net
+    lassign $nets top_net bottom_net
+    if {$key eq "DUMMY"} {
+        continue
+    }
+    lappend top_lane_nets $top_net
+    lappend bottom_lane_nets $bottom_net
+}
+lassign [unit_centre $centre_index 1] centre_x y_first
+lassign [unit_centre $centre_index $array_rows] centre_x y_last
+set lane_top [expr {$y_last + $h}]
+set shield_lanes {}
+foreach side {-1 1} nets [list $top_lane_nets $bottom_lane_nets] {
+    set gap_centre [expr {$centre_x + $side * ($h + $centre_gap / 2.0)}]
+    set count [expr {2 * [llength $nets] + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$gap_centre + ($k - ($count - 1) / 2.0) * $lane_pitch}]
+        if {$k % 2 == 0} {
+            lappend shield_lanes $x
+        } else {
+            set lane_x([lindex $nets [expr {$k / 2}]]) $x
         }
     }
 }
-lassign [unit_centre $centre_index 1] centre_x y_first
-set lane_count [llength $lane_nets]
-set index 0
-foreach net $lane_nets {
-    set lane_x($net) [expr {$centre_x + ($index - ($lane_count - 1) / 2.0) * $lane_pitch}]
-    incr index
+set lane_x(VSS) [lindex $shield_lanes end]
+foreach x $shield_lanes {
+    lappend cap_lines [list VSS $x $lane_top]
 }
 set row 1
-set lane_top [dict create]
 foreach key $centre_column {
     lassign [dict get $centre_nets $key] top_net bottom_net
     lassign [unit_centre $centre_index $row] xc yc
     place $cap $xc $yc
-    top_drop $xc [expr {$yc + $h}] up $top_net $lane_x($top_net)
-    bottom_drop $lane_x($bottom_net) [expr {$yc - $h}] $bottom_net
+    if {$key eq "DUMMY"} {
+        set top_lane [lindex $shield_lanes 0]
+    } else {
+        set top_lane $lane_x($top_net)
+    }
+    top_drop $xc [expr {$yc + $h}] up $top_net $top_lane
+    # Metal5 tab from the plate's lower margin across to its lane
+    set yb [expr {$yc - $h}]
+    rect metal5 [expr {$xc + $h - 0.1}] $yb [expr {$lane_x($bottom_net) + 0.3}] [expr {$yb + 0.5}]
+    set via4_y [expr {$yb + 0.25}]
+    square via4 $lane_x($bottom_net) $via4_y $via_size
+    lappend cap_lines [list $bottom_net $lane_x($bottom_net) $via4_y]
     incr row
 }
 
@@ -627,7 +673,7 @@ foreach line $cap_lines {
 dict for {key y} $lines {
     lassign [split $key /] net x
     set ty $track_y($top_channel,upper,$net)
-    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {min($ty, $y) - 0.15}] [expr {$x + $trunk_width / 2.0}] [expr {max($ty, $y) + 0.15}]
+    rect metal4 [expr {$x - $lane_width / 2.0}] [expr {min($ty, $y) - 0.15}] [expr {$x + $lane_width / 2.0}] [expr {max($ty, $y) + 0.15}]
     square via3 $x $ty $via_size
     lappend stubs [list $net $x $ty line $top_channel]
 }
@@ -660,6 +706,8 @@ foreach stub $stubs {
     }
 }
 set trunk_span [dict create]
+set channel_right [dict create]
+set shield_left [expr {$trunk_left - $trunk_pitch / 2.0 - 0.3}]
 dict for {key span} $track_span {
     lassign [split $key ,] channel half net
     lassign $span x1 x2
@@ -674,6 +722,13 @@ dict for {key span} $track_span {
             dict set trunk_span $net [list $ty $ty]
         }
     }
+    if {$net eq "VSS"} {
+        set x1 $shield_left
+        lappend shield_tracks [list $channel $ty]
+    }
+    if {![dict exists $channel_right $channel] || [dict get $channel_right $channel] < $x2} {
+        dict set channel_right $channel $x2
+    }
     set hw [expr {$track_width / 2.0}]
     rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $hw}] [expr {$x2 + 0.2}] [expr {$ty + $hw}]
 }
@@ -682,6 +737,24 @@ dict for {net span} $trunk_span {
     set x $trunk_x($net)
     set hw [expr {$trunk_width / 2.0}]
     rect metal4 [expr {$x - $hw}] [expr {$y1 - 0.3}] [expr {$x + $hw}] [expr {$y2 + 0.3}]
+}
+
+# shields: tracks between tracks, trunks between trunks, joined wherever they cross
+set shield_bottom 1e9
+set shield_top -1e9
+set hw [expr {$shield_width / 2.0}]
+foreach shield $shield_tracks {
+    lassign $shield channel y
+    set shield_bottom [expr {min($shield_bottom, $y)}]
+    set shield_top [expr {max($shield_top, $y)}]
+    rect metal3 [expr {$shield_left - 0.2}] [expr {$y - $hw}] [expr {[dict get $channel_right $channel] + 0.2}] [expr {$y + $hw}]
+}
+for {set index 0} {$index < $trunk_count} {incr index} {
+    set x [expr {$trunk_left + ($index - 0.5) * $trunk_pitch}]
+    rect metal4 [expr {$x - $hw}] [expr {$shield_bottom - 0.2}] [expr {$x + $hw}] [expr {$shield_top + 0.2}]
+    foreach shield $shield_tracks {
+        square via3 $x [lindex $shield 1] $via_size
+    }
 }
 
 # PORT LABELS
