@@ -1,5 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integ1.tcl
-
 # DEVICE TABLE
 # name type w l drain gate source bulk; w in um is the whole device, split evenly over the
 # places it takes in the rows below
@@ -233,7 +231,6 @@ select clear
 # UNIT PLACES
 # Every drawn unit leaves stubs: {net x y direction}, up from a drain, source or tap, down from a gate
 set stubs {}
-set row_units {}
 set use_count [dict create]
 foreach row $rows {
     foreach entry [lindex $row 2] {
@@ -252,15 +249,17 @@ proc unit_shape {name} {
     global device use_count
     lassign $device($name) type w l
     set count [dict get $use_count $name]
-    return [list $type [on_grid [expr {double($w) / $count}]] $l]
+    set unit [on_grid [expr {double($w) / $count}]]
+    if {abs($unit * $count - $w) > 1e-6} {
+        error "$name: $w um does not split into $count units on the grid"
+    }
+    return [list $type $unit $l]
 }
 
-set x_start 0.0
-set row_index 0
 set row_layout {}
 foreach row $rows {
     lassign $row type well entries
-    set x $x_start
+    set x 0.0
     set units {}
     set well_net $well
     set groups {}
@@ -470,7 +469,6 @@ foreach row $row_layout {
 set cap_lines {}
 set cap $cap_name
 set half_plate [expr {$plate / 2.0}]
-set mim_half [expr {$unit_cap / 2.0}]
 
 proc top_drop {x y side net line_x} {
     # island and TopVia1 in the gap on one side (up or down) of a plate edge at y
@@ -499,7 +497,6 @@ proc bottom_drop {x y net} {
     lappend cap_lines [list $net $x $via4_y]
 }
 
-set array_left [expr {$trunk_left + 0.0}]
 set array_columns [expr {[llength $ca_columns] + 2}]
 set array_bottom [expr {$top_channel_y + 6.0}]
 set array_x0 [expr {$half_plate + 1.2}]
