@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 # KIT LAYERS
-# GDS numbers from the kit's layer map (sg13g2.map) and the layer list of its KLayout deck
+# GDS numbers from the kit's KLayout layer map and the layer list of its rule deck
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 MIM = (36, 0)
