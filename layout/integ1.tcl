@@ -128,6 +128,11 @@ set rows {
     {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
 }
 
+# SHIELDED NETS
+# a VSS shield runs beside every track and trunk of these nets; any other net beside them would
+# add to a capacitor or couple charge into a summing node
+set shielded_nets {SUMP SUMN C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
+
 # PORTS
 set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
            P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
@@ -391,18 +396,22 @@ foreach net $trunk_nets {
 }
 
 # Y POSITIONS
-# a VSS shield runs between every two tracks of a channel
+proc shielded {net} {
+    global shielded_nets
+    return [expr {[lsearch $shielded_nets $net] >= 0}]
+}
+
 set y 0.0
 set shield_tracks {}
 for {set k 0} {$k <= $row_count} {incr k} {
     set y [expr {$y + $channel_margin}]
-    set first 1
+    set previous ""
     foreach half {lower upper} {
         foreach net $channel_nets($k,$half) {
-            if {!$first} {
+            if {$previous ne "" && ([shielded $net] || [shielded $previous])} {
                 lappend shield_tracks [list $k [expr {$y - $track_pitch / 2.0}]]
             }
-            set first 0
+            set previous $net
             set track_y($k,$half,$net) $y
             set y [expr {$y + $track_pitch}]
         }
@@ -746,7 +755,12 @@ foreach shield $shield_tracks {
     set shield_top [expr {max($shield_top, $y)}]
     rect metal3 [expr {$shield_left - 0.2}] [expr {$y - $hw}] [expr {[dict get $channel_right $channel] + 0.2}] [expr {$y + $hw}]
 }
-for {set index 0} {$index < $trunk_count} {incr index} {
+for {set index 0} {$index <= $trunk_count} {incr index} {
+    set left [lindex $trunk_nets [expr {$index - 1}]]
+    set right [lindex $trunk_nets $index]
+    if {!([shielded $left] || [shielded $right])} {
+        continue
+    }
     set x [expr {$trunk_left + ($index - 0.5) * $trunk_pitch}]
     rect metal4 [expr {$x - $hw}] [expr {$shield_bottom - 0.2}] [expr {$x + $hw}] [expr {$shield_top + 0.2}]
     foreach shield $shield_tracks {
