@@ -388,12 +388,6 @@ foreach net $ports {
     }
 }
 set trunk_count [llength $trunk_nets]
-set trunk_left [expr {-$channel_margin - $trunk_count * $trunk_pitch}]
-set index 0
-foreach net $trunk_nets {
-    set trunk_x($net) [expr {$trunk_left + $index * $trunk_pitch}]
-    incr index
-}
 
 # Y POSITIONS
 proc shielded {net} {
@@ -711,15 +705,50 @@ foreach stub $stubs {
         dict set track_span $key [list $x $x]
     }
 }
+# each trunk stands just left of its net's leftmost stub, a pitch from the next trunk and clear
+# of the capacitor lines that come down into the top channel
+set line_xs {}
+dict for {key y} $lines {
+    lappend line_xs [lindex [split $key /] 1]
+}
+set wanted {}
+foreach net $trunk_nets {
+    set x_min 1e9
+    foreach stub $stubs {
+        if {[lindex $stub 0] eq $net} {
+            set x_min [expr {min($x_min, [lindex $stub 1])}]
+        }
+    }
+    lappend wanted [list $net [expr {$x_min - 0.6}]]
+}
+set last -1e9
+foreach item [lsort -real -index 1 $wanted] {
+    lassign $item net x
+    set x [expr {max($x, $last + $trunk_pitch)}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach line_x $line_xs {
+            if {abs($x - $line_x) < $trunk_pitch} {
+                set x [expr {$line_x + $trunk_pitch}]
+                set moved 1
+            }
+        }
+    }
+    set trunk_x($net) [on_grid $x]
+    set last $trunk_x($net)
+}
+
 set trunk_span [dict create]
-set channel_right [dict create]
-set shield_left [expr {$trunk_left - $trunk_pitch / 2.0 - 0.3}]
+set channel_extent [dict create]
+set track_extent [dict create]
 dict for {key span} $track_span {
     lassign [split $key ,] channel half net
     lassign $span x1 x2
     set ty $track_y($channel,$half,$net)
     if {[info exists trunk_x($net)]} {
         set x1 [expr {min($x1, $trunk_x($net))}]
+        set x2 [expr {max($x2, $trunk_x($net))}]
         square via3 $trunk_x($net) $ty $via_size
         if {[dict exists $trunk_span $net]} {
             lassign [dict get $trunk_span $net] y1 y2
@@ -729,15 +758,33 @@ dict for {key span} $track_span {
         }
     }
     if {$net eq "VSS"} {
-        set x1 $shield_left
-        lappend shield_tracks [list $channel $ty]
+        dict set track_extent $key [list $ty $x1 $x2]
     }
-    if {![dict exists $channel_right $channel] || [dict get $channel_right $channel] < $x2} {
-        dict set channel_right $channel $x2
+    if {[dict exists $channel_extent $channel]} {
+        lassign [dict get $channel_extent $channel] left right
+        dict set channel_extent $channel [list [expr {min($left, $x1)}] [expr {max($right, $x2)}]]
+    } else {
+        dict set channel_extent $channel [list $x1 $x2]
     }
     set hw [expr {$track_width / 2.0}]
     rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $hw}] [expr {$x2 + 0.2}] [expr {$ty + $hw}]
 }
+
+# shield tracks span their channel and reach the VSS trunk
+set vss_x $trunk_x(VSS)
+set hw [expr {$shield_width / 2.0}]
+foreach shield $shield_tracks {
+    lassign $shield channel y
+    lassign [dict get $channel_extent $channel] left right
+    set left [expr {min($left, $vss_x)}]
+    set right [expr {max($right, $vss_x)}]
+    rect metal3 [expr {$left - 0.2}] [expr {$y - $hw}] [expr {$right + 0.2}] [expr {$y + $hw}]
+    square via3 $vss_x $y $via_size
+    dict set track_extent "shield,$channel,$y" [list $y $left $right]
+    lassign [dict get $trunk_span VSS] y1 y2
+    dict set trunk_span VSS [list [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
+}
+
 dict for {net span} $trunk_span {
     lassign $span y1 y2
     set x $trunk_x($net)
@@ -745,26 +792,22 @@ dict for {net span} $trunk_span {
     rect metal4 [expr {$x - $hw}] [expr {$y1 - 0.3}] [expr {$x + $hw}] [expr {$y2 + 0.3}]
 }
 
-# shields: tracks between tracks, trunks between trunks, joined wherever they cross
-set shield_bottom 1e9
-set shield_top -1e9
+# shield trunks either side of a shielded trunk, tied to every VSS track they cross
 set hw [expr {$shield_width / 2.0}]
-foreach shield $shield_tracks {
-    lassign $shield channel y
-    set shield_bottom [expr {min($shield_bottom, $y)}]
-    set shield_top [expr {max($shield_top, $y)}]
-    rect metal3 [expr {$shield_left - 0.2}] [expr {$y - $hw}] [expr {[dict get $channel_right $channel] + 0.2}] [expr {$y + $hw}]
-}
-for {set index 0} {$index <= $trunk_count} {incr index} {
-    set left [lindex $trunk_nets [expr {$index - 1}]]
-    set right [lindex $trunk_nets $index]
-    if {!([shielded $left] || [shielded $right])} {
+foreach net $trunk_nets {
+    if {![shielded $net]} {
         continue
     }
-    set x [expr {$trunk_left + ($index - 0.5) * $trunk_pitch}]
-    rect metal4 [expr {$x - $hw}] [expr {$shield_bottom - 0.2}] [expr {$x + $hw}] [expr {$shield_top + 0.2}]
-    foreach shield $shield_tracks {
-        square via3 $x [lindex $shield 1] $via_size
+    lassign [dict get $trunk_span $net] y1 y2
+    foreach side {-1 1} {
+        set x [expr {$trunk_x($net) + $side * $trunk_pitch / 2.0}]
+        rect metal4 [expr {$x - $hw}] [expr {$y1 - 0.3}] [expr {$x + $hw}] [expr {$y2 + 0.3}]
+        dict for {key extent} $track_extent {
+            lassign $extent y left right
+            if {$y > $y1 - 0.3 && $y < $y2 + 0.3 && $x > $left && $x < $right} {
+                square via3 $x $y $via_size
+            }
+        }
     }
 }
 
