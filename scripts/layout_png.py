@@ -17,7 +17,7 @@ def main(argv):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="integ1")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=600)
     args = parser.parse_args(argv[1:])
     if not os.path.isfile(args.gds):
         print(f"layout_png failed: no layout at {args.gds}", file=sys.stderr)
