@@ -9,8 +9,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+JOBS ?= 8
+CROSSING_BENCHES := startup ota_gain cmfb loop switch
+CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,ss_passives_bcs,ff_passives_wcs
 
-.PHONY: all netlist venv step check bench clean
+.PHONY: all netlist venv step check bench crossings clean
 
 all: netlist
 
@@ -36,6 +39,11 @@ step: netlist venv
 
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench once at the crossings; outside CI, results go into doc/crossings.md
+crossings: netlist venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out build/crossings 2>&1 | tee build/crossings.log
 
 # TESTS
 check: venv
