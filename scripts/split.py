@@ -10,7 +10,9 @@ import wrdata
 RECORD = "switch_turnoff.txt"
 DEVICE = "switch_device.txt"
 COLUMNS = ["time", "v(p1e)", "v(hold)", "v(vin)", "vhold#branch"]
-DEVICE_KEYS = ["vdd_v", "vth_v", "beta_ua_per_v2", "cox_ff", "col_ff", "ch_ff", "u_v_per_ns"]
+DEVICE_KEYS = ["vdd_v", "vth_v", "beta_ua_per_v2", "cox_ff", "col_ff", "ch_ff", "u_v_per_ns", "q_dummy_fc", "ca_units"]
+INTEGRATOR = os.environ.get("SPLIT_INTEGRATOR") or os.path.join(
+    os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "integ1.spice")
 EDGE_FRACTION = 0.02    # of the gate swing, marks the start and end of the fall
 LEAD_FALLS = 2          # integration starts this many fall times ahead of the fall
 TAIL_FALLS = 3          # and ends this many after it
@@ -55,6 +57,25 @@ def read_device(path):
     if missing:
         raise RecordError(f"{path} lacks {', '.join(missing)}")
     return values
+
+
+def integrating_units(path):
+    """Units of CA in the first integrator, from its xcap line."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path} is missing")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == "xcap":
+                for field in fields[1:]:
+                    key, _, value = field.partition("=")
+                    if key.lower() == "m":
+                        try:
+                            return int(value)
+                        except ValueError:
+                            break
+                raise RecordError(f"{path}: xcap has no unit count: {line.strip()}")
+    raise RecordError(f"{path} has no xcap line")
 
 
 def read_record(path):
@@ -135,7 +156,7 @@ def split(data, device):
     trip = level_in + threshold
     if not level_low < trip < level_high:
         raise RecordError(f"Vin + Vth = {trip:.3f} V is outside the gate swing")
-    t2 = crossing(time, gate, trip, k_start)
+    t2 = crossing(time, gate, trip, k_start + int(still_high[-1]))
 
     # charges, positive for electrons onto the hold capacitor
     q_total = -integral(time, current, t_from, t_to)
@@ -168,6 +189,8 @@ def split(data, device):
         "t_split_ns": 1e9 * (t2 - t1),
         "peak_offset_ns": 1e9 * (t_peak - t2),
         "vth_peak_v": float(gate[k_peak]) - level_in,
+        "q_residual_fc": 1e15 * q_total - device["q_dummy_fc"],
+        "dummy_ratio": device["q_dummy_fc"] / (1e15 * q_total),
     }
 
 
@@ -176,6 +199,9 @@ def main():
 
     def compute():
         device = read_device(os.path.join(folder, DEVICE))
+        units = integrating_units(INTEGRATOR)
+        if device["ca_units"] != units:
+            raise RecordError(f"the bench's summing node has {device['ca_units']:g} units, CA in {INTEGRATOR} has {units}")
         return split(read_record(os.path.join(folder, RECORD)), device)
 
     return wrdata.report("split", compute, RecordError)

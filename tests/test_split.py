@@ -13,8 +13,11 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import split  # noqa: E402
 
 
+INTEGRATOR = os.path.join(CASES, "integ1.spice")
+
+
 def run(case):
-    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
+    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case), SPLIT_INTEGRATOR=INTEGRATOR)
     result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -62,11 +65,27 @@ def test_overlap_uses_low_level():
     assert figures["q_overlap_fc"] == pytest.approx(0.2 * (0.2 + 0.5 - 0.1), rel=1e-3)
 
 
+def test_gate_rising_before_the_fall():
+    code, figures = run("rise_then_fall")
+    assert code == 0
+    assert figures["q_early_fc"] == pytest.approx(10.0, rel=0.005)
+    assert figures["q_late_fc"] == pytest.approx(4.0, rel=0.005)
+    assert figures["t_split_ns"] == pytest.approx(0.8333 - 0.04, abs=0.005)
+
+
 def test_kick_before_fall():
     code, figures = run("area_kick")
     assert code == 0
     assert figures["q_early_fc"] == pytest.approx(10.0, rel=0.005)
     assert figures["q_late_fc"] == pytest.approx(4.0, rel=0.005)
+
+
+@pytest.mark.parametrize("case, residual", [("area_split", 0.5), ("dummy_larger", -0.6)])
+def test_residual_is_share_less_dummy(case, residual):
+    code, figures = run(case)
+    assert code == 0
+    assert figures["q_residual_fc"] == pytest.approx(residual, abs=0.07)
+    assert figures["dummy_ratio"] == pytest.approx((14.0 - residual) / 14.0, rel=0.006)
 
 
 @pytest.mark.parametrize("case, offset", [("peak_larger_first", -0.4), ("peak_larger_second", 0.4)])
@@ -88,6 +107,7 @@ def test_peak_picks_the_larger(case, offset):
     "missing_device",
     "device_without_col",
     "device_garbled",
+    "summing_node_stale",
 ])
 def test_bad_record_fails(case):
     code, figures = run(case)
@@ -99,6 +119,34 @@ def test_missing_folder_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "absent"))
     result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# INTEGRATING CAPACITOR FROM THE NETLIST
+
+def test_units_from_netlist():
+    assert split.integrating_units(INTEGRATOR) == 54
+
+
+@pytest.mark.parametrize("text", [
+    "* no capacitor here\n",
+    "xcap SUMP V1P cap_cmim w=6.5u l=6.5u\n",
+    "xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=5x4\n",
+])
+def test_units_refuse_bad_netlist(tmp_path, text):
+    path = tmp_path / "integ1.spice"
+    path.write_text(text)
+    with pytest.raises(split.RecordError):
+        split.integrating_units(str(path))
+
+
+def test_units_refuse_missing_netlist(tmp_path):
+    with pytest.raises(split.RecordError):
+        split.integrating_units(str(tmp_path / "absent.spice"))
+
+
+def test_project_netlist_is_read():
+    default = os.path.join(ROOT, "spice", "integ1.spice")
+    assert split.integrating_units(default) > 0
 
 
 # SHEU-HU LIMITS

@@ -29,7 +29,16 @@ DEVICE = {
     "col_ff": 0.2,
     "ch_ff": 130.0,
     "u_v_per_ns": 0.6,
+    "q_dummy_fc": 13.5,
+    "ca_units": 54,
 }
+
+INTEGRATOR = """* first integrator, CA only
+.subckt integ1 SUMP SUMN V1P V1N
+xcap SUMP V1P cap_cmim w=6.5u l=6.5u m=54
+xcan SUMN V1N cap_cmim w=6.5u l=6.5u m=54
+.ends integ1
+"""
 
 Q_EARLY_FC = 10.0
 Q_LATE_FC = 4.0
@@ -73,10 +82,20 @@ def write_case(name, record=None, device=DEVICE, record_text=None):
 
 def main():
     shutil.rmtree(HERE, ignore_errors=True)
+    os.makedirs(HERE)
+    with open(os.path.join(HERE, "integ1.spice"), "w") as handle:
+        handle.write(NOTE.replace("#", "*", 1) + INTEGRATOR)
 
     # known areas either side of a known split
     record = base_record()
     write_case("area_split", record)
+
+    # gate low at the start and rising 4 ns before the fall, as the bench's first phase 1
+    risen = base_record()
+    time = risen[:, 0]
+    risen[:, 1] = np.where(time < 4e-9, 0.0, np.minimum(VDD, (VDD / FALL) * (time - 4e-9)))
+    risen[:, 1] = np.minimum(risen[:, 1], falling_gate(time))
+    write_case("rise_then_fall", risen)
 
     # driver kick of 40 mV just before the fall
     kicked = base_record()
@@ -120,6 +139,14 @@ def main():
     broken = dict(DEVICE)
     broken["vth_v"] = "0.5V"
     write_case("device_garbled", record, device=broken)
+
+    # dummy taking more than the share, and a summing node of the old 45-unit plan
+    larger = dict(DEVICE)
+    larger["q_dummy_fc"] = 14.6
+    write_case("dummy_larger", record, device=larger)
+    stale = dict(DEVICE)
+    stale["ca_units"] = 45
+    write_case("summing_node_stale", record, device=stale)
 
     # two current peaks inside the fall, the larger one first or second
     for name, (first, second) in {"peak_larger_first": (3.0, 1.0),
