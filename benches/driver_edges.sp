@@ -2,6 +2,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include build/xschem/bias.spice
 .include build/xschem/driver.spice
 .option method=gear reltol=1e-4
 .param vdd=1.2
@@ -22,10 +23,14 @@ vphi2 phi2_src 0 pulse(0 {vdd} 0.075u 2n 2n 2.348u {period})
 rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
-* VCMB REFERENCE
-* A bench 0.5 uA into an NMOS diode stands in for the bias cell
-xrcmb vcmb vcmb 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-icmb vdd_src vcmb 0.5u
+* BIAS
+* Supplied ahead of vidd, so the supply current is the driver's alone
+xbias vdd_src 0 en vbp vbpc vbnc vcmb vicm bias
+xlbp vbp 0 cparasitic c=300f
+xlbpc vbpc 0 cparasitic c=300f
+xlbnc vbnc 0 cparasitic c=300f
+xlcmb vcmb 0 cparasitic c=300f
+xlicm vicm 0 cparasitic c=30f
 
 * DEVICE UNDER TEST
 xdut vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
