@@ -4,7 +4,7 @@ Every virtual-ground switch is a single sg13_lv_nmos, 0.35u/0.13u, between a cap
 
 ## Settling
 
-Neither switch is sized by settling. The largest switched capacitor is 4 units (about 265 fF with its plate lead), and we give the switches a third of the 2.2 us phase, which is 9 time constants in 0.73 us.
+Neither switch is sized by settling. The table below was measured when the largest switched capacitor was 4 units (about 265 fF with its plate lead), and we gave the switches a third of the 2.2 us phase, which is 9 time constants in 0.73 us. The capacitor plan now has C4 at 6 units, so the transmission-gate figures need a new sweep. The virtual-ground switch keeps a wide margin either way.
 
 | cell | level | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C |
 |---|---|---|---|
@@ -20,11 +20,12 @@ The transmission gate (NMOS 0.3u/0.13u, PMOS 1.2u/0.13u) settles 265 fF to 0.01%
 
 ## Device numbers
 
-The switch bench takes every device number from replicas in the same deck, because the devices are renumbered in a signed-off run and the model's own threshold can't be probed.
+The switch bench takes every device number from replicas in the same deck, because the devices are renumbered in a signed-off run and the model's own threshold can't be probed. The replicas sit at the VICM that the bias cell makes in the same run.
 
 | quantity | tt | how it is found |
 |---|---|---|
-| Vth | 0.486 V | gate-source voltage at 100 nA x W/L, VDS = 50 mV, source at VICM (0.2 V), bulk at VSS |
+| VICM | 0.200 V | bias cell output at the measured edge |
+| Vth | 0.486 V | gate-source voltage at 100 nA x W/L, VDS = 50 mV, source at VICM, bulk at VSS |
 | beta | 579 uA/V2 | replica drain current with the gate at VDD, beta = I / (VDS (VGS - Vth - VDS/2)) |
 | Cox | 0.280 fF | gate capacitance at 1 MHz with the gate at VDD, less 2 Col |
 | Col | 0.209 fF | gate-to-source capacitance at 1 MHz with the gate at VSS (overlap and fringe) |
@@ -42,21 +43,30 @@ The switch bench follows the test circuit of Chen et al., Weak Inversion Charge 
 
 The fall rate U is 0.8 VDD over the measured 10-90% fall time of P1E. Charges are counted positive for electrons onto the plate.
 
-Run at tt through `signoff sim` with the driver schematic, at the end of the fourth phase 1 after EN, fall time 1.99 ns (U = 0.48 V/ns):
+Run through `signoff sim` with the bias and driver cells, on the fall of P1E at the end of the fourth phase 1 after the driver is enabled:
 
-| part | plate side |
-|---|---|
-| Qa, measured | 0.137 fC |
-| Qa, Sheu-Hu | 0.127 fC |
-| Qc, overlap | 0.143 fC |
-| Qb, weak inversion | 0.002 fC |
-| total | 0.282 fC |
+| part | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| fall time | 1.99 ns | 2.21 ns | 2.19 ns |
+| Qa, measured | 0.155 fC | 0.115 fC | 0.197 fC |
+| Qa, Sheu-Hu | 0.127 fC | 0.105 fC | 0.147 fC |
+| Qc, overlap | 0.143 fC | 0.155 fC | 0.126 fC |
+| Qb, weak inversion | 0.004 fC | 0.007 fC | 0.001 fC |
+| total, plate side | 0.302 fC | 0.277 fC | 0.323 fC |
 
-The Sheu-Hu value is 7% under the measured early charge. The weak-inversion remainder is below 1% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
+The Sheu-Hu value is 18% under the measured early charge at tt and 25% under at fast_hot. The weak-inversion remainder stays below 3% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
 
 ## Dummy width
 
-The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the fall rate. The bench measures it directly on a copy of the hold circuit whose switch is held off and whose dummy is driven by P1EB. At tt it takes 0.303 fC against the plate-side share of 0.282 fC, 7% over. Between runs with the same sizes and small changes elsewhere in the driver the two figures moved by up to 0.024 fC (0.267 to 0.283 fC for the share, 0.279 to 0.303 fC for the dummy), which is the bench's resolution today. The kit's minimum width is 0.15 um, so the dummy can't be narrowed. We size the switch to the dummy instead: 0.34u left the dummy 6% over and 0.36u left it 3.5% under at the 2 ns fall, so the switch is 0.35u.
+The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the fall rate. The bench measures it directly on a copy of the hold circuit whose switch is held off and whose dummy is driven by P1EB. The kit's minimum width is 0.15 um, so the dummy can't be narrowed, and the switch is sized to the dummy instead (0.35u). The project row `dummy_share` holds the dummy's charge over the plate-side share within a factor of 1.5 either way.
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dummy takes | 0.277 fC | 0.250 fC | 0.308 fC |
+| dummy over share | 0.917 | 0.904 | 0.952 |
+| share less dummy | 0.025 fC | 0.027 fC | 0.016 fC |
+
+An earlier version of the bench gave 0.303 fC for the dummy against a share of 0.282 fC at tt. It took VICM from a bench source and its split could land on the release edge of the driver's EN-low hold, not on a clocked edge.
 
 The plate-side share falls with the fall rate, while the dummy's charge does not. From the expressions with the tt device numbers of the 0.34u switch:
 
@@ -69,31 +79,72 @@ The plate-side share falls with the fall rate, while the dummy's charge does not
 
 Over the 1 to 4 ns window that the driver holds, the mismatch between dummy and share therefore moves by about 0.05 fC.
 
-## Dummy in and out
+## Charge left on CA
 
-Two copies of a C1 plate are switched to VICM in phase 2 and to a 45-unit capacitor, standing in for the summing node, in phase 1. One copy has its dummies driven and the other has their gates at VSS. We count the electrons into the 45-unit capacitor over two periods, between the same points of phase 1. The stand-in summing node has no OTA, so its level moves by the counted charge over CA, and the next transfer changes by C1/CA of that charge (about 4%).
+Three copies of a C1 plate are switched to VICM in phase 2 and to a stand-in summing node in phase 1. The stand-in is a capacitor of CA's size, and the split script refuses a run whose size differs from CA in the first integrator's netlist. One copy has its dummies driven, one has their gates at VSS, and one has every gate held off through the count, so it takes leakage alone. We count the electrons into each stand-in over two periods, between the same points of phase 1. The stand-in has no OTA, so its level moves by the counted charge over CA, and the next transfer changes by C1/CA of that charge (about 4%).
 
-Without dummies the residual is small because each plate has two switches. The VICM switch leaves its plate-side share on the plate at the end of phase 2, and that share passes into CA in phase 1. The summing-node switch then leaves its own share on the plate when it opens, which takes the same charge back out of CA. The residual is the difference of the two shares, not their sum (0.029 fC at tt, against 0.28 fC for one share). The dummy-alone figure is therefore the direct check of the budget, and the in/out pair shows only what is left once the two shares and their dummies nearly cancel.
+Every block is fed from the bias cell. The bias has EN tied high and the driver is enabled 0.5 us into the run, so the operating point holds every virtual-ground switch closed on a settled VICM. The count starts at the end of the fourth phase 1, two to three periods after the driver releases its EN-low hold.
+
+Without dummies the residual is small because each plate has two switches. The VICM switch leaves its plate-side share on the plate at the end of phase 2, and that share passes into CA in phase 1. The summing-node switch then leaves its own share on the plate when it opens, which takes the same charge back out of CA. The residual is the difference of the two shares, not their sum. The dummy-alone figure is therefore the direct check of the budget, and the in/out pair shows only what is left once the two shares and their dummies nearly cancel.
+
+| over two periods | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dummies in (`dq_dummy_in_fc`) | 0.023 fC | 0.004 fC | 0.009 fC |
+| dummies out (`dq_dummy_out_fc`) | 0.005 fC | 0.003 fC | 0.017 fC |
+| gates held off (`dq_leak_fc`) | 0.0002 fC | -0.0001 fC | 0.004 fC |
+
+The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_hot. Leakage is not the cause, since the held-off copy takes at most 0.004 fC at 125 C. In that bench the driver released its hold during phase 1, so the VICM switches opened while each plate was still joined to its stand-in summing node. The traces show both stand-ins left 0.16 and 0.27 mV below VICM by that edge, and the count then took in their return through the plate (about C1 times that offset a period). The present bench still releases the hold two to three periods ahead of the count. Moving EN by half a period, so that the release falls in the other phase, changes the count with the dummies by at most 0.0015 fC and without them by up to 0.018 fC (`--at t_en=3u` at tt and fast_hot), so the dummies also cancel most of what the release leaves. In the integrators the same release edge only sets the starting charge of CA.
+
+## Matching
+
+The bench `switch_match` has one C1 plate for each side, with the switch sizes, stand-in summing nodes and gate loads of the integrators, fed from the bias and driver cells. It prints the charge left on each stand-in per period, counted over two periods, and their difference `dq_pn_fc`. The kit's mismatch models give each device its own draw. The project row holds the mean plus and minus three sigma of `dq_pn_fc` over 30 fixed seeds at tt within +/-0.05 fC, the plan's charge-mismatch budget.
+
+Run with `signoff sim signoff/zarbiq.toml switch_match --corner tt --samples 30`, which takes the kit's mismatch sections and one seed a sample:
+
+| figure, per period | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| dq_p_fc | 0.0170 fC | 0.0114 fC | -0.0173 fC | 0.0513 fC |
+| dq_n_fc | 0.0136 fC | 0.0132 fC | -0.0260 fC | 0.0533 fC |
+| dq_pn_fc | 0.0033 fC | 0.0148 fC | -0.0410 fC | 0.0477 fC |
+
+The row is met with 0.002 fC to spare. Each plate's residual is the difference of two shares and two dummy charges, four devices with independent threshold draws of about 18 mV (switch) and 28 mV (dummy), so the sigma is close to what the 0.05 fC budget allows.
 
 ## Results
 
-Bench `switch`, run at tt through `signoff sim` with the driver cell and its gate loads.
+Bench `switch`, run through `signoff sim` with the bias and driver cells and their gate loads.
 
-| figure | tt |
-|---|---|
-| fall_ns | 1.99 |
-| skew_ns | 0.03 |
-| lag_ns | 3.41 |
-| vth_v | 0.486 |
-| q_total_fc | 0.282 |
-| q_early_fc | 0.137 |
-| q_sheu_hu_fc | 0.127 |
-| q_late_fc | 0.146 |
-| q_overlap_fc | 0.143 |
-| q_weak_fc | 0.002 |
-| q_dummy_fc | 0.303 |
-| dq_dummy_in_fc | -0.009 |
-| dq_dummy_out_fc | -0.029 |
-| peak_offset_ns | -0.11 |
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| fall_ns | 1.99 | 2.21 | 2.19 |
+| skew_ns | 0.03 | -0.09 | -0.04 |
+| lag_ns | 3.41 | 3.27 | 3.74 |
+| vicm_v | 0.200 | 0.166 | 0.241 |
+| vth_v | 0.486 | 0.585 | 0.355 |
+| q_total_fc | 0.302 | 0.277 | 0.323 |
+| q_dummy_fc | 0.277 | 0.250 | 0.308 |
+| dummy_ratio | 0.917 | 0.904 | 0.952 |
+| dq_dummy_in_fc | 0.023 | 0.004 | 0.009 |
+| dq_dummy_out_fc | 0.005 | 0.003 | 0.017 |
+| dq_leak_fc | 0.0002 | -0.0001 | 0.004 |
+| peak_offset_ns | -0.57 | -0.56 | -0.82 |
 
-With the dummies in, the charge left on CA over two periods is 0.009 fC, and without them 0.029 fC. Both are differences of two nearly equal shares, and the dummies cancel in pairs as the shares do, so the pair is a weak test of the dummy, and an earlier run gave 0.017 fC against 0.016 fC. What it does show is that the residual stays well under 0.05 fC at tt. At fast_hot the count reads -0.094 fC with the dummies and -0.081 fC without. We take this for leakage of the off switches into the bench's stand-in summing node at 125 C, which has no OTA to hold it, but no run with every gate held off has confirmed it yet. The current peak comes 0.11 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate a little, so we split at the replica threshold and report the peak only as a cross-check. At slow_cold and fast_hot the switch bench gives a fall of 2.21 and 2.19 ns, a skew of -0.09 and -0.05 ns, and a lag of 3.27 and 3.74 ns.
+The current peak comes 0.6 to 0.8 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
+
+## Crossings
+
+Bench `switch` at the crossings of `benches/crossings.toml`, run with `signoff sim benches/crossings.toml switch --corner NAME`. These runs are outside sign-off.
+
+| figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| fall_ns | 3.40 | 1.31 | 2.58 | 1.84 | 3.14 | 1.54 | 2.75 | 1.89 | 2.58 |
+| skew_ns | -0.20 | 0.08 | 0.02 | -0.14 | **-0.31** | 0.20 | 0.16 | -0.13 | -0.01 |
+| lag_ns | 4.89 | 2.51 | 4.11 | 3.02 | 4.34 | 3.15 | 4.62 | 3.34 | 3.64 |
+| vicm_v | 0.237 | 0.177 | 0.246 | 0.165 | 0.245 | 0.163 | 0.240 | 0.145 | 0.266 |
+| q_total_fc | 0.266 | 0.342 | 0.289 | 0.282 | 0.269 | 0.300 | 0.285 | 0.277 | 0.324 |
+| q_dummy_fc | 0.241 | 0.318 | 0.270 | 0.257 | 0.247 | 0.274 | 0.262 | 0.252 | 0.304 |
+| dummy_ratio | 0.909 | 0.929 | 0.931 | 0.912 | 0.919 | 0.911 | 0.919 | 0.911 | 0.937 |
+| dq_dummy_in_fc | 0.005 | 0.012 | 0.011 | 0.002 | 0.001 | 0.021 | 0.018 | 0.007 | 0.008 |
+| dq_dummy_out_fc | -0.010 | 0.018 | 0.015 | 0.002 | -0.015 | 0.004 | 0.021 | 0.006 | -0.002 |
+| dq_leak_fc | 0.0005 | -0.0001 | 0.0031 | -0.0003 | 0.0008 | -0.0002 | 0.0018 | 0.0000 | 0.0030 |
+
+The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.
