@@ -20,4 +20,4 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {dummy 0.15u/0.13u on the plate: takes 0.29 fC, the plate-side share at tt} 140 60 0 0 0.2 0.2 {}
+T {dummy 0.15u/0.13u on the plate: takes 0.28 fC against a plate-side share of 0.30 fC at tt} 140 60 0 0 0.2 0.2 {}
