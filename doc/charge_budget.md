@@ -147,4 +147,4 @@ Bench `switch` at the crossings of `benches/crossings.toml`, run with `signoff s
 | dq_dummy_out_fc | -0.010 | 0.018 | 0.015 | 0.002 | -0.015 | 0.004 | 0.021 | 0.006 | -0.002 |
 | dq_leak_fc | 0.0005 | -0.0001 | 0.0031 | -0.0003 | 0.0008 | -0.0002 | 0.0018 | 0.0000 | 0.0030 |
 
-The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.
+The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Driving PxEB from PxE through an inverter was tried at sf_hot_low and fs_cold_low. With a 0.6u/0.13u PMOS it gave 0.55 and 0.68 ns, and with 1.5u/0.13u over a 0.15u/1u NMOS 0.14 and 0.46 ns, so the driver is unchanged and the miss stays listed. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.
