@@ -93,7 +93,7 @@ Without dummies the residual is small because each plate has two switches. The V
 | dummies out (`dq_dummy_out_fc`) | 0.005 fC | 0.003 fC | 0.017 fC |
 | gates held off (`dq_leak_fc`) | 0.0002 fC | -0.0001 fC | 0.004 fC |
 
-The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_hot. Leakage is not the cause, since the held-off copy takes at most 0.004 fC at 125 C. In that bench the driver released its hold during phase 1, so the VICM switches opened while each plate was still joined to its stand-in summing node. The traces show both stand-ins left 0.16 and 0.27 mV below VICM by that edge, and the count then took in their return through the plate (about C1 times that offset a period). The present bench still releases the hold two to three periods ahead of the count. Moving EN by half a period, so that the release falls in the other phase, changes the count with the dummies by at most 0.0015 fC and without them by up to 0.018 fC (`--at t_en=3u` at tt and fast_hot), so the dummies also cancel most of what the release leaves. In the integrators the same release edge only sets the starting charge of CA.
+The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_hot. Leakage is not the cause, since the held-off copy takes at most 0.004 fC at 125 C. In that bench the driver released its hold in the gap between the phases, so both switches of each plate opened together while the plate was still joined to its stand-in summing node. The traces show the stand-ins left 0.12 mV (dummies in) and 0.14 mV (dummies out) below VICM by that edge. Their level at the same point of each period then rose by about 17 uV a period, which is 0.06 fC a period on CA, and the count took in that return. The present bench still releases the hold two to three periods ahead of the count. Moving EN by half a period, so that the release falls in the other phase, changes the count with the dummies by at most 0.0015 fC and without them by up to 0.018 fC (`--at t_en=3u` at tt and fast_hot), so the dummies also cancel most of what the release leaves. In the integrators the same release edge only sets the starting charge of CA.
 
 ## Matching
 
