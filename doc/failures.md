@@ -31,6 +31,13 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 ## Benches and measurements
 
+- **The switch bench read -8.2 fC at tt and -10.9 fC at fast_hot with the bias and driver enabled together.** VICM was still charging the stand-in summing nodes when the driver released, about 50 mV short at fast_hot. The bias is now enabled from the start and the driver at 0.5 us.
+- **With EN high from the start the floating plates sat up to 22 mV off VICM at the operating point** at fast_hot, which we read as a few picoamperes of gate current from the switched-on dummies through the bench's 10 GOhm DC paths. The count read 1.17 fC. The bench went back to the driver's hold.
+- **split.py found the threshold crossing on the rising edge** of a record that starts low. It now searches back from the flat top, and a test case starts low.
+- **The split could land on the hold's release edge**, which gave a dummy ratio of 0.82 instead of 0.90 at slow_cold. The record now starts 1 us before the measured edge.
+- **One mismatch sample of the switch-match bench stopped on 'timestep too small'** at the 1 kOhm node on the bias cell's EN. The bias cell's EN is tied to VDD there.
+- **A mismatch bench named `offset` was judged against the model's locked offset row.** It is now `ota_offset`.
+
 - **The loop bench's .op outputs landed 55 mV from the transient.** Tying both OTA inputs to fixed levels multiplies a 10 uV tie error by the open-loop gain. Each tie now carries a DC servo from the outputs, which gives 0.003 mV.
 - **The loop bench's operating point landed 482 mV from the transient at slow_cold.** Each summing-node tie followed its own output, which also moved the input common mode, and with the pair near the top of its input range that loop latched with the pair cut off. The summing-node servo is now differential only (0.001 mV at slow_cold).
 - **The loop bench read OTA1's unity-gain frequency as 2 kHz at slow_cold.** The 1 kH tie inductor resonates with the summing node near 3 kHz. The sweep now starts at 100 kHz and takes the last falling crossing.
@@ -38,5 +45,15 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The Sheu-Hu tests passed a wrong formula**, because pytest's default absolute tolerance of 1e-12 swallows any femtocoulomb value in SI units. The tests compare in fC against an independent formula, and broken copies of the script (factor 2, sign, rising edge, dropped VL) fail them.
 - **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
 - **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
-- **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt. Both counts grow alike with and without dummies, which points to leakage of the off switches at 125 C into the bench's stand-in summing node, which has no OTA to hold it (a few picoamperes would do). That cause is not yet confirmed. The row is pending until the bench subtracts a copy with every gate held off.
+- **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt, and nearly the same without dummies. A copy of the plate with every gate held off takes at most 0.004 fC over the same two periods, so leakage is not the cause. The driver's EN-low hold released in the gap between the phases, which opened both switches of each plate together while the plate was still joined to the stand-in summing node and left the stand-ins about 0.13 mV below VICM. Their drift back took about 0.06 fC a period and came into the count. The bias is now enabled from the start, the driver half a microsecond later, so the stand-ins start on a settled VICM, and the held-off copy is printed as its own figure (`dq_leak_fc`). The row now reads 0.023, 0.004 and 0.009 fC at tt, slow_cold and fast_hot.
 - **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
+
+## Layout
+
+- **Everything was drawn into the last device cell**, because querying a device cell in Magic loaded it and never returned to integ1. The script reloads integ1 after each query. A procedure named `snap` had also hidden Magic's own command and was renamed.
+- **Magic refused 101 vias with 'no room for contacts'.** Via2 centres were off the 5 nm grid, and TopVia1 needs a 0.62 um drawn square.
+- **The TopMetal1 strap of each unit capacitor missed its top-plate contact**, because it started at the plate edge. It now starts 1.5 um inside.
+- **The first DRC run failed six rules.** The kit's generator put the gate contact of 0.3 um devices too close to the source and drain pads (M1.b, M2.b, V1.b), so `gate_to_polycont` is 0.45 um. Source and drain pads under the Metal1 minimum area, a tap via's end cap (M2.c1) and single-track Metal4 trunks under the minimum area (M4.d) were widened.
+- **LVS refused the schematic's wire loads as ideal elements**, so spice/integ1.spice no longer carries them. It then found OAN shorted to V1N and OAP to CMC, where the upper row of single capacitors dropped vias onto the lower row's lines. The upper row's lines are offset now.
+- **The first extraction put 49 fF between C1NA and C1NB** (38% of C1) and 48 fF from C1NB to C1PA, from long adjacent tracks. VSS shields beside the plate and summing-node tracks, and the centre lanes beside the array column, bring this to about 1.34 fF a unit, near CA's own 1.49 fF a unit of plate parasitic, so the ratios hold. Shielding every net tripled the OTA output load (unity-gain frequency 2.29 and 3.56 MHz at tt), so only the sensitive nets are shielded.
+- **The planted missing tap was too marginal with one tap removed** (21.2 um worst distance). The planted patch removes the two taps beside the OTA sink group.
