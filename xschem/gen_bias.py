@@ -3,9 +3,9 @@ import os
 
 from schlib import Sheet
 
-R_CORE_L = "265u"
-R_ICM_L = "367u"
-R_HIGH_L = "64u"
+R_CORE_L = "425u"
+R_ICM_L = "725u"
+R_HIGH_L = "127u"
 
 sheet = Sheet(columns=6)
 for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("opin", "VBP"), ("opin", "VBPC"),
@@ -13,21 +13,21 @@ for kind, name in [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("opin", 
     sheet.pin(kind, name)
 
 # BETA MULTIPLIER
-sheet.pmos("M1", "2u", "2u", "VBP", "VBP", "VDD", "VDD", "VBP reference diode, 0.5 uA")
-sheet.pmos("M2", "2u", "2u", "VCMB", "VBP", "VDD", "VDD", "1:1 mirror of M1")
-sheet.nmos("M3", "1u", "2u", "VCMB", "VCMB", "VSS", "VSS", "VCMB reference diode, 0.5 uA")
-sheet.nmos("M4", "4u", "2u", "VBP", "VCMB", "deg", "VSS", "K=4 against M3, 4 fingers", ng=4)
+sheet.pmos("M1", "4u", "2u", "VBP", "VBP", "VDD", "VDD", "VBP reference diode, 0.27 uA at tt")
+sheet.pmos("M2", "4u", "2u", "VCMB", "VBP", "VDD", "VDD", "1:1 mirror of M1")
+sheet.nmos("M3", "3u", "4u", "VCMB", "VCMB", "VSS", "VSS", "VCMB reference diode, density of the OTA sinks")
+sheet.nmos("M4", "12u", "4u", "VBP", "VCMB", "deg", "VSS", "K=4 against M3, 4 fingers", ng=4)
 sheet.res("rppd", "R1", "0.5u", R_CORE_L, "deg", "VSS", "VSS",
-          "rppd: flat TC, sets 0.5 uA")
+          "rppd sets 0.27 uA; rsil would flatten the PTAT rise but needs some 20000 squares")
 
 # CASCODE REFERENCES
-sheet.pmos("M5", "0.5u", "2u", "VBPC", "VBPC", "VDD", "VDD", "VBPC reference diode, 0.5 uA")
-sheet.nmos("M6", "0.84u", "2u", "VBPC", "VCMB", "VSS", "VSS", "W=0.84u: 0.5 uA at its higher Vds")
-sheet.pmos("M7", "2u", "2u", "VBNC", "VBP", "VDD", "VDD", "1:1 mirror of M1")
-sheet.nmos("M8", "0.25u", "2u", "VBNC", "VBNC", "VSS", "VSS", "VBNC reference diode, 0.5 uA")
+sheet.pmos("M5", "0.55u", "2u", "VBPC", "VBPC", "VDD", "VDD", "VBPC diode: MPS Vds 0.1 V cold, 0.19 V hot")
+sheet.nmos("M6", "2.52u", "4u", "VBPC", "VCMB", "VSS", "VSS", "W=2.52u: I0 at its higher Vds")
+sheet.pmos("M7", "4u", "2u", "VBNC", "VBP", "VDD", "VDD", "1:1 mirror of M1")
+sheet.nmos("M8", "1u", "4u", "VBNC", "VBNC", "VSS", "VSS", "VBNC diode: L as MRC's process spread")
 
 # INPUT COMMON MODE
-sheet.pmos("M9", "2u", "2u", "VICM", "VBP", "VDD", "VDD", "1:1 mirror of M1, PTAT")
+sheet.pmos("M9", "4u", "2u", "VICM", "VBP", "VDD", "VDD", "1:1 mirror of M1, PTAT")
 sheet.res("rppd", "R2", "0.5u", R_ICM_L, "VICM", "icm_x", "VSS",
           "R2/R1 sets the PTAT half of VICM")
 sheet.res("rhigh", "R3", "0.5u", R_HIGH_L, "icm_x", "VSS", "VSS",

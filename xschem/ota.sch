@@ -15,36 +15,22 @@ C {ipin.sym} -400 -390 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=VBPC}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=VBNC}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=2u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=2u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {tail: 7 x VBP reference, 3.2 uA} -60 -355 0 0 0.2 0.2 {}
+T {tail: 7 x VBP reference, 1.8 uA at tt} -60 -355 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MPS1B l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=VBP}
-C {lab_pin.sym} 320 -570 0 0 {name=l7 lab=TN}
-C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=VDD}
-T {source: stack of two 10u/2u, 1.1 uA, area for offset} 240 -555 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPS1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=TN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPS1 l=4u w=17.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 320 -370 0 0 {name=l11 lab=YN}
 C {lab_pin.sym} 320 -400 0 0 {name=l12 lab=VDD}
-T {source: upper half of the stack} 240 -355 0 0 0.2 0.2 {}
+T {source: single long device, saturated down to VOCM + 0.22 V at 1.14 V and 125 C} 240 -355 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPS2B l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -630 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=TP}
-C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=VDD}
-T {source: as MPS1B} 540 -555 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPS2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 0 {name=l17 lab=TP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPS2 l=4u w=17.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 620 -370 0 0 {name=l19 lab=YP}
 C {lab_pin.sym} 620 -400 0 0 {name=l20 lab=VDD}
@@ -64,68 +50,54 @@ C {lab_pin.sym} 320 -170 0 0 {name=l27 lab=XP}
 C {lab_pin.sym} 320 -200 0 0 {name=l28 lab=TAIL}
 T {input: as M1} 240 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPC1 l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPC1 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l29 lab=YN}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=VBPC}
 C {lab_pin.sym} 620 -170 0 0 {name=l31 lab=OUTN}
 C {lab_pin.sym} 620 -200 0 0 {name=l32 lab=VDD}
-T {cascode: wide, keeps YN 0.13 V below VDD} 540 -155 0 0 0.2 0.2 {}
+T {cascode: wide for weak inversion, same density as the VBPC diode} 540 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPC2 l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPC2 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 0 {name=l33 lab=YP}
 C {lab_pin.sym} 880 -200 0 0 {name=l34 lab=VBPC}
 C {lab_pin.sym} 920 -170 0 0 {name=l35 lab=OUTP}
 C {lab_pin.sym} 920 -200 0 0 {name=l36 lab=VDD}
 T {cascode: as MPC1} 840 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l37 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=GN}
 C {lab_pin.sym} 20 30 0 0 {name=l39 lab=XN}
 C {lab_pin.sym} 20 0 0 0 {name=l40 lab=VSS}
-T {cascode: small gate keeps the booster fast} -60 45 0 0 0.2 0.2 {}
+T {cascode: wide for weak inversion, vdsat near 4 kT/q} -60 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNC2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=GP}
 C {lab_pin.sym} 320 30 0 0 {name=l43 lab=XP}
 C {lab_pin.sym} 320 0 0 0 {name=l44 lab=VSS}
 T {cascode: as MNC1} 240 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=4u w=12.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l45 lab=XN}
 C {lab_pin.sym} -20 200 0 0 {name=l46 lab=CMC}
-C {lab_pin.sym} 20 230 0 0 {name=l47 lab=SN}
+C {lab_pin.sym} 20 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l48 lab=VSS}
-T {sink: stack of two 7.3u/2u, width puts CMC on VCMB} -60 245 0 0 0.2 0.2 {}
+T {sink: single device, W/L puts CMC on VCMB, L as in the VCMB diode} -60 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MS1B l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l49 lab=SN}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=CMC}
-C {lab_pin.sym} 20 430 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
-T {sink: lower half, L=2u as in the VCMB diode} -60 445 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=4u w=12.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l53 lab=XP}
 C {lab_pin.sym} 280 200 0 0 {name=l54 lab=CMC}
-C {lab_pin.sym} 320 230 0 0 {name=l55 lab=SP}
+C {lab_pin.sym} 320 230 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l56 lab=VSS}
 T {sink: as MS1} 240 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MS2B l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l57 lab=SP}
-C {lab_pin.sym} 280 400 0 0 {name=l58 lab=CMC}
-C {lab_pin.sym} 320 430 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 320 400 0 0 {name=l60 lab=VSS}
-T {sink: as MS1B} 240 445 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRC l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l62 lab=VBNC}
 C {lab_pin.sym} 620 30 0 0 {name=l63 lab=XREF}
 C {lab_pin.sym} 620 0 0 0 {name=l64 lab=VSS}
-T {replica cascode: quarter of MNC1, XREF tracks the sink's need} 540 45 0 0 0.2 0.2 {}
+T {replica cascode: sets XREF about 30 mV above the sink's vdsat} 540 45 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MRS l=4u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l65 lab=XREF}
@@ -134,12 +106,12 @@ C {lab_pin.sym} 620 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l68 lab=VSS}
 T {replica sink: about 0.3 uA} 540 245 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1180 -600 0 0 {name=l70 lab=VBP}
 C {lab_pin.sym} 1220 -570 0 0 {name=l71 lab=BTN}
 C {lab_pin.sym} 1220 -600 0 0 {name=l72 lab=VDD}
-T {booster tail: 0.25 uA} 1140 -555 0 0 0.2 0.2 {}
+T {booster tail: 0.27 uA at tt} 1140 -555 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MBA1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l73 lab=BTN}
@@ -169,7 +141,7 @@ C {lab_pin.sym} 1520 -170 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1520 -200 0 0 {name=l88 lab=VSS}
 T {booster mirror: as MBO1} 1440 -155 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MBT2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MBT2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1780 -600 0 0 {name=l90 lab=VBP}
 C {lab_pin.sym} 1820 -570 0 0 {name=l91 lab=BTP}
