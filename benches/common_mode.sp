@@ -17,7 +17,7 @@
 * Supply ramp and EN as in the step record, then 15 periods before VOCM steps
 * in the middle of phase 2, and 110 us after it.
 .param period=5u
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param vocm_step=0.05
 .param t_en=15u
 .param t_step={t_en + 15*period + 1.25u}

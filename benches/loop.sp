@@ -8,7 +8,7 @@
 .include build/xschem/vgswitch.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param vicm_level=0.2
 .param period=5u
 .param t_stop={20*period + 2.3u}

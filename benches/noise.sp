@@ -5,7 +5,7 @@
 .include build/xschem/bias.spice
 .include build/xschem/ota.spice
 .param vdd=1.2
-.param vocm_level=0.5
+.param vocm_level=0.58
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}

@@ -7,7 +7,7 @@
 .include build/xschem/cmfb.spice
 .option method=gear reltol=1e-4
 .param vdd=1.2
-.param vocm_level=0.57
+.param vocm_level=0.58
 .param period=5u
 .param t_settle=60u
 .param t_level=25u
@@ -66,10 +66,10 @@ vlevel_dc level stair 0
 * DIFFERENTIAL SERVO
 * Proportional at DC, so OUTP - OUTN sits at the level within 1/A. The 1 Ohm and
 * 1e9 F put its pole near 1e-10 Hz, open from 1 Hz up. In the transient the
-* capacitor is made small, so the servo follows the staircase.
+* capacitor is 1 nF (1 ns), so the servo follows the staircase.
 eerror error_raw 0 value={v(level) - v(outp) + v(outn)}
 rerror error_raw error 1
-cerror error 0 1e-15
+cerror error 0 1n
 vac drive 0 dc 0 ac 1
 einp inp 0 value={v(vicm) + (v(error) + v(drive))/2}
 einn inn 0 value={v(vicm) - (v(error) + v(drive))/2}
@@ -82,8 +82,8 @@ einn inn 0 value={v(vicm) - (v(error) + v(drive))/2}
 * open-loop gain (4 uV of CMC moved it 45 mV).
 vtie tie_src tie_cm 0
 ecm tie_cm 0 value={(v(outp) + v(outn))/2}
-rtie tie_src tie_mid 1e15
-ltie tie_mid cmc 1k
+ltie tie_src tie_mid 1k
+rtie tie_mid cmc 1e15
 
 * DEVICE UNDER TEST
 xdut vdd_ota 0 inp inn outp outn cmc vbp vbpc vbnc ota

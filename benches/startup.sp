@@ -35,20 +35,21 @@ xop vdd_op 0 en_op vbp_op vbpc_op vbnc_op vcmb_op vicm_op bias
 .nodeset v(vbp_op)={vdd - 0.45} v(vbpc_op)={vdd - 0.55} v(vbnc_op)=0.37 v(vcmb_op)=0.29 v(vicm_op)=0.2
 
 * OTA GATE LOADS
-* Two OTAs and two CMFB references on each line, wire included
-xlbp_ramp vbp_ramp 0 cparasitic c=300f
-xlbpc_ramp vbpc_ramp 0 cparasitic c=300f
-xlbnc_ramp vbnc_ramp 0 cparasitic c=300f
+* Gate capacitance of two OTAs from their operating point at tt (about 0.95 pF of
+* tail and sources on VBP and 0.37 pF of cascodes on VBPC each), CMFB references and wire
+xlbp_ramp vbp_ramp 0 cparasitic c=2p
+xlbpc_ramp vbpc_ramp 0 cparasitic c=800f
+xlbnc_ramp vbnc_ramp 0 cparasitic c=100f
 xlcmb_ramp vcmb_ramp 0 cparasitic c=300f
 xlicm_ramp vicm_ramp 0 cparasitic c=30f
-xlbp_en vbp_en 0 cparasitic c=300f
-xlbpc_en vbpc_en 0 cparasitic c=300f
-xlbnc_en vbnc_en 0 cparasitic c=300f
+xlbp_en vbp_en 0 cparasitic c=2p
+xlbpc_en vbpc_en 0 cparasitic c=800f
+xlbnc_en vbnc_en 0 cparasitic c=100f
 xlcmb_en vcmb_en 0 cparasitic c=300f
 xlicm_en vicm_en 0 cparasitic c=30f
-xlbp_op vbp_op 0 cparasitic c=300f
-xlbpc_op vbpc_op 0 cparasitic c=300f
-xlbnc_op vbnc_op 0 cparasitic c=300f
+xlbp_op vbp_op 0 cparasitic c=2p
+xlbpc_op vbpc_op 0 cparasitic c=800f
+xlbnc_op vbnc_op 0 cparasitic c=100f
 xlcmb_op vcmb_op 0 cparasitic c=300f
 xlicm_op vicm_op 0 cparasitic c=30f
 

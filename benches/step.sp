@@ -17,7 +17,7 @@
 * Period 5 us, phases high 2.35 us with 0.15 us non-overlap. PHI1 ends at 4.925 us
 * of every period, where the fit samples. The step falls in the middle of phase 2.
 .param period=5u
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param vstep=0.2
 .param t_en=15u
 .param t_base={t_en + 20*period}

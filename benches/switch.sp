@@ -14,7 +14,7 @@
 .param sw_w=0.35u
 .param sw_l=0.13u
 .param vicm_level=0.2
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param period=5u
 .param t_en=0.5u
 .param t_edge=19.925u
