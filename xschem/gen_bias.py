@@ -24,7 +24,7 @@ sheet.res("rppd", "R1", "0.5u", R_CORE_L, "deg", "VSS", "VSS",
 sheet.pmos("M5", "0.55u", "2u", "VBPC", "VBPC", "VDD", "VDD", "VBPC diode: MPS Vds 0.1 V cold, 0.19 V hot")
 sheet.nmos("M6", "2.52u", "4u", "VBPC", "VCMB", "VSS", "VSS", "W=2.52u: I0 at its higher Vds")
 sheet.pmos("M7", "4u", "2u", "VBNC", "VBP", "VDD", "VDD", "1:1 mirror of M1")
-sheet.nmos("M8", "1u", "4u", "VBNC", "VBNC", "VSS", "VSS", "VBNC diode: L as MRC's process spread")
+sheet.nmos("M8", "1u", "4u", "VBNC", "VBNC", "VSS", "VSS", "VBNC diode: 1u/4u keeps XREF within 10 mV from ss to ff")
 
 # INPUT COMMON MODE
 sheet.pmos("M9", "4u", "2u", "VICM", "VBP", "VDD", "VDD", "1:1 mirror of M1, PTAT")

@@ -104,7 +104,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l65 lab=XREF}
 C {lab_pin.sym} 580 200 0 0 {name=l66 lab=CMC}
 C {lab_pin.sym} 620 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l68 lab=VSS}
-T {replica sink: about 0.3 uA} 540 245 0 0 0.2 0.2 {}
+T {replica sink: about 0.1 uA at tt} 540 245 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MBT1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l69 lab=VDD}
