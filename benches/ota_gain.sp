@@ -64,7 +64,8 @@ vstair stair 0 pwl(0 0 10n -0.44 {t_settle} -0.44
 vlevel_dc level stair 0
 
 * DIFFERENTIAL SERVO
-* Proportional at DC, so OUTP - OUTN sits at the level within 1/A. The 1 Ohm and
+* Proportional at DC, so OUTP - OUTN sits at the level within 1/A, and at level 0
+* the servo's error is the input offset under the mismatch models. The 1 Ohm and
 * 1e9 F put its pole near 1e-10 Hz, open from 1 Hz up. In the transient the
 * capacitor is 1 nF (1 ns), so the servo follows the staircase.
 eerror error_raw 0 value={v(level) - v(outp) + v(outn)}
@@ -97,7 +98,7 @@ xwirecmc cmc 0 cparasitic c=10f
 
 eoutcm outcm 0 value={(v(outp) + v(outn))/2}
 
-.save outcm outp outn cmc vicm vcmb stair vdd_ota xdut.xn xdut.xp xdut.yn xdut.yp i(vidd_ota)
+.save error outcm outp outn cmc vicm vcmb stair vdd_ota xdut.xn xdut.xp xdut.yn xdut.yp i(vidd_ota)
 .control
 set num_threads=1
 option numdgt=7
@@ -154,7 +155,8 @@ foreach step 1 2 3 4 5 6 7 8 9
     let xn_mv = 1e3*v(xdut.xn)
     let vdd_yn_mv = 1e3*(v(vdd_ota) - v(xdut.yn))
     let vicm_v = v(vicm)
-    print ota_ua xn_mv vdd_yn_mv vicm_v
+    let offset_mv = -1e3*v(error)
+    print ota_ua xn_mv vdd_yn_mv vicm_v offset_mv
   end
   ac lin 1 1 1
   let gain = db(v(outp) - v(outn))

@@ -48,7 +48,8 @@ dc vlevel 0.25 0.95 0.005
 let ron_kohm = 1e-3*abs(1m/i(vprobe))
 let level_v = v(level)
 meas dc ron_peak_kohm max ron_kohm
-meas dc peak_level_v find level_v when ron_kohm=ron_peak_kohm
+let slope = deriv(ron_kohm)
+meas dc peak_level_v find level_v when slope=0 fall=1
 let low = $&vocm_level - $&swing
 let high = $&vocm_level + $&swing
 meas dc ron_window_kohm max ron_kohm from=low to=high
