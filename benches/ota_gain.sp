@@ -28,8 +28,8 @@ vidd_ota vdd_src vdd_ota 0
 ren vdd_src en 1k
 xbias vdd_bias 0 en vbp vbpc vbnc vcmb vicm bias
 * gate loads of the second OTA, both CMFBs and the wire
-xlbp vbp 0 cparasitic c=200f
-xlbpc vbpc 0 cparasitic c=100f
+xlbp vbp 0 cparasitic c=1p
+xlbpc vbpc 0 cparasitic c=400f
 xlbnc vbnc 0 cparasitic c=50f
 xlcmb vcmb 0 cparasitic c=100f
 
@@ -72,8 +72,9 @@ eerror error_raw 0 value={v(level) - v(outp) + v(outn)}
 rerror error_raw error 1
 cerror error 0 1n
 vac drive 0 dc 0 ac 1
-einp inp 0 value={v(vicm) + (v(error) + v(drive))/2}
-einn inn 0 value={v(vicm) - (v(error) + v(drive))/2}
+vshift shift 0 0
+einp inp 0 value={v(vicm) + v(shift) + (v(error) + v(drive))/2}
+einn inn 0 value={v(vicm) + v(shift) - (v(error) + v(drive))/2}
 
 * COMMON-MODE TIE
 * Open (1e15 Ohm) in the transient, then 1 mOhm and a bench-only 1 kH inductor,
@@ -105,7 +106,6 @@ option numdgt=7
 
 * SETTLE EACH LEVEL WITH THE CMFB CLOCKED
 tran 20n $&t_stop 0 100n
-let levels = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
 set tie_values = ( )
 set cm_values = ( )
 set cmc_drift_mv = 0
@@ -157,6 +157,7 @@ foreach step 1 2 3 4 5 6 7 8 9
     let vicm_v = v(vicm)
     let offset_mv = -1e3*v(error)
     print ota_ua xn_mv vdd_yn_mv vicm_v offset_mv
+    set vicm_value = "$&vicm_v"
   end
   ac lin 1 1 1
   let gain = db(v(outp) - v(outn))
@@ -178,9 +179,23 @@ print inverse_gain_change
 echo cm_error_mv = $cm_error_mv
 echo op_distance_mv = $op_distance_mv
 
-* BANDWIDTH AT VOCM
+* INPUT COMMON-MODE RANGE
+* Gain at VOCM with the inputs at 0 V and at 0.3 V, where the summing nodes start
+* after EN and where they may peak
 alter vlevel_dc dc = 0
 alter vtie dc = $tie_values[5]
+set icm_names = ( 0 300 )
+foreach step 1 2
+  let shift = $icm_names[$step]/1000 - $vicm_value
+  alter vshift dc = $&shift
+  op
+  ac lin 1 1 1
+  let gain = db(v(outp) - v(outn))
+  echo gain_icm$icm_names[$step]_db = $&gain
+end
+alter vshift dc = 0
+
+* BANDWIDTH AT VOCM
 ac dec 20 1k 1g
 let adb = db(v(outp) - v(outn))
 let aph = 180/pi*cph(v(outp) - v(outn))

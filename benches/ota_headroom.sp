@@ -28,8 +28,8 @@ vidd_ota vdd_src vdd_ota 0
 ren vdd_src en 1k
 xbias vdd_bias 0 en vbp vbpc vbnc vcmb vicm bias
 * gate loads of the second OTA, both CMFBs and the wire
-xlbp vbp 0 cparasitic c=200f
-xlbpc vbpc 0 cparasitic c=100f
+xlbp vbp 0 cparasitic c=1p
+xlbpc vbpc 0 cparasitic c=400f
 xlbnc vbnc 0 cparasitic c=50f
 xlcmb vcmb 0 cparasitic c=100f
 
@@ -104,7 +104,6 @@ option numdgt=7
 
 * SETTLE EACH LEVEL WITH THE CMFB CLOCKED
 tran 20n $&t_stop 0 100n
-let levels = (-4, -3, -2, -1, 0, 1, 2, 3, 4)
 set tie_values = ( )
 set cm_values = ( )
 set cmc_drift_mv = 0
