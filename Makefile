@@ -9,8 +9,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+JOBS ?= 8
+CROSSING_BENCHES := startup ota_gain cmfb loop switch
+CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,ss_passives_bcs,ff_passives_wcs
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist venv step check bench clean
+.PHONY: all netlist venv step check bench crossings clean layout layout-png
 
 all: netlist
 
@@ -36,6 +40,22 @@ step: netlist venv
 
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench once at the crossings; outside CI, results go into doc/crossings.md
+crossings: netlist venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out build/crossings 2>&1 | tee build/crossings.log
+
+# LAYOUT
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl layout/build.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/integ1.gds venv
+	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 
 # TESTS
 check: venv
