@@ -49,6 +49,6 @@ sheet.pmos("M17", "0.3u", "0.5u", "VBP", "EN", "VDD", "VDD", "VBP to VDD when of
 sheet.pmos("M18", "0.3u", "0.5u", "VBPC", "EN", "VDD", "VDD", "VBPC to VDD when off")
 sheet.nmos("M19", "0.3u", "0.5u", "VCMB", "enb", "VSS", "VSS", "VCMB to VSS when off")
 sheet.nmos("M20", "0.3u", "0.5u", "VBNC", "enb", "VSS", "VSS", "VBNC to VSS when off")
-sheet.nmos("M21", "0.3u", "4u", "VICM", "enb", "VSS", "VSS", "VICM to VSS when off; long, as its leakage at 125 C shows on VICM")
+sheet.nmos("M21", "0.15u", "1u", "VICM", "enb", "VSS", "VSS", "VICM to VSS when off; small, as its leakage at 125 C shows on VICM")
 
 sheet.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), "bias.sch"), os.path.basename(__file__))
