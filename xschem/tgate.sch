@@ -21,5 +21,5 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {PMOS 3.6u/0.13u: moves the Ron peak at ss, 1.14 V, -40 C (96k) to 0.53 V, below VOCM} 140 90 0 0 0.2 0.2 {}
+T {PMOS 3.6u/0.13u: moves the Ron peak at ss, 1.14 V, -40 C (100k) to 0.53 V, below VOCM} 140 90 0 0 0.2 0.2 {}
 T {9 tau of C4, 6 units, in about 0.4 us} 140 110 0 0 0.2 0.2 {}
