@@ -12,7 +12,7 @@
 .include spice/integ2.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param t_en=0.5u
 .param period=5u
 .param t_stop={20*period + 2.3u}

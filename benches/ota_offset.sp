@@ -18,7 +18,7 @@
 * the differentials are read at the end of the fifth phase 1 after that, 10 ns before
 * PHI1 falls at its source.
 .param period=5u
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param t_en=15u
 .param t_read={t_en + 6*period - 0.085u}
 .param t_stop={t_read + 0.1u}

@@ -11,7 +11,7 @@
 
 * SETTINGS
 .param ca_units=54
-.param vocm_level=0.5
+.param vocm_level=0.58
 .param period=5u
 .param t_en=0.5u
 .param t_edge=14.925u
