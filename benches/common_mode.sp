@@ -23,6 +23,7 @@
 .param t_step={t_en + 15*period + 1.25u}
 .param t_stop={t_step + 110u}
 .csparam t_en={t_en}
+.csparam vdd={vdd}
 .csparam t_stop={t_stop}
 
 * SUPPLY
@@ -48,13 +49,19 @@ xdut vdd 0 en phi1 phi2 vocm inp inn outp outn zarbiq
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save phi1_src vocm_src vocm outp outn xdut.v1p xdut.v1n xdut.s1p xdut.s1n xdut.s2p xdut.s2n
+.save phi1_src vocm_src vocm outp outn xdut.v1p xdut.v1n xdut.s1p xdut.s1n xdut.s2p xdut.s2n xdut.rst
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 10n $&t_stop $&t_en 100n
+
+* RELEASE OF THE EN-LOW STATE
+let half = vdd/2
+meas tran t_release when v(xdut.rst)=$&half fall=1
+let release_us = 1e6*(t_release - t_en)
+print release_us
 
 let phi1 = v(phi1_src)
 let vsrc = v(vocm_src)

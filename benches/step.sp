@@ -52,7 +52,7 @@ xdut vdd 0 en phi1 phi2 vocm inp inn outp outn zarbiq
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save phi1_src inp_src inn_src outp outn vocm xdut.v1p xdut.v1n vidd#branch
+.save phi1_src inp_src inn_src vocm_src outp outn xdut.v1p xdut.v1n vidd#branch
 .control
 set num_threads=1
 set wr_singlescale
@@ -73,7 +73,8 @@ let vind = v(inp_src) - v(inn_src)
 let voutd = v(outp) - v(outn)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
-let vref = v(vocm)
+* The VOCM pin carries the gates' switching kicks through its 10 kOhm, so swings are taken from the source
+let vref = v(vocm_src)
 wrdata step.dat phi1 vind voutd v1p v1n vref
 .endc
 .end

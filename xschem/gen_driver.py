@@ -72,7 +72,7 @@ def schmitt(a, y):
 # hand over to a settled bias, with VICM and every summing node charged. Released on EN alone, the CMFB starts from CMC
 # near 0 V and kicks both outputs up by about 0.4 V.
 sheet.pmos("M1", "0.3u", "0.5u", "ready_b", "EN", "VDD", "VDD", "precharges ready_b while EN is low")
-sheet.nmos("M2", "0.15u", "20u", "ready_b", "VCMB", "VSS", "VSS", "minimum W/L, about 20 nA once the bias is up")
+sheet.nmos("M2", "0.15u", "7u", "ready_b", "VCMB", "VSS", "VSS", "1/36 of the VCMB diode W/L, about 8 nA once the bias is up")
 sheet.cmim("C1", "13u", "13u", "ready_b", "VSS", "250 fF, about 8 us to release, as long as VICM takes to charge CA and CB")
 count[0] = 2
 schmitt("ready_b", "run")
