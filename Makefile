@@ -41,9 +41,9 @@ step: netlist venv
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Each block's shortest bench once at the crossings; outside CI, results go into doc/crossings.md
+# Each block's shortest bench once at the crossings, without mismatch samples; outside CI, results go into doc/crossings.md
 crossings: netlist venv
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT

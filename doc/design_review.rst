@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and again in a second reading of the plan and the specification.
 Each finding below has a failing case worked by hand, the fix that the design carries, and the test or run that covers it.
 "Not run yet" means that nothing in the project exercises the case today.
+Items V1 to V7 come from a review of the first working circuit at the three corners.
+Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OTA, bias, gates and benches) by a reviewer with no part in it, before the layout was brought up to date.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +19,7 @@ Each finding below has a failing case worked by hand, the fix that the design ca
    * - R1
      - Both C1 and C5 charge CA, so the DC gain is C1/C5. With C1 = 1 and C5 = 3 units the filter gave -9.5 dB at DC.
      - serious
-     - C1 = C5 = 2, C4 = C6 = 4, CA = 45, CB = 43 units, with the numerator -K1 K4 z.
+     - C1 = C5, with the numerator -K1 K4 z. The plan is now C1 = C5 = 2, C4 = 6, C6 = 5, CA = CB = 54 units (V2).
      - ``tests/test_capplan.py`` (DC 0 dB, f0 and Q within 0.5%, the -9.54 dB case); step bench row ``dc_gain``.
    * - R2
      - v1 is (C6/C4) v2 at DC, so C6/C4 = 2.5 swings OTA1 to 0.53 V per side at 0.8 Vpp out.
@@ -38,17 +40,17 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - A dummy on the OTA input takes and returns its charge on the summing node and cancels nothing.
      - serious
      - Every dummy sits on the capacitor plate, sized from the plate-side budget.
-     - switch bench: the dummy's own charge ``q_dummy_fc`` against the plate-side share ``q_total_fc``, and the charge left on CA over two periods with the dummies in and out (``dq_dummy_in_fc``, project row at +/- 0.05 fC). Each plate has two switches whose shares nearly cancel, so the in and out figures are close (0.017 and 0.016 fC at tt).
+     - switch bench: the dummy's own charge ``q_dummy_fc`` against the plate-side share ``q_total_fc``, and the charge left on CA over two periods with the dummies in and out (``dq_dummy_in_fc``, project row at +/- 0.05 fC). Each plate has two switches whose shares nearly cancel, so the in and out figures are close. The dummy's own share is held by ``dummy_share`` (dummy charge over plate-side share within 0.67 to 1.5), which a dummy moved to the summing node fails (V7).
    * - R6
      - The inverter fall time spreads 2.4 times between ss at low supply and hot and ff at high supply and cold.
      - serious
      - Early fall near 2 ns at tt, held within 1 to 4 ns at every corner and the driver's own extremes.
-     - switch bench rows on fall, skew and lag at the locked corners. The driver's own bench ``benches/driver_edges.sp`` was run at the crossings with an earlier stand-in load (fall 1.3 to 3.2 ns, skew up to 0.207 ns at fs). The crossings with the final driver are not run yet.
+     - switch bench rows on fall, skew and lag at the locked corners, and the switch bench at the nine crossings (``doc/crossings.md``). The skew misses its row at sf, 1.14 V, 125 C (-0.31 ns), which stays listed in ``signoff/pending``.
    * - R7
      - OTA gain falling from 70 dB to 60 dB over the swing gives -65.7 dB THD from the OTAs alone.
      - serious
      - At least 66 dB over VOCM +/- 0.2 V per side and at most 2e-4 change of 1/A.
-     - Not run yet. The OTA gain-against-swing bench feeds the model, which is not built.
+     - ``ota_gain`` bench at the three corners: project rows ``ota_gain_over_swing`` (at least 66 dB over VOCM +/- 0.22 V per side) and ``ota_inverse_gain_change`` (at most 2e-4). The bench prints the gain at each level for the model.
    * - R8
      - CI ran the step record six times, and faults aimed at a step row add three more.
      - serious
@@ -108,7 +110,7 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - A 30-sample sigma reads high about one time in twenty.
      - lesser
      - OTA1's offset sigma is sized for 1.7 mV.
-     - Not run yet (model).
+     - ``ota_gain`` bench, ``ota_offset_sigma`` (30 samples, sigma at most 1.7 mV); ``ota_offset`` bench, each OTA's offset in its feedback configuration (30 samples, mean +/- 3 sigma within +/- 5.1 mV).
    * - Stretch
      - The 12 uA stretch leaves no margin and costs a quarter of the unity-gain frequency.
      - lesser
@@ -119,3 +121,78 @@ Each finding below has a failing case worked by hand, the fix that the design ca
      - serious
      - In EN low, output-reset transmission gates hold both OTAs' outputs at VOCM. The reset alone still let CMC start near 0 V, so the outputs rose to 0.93 V and the summing nodes to 0.44 V at tt. The CMFB is now reset too (CMC and its refresh capacitors to VCMB and VOCM), and the driver holds the EN-low state until the bias and VICM are up. The step record starts from a supply ramp with EN low and no preset voltages.
      - step bench (supply ramp, EN, no initial conditions), cmfb bench ``sum_cm_peak_mv`` (197, 213 and 251 mV at tt, slow_cold and fast_hot, project row at most 300 mV).
+   * - V1
+     - At fast_hot the folding node sat at 0.219 V, so 0.2 V below VOCM the NMOS cascode had 0.098 V of Vds against 0.149 V of Vdsat. The gain fell to 67.0 dB at ss, 1.14 V, 125 C and 61.8 dB at sf, 1.14 V, 125 C, with 1/A changing by three times 2e-4. The stacked PMOS sources sat in their linear region at every corner.
+     - serious
+     - Sources and sinks unstacked and biased in weak inversion, bias levels that follow each device's need, VOCM moved to 0.58 V. Over VOCM +/- 0.22 V the OTA allows VOCM from 0.564 to 0.590 V, and inside that window the gates' on-resistance at ss, 1.14 V, -40 C falls toward the top edge (53 kOhm at 0.57 V, 40 kOhm at 0.58 V, 30 kOhm at 0.59 V, peak 99.8 kOhm at 0.531 V). 0.58 V keeps 10 mV of saturation margin on the PMOS cascode at fs, 1.14 V, 125 C.
+     - ``ota_gain`` bench, fed from the bias cell with CMC from the clocked cmfb cell: least gain 85.7, 88.5 and 74.5 dB and 1/A change 4.2e-6, 4.2e-6 and 1.2e-5 at tt, slow_cold and fast_hot (project rows). At the crossings the least gain is 72.8 dB (sf, 1.14 V, 125 C). ``benches/ota_headroom.sp`` (design bench) gives every cascode, source and sink a positive margin over the swing at the twelve corners and crossings.
+   * - V2
+     - From the capacitor plan, v1/v2 is 1.061 at 1 kHz and 1.224 at 2 kHz, so 0.8 Vpp out puts 212 mV per side on OTA1 at the THD frequency.
+     - serious
+     - C4 = 6, C6 = 5, CA = CB = 54 units: f0 1997 Hz, Q 0.7086, -3.002 dB at 2 kHz, v1/v2 0.884 at 1 kHz and at most 1.022 over the passband.
+     - ``tests/test_capplan.py`` (v1 at most v2 at 1 kHz, at most 0.22/0.2 of v2 over the passband, and the old plan's 1.061 and 1.224 as a case above both).
+   * - V3
+     - The loop and OTA benches replaced the bias cell with ideal 0.5 uA sources and a fixed VICM, which moved the unity-gain frequencies by -36% to +48% at the corners.
+     - serious
+     - Every bench takes its references from the bias cell. The loop and noise benches also take their phases from the driver cell.
+     - loop, noise, ``ota_gain``, switch, ``ota_offset`` and ``switch_match`` decks.
+   * - V4
+     - Supply current 24.4 uA at fast_hot against the 20 uA row.
+     - serious
+     - Beta-multiplier core at 0.27 uA, OTAs at 3.3 uA each at tt. rsil would flatten the current over temperature but needs about 20 000 squares, so the core stays rppd.
+     - step bench: 8.12 uA at tt (the 12 uA stretch is met) and 13.17 uA at fast_hot (``supply_current_range``).
+   * - V5
+     - The charge left on CA read -0.094 fC at fast_hot, nearly the same without dummies.
+     - serious
+     - A copy with every gate held off takes at most 0.004 fC, so leakage was not the cause. The driver's hold released between the phases, both switches of a plate opened together, and the stand-in summing node drifted back into the count. The bias is now enabled first and the driver half a microsecond later.
+     - switch bench: ``dq_leak_fc`` printed apart; ``dq_dummy_in_fc`` 0.023, 0.004 and 0.009 fC at tt, slow_cold and fast_hot.
+   * - V6
+     - The loop and noise benches carried their own copies of the integrator networks, so a new capacitor plan or a drawn integ1 would not reach them.
+     - serious
+     - integ1 and integ2 bring each OTA's output (OAP, OAN), summing nodes and CMC out as pins, and the top level joins each output to its network. The loop and noise benches instantiate the integrators and break the loop at those pins. The plan is read from the netlists.
+     - loop bench (and ``integ1_loop`` on the drawn cell), noise bench, ``scripts/capplan.py``.
+   * - V7
+     - A dummy moved to the summing node leaves the difference of two plate shares, which the charge-left row passes.
+     - serious
+     - A planted patch moves the dummy to the summing node, and a row on the dummy's own share catches it.
+     - ``[[fault]]`` ``dummy_on_summing_node`` fails ``dummy_share`` at every corner (dummy ratio 8e-5 against 0.90 to 0.95 clean).
+   * - Fit noise
+     - Least squares is biased by noise in the record: 20 uV of white noise gives up to 0.7% in f0 and 1% in Q.
+     - lesser
+     - The fit refuses a residual above 60 uV rms, which 20 uV of white noise on the samples stays under, and which moves f0 and Q by under 1%.
+     - ``tests/test_fit.py`` (20 seeded records at 20 uV, and a 100 uV record that must be refused). Simulated records leave about 0.05 uV.
+   * - A1
+     - The drawn integ1 still had the old OTA and gate sizes, so LVS against the re-sized schematics must fail.
+     - serious
+     - The layout script's device table is brought up to the schematics, and the layout fault patch is remade on it.
+     - ``signoff/integ1.toml``: drc, lvs, pex and ``integ1_loop``.
+   * - A2
+     - At slow_cold the summing nodes peaked at 416 mV after EN, because nothing drove VICM while EN was low and CA and CB pushed the supply ramp into it.
+     - serious
+     - An NMOS pulls VICM to VSS while EN is low.
+     - cmfb bench ``sum_cm_peak_mv`` (220, 230 and 235 mV at tt, slow_cold and fast_hot).
+   * - A3
+     - The OTA1 swing rows read the VOCM pin, which carries 0.1 to 0.2 V switching kicks through its 10 kOhm, so they failed (206 mV at tt) while the real swing was 113 to 133 mV.
+     - serious
+     - The step deck writes the VOCM source as the reference.
+     - step bench rows ``ota1_swing_p`` and ``ota1_swing_n``.
+   * - A4
+     - With the lower bias current the driver's EN-low hold lasted about 73 us at slow_cold, so the cmfb bench stepped VOCM 3 us after the release and the step record had 5 periods of settling before its baseline.
+     - serious
+     - The release NMOS is 0.15/7 um instead of 0.15/20 um.
+     - cmfb bench ``release_us`` (10.8, 49.8 and 3.7 us at tt, slow_cold and fast_hot), project row ``enable_release`` at most 60 us.
+   * - A5
+     - integ1 lost its estimated wire loads when they were taken out for LVS.
+     - lesser
+     - integ1 is simulated as its extracted layout in every bench of the models configuration.
+     - ``signoff/zarbiq.toml`` (integ1 with its layout key).
+   * - A6
+     - The switch bench's stand-in summing node was still 45 units and its VCMB came from a bench diode.
+     - lesser
+     - The stand-in is 54 units and checked against the netlist; VICM and VCMB come from the bias cell.
+     - switch bench (``split.py`` fails when the count differs from CA in spice/integ1.spice).
+   * - A7
+     - Figures in the README and the charge budget were stale.
+     - lesser
+     - Updated from the runs named beside them.
+     - README, ``doc/charge_budget.md``.

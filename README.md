@@ -2,7 +2,7 @@
 
 zarbiq is a fully differential switched-capacitor Butterworth low-pass biquad on IHP SG13G2, for the anti-alias and smoothing path of a bridge-sensor front end. It has its corner at 2.0 kHz, is clocked at 200 kHz, and draws under 20 uA from 1.14 to 1.26 V over -40 to 125 C. It is a Fleischer-Laker biquad of two integrators with cap_cmim unit capacitors. Charge injection of the virtual-ground switches is cancelled by dummy switches on the capacitor plates, each sized from a turn-off charge budget (see `doc/charge_budget.md`).
 
-The whole circuit runs at transistor level at the typical corner. The corners, mismatch, the drawn first integrator and the real-number model are not built yet, and `signoff/pending` lists them.
+The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. The first integrator is drawn in Magic and simulated as its extracted layout in every bench that holds it. The real-number model and the datasheet are not built yet, and `signoff/pending` lists them with every figure that still misses.
 
 ## Block diagram
 
@@ -32,17 +32,18 @@ The whole circuit runs at transistor level at the typical corner. The corners, m
 | Transmission gate | `tgate` | `xschem/tgate.sch` |
 | Phase drivers and reset release | `driver` | `xschem/driver.sch` (typed out by `xschem/gen_driver.py`) |
 | First and second integrators, top level | `integ1`, `integ2`, `zarbiq` | `spice/*.spice`, hand-written |
+| First integrator, drawn | `integ1` | `layout/integ1.tcl`, a Magic script |
 
-The capacitor plan is C1 = C5 = 2, C4 = C6 = 4, CA = 45 and CB = 43 units of 6.5 x 6.5 um (64 fF). The input branch is crossed, so the filter is non-inverting at DC.
+The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 x 6.5 um (64 fF). It gives f0 = 1997 Hz, Q = 0.7086 and -3.00 dB at 2 kHz, and keeps v1 below v2 at 1 kHz (0.884) and within 2.2% of it over the passband. The input branch is crossed, so the filter is non-inverting at DC. Each integrator brings its OTA's output (OAP, OAN), summing nodes and CMC out as pins, and the top level joins each OTA output to the network it drives, so a bench can break the loop there.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V |
-| EN | in | Enable, active high. Low turns the bias off, opens every signal switch, closes every virtual-ground switch and holds both OTAs' outputs and CMFBs at VOCM. The cell holds that state for about 6 us after EN rises (at tt), until the bias and VICM are up |
+| EN | in | Enable, active high. Low turns the bias off, opens every signal switch, closes every virtual-ground switch and holds both OTAs' outputs and CMFBs at VOCM. VICM is pulled to VSS. The cell holds that state after EN rises until the bias and VICM are up (11 us at tt, 50 us at slow_cold) |
 | PHI1, PHI2 | in | Non-overlapping two-phase clock, 200 kHz, 0 to VDD |
-| VOCM | in | Output common-mode reference, 0.5 V |
+| VOCM | in | Output common-mode reference, 0.58 V, where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window |
 | INP, INN | in | Differential input, common mode at VOCM |
 | OUTP, OUTN | out | Differential output, valid at the end of phase 1, load 1 pF per side |
 
@@ -101,14 +102,16 @@ The step record's budget is 6 minutes on one core at slow_cold, and it takes 6 m
 
 ## Use
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 ```
-make step     # the step record at tt, with its fit
-make check    # the tests of the measurement scripts
+make step        # the step record at tt, with its fit
+make check       # the tests of the measurement scripts
+make layout      # integ1 drawn into build/layout/integ1.gds
+make crossings   # each block's shortest bench at the nine crossings, outside CI
 ```
 
-`make bench BENCH=loop CORNER=slow_cold` runs any other bench at one corner. `.ci/run` builds everything from source, runs `make check`, and runs `signoff run` on each configuration in `signoff/`.
+`make bench BENCH=loop CORNER=slow_cold` runs any other bench at one corner. `make layout-png` redraws `doc/integ1.png`. `.ci/run` installs what it can from Debian where it is missing, builds the netlists and the layout from source, runs `make check`, and runs `signoff run` on each configuration in `signoff/` (`zarbiq.toml` of kind models, `integ1.toml` of kind analog).
 
 ## Layout of the repository
 
@@ -116,8 +119,9 @@ make check    # the tests of the measurement scripts
 |---|---|
 | `xschem/` | leaf cells and the scripts that type out two of them |
 | `spice/` | integrators and top level |
-| `benches/` | ngspice decks, one per bench, and two block benches outside sign-off (`ota.sp`, `driver_edges.sp`) |
-| `scripts/` | measurements: step fit, charge split, noise estimate, common-mode settling, capacitor plan |
+| `benches/` | ngspice decks, one per bench; the crossing corners (`crossings.toml`); block benches outside sign-off (`blocks.toml` with `ota_headroom.sp` and `tgate_ron.sp`, and `driver_edges.sp`) |
+| `layout/` | the Magic script that draws integ1 |
+| `scripts/` | measurements (step fit, charge split, noise estimate, common-mode settling, loop margin, capacitor plan), the LU.b and wide-metal rule measurement, the layout picture |
 | `tests/` | pytest tests, with the synthetic records in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | charge budget, design review, design failures |
+| `doc/` | charge budget, design review, design failures, crossings, the layout picture |

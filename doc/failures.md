@@ -8,7 +8,15 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **VICM left its 0.15 to 0.3 V range with an all-rppd resistor** (0.142 V at slow_cold, 0.297 V at fast_hot). The PTAT slope and moderate inversion spread it by more than 2:1. About half of the resistance is now rhigh, whose negative temperature coefficient gives 0.164 to 0.247 V.
 - **The VBPC branch drew 0.60 uA instead of 0.5 uA.** Its sink NMOS in weak inversion sat at 0.64 V drain-source against 0.29 V on the diode it mirrors. Narrowing it from 1 um to 0.84 um fixed it.
 
+- **The stacked PMOS sources and NMOS sinks could not stay saturated at 1.14 V and 125 C.** Four saturation voltages of 0.14 to 0.16 V and the 0.44 V differential swing per side leave about 0.1 V. The sources and sinks are single devices in weak inversion now, with bias levels that follow each device's need.
+- **A single 28 um PMOS finger gave 0.28 uA where a 14 um finger gave 0.65 uA** in the kit's model. Every finger is at most 10 um wide.
+- **The start-up leg drew 23 nA at fast_hot** after VBNC dropped with the lower bias. M11 is 80 um long now (8.7 nA at fast_hot, 10.7 nA at ff with wcs passives).
+- **The summing nodes peaked at 416 mV after EN at slow_cold** (row 300 mV). VICM was still at 0.33 V when EN rose, because CA and CB charged it during the supply ramp and nothing discharged it but the larger VICM resistor. An NMOS now pulls VICM to VSS while EN is low. The first sizes leaked 3 to 6 mV off VICM at fast_hot, or stopped the loop and noise transients on 'timestep too small'. The final 0.15/1 um device runs at every corner and leaves VICM 8 mV low at fast_hot.
+- **The supply current was 24.4 uA at fast_hot.** The beta multiplier's current follows 1/(mu R^2), and the OTAs mirror it. The core now runs at 0.27 uA at tt and the OTAs at 3.3 uA each, which gives 8.1 uA at tt and 13.2 uA at fast_hot. rsil's temperature coefficient would flatten the current, but the resistor would need about 20 000 squares.
+
 ## Driver
+
+- **The EN-low hold lasted about 73 us at slow_cold** once the bias current was lowered, because its release NMOS mirrors VCMB. It is 0.15/7 um now, which gives 10.8, 49.8 and 3.7 us at tt, slow_cold and fast_hot.
 
 - **Early-pair skew reached 0.23 ns at fs.** PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed corners pull them apart. A weak cross-coupled latch made it worse (0.32 ns at tt) because it fights the leading edge. The PMOS width now centres the spread, which leaves -0.20 to +0.21 ns in the driver's own bench. The fs value is still over 0.2 ns and is listed as pending.
 - **The early fall was 0.87 ns with the real gate load.** The last stage was sized for 65 fF, but eight switch or dummy gates and 25 fF of wire come to about 31 fF. Its length went from 0.37 um to 1 um, which gives 1.99 ns in the switch bench.
@@ -30,6 +38,11 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **Input offset sigma was 2.3 mV** with a 10 um2 pair and single sinks, because the weak-inversion sinks have nearly the pair's gm. A 20 um2 pair and stacked sources and sinks give 1.36 mV over 30 fixed seeds. A single 4 um sink was tried on the way, and its length mismatch to the VCMB diode moved CMC by -19 mV at slow_cold.
 
 ## Benches and measurements
+
+- **The OTA gain bench stopped on 'timestep too small' at ff, 1.26 V, -40 C.** A 1 fF servo capacitor was too stiff (now 1 nF), and the tie node of 1e15 Ohm and 1 kH failed the same way until the inductor moved to the source side.
+- **A fixed tie on CMC left the OTA gain bench's common mode 45 mV off.** The tie now follows the settled value plus the output common mode's move.
+- **The OTA1 swing rows failed at tt (206 mV) while the output moved 113 to 133 mV.** They were measured against the VOCM pin, which jumps 0.1 to 0.2 V for about a nanosecond when the wider gate PMOS switch. The step deck now writes the VOCM source as the reference.
+- **The gate on-resistance bench printed no peak.** It now finds the peak where the slope crosses zero.
 
 - **The switch bench read -8.2 fC at tt and -10.9 fC at fast_hot with the bias and driver enabled together.** VICM was still charging the stand-in summing nodes when the driver released, about 50 mV short at fast_hot. The bias is now enabled from the start and the driver at 0.5 us.
 - **With EN high from the start the floating plates sat up to 22 mV off VICM at the operating point** at fast_hot, which we read as a few picoamperes of gate current from the switched-on dummies through the bench's 10 GOhm DC paths. The count read 1.17 fC. The bench went back to the driver's hold.
