@@ -2,29 +2,25 @@
 # name type w l drain gate source bulk; w in um is the whole device, split evenly over the
 # places it takes in the rows below
 set device_table {
-    MT      p 14   2    TAIL  VBP   VDD   VDD
-    MPS1B   p 10   2    TN    VBP   VDD   VDD
-    MPS2B   p 10   2    TP    VBP   VDD   VDD
-    MPS1    p 10   2    YN    VBP   TN    VDD
-    MPS2    p 10   2    YP    VBP   TP    VDD
+    MT      p 28   2    TAIL  VBP   VDD   VDD
+    MPS1    p 17.6 4    YN    VBP   VDD   VDD
+    MPS2    p 17.6 4    YP    VBP   VDD   VDD
     M1      p 20   1    XN    SUMN  TAIL  TAIL
     M2      p 20   1    XP    SUMP  TAIL  TAIL
-    MPC1    p 12   2    OAN   VBPC  YN    VDD
-    MPC2    p 12   2    OAP   VBPC  YP    VDD
-    MNC1    n 10   1    OAN   GN    XN    VSS
-    MNC2    n 10   1    OAP   GP    XP    VSS
-    MS1     n 7.3  2    XN    CMC   SN    VSS
-    MS1B    n 7.3  2    SN    CMC   VSS   VSS
-    MS2     n 7.3  2    XP    CMC   SP    VSS
-    MS2B    n 7.3  2    SP    CMC   VSS   VSS
-    MRC     n 2.5  1    VDD   VBNC  XREF  VSS
+    MPC1    p 24   1    OAN   VBPC  YN    VDD
+    MPC2    p 24   1    OAP   VBPC  YP    VDD
+    MNC1    n 20   1    OAN   GN    XN    VSS
+    MNC2    n 20   1    OAP   GP    XP    VSS
+    MS1     n 12.7 4    XN    CMC   VSS   VSS
+    MS2     n 12.7 4    XP    CMC   VSS   VSS
+    MRC     n 4    1    VDD   VBNC  XREF  VSS
     MRS     n 0.9  4    XREF  CMC   VSS   VSS
-    MBT1    p 1    2    BTN   VBP   VDD   VDD
+    MBT1    p 2    2    BTN   VBP   VDD   VDD
     MBA1    p 1    2    GN    XN    BTN   BTN
     MBR1    p 1    2    BDN   XREF  BTN   BTN
     MBO1    n 0.5  4    GN    BDN   VSS   VSS
     MBD1    n 0.5  4    BDN   BDN   VSS   VSS
-    MBT2    p 1    2    BTP   VBP   VDD   VDD
+    MBT2    p 2    2    BTP   VBP   VDD   VDD
     MBA2    p 1    2    GP    XP    BTP   BTP
     MBR2    p 1    2    BDP   XREF  BTP   BTP
     MBO2    n 0.5  4    GP    BDP   VSS   VSS
@@ -55,25 +51,25 @@ set device_table {
     CMP13   p 0.6  0.13 BOTN  RSTB  VOCM  VDD
 
     S1PIN   n 0.3  0.13 C1PA  P1L   INN   VSS
-    S1PIP   p 1.2  0.13 INN   P1LB  C1PA  VDD
+    S1PIP   p 3.6  0.13 INN   P1LB  C1PA  VDD
     S1NIN   n 0.3  0.13 C1NA  P1L   INP   VSS
-    S1NIP   p 1.2  0.13 INP   P1LB  C1NA  VDD
+    S1NIP   p 3.6  0.13 INP   P1LB  C1NA  VDD
     S1PRN   n 0.3  0.13 C1PA  P2L   VOCM  VSS
-    S1PRP   p 1.2  0.13 VOCM  P2LB  C1PA  VDD
+    S1PRP   p 3.6  0.13 VOCM  P2LB  C1PA  VDD
     S1NRN   n 0.3  0.13 C1NA  P2L   VOCM  VSS
-    S1NRP   p 1.2  0.13 VOCM  P2LB  C1NA  VDD
+    S1NRP   p 3.6  0.13 VOCM  P2LB  C1NA  VDD
     S5PIN   n 0.3  0.13 C5PA  P1L   V2P   VSS
-    S5PIP   p 1.2  0.13 V2P   P1LB  C5PA  VDD
+    S5PIP   p 3.6  0.13 V2P   P1LB  C5PA  VDD
     S5NIN   n 0.3  0.13 C5NA  P1L   V2N   VSS
-    S5NIP   p 1.2  0.13 V2N   P1LB  C5NA  VDD
+    S5NIP   p 3.6  0.13 V2N   P1LB  C5NA  VDD
     S5PRN   n 0.3  0.13 C5PA  P2L   VOCM  VSS
-    S5PRP   p 1.2  0.13 VOCM  P2LB  C5PA  VDD
+    S5PRP   p 3.6  0.13 VOCM  P2LB  C5PA  VDD
     S5NRN   n 0.3  0.13 C5NA  P2L   VOCM  VSS
-    S5NRP   p 1.2  0.13 VOCM  P2LB  C5NA  VDD
+    S5NRP   p 3.6  0.13 VOCM  P2LB  C5NA  VDD
     RSTPN   n 0.3  0.13 V1P   RST   VOCM  VSS
-    RSTPP   p 1.2  0.13 VOCM  RSTB  V1P   VDD
+    RSTPP   p 3.6  0.13 VOCM  RSTB  V1P   VDD
     RSTNN   n 0.3  0.13 V1N   RST   VOCM  VSS
-    RSTNP   p 1.2  0.13 VOCM  RSTB  V1N   VDD
+    RSTNP   p 3.6  0.13 VOCM  RSTB  V1N   VDD
 
     G1PS    n 0.35 0.13 C1PB  P1E   SUMP  VSS
     G1PSD   n 0.15 0.13 C1PB  P1EB  C1PB  VSS
@@ -121,10 +117,10 @@ set rows {
             CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
     {p VDD {T S1PIP S1NIP S1PRP S1NRP S5PIP S5NIP S5PRP S5NRP RSTPP RSTNP T
             CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP12 CMP13 T}}
-    {n VSS {T D:MS1B MS1B MS2B MS2B MS1B D:MS1B T D:MS1 MS1 MS2 MS2 MS1 D:MS1 T
-            D:MNC1 MNC1 MNC2 MNC2 MNC1 D:MNC1 T MRC MRS MBO1 MBD1 MBD2 MBO2 T}}
-    {p VDD {T D:MT MT MT D:MT T D:MPS1B MPS1B MPS2B MPS2B MPS1B D:MPS1B T
-            D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T D:MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
+    {n VSS {T D:MS1 MS1 MS2 MS2 MS1 D:MS1 T D:MNC1 MNC1 MNC2 MNC2 MNC1 MNC1 MNC2 MNC2 MNC1 D:MNC1 T
+            MRC MRS MBO1 MBD1 MBD2 MBO2 T}}
+    {p VDD {T D:MT MT MT MT MT D:MT T D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T
+            D:MPC1 MPC1 MPC2 MPC2 MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
     {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
 }
 
