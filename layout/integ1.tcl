@@ -356,10 +356,22 @@ foreach {key nets} $centre_nets {
 lappend cap_line_nets VSS
 lappend channel_nets($row_count,upper) {*}$cap_line_nets
 
+# shielded nets meet in the middle of each channel, where neighbours share one shield, so fewer
+# shields lie beside the other nets and add to their load
 for {set k 0} {$k <= $row_count} {incr k} {
     foreach half {lower upper} {
-        set channel_nets($k,$half) [lsort -unique $channel_nets($k,$half)]
+        set plain($half) {}
+        set guarded($half) {}
+        foreach net [lsort -unique $channel_nets($k,$half)] {
+            if {[lsearch $shielded_nets $net] >= 0} {
+                lappend guarded($half) $net
+            } else {
+                lappend plain($half) $net
+            }
+        }
     }
+    set channel_nets($k,lower) [concat $plain(lower) $guarded(lower)]
+    set channel_nets($k,upper) [concat $guarded(upper) $plain(upper)]
 }
 
 # trunks for every net that is in more than one half-channel, and for every port
