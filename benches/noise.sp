@@ -53,10 +53,13 @@ xinteg2 vdd 0 v1p v1n o2p o2n v2 v2 s2p s2n cmc2 vocm vicm vbp vbpc vbnc vcmb
 + p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ2
 
 * LOOP BREAK
-* The OTA output drives its network through these sources; a differential step here
-* gives the OTA's own gain and the closed loop's response to it.
+* The OTA output drives its network through these sources. A differential voltage here
+* gives the OTA's own gain, and a differential current into v1 with the break closed
+* gives the whole feedback factor, parasitic paths from the drawn output included.
 vxp oap v1p dc 0 ac 0
 vxn oan v1n dc 0 ac 0
+ixp 0 v1p dc 0 ac 0
+ixn 0 v1n dc 0 ac 0
 
 * TIES
 * Open (1e15 Ohm) during the transient, shorted after it, each to its node's final
@@ -75,6 +78,14 @@ xtcmc cmc v1p v1n tie gain1=0.5 gain2=0.5
 xts2p s2p 0 0 tie gain1=0
 xts2n s2n 0 0 tie gain1=0
 xtcmc2 cmc2 0 0 tie gain1=0
+
+* TRANSIENT REFERENCES
+* Isolated sources that keep each node's final transient value for the distance
+vrsump rsump 0 dc 0
+vrsumn rsumn 0 dc 0
+vrcmc rcmc 0 dc 0
+vroap roap 0 dc 0
+vroan roan 0 dc 0
 
 * BIAS RESISTOR
 * The bias core's rppd, fed by 1 uA, shows that the kit's resistors make noise
@@ -96,6 +107,10 @@ option numdgt=7
 tran 10n $&t_stop 0 20n
 
 * TIE TO THE TRANSIENT
+foreach node sump sumn cmc oap oan
+  let final = v($node)[length(v($node)) - 1]
+  alter @vr{$node}[dc] = $&final
+end
 foreach tie sump:v1p:v1n sumn:v1n:v1p
   strslice node $tie 0 4
   strslice output $tie 5 3
@@ -113,24 +128,49 @@ foreach node s2p s2n cmc2
   alter @r.xt{$node}.rtie[resistance] = 1m
 end
 
+* OPERATING POINT DISTANCE
+* As in the loop bench, a 1e12 Ohm shunt on every node lets the tied operating point
+* converge on the drawn integ1; without it ngspice falls back to a transient operating
+* point with EN low, and the noise would be read with the bias off.
+option rshunt=1e12
+op
+let op_distance_mv = 0
+foreach node sump sumn cmc oap oan
+  let distance = 1e3*abs(v($node) - v(r$node))
+  let op_distance_mv = (op_distance_mv + distance + abs(op_distance_mv - distance))/2
+end
+print op_distance_mv
+
 * NOISE GAIN FROM THE OTA INPUT
-* With vx at the break, the OTA's gain is (oap - oan)/(sumn - sump) and the network
-* returns (v1p - v1n)/vx, so an input-referred source sees A (v1p - v1n)/vx.
+* An input-referred source vn gives (oap - oan) = A vn / (1 - A beta), with
+* A = (oap - oan)/(sumn - sump) and beta = (sumn - sump)/(oap - oan) in the closed loop.
 alter vxp acmag=0.5
 alter vxn acmag=0.5
 alter vxn acphase=180
 ac dec 20 1 100meg
-let gain = mag((v(oap) - v(oan))/(v(sumn) - v(sump)))*mag(v(v1p) - v(v1n))
+let ota_gain = (v(oap) - v(oan))/(v(sumn) - v(sump))
+set ota_plot = $curplot
 let cunit = mag(imag(i(vcap))/(2*pi*frequency))
 wrdata noise_cap.dat cunit
 alter vxp acmag=0
 alter vxn acmag=0
 
+alter ixp acmag=0.5u
+alter ixn acmag=0.5u
+alter ixn acphase=180
+ac dec 20 1 100meg
+let beta = (v(sumn) - v(sump))/(v(oap) - v(oan))
+let gain = mag(1/(1/{$ota_plot}.ota_gain - beta))
+set gain_plot = $curplot
+alter ixp acmag=0
+alter ixn acmag=0
+
 * OUTPUT NOISE
+* Each noise run leaves its spectrum one plot before the current one
 noise v(v1p, v1n) vcap dec 20 1 100meg
-setplot noise1
+setplot previous
 let onoise = onoise_spectrum
-let gain = ac1.gain
+let gain = {$gain_plot}.gain
 wrdata noise_ota.dat onoise gain
 
 * RESISTOR NOISE
@@ -138,7 +178,7 @@ op
 let rohm = v(rtest)/1e-6
 set rvalue = "$&rohm"
 noise v(rtest) itest lin 3 1k 3k
-setplot noise3
+setplot previous
 let rnoise = onoise_spectrum
 let rohm = rnoise*0 + $rvalue
 wrdata noise_resistor.dat rnoise rohm

@@ -18,7 +18,7 @@
 .param vocm_level=0.58
 .param period=5u
 .param t_en=0.5u
-.param t_edge=19.925u
+.param t_edge=59.925u
 .param t_stop={t_edge + 2*period + 0.6u}
 .param t_count={t_edge + 75n}
 .param t_save={t_edge - 1u}
@@ -37,9 +37,9 @@
 * The bias has EN tied high and the driver is enabled at t_en, so the operating point
 * holds every virtual-ground switch closed on a settled VICM. Started together, the driver
 * releases while VICM is still charging the stand-in summing nodes, and the count then
-* takes in their settling. The driver holds its EN-low state for several microseconds
-* after EN rises, up to 10 us at slow_cold, so the edges are measured at the end of the
-* fourth phase 1.
+* takes in their settling. The driver holds its EN-low state after EN rises, for about
+* 46 us at slow_cold and 30 us at ss with bcs passives, so the edges are measured at the
+* end of the twelfth phase 1.
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vdd})
 ren en_src en 1k

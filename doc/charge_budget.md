@@ -4,19 +4,7 @@ Every virtual-ground switch is a single sg13_lv_nmos, 0.35u/0.13u, between a cap
 
 ## Settling
 
-Neither switch is sized by settling. The table below was measured when the largest switched capacitor was 4 units (about 265 fF with its plate lead), and we gave the switches a third of the 2.2 us phase, which is 9 time constants in 0.73 us. The capacitor plan now has C4 at 6 units, so the transmission-gate figures need a new sweep. The virtual-ground switch keeps a wide margin either way.
-
-| cell | level | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C |
-|---|---|---|---|
-| vgswitch (0.34u) | 0.2 V | 3.35 kOhm | 4.75 kOhm |
-| tgate | 0.3 V | 5.2 kOhm | 9.1 kOhm |
-| tgate | 0.4 V | 8.1 kOhm | 20 kOhm |
-| tgate | 0.5 V | 13.1 kOhm | 80 kOhm |
-| tgate | 0.55 V | 13.7 kOhm | 167 kOhm (worst) |
-| tgate | 0.6 V | 11.6 kOhm | 71 kOhm |
-| tgate | 0.7 V | 6.5 kOhm | 12.3 kOhm |
-
-The transmission gate (NMOS 0.3u/0.13u, PMOS 1.2u/0.13u) settles 265 fF to 0.01% in 0.40 us at its worst level. The virtual-ground switch needs 11 ns. At minimum width the NMOS on-resistance hardly falls with width (0.15u and 0.3u differ by 12%), so a wider switch would only add charge.
+Neither switch is sized by settling. The transmission gate (NMOS 0.3u/0.13u, PMOS 3.6u/0.13u) was swept at ss, 1.14 V, -40 C by `benches/tgate_ron.sp` (`signoff sim benches/blocks.toml tgate_ron --corner slow_cold`). Its on-resistance peaks at 99.8 kOhm at 0.531 V, below the output window, and is 53.3 kOhm at 0.57 V, 40.2 kOhm at VOCM (0.58 V) and 30.3 kOhm at 0.59 V. It falls to 12.9 kOhm at 0.35 V and 1.9 kOhm at 0.79 V. The virtual-ground switch at VICM is 4.2 kOhm. C4, the largest switched capacitor at 6 units, settles through both with a 45 ns time constant, so 9 time constants take 0.40 us of the 2.2 us phase. At sf and fs, -40 C, the gate's peak is 23 kOhm. At minimum width the NMOS on-resistance hardly falls with width (0.15u and 0.3u differ by 12%), so a wider switch would only add charge.
 
 ## Device numbers
 
@@ -132,19 +120,4 @@ The current peak comes 0.6 to 0.8 ns ahead of the split. Chen et al. place it at
 
 ## Crossings
 
-Bench `switch` at the crossings of `benches/crossings.toml`, run with `signoff sim benches/crossings.toml switch --corner NAME`. These runs are outside sign-off.
-
-| figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
-|---|---|---|---|---|---|---|---|---|---|
-| fall_ns | 3.40 | 1.31 | 2.58 | 1.84 | 3.14 | 1.54 | 2.75 | 1.89 | 2.58 |
-| skew_ns | -0.20 | 0.08 | 0.02 | -0.14 | **-0.31** | 0.20 | 0.16 | -0.13 | -0.01 |
-| lag_ns | 4.89 | 2.51 | 4.11 | 3.02 | 4.34 | 3.15 | 4.62 | 3.34 | 3.64 |
-| vicm_v | 0.237 | 0.177 | 0.246 | 0.165 | 0.245 | 0.163 | 0.240 | 0.145 | 0.266 |
-| q_total_fc | 0.266 | 0.342 | 0.289 | 0.282 | 0.269 | 0.300 | 0.285 | 0.277 | 0.324 |
-| q_dummy_fc | 0.241 | 0.318 | 0.270 | 0.257 | 0.247 | 0.274 | 0.262 | 0.252 | 0.304 |
-| dummy_ratio | 0.909 | 0.929 | 0.931 | 0.912 | 0.919 | 0.911 | 0.919 | 0.911 | 0.937 |
-| dq_dummy_in_fc | 0.005 | 0.012 | 0.011 | 0.002 | 0.001 | 0.021 | 0.018 | 0.007 | 0.008 |
-| dq_dummy_out_fc | -0.010 | 0.018 | 0.015 | 0.002 | -0.015 | 0.004 | 0.021 | 0.006 | -0.002 |
-| dq_leak_fc | 0.0005 | -0.0001 | 0.0031 | -0.0003 | 0.0008 | -0.0002 | 0.0018 | 0.0000 | 0.0030 |
-
-The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Driving PxEB from PxE through an inverter was tried at sf_hot_low and fs_cold_low. With a 0.6u/0.13u PMOS it gave 0.55 and 0.68 ns, and with 1.5u/0.13u over a 0.15u/1u NMOS 0.14 and 0.46 ns, so the driver is unchanged and the miss stays listed. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.
+The switch bench was run at the nine crossings; the figures are in `doc/crossings.md`. The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Driving PxEB from PxE through an inverter was tried at sf_hot_low and fs_cold_low. With a 0.6u/0.13u PMOS it gave 0.55 and 0.68 ns, and with 1.5u/0.13u over a 0.15u/1u NMOS 0.14 and 0.46 ns, so the driver is unchanged and the miss stays listed. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.

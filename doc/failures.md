@@ -39,6 +39,10 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 ## Benches and measurements
 
+- **The loop bench read no crossing and a 215 mV operating-point distance with the drawn integ1.** Gmin and source stepping failed at the tied operating point, and ngspice fell back to a transient operating point with EN at its time-zero level, so the bias was off. A 1e12 Ohm shunt on every node (`option rshunt`) lets it converge (0.008 mV at tt). The noise bench had the same fault with no figure to show it, so it now prints its own operating-point distance as a row.
+- **The noise estimate fell from 117 to 77 uV at tt with the drawn integ1**, because the noise gain read 6.6 instead of 1.13 at 100 Hz. The drawn OTA output couples straight into the summing nodes, past the loop break, so the network's response to a voltage at the break no longer gives the feedback factor. The feedback factor is now taken from a current injected into v1 with the break closed, and the OTA's own gain from the voltage at the break (108.7 uV at tt on the drawn integ1, 122.8 uV on the schematic).
+- **The switch bench found no edge at slow_cold** once the lower bias current slowed the driver's release (about 46 us there). The counted edge is now the twelfth phase 1, at 59.9 us.
+
 - **The OTA gain bench stopped on 'timestep too small' at ff, 1.26 V, -40 C.** A 1 fF servo capacitor was too stiff (now 1 nF), and the tie node of 1e15 Ohm and 1 kH failed the same way until the inductor moved to the source side.
 - **A fixed tie on CMC left the OTA gain bench's common mode 45 mV off.** The tie now follows the settled value plus the output common mode's move.
 - **The OTA1 swing rows failed at tt (206 mV) while the output moved 113 to 133 mV.** They were measured against the VOCM pin, which jumps 0.1 to 0.2 V for about a nanosecond when the wider gate PMOS switch. The step deck now writes the VOCM source as the reference.
