@@ -183,9 +183,6 @@ foreach tie ca1:a1 ca2:a2 cb1:b1 cb2:b2
 end
 
 * OPERATING POINT DISTANCE
-* With the drawn integ1, gmin and source stepping fail here and ngspice falls back to a
-* transient operating point with EN low. A 1e12 Ohm shunt on every node lets it converge.
-option rshunt=1e12
 op
 let op_distance_mv = 0
 foreach node sa1p sa1n ca1 sa2p sa2n ca2 sb1p sb1n cb1 sb2p sb2n cb2 oa1p oa1n oa2p oa2n ob1p ob1n ob2p ob2n

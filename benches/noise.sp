@@ -129,10 +129,8 @@ foreach node s2p s2n cmc2
 end
 
 * OPERATING POINT DISTANCE
-* As in the loop bench, a 1e12 Ohm shunt on every node lets the tied operating point
-* converge on the drawn integ1; without it ngspice falls back to a transient operating
-* point with EN low, and the noise would be read with the bias off.
-option rshunt=1e12
+* A tied operating point that does not converge falls back to a transient one with EN
+* low, and the noise would then be read with the bias off
 op
 let op_distance_mv = 0
 foreach node sump sumn cmc oap oan
