@@ -49,56 +49,59 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from the `signoff run signoff/zarbiq.toml` that `.ci/run` made on a clean clone on 2026-12-25. Nothing here comes from a model or a layout yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
+Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this tree on 2026-12-25. The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. Nothing comes from a model yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Supply current (uA) | 14.88 | 9.50 | **24.44** | at most 20 | step |
-| DC gain (dB) | -0.001 | 0.000 | -0.004 | 0 +/- 0.2 | step |
-| Gain at 2.0 kHz (dB) | -3.006 | -3.005 | -3.008 | -3.0 +/- 0.5 | step |
-| Natural frequency (Hz) | 2001.4 | | | 1920 to 2080, tt | step |
-| Q | 0.7068 | 0.7068 | 0.7067 | 0.66 to 0.76 | step |
-| Peak swing of v1, P side (mV) | 156.5 | 141.8 | 176.9 | at most 200 (project) | step |
-| Peak swing of v1, N side (mV) | 154.9 | 156.1 | 166.9 | at most 200 (project) | step |
-| Phase margin, OTA1 phase 1 (deg) | 89.2 | 102.2 | 85.8 | at least 60 | loop |
-| Phase margin, OTA1 phase 2 (deg) | 80.0 | 83.0 | 77.8 | at least 60 | loop |
-| Phase margin, OTA2 phase 1 (deg) | 87.6 | 88.8 | 87.0 | at least 60 | loop |
-| Phase margin, OTA2 phase 2 (deg) | 88.5 | 92.7 | 87.5 | at least 60 | loop |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 5.74, 11.0 | 7.95, 13.0 | 4.80, 9.07 | at least 1 (project) | loop |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 3.68, 3.07 | 4.46, 3.84 | 2.91, 2.45 | at least 1 (project) | loop |
-| Loop operating point from the transient (mV) | 0.002 | 0.001 | 0.080 | at most 5 (project) | loop |
-| Common-mode settling after a 50 mV VOCM step (us) | 33.6 | 33.6 | 33.6 | at most 100 | cmfb |
-| Common-mode error, OTA1 (mV) | 0.29 | -11.61 | 8.40 | +/- 20 | cmfb |
-| Common-mode error, OTA2 (mV) | 0.94 | -11.49 | 8.98 | +/- 20 | cmfb |
-| Summing-node common mode, peak after EN (mV) | 197 | 213 | 251 | at most 300 (project) | cmfb |
-| Bias start-up after a supply ramp (us) | 0.13 | 0.23 | 0.05 | at most 50 | startup |
-| Bias start-up after EN (us) | 0.34 | 0.52 | 0.17 | at most 50 | startup |
+| Supply current (uA) | 8.14 | 5.38 | 13.18 | at most 20 (stretch 12 at tt) | step |
+| DC gain (dB) | 0.012 | 0.005 | 0.009 | 0 +/- 0.2 | step |
+| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | step |
+| Natural frequency (Hz) | 1986.0 | | | 1920 to 2080, tt | step |
+| Q | 0.7047 | 0.7049 | 0.7040 | 0.66 to 0.76 | step |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.6 | 93.6, 97.4 | 93.2, 100.9 | at most 200 (project) | step |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | loop |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | loop |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | loop |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | loop |
+| Loop operating point from the transient (mV) | 0.004 | 0.009 | 0.095 | at most 5 (project) | loop |
+| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.0 | 80.9 | at least 60 | integ1_loop |
+| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain |
+| Change of 1/A over that swing | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain |
+| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.92, 0.85 | -3.10, -2.37 | -6.30, -9.62 | +/- 20 | cmfb |
+| Summing-node common mode, peak after EN (mV) | 200 | 186 | 231 | at most 300 (project) | cmfb |
+| EN to the release of the EN-low state (us) | 10.5 | 49.2 | 3.6 | at most 60 (project) | cmfb |
+| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup |
+| Bias start-up after EN (us) | 1.95 | 4.18 | 2.77 | at most 50 | startup |
 | Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | 119.6 | 91.6 | 187.2 | at most 300 | noise |
-| Bias resistor noise over its thermal noise | 1.003 | 1.004 | 1.002 | 0.9 to 1.1 (project) | noise |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 108.6 | 85.9 | 158.6 | at most 300 | noise |
+| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.053 | at most 5 (project) | noise |
 | Early phase fall time (ns) | 1.99 | 2.21 | 2.19 | 1 to 4 (project) | switch |
-| Early pair skew (ns) | 0.03 | -0.09 | -0.05 | +/- 0.2 (project) | switch |
-| Late pair lag (ns) | 3.41 | 3.27 | 3.74 | at least 2 (project) | switch |
-| Charge left on CA over two periods, dummies in (fC) | -0.009 | -0.013 | **-0.094** | +/- 0.05 (project) | switch |
+| Early pair skew (ns) | 0.03 | -0.09 | -0.04 | +/- 0.2 (project) | switch |
+| Late pair lag (ns) | 3.41 | 3.28 | 3.75 | at least 2 (project) | switch |
+| Charge left on CA over two periods, dummies in (fC) | -0.007 | -0.016 | -0.011 | +/- 0.05 (project) | switch |
+| Dummy charge over the plate-side share | 0.917 | 0.902 | 0.953 | 0.67 to 1.5 (project) | switch |
+| LU.b and wide-metal violations on the drawn integ1 | 0, 0 | | | none (project) | rules |
 
-The two figures in bold miss their limits and stand in `signoff/pending`. The supply current rises 1.6 times from tt to fast_hot because the beta multiplier's current follows the mobility, and the OTAs mirror it. The fast_hot charge count takes in what we read as switch leakage into the bench's stand-in summing node. At tt the switch bench also gives a plate-side turn-off charge of 0.282 fC against 0.303 fC taken by the dummy (see `doc/charge_budget.md`).
+Mismatch rows, 30 fixed seeds at tt:
 
-signoff notes that the step, cmfb and switch benches reach their first operating point only through ngspice's transient fallback. The step and cmfb records start from a supply of 0 V, where no operating point is defined, and the switch bench's stand-in summing nodes hang on 10 GOhm. Each record is taken well after that start.
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain |
+| P-side less N-side charge left on CA per period, mean +/- 3 sigma (fC) | 0.049 | +/- 0.05 (project) | switch_match |
+| OTA1 and OTA2 offset in their feedback configuration, mean +/- 3 sigma (mV) | no figure (one seed stops) | +/- 5.1 (project) | ota_offset |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration, with the OTA's thermal floor folded by sampling (fold factor 91 at tt). The offset, THD and model agreement rows need the real-number model and are pending.
+The OTA offset bench loses one of its 30 seeds to 'timestep too small' with the drawn integ1, so both of its rows are listed in `signoff/pending`. Before integ1 was drawn, the same bench gave OTA1 -3.98 to 4.46 mV and OTA2 -5.30 to 3.83 mV (sigma 1.41 and 1.52 mV, `signoff sim signoff/zarbiq.toml ota_offset switch_match --corner tt --samples 30`), and OTA2's row missed by its mean.
 
-CPU time on one core of this machine, from single-bench runs of `signoff sim` on the same tree, timed with `/usr/bin/time`. The whole `signoff run` took 391 s of wall time on 8 cores.
+Until the model exists, we estimate the untrimmed differential output offset by hand from those runs. At DC the output offset is twice OTA1's offset (C1 = C5 both charge CA) plus the differential charge left per period over C5 (128 fF); OTA2's offset moves v1 only. With OTA1 at mean 0.24 mV and sigma 1.41 mV and the charge difference at sigma 0.0149 fC (0.12 mV over C5), the output offset has a mean of 0.5 mV and a sigma of 2.8 mV, so mean plus three sigma is about 9 mV against the specification's 15 mV. This is an estimate, not the model's row, which stays pending.
 
-| Bench | tt | slow_cold |
-|---|---|---|
-| step (0.67 ms of transient, 0.5 ms recorded) | 395 s | 368 s |
-| switch | 40 s | |
-| cmfb | 117 s | |
-| loop | 40 s | |
-| startup | 5 s | |
-| noise | 2 s | |
+The drawn integ1 lowers OTA1's loop unity-gain frequency about 1.8 times against the schematic, all of it from wiring (the summing nodes carry about 140 fF to ground, mostly from their VSS shields, and the outputs about 70 fF each). It moves the gain at 2 kHz from -3.00 to -3.09 dB and f0 from 1998 to 1986 Hz. integ1 measures 39,125 um2 and carries 2,551 fF of extracted wiring (`signoff run signoff/integ1.toml`). `doc/integ1.png` shows it.
 
-The step record's budget is 6 minutes on one core at slow_cold, and it takes 6 minutes 8 seconds there, 2% over. Every period has about sixteen driver edges of 2 ns, and each forces the time step down across some 250 devices. The record also starts from a supply ramp with EN low and waits 20 periods before its baseline, which adds a fifth to the transient.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration of the drawn integ1, with the OTA's thermal floor folded by sampling (fold factor 34 at tt). On the schematic integ1 the same estimate gives 122.8 uV at tt. The offset, THD and model agreement rows need the real-number model and are pending.
+
+signoff notes that the step, cmfb, ota_offset and ota_gain benches reach an operating point only through ngspice's transient fallback. The step, cmfb and ota_offset records start from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
+
+Both configurations pass every other locked and project row. The whole `.ci/run` took about 15 minutes on 8 cores. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. Every period has about sixteen driver edges of 2 ns, and each forces the time step down across the extracted integ1's 1,000 capacitors and the rest of the circuit. The crossings are recorded in `doc/crossings.md`.
 
 ## Use
 
