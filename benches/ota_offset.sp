@@ -14,9 +14,9 @@
 .param vdd=1.2
 
 * TIMING
-* Supply ramp and EN as in the step record. The driver releases about 6 us after EN, and
-* the differentials are read at the end of the fifth phase 1 after that, 10 ns before
-* PHI1 falls at its source.
+* Supply ramp and EN as in the step record. The driver releases about 11 us after EN at
+* tt, and the differentials are read at the end of the sixth phase 1 after EN, 10 ns
+* before PHI1 falls at its source.
 .param period=5u
 .param vocm_level=0.58
 .param t_en=15u
