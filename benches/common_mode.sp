@@ -70,6 +70,13 @@ let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(outp) + v(outn))/2
 let sum1 = (v(xdut.s1p) + v(xdut.s1n))/2
 let sum2 = (v(xdut.s2p) + v(xdut.s2n))/2
+* SUMMING NODES AT THE RELEASE
+* The lower of the two common modes, where each OTA's pair enters its feedback loop
+meas tran sum1_release find sum1 at=t_release
+meas tran sum2_release find sum2 at=t_release
+let sum_release_mv = 1e3*(sum1_release + sum2_release - abs(sum1_release - sum2_release))/2
+print sum_release_mv
+
 wrdata common_mode.dat phi1 vsrc vref cm1 cm2 sum1 sum2
 .endc
 .end

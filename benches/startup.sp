@@ -64,6 +64,11 @@ let idd_op = vidd_op#branch
 set idd_op_value = "$&idd_op"
 let idd_op_ua = 1e6*idd_op
 print idd_op_ua
+
+* START-UP LEG
+* Its current once running, from the pull-up that feeds the start node
+let leg_na = 1e9*abs(@n.xop.xm11.nsg13_lv_pmos[ids])
+print leg_na
 if idd_op < 1e-7
   echo working point did not converge to the running state
 end

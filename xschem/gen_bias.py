@@ -36,8 +36,8 @@ sheet.cmim("C1", "30u", "30u", "VICM", "VSS", "1.35 pF against switch kicks")
 
 # START-UP
 sheet.nmos("M10", "0.5u", "1u", "VBP", "start", "VCMB", "VSS", "kick from VBP into VCMB")
-sheet.pmos("M11", "0.15u", "80u", "start_x", "VBNC", "VBPC", "VDD",
-           "L=80u: leg 9 nA at fast_hot, where Vsg reaches 0.62 V")
+sheet.pmos("M11", "0.15u", "100u", "start_x", "VBNC", "VBPC", "VDD",
+           "L=100u: leg below 10 nA at ff, 125 C with wcs passives")
 sheet.pmos("M12", "0.3u", "0.5u", "start", "enb", "start_x", "VDD", "opens the leg while EN is low")
 sheet.nmos("M13", "0.3u", "1u", "start", "VCMB", "VSS", "VSS", "holds start low once running")
 sheet.nmos("M14", "0.3u", "0.5u", "start", "enb", "VSS", "VSS", "holds start low while EN is low")

@@ -19,16 +19,19 @@ The runs are `make crossings` (startup, ota_gain, cmfb and loop, 2026-12-25) and
 ## Misses
 
 - The driver's early-pair skew is -0.30 ns at sf_hot_low against the +/-0.2 ns row, and sits at -0.20 ns at ss_hot_low and 0.19 ns at fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the edges apart. Two fixes were tried and reverted (see `doc/charge_budget.md`). The charge figures hold at every crossing in spite of it, and the case stays listed in `signoff/pending`.
-- The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM. The input pair leaves saturation there. The summing nodes pass through that range only after EN, and the summing-node row holds at every crossing.
+- The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 96 mV at ff_hot_low and 106 mV at ff_passives_wcs, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
 
 ## Bias (startup)
 
+These figures are from the startup bench after the start-up leg was lengthened to 100 um (`signoff sim benches/crossings.toml startup --corner NAME`, 2026-12-25).
+
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Start-up after the ramp (us) | 1.76 | 1.74 | 1.60 | 1.84 | 1.69 | 1.85 | 1.69 | 1.57 | 1.89 |
-| Start-up after EN (us) | 2.72 | 2.14 | 3.56 | 3.10 | 2.40 | 3.17 | 4.48 | 3.05 | 3.73 |
+| Start-up after the ramp (us) | 1.76 | 1.75 | 1.60 | 1.84 | 1.70 | 1.85 | 1.69 | 1.57 | 1.90 |
+| Start-up after EN (us) | 2.13 | 2.07 | 3.54 | 3.20 | 2.08 | 2.43 | 4.48 | 3.09 | 3.75 |
 | Final current over working point | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Bias current (uA) | 1.77 | 1.12 | 1.88 | 1.03 | 1.83 | 1.02 | 1.81 | 1.10 | 1.77 |
+| Start-up leg (nA) | 0.04 | 5.41 | 4.13 | 0.07 | 1.38 | 0.00 | 0.39 | 0.00 | 8.59 |
 | VICM (V) | 0.250 | 0.186 | 0.251 | 0.175 | 0.256 | 0.173 | 0.250 | 0.155 | 0.271 |
 
 ## OTA (ota_gain)

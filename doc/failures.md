@@ -11,6 +11,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The stacked PMOS sources and NMOS sinks could not stay saturated at 1.14 V and 125 C.** Four saturation voltages of 0.14 to 0.16 V and the 0.44 V differential swing per side leave about 0.1 V. The sources and sinks are single devices in weak inversion now, with bias levels that follow each device's need.
 - **A single 28 um PMOS finger gave 0.28 uA where a 14 um finger gave 0.65 uA** in the kit's model. Every finger is at most 10 um wide.
 - **The start-up leg drew 23 nA at fast_hot** after VBNC dropped with the lower bias. M11 is 80 um long now (8.7 nA at fast_hot, 10.7 nA at ff with wcs passives).
+- **The start-up leg drew 10.7 nA at ff, 1.26 V, 125 C with wcs passives**, over the plan's 10 nA. M11 is 100 um long now, which gives 8.7 nA at fast_hot and 8.6 nA at that crossing, and the startup bench prints the leg's current as a row (`startup_leg`). Start-up still takes at most 4.5 us after EN at every crossing.
 - **The summing nodes peaked at 416 mV after EN at slow_cold** (row 300 mV). VICM was still at 0.33 V when EN rose, because CA and CB charged it during the supply ramp and nothing discharged it but the larger VICM resistor. An NMOS now pulls VICM to VSS while EN is low. The first sizes leaked 3 to 6 mV off VICM at fast_hot, or stopped the loop and noise transients on 'timestep too small'. The final 0.15/1 um device runs at every corner and leaves VICM 8 mV low at fast_hot.
 - **The supply current was 24.4 uA at fast_hot.** The beta multiplier's current follows 1/(mu R^2), and the OTAs mirror it. The core now runs at 0.27 uA at tt and the OTAs at 3.3 uA each, which gives 8.1 uA at tt and 13.2 uA at fast_hot. rsil's temperature coefficient would flatten the current, but the resistor would need about 20 000 squares.
 
@@ -63,6 +64,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
 - **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
 - **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt, and nearly the same without dummies. A copy of the plate with every gate held off takes at most 0.004 fC over the same two periods, so leakage is not the cause. The driver's EN-low hold released in the gap between the phases, which opened both switches of each plate together while the plate was still joined to the stand-in summing node and left the stand-ins about 0.13 mV below VICM. Their drift back took about 0.06 fC a period and came into the count. The bias is now enabled from the start, the driver half a microsecond later, so the stand-ins start on a settled VICM, and the held-off copy is printed as its own figure (`dq_leak_fc`). The row now reads 0.023, 0.004 and 0.009 fC at tt, slow_cold and fast_hot.
+- **One or two of the 30 mismatch draws of the OTA offset bench stopped on 'timestep too small'** with the drawn integ1, either 3.6 us into the supply ramp or where the driver's Schmitt trigger releases. Any change of step limit, tolerance, integration method or source resistance rescued that draw and stopped another, and a second record run after a short one was no answer, because signoff voids any run whose log holds the error. The deck now integrates with backward Euler (`maxord=1`), which ran all 30 draws of the locked seeds. It reads only settled levels, so first-order integration costs nothing in accuracy, but the bench takes about 70 s of CPU a draw instead of 20 s.
 - **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
 
 ## Layout
