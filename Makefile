@@ -14,7 +14,7 @@ CROSSING_BENCHES := startup ota_gain cmfb loop switch
 CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,ss_passives_bcs,ff_passives_wcs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist venv step check bench crossings clean layout layout-png
+.PHONY: all netlist venv step check model-check bench crossings clean layout layout-png
 
 all: netlist
 
@@ -58,8 +58,12 @@ layout-png: build/layout/integ1.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 
 # TESTS
-check: venv
+check: venv model-check
 	$(PYTHON) -m pytest -q tests
+
+# The model's own testbench against the capacitor plan, in Icarus
+model-check: venv
+	$(PYTHON) scripts/model_run.py tests/cases/model/ideal.params --selftest
 
 clean:
 	rm -rf build
