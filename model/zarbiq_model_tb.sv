@@ -4,7 +4,7 @@
 // With ideal parameters (gain 1e9, no charge, no offset, bandwidth far above the clock) the
 // model is the plan's difference equation to about 1e-9, and every figure below is exact for
 // a noiseless second-order record. The limits are therefore 1e-4 in f0 and Q and 0.001 dB in
-// gain, while one unit more in CA moves f0 by 0.9% and the gain at 2 kHz by about 0.1 dB.
+// gain, while one unit more in CA moves f0 by 0.9% and the gain at 2 kHz by 0.16 dB.
 
 module zarbiq_model_tb;
 
