@@ -18,7 +18,7 @@ import model_run  # noqa: E402
 PERIOD = 5e-6
 UNIT_CAP = 63.375e-15
 PLAN_CAPS = [units * UNIT_CAP for units in (2, 2, 6, 5, 54)]    # C1, C5, C4, C6, CB
-README_TT_GAIN_2K_DB = -3.086    # step fit at tt with the drawn integ1, README results
+RESULTS_TT_GAIN_2K_DB = -3.086    # step fit at tt with the drawn integ1, zarbiq readme, Results
 
 
 def case(name):
@@ -184,17 +184,17 @@ def test_ideal_sine_gain_meets_the_plan(tmp_path):
         model_run.plan_figures()["gain_2k_db"], abs=1e-4)
 
 
-def test_readme_typical_figures_give_the_plan_gain(tmp_path):
-    samples = model_run.simulate(case("tt_readme.params"), tmp_path, sine=(2000.0, 0.2), periods=1000, lead=600)
+def test_typical_results_give_the_plan_gain(tmp_path):
+    samples = model_run.simulate(case("tt_results.params"), tmp_path, sine=(2000.0, 0.2), periods=1000, lead=600)
     assert model_figures.sine_gain_db(samples, 2000.0) == pytest.approx(
         model_run.plan_figures()["gain_2k_db"], abs=0.01)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the hand file carries the plan's unit counts, and the "
                    "drawn integ1's wiring that lowers the step fit's gain at 2 kHz is not in them")
-def test_readme_typical_figures_meet_the_step_fit(tmp_path):
-    samples = model_run.simulate(case("tt_readme.params"), tmp_path, sine=(2000.0, 0.2), periods=1000, lead=600)
-    assert model_figures.sine_gain_db(samples, 2000.0) == pytest.approx(README_TT_GAIN_2K_DB, abs=0.03)
+def test_typical_results_meet_the_step_fit(tmp_path):
+    samples = model_run.simulate(case("tt_results.params"), tmp_path, sine=(2000.0, 0.2), periods=1000, lead=600)
+    assert model_figures.sine_gain_db(samples, 2000.0) == pytest.approx(RESULTS_TT_GAIN_2K_DB, abs=0.03)
 
 
 # COMMAND LINE
