@@ -17,7 +17,7 @@ module zarbiq_run;
   real amplitude, frequency, period;
   bit is_step;
 
-  // Differential input at time t (s); the common mode is VOCM
+  // Differential input at time t (s), about VOCM
   function automatic real input_at(real t, int row);
     if (is_step) return row < STEP_BASELINE ? -amplitude : amplitude;
     return amplitude * $sin(2.0 * PI * frequency * t);

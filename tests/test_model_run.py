@@ -76,6 +76,8 @@ def test_ideal_case_carries_the_netlist_plan():
     ("single_gain_row.params", "at least 2 needed"),
     ("charge_out_of_order.params", "charge rows out of order"),
     ("charge_not_grid.params", "full grid"),
+    ("fall_outside.params", "outside the charge rows"),
+    ("vicm_outside.params", "around vicm"),
 ])
 def test_broken_parameter_file_stops_the_model(tmp_path, name, reason):
     with pytest.raises(model_run.ModelError, match=reason):
@@ -167,6 +169,15 @@ def test_ota1_offset_doubles_at_the_output(tmp_path):
 def test_charge_mismatch_lands_over_c5(tmp_path):
     samples = model_run.simulate(case("charge_mismatch.params"), tmp_path, step=0.0, periods=50, lead=1000)
     assert model_figures.offset_v(samples) == pytest.approx(-4e-17 / (2 * UNIT_CAP), abs=1e-9)
+
+
+def test_charge_follows_the_summing_node_level(tmp_path):
+    # The summing-node switches open with SUMP - SUMN at OTA1's offset, so the P side gets
+    # slope x offset more at each of the two openings onto CA; the slope is taken at the 2 ns fall
+    samples = model_run.simulate(case("charge_slope.params"), tmp_path, step=0.0, periods=50, lead=1000)
+    c5 = 2 * UNIT_CAP
+    expected = (2 * c5 * 1e-3 - 2 * 0.9e-16 * 1e-3) / c5
+    assert model_figures.offset_v(samples) == pytest.approx(expected, abs=1e-10)
 
 
 def test_p_and_n_sides_mirror(tmp_path):

@@ -67,6 +67,8 @@ def variants(lines):
         "single_gain_row": ([line for line in lines if line not in gain_1[1:]], "OTA1 with one gain row"),
         "charge_out_of_order": (swapped_charge, "first two charge rows swapped"),
         "charge_not_grid": ([line for line in lines if line != charges[-1]], "charge grid one row short"),
+        "fall_outside": (replace(lines, "fall 2e-9", "fall 5e-9"), "fall beyond the charge rows"),
+        "vicm_outside": (replace(lines, "vicm 0.2", "vicm 0.7"), "vicm above the charge levels"),
     }
 
 
@@ -82,6 +84,12 @@ def known_answers(lines):
     # exp(-2 pi f settle) = 0.1 for OTA1 in phase 1
     slow = replace(lines, "bandwidth 1 1 1e12", "bandwidth 1 1 156302.9")
 
+    # Charge rising 0.6e-16 C/V with level at a 1 ns fall and 1.5e-16 C/V at 4 ns, so 0.9e-16 C/V at 2 ns
+    slope = without(lines, "charge ")
+    slope = replace(slope, "offset 1 0", "offset 1 1e-3")
+    slope += [f"charge {level} {fall} {level * rate:.6g}" for fall, rate in (("1e-9", 0.6e-16), ("4e-9", 1.5e-16))
+              for level in (0.0, 0.6)]
+
     mirror_a = without(lines, "units ")
     mirror_a += ["units c1 3 2", "units c5 2 1", "units ca 55 54", "units c4 6 7", "units c6 5 4", "units cb 54 52"]
     mirror_b = without(lines, "units ")
@@ -92,6 +100,7 @@ def known_answers(lines):
         "ota1_offset": (replace(lines, "offset 1 0", "offset 1 1e-3"), "OTA1 offset of 1 mV"),
         "charge_mismatch": (replace(lines, "charge_mismatch 0", "charge_mismatch 1e-17"),
                             "0.01 fC more on the P side at every opening"),
+        "charge_slope": (slope, "OTA1 offset of 1 mV and a charge that rises with level"),
         "mirror_a": (mirror_a, "unequal P and N unit counts"),
         "mirror_b": (mirror_b, "the unit counts of mirror_a with P and N swapped"),
     }
