@@ -49,14 +49,24 @@ def test_testbench_catches_ca_off_by_one(tmp_path):
         model_run.selftest(case("ca_off_by_one.params"), tmp_path)
 
 
-def test_testbench_catches_swapped_c6_phase(tmp_path):
+def patched_model(tmp_path, name):
     copy = tmp_path / "copy"
     shutil.copytree(os.path.join(ROOT, "model"), copy / "model")
-    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", case("swapped_c6_phase.patch")],
-                   check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", case(name)], check=True, capture_output=True)
+    return str(copy / "model")
+
+
+def test_testbench_catches_swapped_c6_phase(tmp_path):
+    model_dir = patched_model(tmp_path, "swapped_c6_phase.patch")
     # Positive feedback through C6 runs away before the figures are read
     with pytest.raises(model_run.ModelError, match="no operating point|off the capacitor plan"):
-        model_run.selftest(case("ideal.params"), tmp_path / "run", model_dir=str(copy / "model"))
+        model_run.selftest(case("ideal.params"), tmp_path / "run", model_dir=model_dir)
+
+
+def test_testbench_catches_an_uncrossed_input(tmp_path):
+    model_dir = patched_model(tmp_path, "uncrossed_input.patch")
+    with pytest.raises(model_run.ModelError, match="off the capacitor plan in 1 figures"):
+        model_run.selftest(case("ideal.params"), tmp_path / "run", model_dir=model_dir)
 
 
 def test_ideal_case_carries_the_netlist_plan():
