@@ -8,8 +8,9 @@ S = dict(
     buf_n=("0.3u", "0.13u"), buf_p=("0.6u", "0.13u"),
     gate_n=("0.3u", "0.13u"), gate_p=("0.6u", "0.13u"),
     nand_n=("0.3u", "0.13u"), nand_p=("0.6u", "0.13u"),
-    early_n=("0.15u", "1.0u"), early_p=("0.46u", "1.0u"),
-    eb_n=("0.15u", "1.0u"), eb_p=("0.46u", "1.0u"),
+    early_n=("0.3u", "0.13u"), early_p=("0.9u", "0.13u"),
+    eb_n=("0.3u", "0.13u"), eb_p=("0.9u", "0.13u"),
+    early_r=("0.5u", "52u"), eb_r=("0.5u", "72u"),
     delay_n=("0.15u", "2.6u"), delay_p=("0.3u", "2.6u"),
     late_n=("0.3u", "0.13u"), late_p=("0.6u", "0.13u"),
 )
@@ -25,8 +26,8 @@ count = [0]
 
 
 DEFAULT_NOTE = dict(buf="small, fast internal edge", gate="small, fast internal edge",
-                    nand="small, fast internal edge", early="matched to the pair",
-                    eb="matched to the pair", delay="L=2.6u sets the late lag",
+                    nand="small, fast internal edge", early="strong, the resistor sets the edge",
+                    eb="strong, the resistor sets the edge", delay="L=2.6u sets the late lag",
                     late="105 fF, edge not timed")
 
 
@@ -36,6 +37,12 @@ def device(kind, size, d, g, s, note):
     w, l = S[size]
     body = "VSS" if kind == "nmos" else "VDD"
     getattr(sheet, kind)(f"M{count[0]}", w, l, d, g, s, body, note)
+
+
+def resistor(a, y, size, note):
+    count[0] += 1
+    w, l = S[size]
+    sheet.res("rppd", f"R{count[0]}", w, l, a, y, "VSS", note)
 
 
 def inverter(a, y, size, note_n="", note_p=""):
@@ -90,10 +97,14 @@ for phase in ("1", "2"):
     # EARLY PAIR
     nor(inp, "hold", f"ne{phase}", "gate", "early gate, hold forces high")
     nand(inb, "run", f"neb{phase}", "nand", "early complement gate")
-    inverter(f"ne{phase}", f"P{phase}E", "early",
-             "L=1u: 2 ns fall into eight gates and 25 fF of wire", "rise not timed")
-    inverter(f"neb{phase}", f"P{phase}EB", "eb",
-             "fall not timed", "W=0.46u: rise centred on PxE fall")
+    # Each early output is timed by a poly resistor into its gate load, not by the inverter,
+    # because an NMOS fall and a PMOS rise drift 0.5 ns apart between the sf and fs corners.
+    # The complement resistor is longer because the dummy gates load P{phase}EB less than the
+    # switch gates load P{phase}E.
+    inverter(f"ne{phase}", f"ner{phase}", "early")
+    inverter(f"neb{phase}", f"nebr{phase}", "eb")
+    resistor(f"ner{phase}", f"P{phase}E", "early_r", "52 um rppd: 2 ns fall into eight gates and 25 fF of wire")
+    resistor(f"nebr{phase}", f"P{phase}EB", "eb_r", "72 um rppd: rise centred on PxE fall")
 
     # DELAY TO LATE PAIR
     inverter(inp, f"d{phase}", "delay", "L=2.6u sets the late lag", "L=2.6u sets the late lag")
