@@ -103,9 +103,9 @@ Bench `switch`, run through `signoff sim` with the bias and driver cells and the
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall_ns | 1.99 | 2.21 | 2.19 |
-| skew_ns | 0.03 | -0.09 | -0.04 |
-| lag_ns | 3.41 | 3.27 | 3.74 |
+| fall_ns | 1.99 | 2.33 | 1.72 |
+| skew_ns | 0.01 | -0.01 | 0.00 |
+| lag_ns | 3.88 | 3.83 | 4.32 |
 | vicm_v | 0.200 | 0.166 | 0.241 |
 | vth_v | 0.486 | 0.585 | 0.355 |
 | q_total_fc | 0.302 | 0.277 | 0.323 |
@@ -118,6 +118,29 @@ Bench `switch`, run through `signoff sim` with the bias and driver cells and the
 
 The current peak comes 0.6 to 0.8 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
 
-## Crossings
+## Driver edges
 
-The switch bench was run at the nine crossings; the figures are in `doc/crossings.md`. The early pair's skew misses its +/-0.2 ns row at sf_hot_low (-0.31 ns) and sits on the limit at ss_hot_low and fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the two edges apart, and the spread over the crossings (0.51 ns) is wider than the row allows, whatever the PMOS width. Driving PxEB from PxE through an inverter was tried at sf_hot_low and fs_cold_low. With a 0.6u/0.13u PMOS it gave 0.55 and 0.68 ns, and with 1.5u/0.13u over a 0.15u/1u NMOS 0.14 and 0.46 ns, so the driver is unchanged and the miss stays listed. Every charge figure holds at every crossing, and the dummy stays within 0.91 to 0.94 of the plate-side share.
+Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 52 um long on PxE and 72 um on PxEB, because the eight dummy gates load PxEB less than the eight switch gates load PxE. The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put.
+
+The switch bench was run at the three corners and the nine crossings (`signoff sim signoff/zarbiq.toml switch --corner tt,slow_cold,fast_hot --samples 0` and `signoff sim benches/crossings.toml switch --corner ... --samples 0`):
+
+| corner | fall_ns | skew_ns | lag_ns |
+|---|---|---|---|
+| tt | 1.99 | 0.01 | 3.88 |
+| slow_cold | 2.33 | -0.01 | 3.83 |
+| fast_hot | 1.72 | 0.00 | 4.32 |
+| ss_hot_low | 2.09 | -0.06 | 6.04 |
+| ff_cold_high | 1.94 | 0.04 | 2.62 |
+| ff_hot_low | 2.07 | 0.00 | 4.75 |
+| sf_cold_low | 1.99 | -0.03 | 3.46 |
+| sf_hot_low | 2.08 | -0.03 | 5.36 |
+| fs_cold_low | 1.97 | -0.01 | 3.39 |
+| fs_hot_low | 2.07 | -0.01 | 5.38 |
+| ss_passives_bcs | 1.66 | -0.08 | 3.94 |
+| ff_passives_wcs | 2.42 | 0.06 | 4.15 |
+
+Note that the bench reads its edge times to 10 ps, so the skew steps by 0.01 ns.
+
+Three inverter-only drivers were tried before. The first drove PxE through a 0.15u/1u NMOS and PxEB through a 0.46u/1u PMOS. It gave -0.30 ns at sf_hot_low and 0.19 ns at fs_cold_low, because the long-channel last stage set each edge and the skewed processes pulled an NMOS fall and a PMOS rise apart. Driving PxEB from PxE through an inverter gave 0.55 and 0.68 ns at those two crossings with a 0.6u/0.13u PMOS, and 0.14 and 0.46 ns with 1.5u/0.13u over a 0.15u/1u NMOS. Slowing the first stage of each path instead (longer NOR PMOS and NAND NMOS, so that each path holds one slow edge of each type) left the spread between the two crossings at 0.50 ns or widened it to 0.86 ns, and moved every skew towards PxEB leading. A slow edge crosses the next stage at its switching point, and the skewed processes move that point against the intended cancellation.
+
+With the RC edge the charge left on CA moves by about -0.01 fC at tt and -0.02 fC at slow_cold against the inverter-only driver, in the same deck with and without dummies, so it comes from the two switches' shares and not from the dummies. The dummy stays within 0.90 to 0.93 of the plate-side share at every corner and crossing.
