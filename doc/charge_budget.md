@@ -120,7 +120,7 @@ The current peak comes 0.6 to 0.8 ns ahead of the split. Chen et al. place it at
 
 ## Driver edges
 
-Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 52 um long on PxE and 72 um on PxEB, because the eight dummy gates load PxEB less than the eight switch gates load PxE. The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put.
+Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 52 um long on PxE and 72 um on PxEB, because the eight dummy gates load PxEB less than the eight switch gates load PxE. The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put. Note that an RC edge is steeper than its 10-90% rate near the top and shallower near the bottom. Where the gate passes Vin + Vth (about 0.57 VDD at tt), a pure RC edge falls 1.6 times faster than the 0.8 VDD over the fall time that the Sheu-Hu term takes as U.
 
 The switch bench was run at the three corners and the nine crossings (`signoff sim signoff/zarbiq.toml switch --corner tt,slow_cold,fast_hot --samples 0` and `signoff sim benches/crossings.toml switch --corner ... --samples 0`):
 
