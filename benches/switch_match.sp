@@ -14,7 +14,8 @@
 .param vocm_level=0.58
 .param period=5u
 .param t_en=0.5u
-.param t_edge=14.925u
+* Counted past the driver's release, which mismatch moves from about 10 to 16 us at tt
+.param t_edge=24.925u
 .param t_count={t_edge + 75n}
 .param t_stop={t_count + 2*period + 0.1u}
 .csparam t_count={t_count}

@@ -14,11 +14,11 @@ The locked corners are tt, slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_
 | ss_passives_bcs | ss | 1.14 V | -40 C | bcs |
 | ff_passives_wcs | ff | 1.26 V | 125 C | wcs |
 
-The runs are `make crossings` (startup, ota_gain, cmfb and loop, 2026-12-25) and, for the switch bench after its edge was moved past the slowest release, `signoff sim benches/crossings.toml switch --corner ... --samples 0`. Every figure is from the schematic. The loop figures were taken before integ1's layout was given to the configuration, so OTA1 carries no wiring there; the drawn integ1 lowers OTA1's unity-gain frequency by about 1.8 times (see the README). The mismatch rows were not run at the crossings.
+The runs are `make crossings` (startup, ota_gain, cmfb and loop, 2026-12-25) and, for the switch bench after its edge was moved past the slowest release, `signoff sim benches/crossings.toml switch --corner ... --samples 0`. Every figure is from the schematic. The loop figures were taken before integ1's layout was given to the configuration, so OTA1 carries no wiring there; the drawn integ1 lowers OTA1's unity-gain frequency by about 1.8 times (see the README). The mismatch rows were not run at the crossings. The startup and switch tables were renewed after the start-up leg and the early pairs were changed. The OTA, cmfb and loop tables come from the runs before those changes, which leave the OTA and both loops as they were.
 
 ## Misses
 
-- The driver's early-pair skew is -0.30 ns at sf_hot_low against the +/-0.2 ns row, and sits at -0.20 ns at ss_hot_low and 0.19 ns at fs_cold_low. PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed processes pull the edges apart. Two fixes were tried and reverted (see `doc/charge_budget.md`). The charge figures hold at every crossing in spite of it, and the case stays listed in `signoff/pending`.
+- The driver's early-pair skew was -0.30 ns at sf_hot_low with the inverter-only driver, against the +/-0.2 ns row. The early pairs are now timed by matched poly resistors (see `doc/charge_budget.md`), which gives -0.08 to 0.06 ns at every crossing.
 - The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 96 mV at ff_hot_low and 106 mV at ff_passives_wcs, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
 
 ## Bias (startup)
@@ -67,12 +67,14 @@ These figures are from the startup bench after the start-up leg was lengthened t
 
 ## Switches and driver (switch)
 
+These figures are from the switch bench with the resistor-timed early pairs (`signoff sim benches/crossings.toml switch --corner NAME --samples 0`, 2026-12-25).
+
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Early fall (ns) | 3.40 | 1.32 | 2.58 | 1.84 | 3.15 | 1.53 | 2.74 | 1.89 | 2.58 |
-| Early pair skew (ns) | -0.20 | 0.08 | 0.02 | -0.14 | **-0.30** | 0.19 | 0.17 | -0.13 | -0.01 |
-| Late lag (ns) | 4.89 | 2.51 | 4.11 | 3.01 | 4.35 | 3.15 | 4.63 | 3.35 | 3.64 |
-| Charge left on CA, dummies in (fC) | -0.023 | -0.004 | -0.021 | -0.036 | -0.032 | 0.004 | -0.025 | -0.004 | -0.030 |
-| Charge of the held-off copy (fC) | 0.0005 | -0.0001 | 0.0029 | -0.0002 | 0.0006 | -0.0002 | 0.0016 | 0.0000 | 0.0031 |
+| Early fall (ns) | 2.09 | 1.94 | 2.07 | 1.99 | 2.08 | 1.97 | 2.07 | 1.66 | 2.42 |
+| Early pair skew (ns) | -0.06 | 0.04 | 0.00 | -0.03 | -0.03 | -0.01 | -0.01 | -0.08 | 0.06 |
+| Late lag (ns) | 6.04 | 2.62 | 4.75 | 3.46 | 5.36 | 3.39 | 5.38 | 3.94 | 4.15 |
+| Charge left on CA, dummies in (fC) | -0.032 | -0.000 | -0.024 | -0.034 | -0.031 | -0.012 | -0.026 | -0.024 | -0.033 |
+| Charge of the held-off copy (fC) | 0.0060 | 0.0036 | 0.0084 | 0.0033 | 0.0062 | 0.0033 | 0.0070 | 0.0031 | 0.0083 |
 
-The dummy's charge over the plate-side share lies between 0.907 and 0.938 at every crossing.
+The dummy's charge over the plate-side share lies between 0.901 and 0.931 at every crossing.

@@ -19,7 +19,8 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 - **The EN-low hold lasted about 73 us at slow_cold** once the bias current was lowered, because its release NMOS mirrors VCMB. It is 0.15/7 um now, which gives 10.8, 49.8 and 3.7 us at tt, slow_cold and fast_hot.
 
-- **Early-pair skew reached 0.23 ns at fs.** PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed corners pull them apart. A weak cross-coupled latch made it worse (0.32 ns at tt) because it fights the leading edge. The PMOS width now centres the spread, which leaves -0.20 to +0.21 ns in the driver's own bench. The fs value is still over 0.2 ns and is listed as pending.
+- **Early-pair skew reached 0.23 ns at fs.** PxE falls through an NMOS and PxEB rises through a PMOS, so the skewed corners pull them apart. A weak cross-coupled latch made it worse (0.32 ns at tt) because it fights the leading edge. The PMOS width now centres the spread, which leaves -0.20 to +0.21 ns in the driver's own bench. The fs value is still over 0.2 ns.
+- **The early-pair skew read -0.30 ns at sf, 1.14 V, 125 C**, and 0.19 ns at fs, 1.14 V, -40 C, with the long-channel last stages. Three inverter-only fixes failed: PxEB driven from PxE through an inverter (0.55 and 0.68 ns at those crossings with a 0.6u PMOS, 0.14 and 0.46 ns with 1.5u over a 0.15u/1u NMOS), and longer NOR PMOS and NAND NMOS so that each path held one slow edge of each type (spread 0.50 to 0.86 ns), because a slow edge crosses the next stage at its switching point and the skewed processes move that point. Each early output is now a strong inverter into a poly resistor and its gate load, so both edges are RC edges of matched resistors. Equal resistors left -0.21 ns at every corner, because the dummy gates load PxEB less, so PxEB's resistor is 72 um against 52 um. The skew is -0.08 to 0.06 ns at the three corners and nine crossings, with the fall at 1.99 ns at tt.
 - **The early fall was 0.87 ns with the real gate load.** The last stage was sized for 65 fF, but eight switch or dummy gates and 25 fF of wire come to about 31 fF. Its length went from 0.37 um to 1 um, which gives 1.99 ns in the switch bench.
 - **The outputs jumped to 0.93 V and the summing nodes to 0.44 V when EN rose.** The output reset held the outputs at VOCM, but CMC floated near 0 V through EN low, so the NMOS sinks were off when the bias came up and the CMFB took seven periods to pull the outputs back, with CA carrying the rise into the summing nodes. We now reset the CMFB with the outputs (CMC and the refresh capacitors to VCMB and VOCM), and the driver holds the whole EN-low state until VCMB has been up for several microseconds.
 - **A 0.45 us hold kicked the outputs down by 0.15 V.** It released CMC while VCMB still overshot by 20 mV. A 1 us hold left VICM at 0.05 V, because with every virtual-ground switch closed VICM charges CA and CB from its 0.5 uA branch. The hold is now about 6 us at tt, set by a minimum NMOS on VCMB discharging 250 fF, so it scales with the bias current as VICM's charging does.
@@ -53,6 +54,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **With EN high from the start the floating plates sat up to 22 mV off VICM at the operating point** at fast_hot, which we read as a few picoamperes of gate current from the switched-on dummies through the bench's 10 GOhm DC paths. The count read 1.17 fC. The bench went back to the driver's hold.
 - **split.py found the threshold crossing on the rising edge** of a record that starts low. It now searches back from the flat top, and a test case starts low.
 - **The split could land on the hold's release edge**, which gave a dummy ratio of 0.82 instead of 0.90 at slow_cold. The record now starts 1 us before the measured edge.
+- **One draw of the switch-match bench counted the driver's release** once the resistor-timed driver had shifted the later devices' draws. Its release came at 15.7 us, after the count began at 14.9 us, and each plate took about 0.13 fC a period. The count now starts at 24.9 us.
 - **One mismatch sample of the switch-match bench stopped on 'timestep too small'** at the 1 kOhm node on the bias cell's EN. The bias cell's EN is tied to VDD there.
 - **A mismatch bench named `offset` was judged against the model's locked offset row.** It is now `ota_offset`.
 
