@@ -14,7 +14,8 @@ CROSSING_BENCHES := startup ota_gain cmfb loop switch
 CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,ss_passives_bcs,ff_passives_wcs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist venv step check model-check bench crossings clean layout layout-png
+.PHONY: all netlist venv step check model-check bench crossings clean layout layout-png \
+	sweeps sweep-model sweep-level plots plot-step plot-gain plot-spectrum plot-charge
 
 all: netlist
 
@@ -64,6 +65,40 @@ check: venv model-check
 # The model's own testbench against the capacitor plan, in Icarus
 model-check: venv
 	$(PYTHON) scripts/model_run.py tests/cases/model/ideal.params --selftest
+
+# LONG SWEEPS
+# Outside CI and make check; results go into doc/sweeps.md. SWEEP_PARAMS lists the model's
+# parameter files, one a corner, and SPECTRUM_PARAMS the one at fast_hot.
+SWEEP_CORNERS := tt slow_cold fast_hot
+SWEEP_PARAMS ?=
+SPECTRUM_PARAMS ?=
+STEP_RUN ?= build/signoff/zarbiq
+
+sweeps: sweep-model sweep-level
+
+sweep-model: venv
+	@test -n "$(SWEEP_PARAMS)" || { echo "SWEEP_PARAMS names no parameter file"; exit 1; }
+	$(PYTHON) scripts/sweeps.py gain $(SWEEP_PARAMS) --out build/sweeps/gain.tsv
+	$(PYTHON) scripts/sweeps.py thd $(SWEEP_PARAMS) --out build/sweeps/thd.tsv
+
+sweep-level: netlist layout venv
+	$(PYTHON) scripts/sweeps.py level $(SWEEP_CORNERS) --out build/sweeps/level.tsv
+
+# DATASHEET PLOTS
+plots: plot-step plot-gain plot-spectrum plot-charge
+
+plot-step: venv
+	$(PYTHON) scripts/plots.py step $(STEP_RUN) --out doc/step.png
+
+plot-gain: venv
+	$(PYTHON) scripts/plots.py gain build/sweeps/gain.tsv --out doc/gain.png
+
+plot-spectrum: venv
+	@test -n "$(SPECTRUM_PARAMS)" || { echo "SPECTRUM_PARAMS names no parameter file"; exit 1; }
+	$(PYTHON) scripts/plots.py spectrum $(SPECTRUM_PARAMS) --out doc/thd_spectrum.png
+
+plot-charge: venv
+	$(PYTHON) scripts/plots.py charge build/sweeps/level.tsv --params $(SWEEP_PARAMS) --out doc/charge_level.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import capplan  # noqa: E402
+import fit  # noqa: E402
+import model_figures  # noqa: E402
+import model_run  # noqa: E402
+import sweeps  # noqa: E402
+
+SIZE = (6.0, 3.6)
+DPI = 100
+CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+SPECTRUM_HARMONICS = 5
+
+
+class PlotError(Exception):
+    pass
+
+
+def colour(corner):
+    return CORNER_COLOURS.get(corner, "tab:gray")
+
+
+def save(figure, path):
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+# GAIN AGAINST FREQUENCY
+def read_tables(tables, columns):
+    if isinstance(tables, str):
+        tables = [tables]
+    rows = []
+    for table in tables:
+        rows += sweeps.read_table(table, columns)
+    return sweeps.by_corner(rows)
+
+
+def plot_gain(tables, out):
+    corners = read_tables(tables, sweeps.GAIN_COLUMNS)
+    figure, axes = plt.subplots(figsize=SIZE)
+    low = min(float(np.min(rows[:, 0])) for rows in corners.values())
+    high = max(float(np.max(rows[:, 0])) for rows in corners.values())
+    grid = np.geomspace(low, high, 400)
+    plan = 20 * np.log10(sweeps.plan_response(grid))
+    axes.semilogx(grid, plan, color="black", linewidth=0.8, linestyle="--", label="capacitor plan H(z)")
+    for corner, rows in corners.items():
+        axes.semilogx(rows[:, 0], rows[:, 1], marker="o", markersize=3, linewidth=1,
+                      color=colour(corner), label=f"model, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(float(np.min(plan)) - 3, 3)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out)
+
+
+# STEP RESPONSE
+def step_record_path(run_folder):
+    """The step deck's record: the file itself, in a run folder, or below a signoff --out folder."""
+    if os.path.isfile(run_folder):
+        return run_folder
+    for candidate in (os.path.join(run_folder, "step.dat"),
+                      os.path.join(run_folder, "spec", "step", "tt", "step.dat")):
+        if os.path.isfile(candidate):
+            return candidate
+    raise PlotError(f"no step record in {run_folder}")
+
+
+def plot_step(run_folder, out):
+    path = step_record_path(run_folder)
+    try:
+        record = fit.load_record(path)
+        edges, _, inputs, outputs = fit.sample_phase_ends(record)
+        result = fit.fit_record(path)
+    except fit.FitError as error:
+        raise PlotError(str(error))
+    start = edges[0] - (edges[1] - edges[0])
+    figure, axes = plt.subplots(figsize=SIZE)
+    time_ms = 1e3 * (record["time"] - start)
+    shown = time_ms >= 0
+    axes.plot(time_ms[shown], record["vind"][shown], color="tab:gray", linewidth=0.8, label="input")
+    axes.plot(time_ms[shown], record["voutd"][shown], color="tab:blue", linewidth=0.6, label="output")
+    axes.plot(1e3 * (edges - start), outputs, linestyle="none", marker=".", markersize=3,
+              color="tab:orange", label="end of phase 1")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("differential (V)")
+    axes.set_title(f"DC gain {result['dc_gain_db']:.3f} dB, f0 {result['f0_hz']:.0f} Hz, "
+                   f"Q {result['q']:.4f}, {result['gain_2k_db']:.3f} dB at 2 kHz", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out)
+
+
+# THD SPECTRUM
+def spectrum_dbc(samples, frequency):
+    """Frequencies and levels of v2 relative to the fundamental, from a coherent record."""
+    time, _, _, v2 = model_figures.columns(samples)
+    step = float(np.mean(np.diff(time)))
+    cycles = time.size * step * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise PlotError(f"record holds {cycles:.6f} input periods, not a whole number")
+    spectrum = np.abs(np.fft.rfft(v2 - np.mean(v2)))
+    fundamental = spectrum[int(round(cycles))]
+    if fundamental == 0:
+        raise PlotError("no fundamental")
+    floor = fundamental * 1e-15
+    levels = 20 * np.log10(np.maximum(spectrum, floor) / fundamental)
+    frequencies = np.arange(spectrum.size) / (time.size * step)
+    return frequencies, levels
+
+
+def plot_spectrum(params, out, frequency=sweeps.THD_FREQUENCY, level_vpp=sweeps.THD_LEVEL_VPP):
+    settings = sweeps.parameter_settings(params)
+    with tempfile.TemporaryDirectory(prefix="zarbiq_plot_") as workdir:
+        amplitude = level_vpp / 2 / float(sweeps.plan_response(frequency))
+        periods = sweeps.coherent_periods(frequency, settings["period"], sweeps.THD_CYCLES)
+        samples = model_run.simulate(params, workdir, sine=(frequency, amplitude), periods=periods,
+                                     lead=sweeps.LEAD_PERIODS)
+    frequencies, levels = spectrum_dbc(samples, frequency)
+    thd = model_figures.thd_db(samples, frequency, SPECTRUM_HARMONICS)
+    vpp = sweeps.output_vpp(samples, frequency)
+    figure, axes = plt.subplots(figsize=SIZE)
+    shown = frequencies <= 12 * frequency
+    axes.plot(1e-3 * frequencies[shown], levels[shown], color=colour(settings["corner"]), linewidth=0.8)
+    orders = np.arange(2, SPECTRUM_HARMONICS + 1)
+    harmonic_levels = np.interp(orders * frequency, frequencies, levels)
+    axes.plot(1e-3 * orders * frequency, harmonic_levels, linestyle="none", marker="o", markersize=4,
+              color="black", label="harmonics 2 to 5")
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_ylim(max(-160.0, float(np.min(levels[shown])) - 10), 10)
+    axes.set_title(f"model, {settings['corner']}: {vpp:.2f} Vpp at {frequency:.0f} Hz, "
+                   f"THD {thd:.1f} dB", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out)
+    return thd
+
+
+# CHARGE AGAINST LEVEL
+def plot_charge(tables, out, params=()):
+    corners = read_tables(tables, sweeps.LEVEL_COLUMNS)
+    model_rows = {}
+    for path in params:
+        settings = sweeps.parameter_settings(path)
+        model_rows[settings["corner"]] = sweeps.charge_at_fall(settings["charge"], settings["fall"])
+
+    figure, (budget, left) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    for corner, rows in corners.items():
+        level = rows[:, 0]
+        budget.plot(level, rows[:, 3], marker="o", markersize=3, color=colour(corner),
+                    label=f"plate-side share, {corner}")
+        budget.plot(level, rows[:, 4], marker="s", markersize=3, linestyle="--", color=colour(corner),
+                    label=f"dummy, {corner}")
+        left.plot(level, sweeps.per_opening(rows[:, 5]), marker="o", markersize=3, color=colour(corner),
+                  label=f"with dummies, {corner}")
+        left.plot(level, sweeps.per_opening(rows[:, 6]), marker="x", markersize=4, linestyle=":",
+                  color=colour(corner), label=f"without, {corner}")
+        vicm = float(np.mean(rows[:, 1]))
+        left.axvline(vicm, color=colour(corner), linewidth=0.5)
+        if corner in model_rows:
+            levels, values = model_rows[corner]
+            left.plot(levels, 1e15 * values, linestyle="none", marker="D", markersize=5,
+                      markerfacecolor="none", color=colour(corner), label=f"model rows, {corner}")
+    budget.set_xlabel("level (V)")
+    budget.set_ylabel("charge at turn-off (fC)")
+    left.set_xlabel("summing-node level (V)")
+    left.set_ylabel("left on CA per opening (fC)")
+    for axes in (budget, left):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    save(figure, out)
+
+
+# COMMAND LINE
+def main(argv):
+    parser = argparse.ArgumentParser(description="Datasheet plots of zarbiq.")
+    parser.add_argument("plot", choices=["gain", "step", "spectrum", "charge"])
+    parser.add_argument("sources", nargs="+", help="gain or level tables, a step run folder, or a parameter file")
+    parser.add_argument("--params", nargs="*", default=[], help="parameter files for the model's charge rows")
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(argv[1:])
+    if options.plot in ("step", "spectrum") and len(options.sources) != 1:
+        parser.error(f"{options.plot} takes one run folder or parameter file")
+    try:
+        if options.plot == "gain":
+            plot_gain(options.sources, options.out)
+        elif options.plot == "step":
+            plot_step(options.sources[0], options.out)
+        elif options.plot == "spectrum":
+            print(f"thd_db = {plot_spectrum(options.sources[0], options.out):.6g}")
+        else:
+            plot_charge(options.sources, options.out, options.params)
+    except (PlotError, sweeps.SweepError, model_run.ModelError, model_figures.FigureError,
+            capplan.PlanError) as error:
+        print(f"plot failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

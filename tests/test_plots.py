@@ -1,0 +1,77 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import plots  # noqa: E402
+import sweeps  # noqa: E402
+
+PERIOD = 5e-6
+
+
+def case(name):
+    return os.path.join(HERE, "cases", name)
+
+
+def sine_record(rows, frequency, harmonics):
+    time = (np.arange(rows) + 0.985) * PERIOD
+    v2 = 0.4 * np.sin(2 * np.pi * frequency * time)
+    for order, level_db in harmonics.items():
+        v2 += 0.4 * 10 ** (level_db / 20) * np.sin(2 * np.pi * order * frequency * time + order)
+    return np.column_stack([time, 0.41 * np.sin(2 * np.pi * frequency * time), np.zeros(rows), v2])
+
+
+def level_at(frequencies, levels, frequency):
+    return levels[int(np.argmin(np.abs(frequencies - frequency)))]
+
+
+# SPECTRUM
+def test_spectrum_reads_known_harmonics():
+    frequencies, levels = plots.spectrum_dbc(sine_record(3200, 1000.0, {2: -70.0, 3: -55.0}), 1000.0)
+    assert level_at(frequencies, levels, 1000.0) == pytest.approx(0.0, abs=1e-9)
+    assert level_at(frequencies, levels, 2000.0) == pytest.approx(-70.0, abs=0.01)
+    assert level_at(frequencies, levels, 3000.0) == pytest.approx(-55.0, abs=0.01)
+    assert level_at(frequencies, levels, 4000.0) < -150
+
+
+def test_spectrum_refuses_a_record_of_broken_periods():
+    with pytest.raises(plots.PlotError, match="whole number"):
+        plots.spectrum_dbc(sine_record(3250, 1000.0, {}), 1000.0)
+
+
+# STEP
+def test_step_plot_of_a_known_record(tmp_path):
+    out = tmp_path / "step.png"
+    plots.plot_step(case("fit_butterworth.dat"), str(out))
+    assert out.stat().st_size > 1000
+
+
+def test_step_plot_refuses_a_missing_folder_and_a_truncated_record(tmp_path):
+    with pytest.raises(plots.PlotError, match="no step record"):
+        plots.plot_step(str(tmp_path), str(tmp_path / "step.png"))
+    with pytest.raises(plots.PlotError, match="truncated"):
+        plots.plot_step(case("fit_truncated.dat"), str(tmp_path / "step.png"))
+
+
+# TABLES
+def test_gain_and_charge_plots_from_tables(tmp_path):
+    plots.plot_gain(case("sweeps/gain.tsv"), str(tmp_path / "gain.png"))
+    plots.plot_charge(case("sweeps/level.tsv"), str(tmp_path / "charge.png"),
+                      [case("sweeps/charge_two_falls.params")])
+    assert (tmp_path / "gain.png").stat().st_size > 1000
+    assert (tmp_path / "charge.png").stat().st_size > 1000
+
+
+def test_plots_refuse_missing_inputs(tmp_path):
+    with pytest.raises(sweeps.SweepError, match="no table"):
+        plots.plot_gain(case("sweeps/absent.tsv"), str(tmp_path / "gain.png"))
+    with pytest.raises(sweeps.SweepError, match="no parameter file"):
+        plots.plot_charge(case("sweeps/level.tsv"), str(tmp_path / "charge.png"), [case("sweeps/absent.params")])
+    with pytest.raises(sweeps.SweepError, match="no parameter file"):
+        plots.plot_spectrum(case("sweeps/absent.params"), str(tmp_path / "spectrum.png"))
+    assert not any(tmp_path.iterdir())
