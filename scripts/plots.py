@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import glob
 import os
 import sys
 import tempfile
@@ -39,29 +40,51 @@ def save(figure, path):
 
 # GAIN AGAINST FREQUENCY
 def read_tables(tables, columns):
-    if isinstance(tables, str):
-        tables = [tables]
     rows = []
     for table in tables:
         rows += sweeps.read_table(table, columns)
     return sweeps.by_corner(rows)
 
 
-def plot_gain(tables, out):
+def fit_response_db(run_folder, frequencies):
+    """Gain of the second-order fit to a transistor step record, and the record's corner."""
+    path = step_record_path(run_folder)
+    try:
+        record = fit.load_record(path)
+        _, period, inputs, outputs = fit.sample_phase_ends(record)
+        coefficients = fit.fit_second_order(inputs, outputs)
+    except fit.FitError as error:
+        raise PlotError(str(error))
+    response = fit.response(coefficients, np.asarray(frequencies, dtype=float), 1.0 / period)
+    corner = os.path.basename(os.path.dirname(path)) if path != run_folder else "record"
+    return corner, 20 * np.log10(np.abs(response))
+
+
+def plot_gain(tables, out, steps=(), low=100.0, high=20e3):
+    if not tables and not steps:
+        raise PlotError("no gain table and no step record")
     corners = read_tables(tables, sweeps.GAIN_COLUMNS)
-    figure, axes = plt.subplots(figsize=SIZE)
-    low = min(float(np.min(rows[:, 0])) for rows in corners.values())
-    high = max(float(np.max(rows[:, 0])) for rows in corners.values())
     grid = np.geomspace(low, high, 400)
     plan = 20 * np.log10(sweeps.plan_response(grid))
+    figure, (axes, error) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
     axes.semilogx(grid, plan, color="black", linewidth=0.8, linestyle="--", label="capacitor plan H(z)")
+    error.axhline(0.0, color="black", linewidth=0.8, linestyle="--")
     for corner, rows in corners.items():
-        axes.semilogx(rows[:, 0], rows[:, 1], marker="o", markersize=3, linewidth=1,
-                      color=colour(corner), label=f"model, {corner}")
-    axes.set_xlabel("frequency (Hz)")
+        axes.semilogx(rows[:, 0], rows[:, 1], marker="o", markersize=3, linewidth=0, color=colour(corner),
+                      label=f"model, {corner}")
+        error.semilogx(rows[:, 0], rows[:, 1] - rows[:, 2], marker="o", markersize=3, linewidth=0,
+                       color=colour(corner))
+    for run_folder in steps:
+        corner, gain = fit_response_db(run_folder, grid)
+        axes.semilogx(grid, gain, linewidth=1, color=colour(corner), label=f"transistor step fit, {corner}")
+        error.semilogx(grid, gain - plan, linewidth=1, color=colour(corner))
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(float(np.min(plan)) - 3, 3)
-    axes.grid(True, which="both", linewidth=0.3)
+    error.set_xlabel("frequency (Hz)")
+    error.set_ylabel("less the plan (dB)")
+    for panel in (axes, error):
+        panel.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     save(figure, out)
 
@@ -71,11 +94,15 @@ def step_record_path(run_folder):
     """The step deck's record: the file itself, in a run folder, or below a signoff --out folder."""
     if os.path.isfile(run_folder):
         return run_folder
-    for candidate in (os.path.join(run_folder, "step.dat"),
-                      os.path.join(run_folder, "spec", "step", "tt", "step.dat")):
-        if os.path.isfile(candidate):
-            return candidate
-    raise PlotError(f"no step record in {run_folder}")
+    direct = os.path.join(run_folder, "step.dat")
+    if os.path.isfile(direct):
+        return direct
+    found = sorted(glob.glob(os.path.join(run_folder, "spec", "step", "*", "step.dat")))
+    if len(found) > 1:
+        raise PlotError(f"{len(found)} step records in {run_folder}, name one corner's folder")
+    if not found:
+        raise PlotError(f"no step record in {run_folder}")
+    return found[0]
 
 
 def plot_step(run_folder, out):
@@ -151,6 +178,8 @@ def plot_spectrum(params, out, frequency=sweeps.THD_FREQUENCY, level_vpp=sweeps.
 
 # CHARGE AGAINST LEVEL
 def plot_charge(tables, out, params=()):
+    if isinstance(tables, str):
+        tables = [tables]
     corners = read_tables(tables, sweeps.LEVEL_COLUMNS)
     model_rows = {}
     for path in params:
@@ -188,22 +217,25 @@ def plot_charge(tables, out, params=()):
 def main(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots of zarbiq.")
     parser.add_argument("plot", choices=["gain", "step", "spectrum", "charge"])
-    parser.add_argument("sources", nargs="+", help="gain or level tables, a step run folder, or a parameter file")
+    parser.add_argument("sources", nargs="*", help="gain or level tables, a step run folder, or a parameter file")
     parser.add_argument("--params", nargs="*", default=[], help="parameter files for the model's charge rows")
+    parser.add_argument("--steps", nargs="*", default=[], help="step run folders whose fit the gain plot adds")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv[1:])
+    if options.plot != "gain" and not options.sources:
+        parser.error(f"{options.plot} needs a source")
     if options.plot in ("step", "spectrum") and len(options.sources) != 1:
         parser.error(f"{options.plot} takes one run folder or parameter file")
     try:
         if options.plot == "gain":
-            plot_gain(options.sources, options.out)
+            plot_gain(options.sources, options.out, options.steps)
         elif options.plot == "step":
             plot_step(options.sources[0], options.out)
         elif options.plot == "spectrum":
             print(f"thd_db = {plot_spectrum(options.sources[0], options.out):.6g}")
         else:
             plot_charge(options.sources, options.out, options.params)
-    except (PlotError, sweeps.SweepError, model_run.ModelError, model_figures.FigureError,
+    except (OSError, PlotError, sweeps.SweepError, model_run.ModelError, model_figures.FigureError,
             capplan.PlanError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,7 @@ def test_step_plot_refuses_a_missing_folder_and_a_truncated_record(tmp_path):
 
 # TABLES
 def test_gain_and_charge_plots_from_tables(tmp_path):
-    plots.plot_gain(case("sweeps/gain.tsv"), str(tmp_path / "gain.png"))
+    plots.plot_gain([case("sweeps/gain.tsv")], str(tmp_path / "gain.png"), [case("fit_butterworth.dat")])
     plots.plot_charge(case("sweeps/level.tsv"), str(tmp_path / "charge.png"),
                       [case("sweeps/charge_two_falls.params")])
     assert (tmp_path / "gain.png").stat().st_size > 1000
@@ -69,9 +69,30 @@ def test_gain_and_charge_plots_from_tables(tmp_path):
 
 def test_plots_refuse_missing_inputs(tmp_path):
     with pytest.raises(sweeps.SweepError, match="no table"):
-        plots.plot_gain(case("sweeps/absent.tsv"), str(tmp_path / "gain.png"))
+        plots.plot_gain([case("sweeps/absent.tsv")], str(tmp_path / "gain.png"))
+    with pytest.raises(plots.PlotError, match="no step record"):
+        plots.plot_gain([], str(tmp_path / "gain.png"), [str(tmp_path / "absent")])
+    with pytest.raises(plots.PlotError, match="no gain table"):
+        plots.plot_gain([], str(tmp_path / "gain.png"))
     with pytest.raises(sweeps.SweepError, match="no parameter file"):
         plots.plot_charge(case("sweeps/level.tsv"), str(tmp_path / "charge.png"), [case("sweeps/absent.params")])
     with pytest.raises(sweeps.SweepError, match="no parameter file"):
         plots.plot_spectrum(case("sweeps/absent.params"), str(tmp_path / "spectrum.png"))
     assert not any(tmp_path.iterdir())
+
+
+# STEP FIT RESPONSE
+def test_fit_response_of_a_known_record():
+    corner, gain = plots.fit_response_db(case("fit_butterworth.dat"), [10.0, 2000.0, 8000.0])
+    assert corner == "record"
+    assert gain[0] == pytest.approx(0.0, abs=0.01)
+    assert gain[1] == pytest.approx(-3.0015, abs=0.01)
+    assert gain[2] < -20
+
+
+def test_fit_response_takes_the_corner_from_a_run_folder(tmp_path):
+    folder = tmp_path / "spec" / "step" / "fast_hot"
+    folder.mkdir(parents=True)
+    with open(case("fit_butterworth.dat")) as source, open(folder / "step.dat", "w") as target:
+        target.write(source.read())
+    assert plots.fit_response_db(str(tmp_path), [2000.0])[0] == "fast_hot"

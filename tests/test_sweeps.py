@@ -170,3 +170,13 @@ def test_thd_point_holds_the_asked_output_level(tmp_path):
     settings = sweeps.parameter_settings(model_case("ideal.params"))
     vpp, thd = sweeps.thd_point(model_case("ideal.params"), tmp_path, 1000.0, 0.8, settings["period"])
     assert vpp == pytest.approx(0.8, rel=0.01)
+
+
+def test_thd_point_of_a_square_law_gain(tmp_path):
+    # The model's notes give -75.2 dB for this gain law at 0.8 Vpp. The third harmonic
+    # goes as the square of the level, so half the level reads 12 dB lower.
+    params = case("gain_square.params")
+    vpp, thd = sweeps.thd_point(params, tmp_path, 1000.0, 0.8, PERIOD)
+    assert vpp == pytest.approx(0.8, rel=0.01)
+    assert thd == pytest.approx(-75.2, abs=0.3)
+    assert sweeps.thd_point(params, tmp_path, 1000.0, 0.4, PERIOD)[1] == pytest.approx(-87.2, abs=0.5)

@@ -1,0 +1,189 @@
+# zarbiq datasheet
+
+zarbiq is a fully differential switched-capacitor low-pass biquad on IHP SG13G2. It is a second-order Butterworth stage with its corner at 2.0 kHz, clocked at 200 kHz, for the anti-alias and smoothing path of a bridge-sensor front end. It runs from 1.14 to 1.26 V over -40 to 125 C and draws about 8 uA at 1.2 V and 27 C.
+
+The filter is a Fleischer-Laker biquad of two integrators. Each integrator has a folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes, and a switched-capacitor common-mode feedback. Every capacitor is built from cap_cmim units of 6.5 x 6.5 um (64 fF):
+
+| Capacitor | Units | Role |
+|---|---|---|
+| C1 | 2 | input, into CA |
+| C5 | 2 | feedback from v2, into CA |
+| CA | 54 | first integrator |
+| C4 | 6 | coupling from v1, into CB |
+| C6 | 5 | damping around the second integrator |
+| CB | 54 | second integrator |
+
+With K1 = C1/CA, K5 = C5/CA, K4 = C4/CB and K6 = C6/CB the transfer is
+
+    H(z) = K1 K4 z / ((1 + K6) z^2 + (K4 K5 - K6 - 2) z + 1)
+
+which gives 0 dB at DC, f0 = 1997 Hz, Q = 0.7086 and -3.00 dB at 2 kHz. The input branch is crossed, so the filter is non-inverting at DC. The first integrator's output v1 stays below v2 at 1 kHz (0.884 of it) and within 2.2% of it over the passband.
+
+The switches that join a capacitor to a summing node or to VICM are single NMOS devices at a low input common mode (VICM, about 0.2 V from the bias cell). Each has a dummy on the capacitor plate, sized from a turn-off charge budget. The signal switches are transmission gates. A driver of inverter chains makes an early pair of phases for the virtual-ground switches and their dummies, and a late pair for the transmission gates, with a bounded early fall time (1 to 4 ns) that the charge budget assumes. A beta-multiplier bias cell with start-up feeds both OTAs and the driver and makes VICM.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| EN | in | Enable, active high. Low turns the bias off, opens every signal switch, closes every virtual-ground switch and holds both OTAs' outputs and CMFBs at VOCM, with VICM pulled to VSS. After EN rises the cell holds that state until the bias and VICM are up (11 us at tt, 50 us at slow_cold). |
+| PHI1, PHI2 | in | Non-overlapping two-phase clock, 200 kHz, 0 to VDD |
+| VOCM | in | Output common-mode reference, 0.58 V |
+| INP, INN | in | Differential input, common mode at VOCM |
+| OUTP, OUTN | out | Differential output, valid at the end of phase 1 |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.14 to 1.26 V |
+| Temperature | -40 to 125 C |
+| Clock | 200 kHz, each phase high for 2.35 us, 2 ns edges, driven through 1 kOhm in the testbenches |
+| VOCM | 0.58 V, driven through 10 kOhm in the testbenches |
+| Input | differential, common mode at VOCM, 1 kOhm per side in the testbenches |
+| Output load | 1 pF per side |
+| Output swing | 0.8 Vpp differential at the THD test; the OTA gain is held over VOCM +/- 0.22 V per side |
+
+VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window. The output must be sampled at the end of phase 1, because in phase 2 it carries the switching of C5 and C6.
+
+## Results
+
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the two tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 215b32a. They will be renewed after the next full CI run. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, and "schematic" means a block bench on schematics.
+
+| Figure | tt | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Supply current (uA) | 8.14 | 5.38 | 13.18 | at most 20 | extracted, step |
+| DC gain (dB) | 0.012 | 0.005 | 0.009 | 0 +/- 0.2 | extracted, step |
+| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | extracted, step |
+| Natural frequency (Hz) | 1986.0 | | | 1920 to 2080 at tt | extracted, step |
+| Q | 0.7047 | 0.7049 | 0.7040 | 0.66 to 0.76 | extracted, step |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | extracted, loop |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | extracted, loop |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | extracted, loop |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | extracted, loop |
+| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | extracted, cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.92, 0.85 | -3.10, -2.37 | -6.30, -9.62 | +/- 20 | extracted, cmfb |
+| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | schematic, startup |
+| Bias start-up after EN (us) | 1.95 | 4.18 | 2.77 | at most 50 | schematic, startup |
+| Bias current after start-up over its working point | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | schematic, startup |
+| Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 108.6 | 85.9 | 158.6 | at most 300 | extracted, noise |
+| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | schematic, ota_gain |
+| Early phase fall time (ns) | 1.99 | 2.21 | 2.19 | 1 to 4 (project) | schematic, switch |
+| Charge left on CA over two periods by one plate, dummies in (fC) | -0.007 | -0.016 | -0.011 | +/- 0.05 (project) | schematic, switch |
+| Dummy charge over the plate-side share | 0.917 | 0.902 | 0.953 | 0.67 to 1.5 (project) | schematic, switch |
+
+Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with the drawn integ1, and the same estimate on the schematic integ1 gave 122.8 uV at tt.
+
+Mismatch, 30 fixed seeds at tt:
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | schematic, ota_gain |
+| P-side less N-side charge left on CA per period, mean +/- 3 sigma (fC) | 0.049 | +/- 0.05 (project) | schematic, switch_match |
+| OTA1 and OTA2 offset in their feedback configuration (mV) | no figure | +/- 5.1 (project) | extracted, ota_offset |
+
+The OTA offset bench lost one of its 30 seeds to 'timestep too small' in that run, so it has no figure.
+
+Three rows of the specification are taken on the real-number model and have no figure yet, because the benches that measure the model's parameters at each corner have not landed. They stand in the pending list:
+
+| Figure | Limit | Source |
+|---|---|---|
+| Untrimmed differential output offset, mean + 3 sigma at tt (mV) | at most 15 | model, fed per sample from the transistor benches |
+| THD at 1 kHz and 0.8 Vpp differential output, slow_cold and fast_hot (dB) | at most -66 (stretch -72) | model |
+| Model gain at 2 kHz less the transistor step fit (dB) | +/- 0.3 | model and extracted |
+
+Until then, an estimate by hand from the transistor runs gives an output offset of 0.5 mV mean and 2.8 mV sigma, about 9 mV at mean plus three sigma (see Charge-error budget below).
+
+## Step and frequency response
+
+![Step response at tt](step.png)
+
+The step record at tt, with the differential output sampled once a period at the end of phase 1, from `signoff sim signoff/zarbiq.toml step --corner tt --samples 0` on this tree (extracted integ1). Its fit gives the same figures as the CI run. The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
+
+![Gain against frequency](gain.png)
+
+Gain against frequency of the second-order fit to the transistor step record at each corner (`signoff sim signoff/zarbiq.toml step --corner C --samples 0` on this tree, extracted integ1), with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The fit has the form of the plan's second-order H(z), so well above f0 it extrapolates from the record rather than measures. The model's gain from 100 Hz to 20 kHz at the three corners, and the THD spectrum at fast_hot, wait for the model's parameter files from the parameter benches (see Long sweeps, Model sweeps).
+
+## Charge-error budget
+
+Every virtual-ground switch is an sg13_lv_nmos of 0.35/0.13 um with a 0.15/0.13 um dummy on its capacitor plate, driven by the complement of the switch's early phase. Each integrator has eight of them, two on each plate of its input and feedback capacitors. One joins the plate to the summing node and opens at the end of the phase that dumps the plate, and the other joins it to VICM and opens at the end of the other phase. All sixteen have the same size and drive, and each opens at VICM or at a summing node, which sits near VICM in operation, so one budget covers them all.
+
+When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from `signoff sim signoff/zarbiq.toml switch --corner C --samples 0` on this tree, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
+
+| Per switch and edge | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VICM (V) | 0.212 | 0.180 | 0.242 |
+| Early fall time (ns) | 1.99 | 2.21 | 2.19 |
+| Threshold from the replica (V) | 0.487 | 0.587 | 0.356 |
+| Strong-inversion charge before Vin + Vth, measured (fC) | 0.151 | 0.111 | 0.196 |
+| Same, Sheu-Hu expression (fC) | 0.126 | 0.103 | 0.146 |
+| Overlap charge, Col (Vin + Vth - VL) (fC) | 0.146 | 0.158 | 0.126 |
+| Weak-inversion remainder (fC) | 0.004 | 0.007 | 0.001 |
+| Plate-side share, total (fC) | 0.301 | 0.276 | 0.323 |
+| Dummy takes (fC) | 0.276 | 0.249 | 0.307 |
+| Dummy over share | 0.917 | 0.902 | 0.953 |
+| Share less dummy (fC) | 0.025 | 0.027 | 0.015 |
+
+Each plate has two switches, and their shares nearly cancel. The VICM switch leaves its share on the plate at the end of one phase and the plate carries it into CA in the next, while the summing-node switch leaves its share on the plate as it opens and so takes the same charge back out of CA. What a plate leaves on CA is the difference of the two shares less the difference of the two dummy charges.
+
+| One plate, over two periods | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Left on CA with dummies (fC) | -0.007 | -0.014 | -0.012 |
+| Left on CA without dummies (fC) | -0.020 | -0.016 | -0.006 |
+| Copy with every gate held off, leakage alone (fC) | 0.004 | 0.004 | 0.009 |
+
+Because the shares cancel in pairs, the residual is small with or without the dummies. The dummy's own charge is the direct check of the budget. Two plates (C1 and C5) feed each side of CA, so each side of CA receives about -0.007 fC per period at tt, nominally the same on both sides. A charge common to both sides moves only the summing nodes' common mode, so the output offset comes from the P-side less N-side difference alone.
+
+At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match bench gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as a mean of 0.0033 fC and a sigma of 0.0148 fC (Charge budget of the virtual-ground switches, Matching). With independent draws on the C1 and C5 plates, the sum has a mean of 0.007 fC and a sigma of 0.021 fC, which gives 0.05 mV mean and 0.16 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
+
+OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.24 mV and a sigma of 1.41 mV (`signoff sim signoff/zarbiq.toml ota_offset switch_match --corner tt --samples 30` before integ1 was drawn), the output offset has a mean of about 0.5 mV and a sigma of about 2.8 mV, so the charge term adds less than 1% to the variance. Mean plus three sigma is about 9 mV against 15 mV. This is an estimate, not the model's row, which stays pending.
+
+![Charge against level](charge_level.png)
+
+The charge budget against the level at which the switches open, swept on transistors (schematic) at the three corners with `benches/switch_level.sp` (see Long sweeps, Charge against summing-node level). The left panel gives one switch's plate-side share and its dummy's charge, and the right the charge left on CA per opening by one plate with and without dummies. The vertical lines mark each corner's VICM. Over 0.10 to 0.35 V the share moves by 2 to 9% and the dummy's charge falls by about 11%. The residual per opening stays within +/- 0.03 fC and moves with the level by -0.19 to +0.07 fC/V, with or without the dummies, because the two switches of a plate and their two dummies cancel in pairs. In the biquad the summing nodes stay near VICM, so the level matters through the corner's VICM more than through the signal.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in the phase-1 feedback configuration (the bias cell that feeds the OTA included), with the OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from `signoff sim signoff/zarbiq.toml noise --corner C --samples 0` on this tree (extracted integ1):
+
+| Term (uV rms) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kT/C of C1 | 47.1 | 39.6 | 57.2 |
+| kT/C of C5 | 47.1 | 39.6 | 57.2 |
+| kT/C of C4 | 24.6 | 20.7 | 29.8 |
+| kT/C of C6 | 22.4 | 18.9 | 27.2 |
+| OTA1 | 72.4 | 51.6 | 125.0 |
+| OTA2 | 31.6 | 28.2 | 37.0 |
+| Total, root sum of squares | 108.6 | 85.9 | 158.6 |
+| Fold factor of the OTA thermal floor | 34.1 | 33.4 | 30.3 |
+
+OTA1 is the largest term at every corner, and it grows most toward fast_hot (72 uV at tt, 125 uV at fast_hot). The unit capacitance follows the corner (64 fF at tt, 71 fF at slow_cold and 58 fF at fast_hot), which moves the kT/C terms with it.
+
+## Area
+
+The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on this tree prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array, 116 units with a ring of 49 dummy units at a pitch of 8.7 x 10.5 um, takes 137 x 112 um at the top of the cell. OTA1, CMFB1, the switches and their shielded wiring take the rest.
+
+The other blocks are not drawn. We estimate them from integ1 and from their schematics:
+
+| Block | Basis | Estimate (um2) |
+|---|---|---|
+| integ1 | drawn | 39,125 |
+| integ2 | the same OTA, CMFB and switch count as integ1, and 130 units (CB 108, C4 12, C6 10) in 15 columns of 9 with a dummy ring, 187 units at integ1's pitch | 41,000 |
+| bias | 1,277 um of 0.5 um poly resistor (rppd and rhigh), a 30 x 30 um cap_cmim on VICM, 21 devices | 4,000 |
+| driver | 82 small devices and a 13 x 13 um cap_cmim | 2,000 |
+| Total, before top-level wiring | | about 86,000 |
+
+The figures for integ2, bias and driver are estimates, not drawn layouts, and the top-level wiring between the blocks is not counted.
+
+## Supply current by block
+
+| Block | tt (uA) | Bench |
+|---|---|---|
+| Bias, at its working point | 1.36 | startup |
+| OTA1 | 3.33 | ota_gain |
+| OTA2 | 3.33 | ota_gain (the same cell) |
+| Driver, clocked | 0.12 | driver_edges |
+| Sum | 8.14 | |
+| Whole circuit, averaged over the step record | 8.14 | step |
+
+Each figure is from `signoff sim CONFIG BENCH --corner tt --samples 0` on this tree, with `signoff/zarbiq.toml` for step, startup and ota_gain and `benches/sweeps.toml` for driver_edges. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.
