@@ -161,16 +161,16 @@ OTA1 is the largest term at every corner, and it grows most toward fast_hot (72 
 
 ## Area
 
-The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on this tree prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array, 116 units with a ring of 49 dummy units at a pitch of 8.7 x 10.5 um, takes 137 x 112 um at the top of the cell. OTA1, CMFB1, the switches and their shielded wiring take the rest.
+The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on this tree prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array of 15 x 11 units at a pitch of 8.7 x 10.5 um takes 137 x 112 um at the top of the cell. It holds the 116 units of C1, C5 and CA, with 49 dummy units in a ring around them and in the middle of the centre column. OTA1, CMFB1, the switches and their shielded wiring take the rest.
 
 The other blocks are not drawn. We estimate them from integ1 and from their schematics:
 
 | Block | Basis | Estimate (um2) |
 |---|---|---|
 | integ1 | drawn | 39,125 |
-| integ2 | the same OTA, CMFB and switch count as integ1, and 130 units (CB 108, C4 12, C6 10) in 15 columns of 9 with a dummy ring, 187 units at integ1's pitch | 41,000 |
-| bias | 1,277 um of 0.5 um poly resistor (rppd and rhigh), a 30 x 30 um cap_cmim on VICM, 21 devices | 4,000 |
-| driver | 82 small devices and a 13 x 13 um cap_cmim | 2,000 |
+| integ2 | the same OTA, CMFB and switch count as integ1, and 130 units (CB 108, C4 12, C6 10) in 15 columns of 9 inside a dummy ring, 17 x 11 units at integ1's pitch | 41,000 |
+| bias | 1,277 um of 0.5 um poly resistor (rppd and rhigh) folded at an assumed 1.2 um pitch (1,500 um2), a 30 x 30 um cap_cmim on VICM (1,000 um2), 21 devices and their wiring | 4,000 |
+| driver | 82 small devices (12 um2 of gate in all) in rows, and a 13 x 13 um cap_cmim | 2,000 |
 | Total, before top-level wiring | | about 86,000 |
 
 The figures for integ2, bias and driver are estimates, not drawn layouts, and the top-level wiring between the blocks is not counted.
