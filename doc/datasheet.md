@@ -48,7 +48,7 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the two tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 215b32a. They will be renewed after the next full CI run. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, and "schematic" means a block bench on schematics.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the two tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 215b32a. They will be renewed after the next full CI run. Figures outside these tables name their own runs. Those made on commit 5c23e1c come before the driver's resistor-timed early pair and will be renewed with the rest. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, and "schematic" means a block bench on schematics.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -98,17 +98,17 @@ Until then, an estimate by hand from the transistor runs gives an output offset 
 
 ![Step response at tt](step.png)
 
-The step record at tt, with the differential output sampled once a period at the end of phase 1, from `signoff sim signoff/zarbiq.toml step --corner tt --samples 0` on this tree (extracted integ1). Its fit gives the same figures as the CI run. The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
+The step record at tt, with the differential output sampled once a period at the end of phase 1, from `signoff sim signoff/zarbiq.toml step --corner tt --samples 0` on commit 5c23e1c (extracted integ1). Its fit gives the same figures as the CI run. The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
 
 ![Gain against frequency](gain.png)
 
-Gain against frequency of the second-order fit to the transistor step record at each corner (`signoff sim signoff/zarbiq.toml step --corner C --samples 0` on this tree, extracted integ1), with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The fit has the form of the plan's second-order H(z), so well above f0 it extrapolates from the record rather than measures. The model's gain from 100 Hz to 20 kHz at the three corners, and the THD spectrum at fast_hot, wait for the model's parameter files from the parameter benches (see Long sweeps, Model sweeps).
+Gain against frequency of the second-order fit to the transistor step record at each corner (`signoff sim signoff/zarbiq.toml step --corner C --samples 0` on commit 5c23e1c, extracted integ1), with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The fit has the form of the plan's second-order H(z), so well above f0 it extrapolates from the record rather than measures. The model's gain from 100 Hz to 20 kHz at the three corners, and the THD spectrum at fast_hot, wait for the model's parameter files from the parameter benches (see Long sweeps, Model sweeps).
 
 ## Charge-error budget
 
 Every virtual-ground switch is an sg13_lv_nmos of 0.35/0.13 um with a 0.15/0.13 um dummy on its capacitor plate, driven by the complement of the switch's early phase. Each integrator has eight of them, two on each plate of its input and feedback capacitors. One joins the plate to the summing node and opens at the end of the phase that dumps the plate, and the other joins it to VICM and opens at the end of the other phase. All sixteen have the same size and drive, and each opens at VICM or at a summing node, which sits near VICM in operation, so one budget covers them all.
 
-When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from `signoff sim signoff/zarbiq.toml switch --corner C --samples 0` on this tree, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
+When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from `signoff sim signoff/zarbiq.toml switch --corner C --samples 0` on commit 5c23e1c, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
 
 | Per switch and edge | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -144,7 +144,7 @@ The charge budget against the level at which the switches open, swept on transis
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in the phase-1 feedback configuration (the bias cell that feeds the OTA included), with the OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from `signoff sim signoff/zarbiq.toml noise --corner C --samples 0` on this tree (extracted integ1):
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in the phase-1 feedback configuration (the bias cell that feeds the OTA included), with the OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from `signoff sim signoff/zarbiq.toml noise --corner C --samples 0` on commit 5c23e1c (extracted integ1):
 
 | Term (uV rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -161,7 +161,7 @@ OTA1 is the largest term at every corner, and it grows most toward fast_hot (72 
 
 ## Area
 
-The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on this tree prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array of 15 x 11 units at a pitch of 8.7 x 10.5 um takes 137 x 112 um at the top of the cell. It holds the 116 units of C1, C5 and CA, with 49 dummy units in a ring around them and in the middle of the centre column. OTA1, CMFB1, the switches and their shielded wiring take the rest.
+The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on commit 5c23e1c prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array of 15 x 11 units at a pitch of 8.7 x 10.5 um takes 137 x 112 um at the top of the cell. It holds the 116 units of C1, C5 and CA, with 49 dummy units in a ring around them and in the middle of the centre column. OTA1, CMFB1, the switches and their shielded wiring take the rest.
 
 The other blocks are not drawn. We estimate them from integ1 and from their schematics:
 
@@ -186,4 +186,4 @@ The figures for integ2, bias and driver are estimates, not drawn layouts, and th
 | Sum | 8.14 | |
 | Whole circuit, averaged over the step record | 8.14 | step |
 
-Each figure is from `signoff sim CONFIG BENCH --corner tt --samples 0` on this tree, with `signoff/zarbiq.toml` for step, startup and ota_gain and `benches/sweeps.toml` for driver_edges. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.
+Each figure is from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 5c23e1c, with `signoff/zarbiq.toml` for step, startup and ota_gain and `benches/sweeps.toml` for driver_edges. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.

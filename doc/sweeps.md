@@ -42,7 +42,7 @@ python3 scripts/plots.py charge build/sweeps/level_tt.tsv build/sweeps/level_cor
     --out doc/charge_level.png
 ```
 
-Each sweep ran all six levels at its corner without a failed run, with the dummies in and out (tables `level_tt.tsv` and `level_corners.tsv`). The residual columns are per opening, a quarter of what one plate leaves on CA over two periods.
+The sweep ran on commit 5c23e1c, before the driver's resistor-timed early pair. Each corner ran all six levels without a failed run, with the dummies in and out (tables `level_tt.tsv` and `level_corners.tsv`). The residual columns are per opening, a quarter of what one plate leaves on CA over two periods.
 
 | Level (V) | share, tt | dummy, tt | residual in, tt | residual out, tt | share, slow_cold | dummy, slow_cold | residual in, slow_cold | share, fast_hot | dummy, fast_hot | residual in, fast_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
