@@ -68,11 +68,14 @@ model-check: venv
 
 # LONG SWEEPS
 # Outside CI and make check; results go into doc/sweeps.md. SWEEP_PARAMS lists the model's
-# parameter files, one a corner, and SPECTRUM_PARAMS the one at fast_hot.
+# parameter files, one a corner, and SPECTRUM_PARAMS the one at fast_hot. STEP_RUNS lists
+# step run folders whose fits the gain plot adds.
 SWEEP_CORNERS := tt slow_cold fast_hot
 SWEEP_PARAMS ?=
 SPECTRUM_PARAMS ?=
 STEP_RUN ?= build/signoff/zarbiq
+STEP_RUNS ?=
+GAIN_TABLES ?= build/sweeps/gain.tsv
 
 sweeps: sweep-model sweep-level
 
@@ -91,7 +94,7 @@ plot-step: venv
 	$(PYTHON) scripts/plots.py step $(STEP_RUN) --out doc/step.png
 
 plot-gain: venv
-	$(PYTHON) scripts/plots.py gain build/sweeps/gain.tsv --out doc/gain.png
+	$(PYTHON) scripts/plots.py gain $(GAIN_TABLES) --steps $(STEP_RUNS) --out doc/gain.png
 
 plot-spectrum: venv
 	@test -n "$(SPECTRUM_PARAMS)" || { echo "SPECTRUM_PARAMS names no parameter file"; exit 1; }

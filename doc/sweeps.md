@@ -64,3 +64,15 @@ Charges are in fC. VICM was 0.212 V at tt, 0.180 V at slow_cold and 0.242 V at f
 The model's charge rows in the typical file that the model was brought up on hold -0.00175 fC per opening at 0.1 and 0.3 V, a quarter of the switch bench's figure spread flat over level. The transistors give +0.009 fC at 0.1 V and -0.006 fC at 0.3 V at tt. The parameter benches take the charge rows from their own sweep at VICM and 50 mV either side, and their files should be compared with this table once they land. In the biquad the summing nodes stay near VICM, so the slope matters through the corner's VICM more than through the signal.
 
 ![Charge against level](charge_level.png)
+
+## Plots
+
+The datasheet's pictures were made on commit 5c23e1c from the runs named there:
+
+```
+python3 scripts/plots.py step build/runs/step_tt --out doc/step.png
+python3 scripts/plots.py gain --steps build/runs/step_tt build/runs/step_slow_cold build/runs/step_fast_hot \
+    --out doc/gain.png
+```
+
+Each step folder is the `--out` of `signoff sim signoff/zarbiq.toml step --corner C --samples 0`. The gain plot has no model curve yet, and the THD spectrum at fast_hot (`make plot-spectrum`) has not been made, because both need the model's parameter files.
