@@ -139,6 +139,7 @@ def test_level_rows_from_run_logs():
 @pytest.mark.parametrize("folder, message", [
     ("missing_figure", "lacks dq_dummy_out_fc"),
     ("garbled", "not finite"),
+    ("not_number", "q_dummy_fc is not a number"),
     ("wrong_level", "another level"),
     ("absent", "no run log"),
 ])

@@ -73,6 +73,8 @@ def main():
                           ("missing_figure/spec/switch_level/tt_level_0.1", run_log(0.1)[:-1]),
                           ("garbled/spec/switch_level/tt_level_0.1",
                            run_log(0.1)[:5] + ["q_share_fc = nan"] + run_log(0.1)[6:]),
+                          ("not_number/spec/switch_level/tt_level_0.1",
+                           run_log(0.1)[:6] + ["q_dummy_fc = 0.27x"] + run_log(0.1)[7:]),
                           ("wrong_level/spec/switch_level/tt_level_0.1", run_log(0.15))):
         os.makedirs(os.path.join(FOLDER, "runs", folder), exist_ok=True)
         write(os.path.join("runs", folder, "run.log"), lines, comment="*")
