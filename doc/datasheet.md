@@ -44,7 +44,7 @@ The switches that join a capacitor to a summing node or to VICM are single NMOS 
 | Output load | 1 pF per side |
 | Output swing | 0.8 Vpp differential at the THD test; the OTA gain is held over VOCM +/- 0.22 V per side |
 
-VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window. The output must be sampled at the end of phase 1, because in phase 2 it carries the switching of C5 and C6.
+VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window. The output must be sampled at the end of phase 1, where H(z) holds. In phase 2 the second integrator takes its next step, so the output moves between samples.
 
 ## Results
 
