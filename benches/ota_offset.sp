@@ -13,11 +13,6 @@
 .include spice/zarbiq.spice
 .param vdd=1.2
 
-* About one mismatch draw in thirty stopped on 'timestep too small' under second-order
-* gear, early in the supply ramp or at the driver's release, so this deck integrates with
-* backward Euler. It reads settled levels only.
-.option maxord=1
-
 * TIMING
 * Supply ramp and EN as in the step record. The driver releases about 11 us after EN at
 * tt, and the differentials are read at the end of the sixth phase 1 after EN, 10 ns
