@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Model gain at 2 kHz from a sine against the transistor step fit at the same corner."""
+
+import os
+import sys
+
+import model_params
+
+SINE_HZ = 2000.0
+AMPLITUDE = 0.2            # differential peak at the input, the step record's level
+CLOCKS_PER_CYCLE = 100
+SETTLE_CYCLES = 5          # about nine time constants of the poles
+MEASURED_CYCLES = 10
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        params = os.path.join(folder, "params.txt")
+        model_params.write(params, model_params.measure(os.path.join(folder, "params")))
+
+        # transistor step record and its fit
+        step_folder = os.path.join(folder, "step")
+        model_params.run_deck("benches/step.sp", step_folder, ["idd_ua"])
+        fit_gain = model_params.run_script("fit.py", step_folder).get("gain_2k_db")
+        if fit_gain is None:
+            raise model_params.ParameterError("fit.py printed no gain_2k_db")
+    except (model_params.ParameterError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # model sine
+    import model_figures
+    import model_run
+    periods = CLOCKS_PER_CYCLE * (SETTLE_CYCLES + MEASURED_CYCLES)
+    samples = model_run.simulate(params, os.path.join(folder, "model"), sine=(SINE_HZ, AMPLITUDE), periods=periods)
+    model_gain = model_figures.sine_gain_db(samples[-CLOCKS_PER_CYCLE * MEASURED_CYCLES:], SINE_HZ)
+
+    print(f"model_gain_2k_db = {model_gain:.6g}")
+    print(f"fit_gain_2k_db = {fit_gain:.6g}")
+    print(f"gain_error_db = {model_gain - fit_gain:.6g}")
+    model_params.report_cpu()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

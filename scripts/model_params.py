@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+"""Parameter file of the real-number model, from the block benches at one corner."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PERIOD = 5e-6
+PHASE_HIGH = 2.348e-6      # PHIx high time at the source
+UNIT_SIDE = 6.5e-6
+LEVEL_STEP = 0.05          # summing-node levels at VICM and this far either side
+GATE_LOADS = (1e-18, 15e-15, 45e-15)   # added to each early output; the first leaves the driver's own fall
+MIN_SWING = 0.44           # the gain table must reach this differential output either way
+VICM_SPREAD = 1e-3         # largest VICM difference between the sweep runs
+
+# Branch capacitors by the nets their units join, P side then N side
+FIRST_BRANCHES = {
+    "c1": (("C1PA", "C1PB"), ("C1NA", "C1NB")),
+    "c5": (("C5PA", "C5PB"), ("C5NA", "C5NB")),
+    "ca": (("SUMP", "V1P"), ("SUMN", "V1N")),
+}
+SECOND_BRANCHES = {
+    "c4": (("C4PA", "C4PB"), ("C4NA", "C4NB")),
+    "c6": (("C6PA", "C6PB"), ("C6NA", "C6NB")),
+    "cb": (("SUMP", "V2P"), ("SUMN", "V2N")),
+}
+BRANCH_ORDER = ("c1", "c5", "ca", "c4", "c6", "cb")
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+# An operating-point table can list a node named error, so only ngspice's own messages count
+FAILURE = re.compile(r"^\s*error\b.*:|^\s*fatal\b|timestep too small|simulation\(s\) aborted|failed!", re.I)
+GAIN_FIGURE = re.compile(r"^gain_([mp])(\d{3})_db$")
+
+
+class ParameterError(Exception):
+    pass
+
+
+# NETLISTS
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ParameterError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def subcircuit(text, name):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, inside = [], False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            inside = True
+        elif inside and keyword == ".ends":
+            return body
+        elif inside and not keyword.startswith("*"):
+            body.append(line)
+    raise ParameterError(f"no complete subcircuit {name}")
+
+
+def count_units(lines, branches):
+    """P and N unit counts of each branch, from the cap_cmim instances and the nets they join."""
+    sides = {}
+    for branch, (p_nets, n_nets) in branches.items():
+        sides[frozenset(p_nets)] = (branch, 0)
+        sides[frozenset(n_nets)] = (branch, 1)
+    counts = {branch: [0, 0] for branch in branches}
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
+            continue
+        parameters = {}
+        for field in fields[4:]:
+            key, equals, value = field.partition("=")
+            if not equals:
+                raise ParameterError(f"cap_cmim field is not key=value: {line.strip()}")
+            parameters[key.lower()] = spice_number(value)
+        key = frozenset(net.upper() for net in fields[1:3])
+        if key not in sides:
+            continue
+        width, length = parameters.get("w"), parameters.get("l")
+        if width is None or length is None or not (math.isclose(width, UNIT_SIDE) and math.isclose(length, UNIT_SIDE)):
+            raise ParameterError(f"not a 6.5 x 6.5 um unit: {line.strip()}")
+        multiplier = parameters.get("m", 1.0)
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise ParameterError(f"unit count is not a whole number: {line.strip()}")
+        branch, side = sides[key]
+        counts[branch][side] += int(multiplier)
+    for branch, (p_count, n_count) in counts.items():
+        if p_count == 0 or n_count == 0:
+            raise ParameterError(f"branch {branch} has no unit on its {'P' if p_count == 0 else 'N'} side")
+    return {branch: tuple(value) for branch, value in counts.items()}
+
+
+def read_units(netlist_path, second_path):
+    units = {}
+    for path, cell, branches in ((netlist_path, "integ1", FIRST_BRANCHES), (second_path, "integ2", SECOND_BRANCHES)):
+        if not os.path.isfile(path):
+            raise ParameterError(f"{path} is missing")
+        with open(path) as handle:
+            units.update(count_units(subcircuit(handle.read(), cell), branches))
+    return units
+
+
+def deck_parameter(path, name):
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(rf"\s*\.param\s+{name}\s*=\s*(\S+)\s*$", line, re.I)
+            if match:
+                return spice_number(match.group(1))
+    raise ParameterError(f"{path} has no .param {name}")
+
+
+# SIMULATION LOGS
+
+def read_figures(text, names):
+    """Figures printed as name = number; any ngspice failure or missing figure is an error."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise ParameterError(f"simulation failed: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ParameterError(f"figure is not finite: {line.strip()}")
+            figures[match.group(1)] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ParameterError(f"no figure {', '.join(missing)}")
+    return figures
+
+
+def gain_table(figures):
+    """Rows (differential output in V, gain in V/V) from the OTA gain bench's per-side levels."""
+    rows = []
+    for name, value in figures.items():
+        match = GAIN_FIGURE.match(name)
+        if match:
+            per_side = int(match.group(2)) * 1e-3 * (-1 if match.group(1) == "m" else 1)
+            rows.append((round(2 * per_side, 6), 10 ** (value / 20)))
+    rows.sort()
+    if len(rows) < 2 or rows[0][0] > -MIN_SWING or rows[-1][0] < MIN_SWING:
+        raise ParameterError(f"gain table does not cover +/-{MIN_SWING} V differential")
+    if len({vod for vod, _ in rows}) != len(rows):
+        raise ParameterError("gain table repeats a level")
+    return rows
+
+
+# DECKS
+
+def compose(deck_text, header, netlist, replace=None):
+    """The bench deck under the corner's header and netlist, with its own models, cells and vdd removed."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise ParameterError("empty deck")
+    out = [lines[0], f".include {header}", f".include {netlist}",
+           f".include {os.path.join(ROOT, 'spice', 'integ2.spice')}",
+           f".include {os.path.join(ROOT, 'spice', 'zarbiq.spice')}"]
+    for line in lines[1:]:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword in (".lib", ".include", ".inc"):
+            continue
+        if keyword == ".param" and re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+            continue
+        for name, value in (replace or {}).items():
+            if keyword == ".param" and re.match(rf"\s*\.param\s+{name}\s*=", line, re.I):
+                line = f".param {name}={value}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_deck(deck, folder, names, replace=None, environment=None):
+    """Run one bench deck in its own folder and return its printed figures."""
+    header, netlist = environment_paths(environment)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, deck)) as handle:
+        text = compose(handle.read(), header, netlist, replace)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as handle:
+        log_text = handle.read()
+    if result.returncode != 0:
+        raise ParameterError(f"ngspice exited {result.returncode} on {deck} in {folder}")
+    try:
+        return read_figures(log_text, names)
+    except ParameterError as error:
+        raise ParameterError(f"{deck} in {folder}: {error}")
+
+
+def run_script(script, folder):
+    """A measurement script on a finished run folder; returns its figures."""
+    environment = dict(os.environ, SIGNOFF_DIR=folder)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, script.replace(".py", ".log")), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ParameterError(f"{script} failed in {folder}: {result.stderr.strip()}")
+    return read_figures(result.stdout, [])
+
+
+def environment_paths(environment=None):
+    environment = os.environ if environment is None else environment
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = environment.get(name)
+        if not path or not os.path.isfile(path):
+            raise ParameterError(f"${name} names no file")
+        paths.append(path)
+    return paths
+
+
+# MEASUREMENTS
+
+def charge_grid(folder):
+    """Fall, levels and charge per switch from one sweep run for each gate load."""
+    names = ["vicm_v", "fall_ns", "lag_ns", "charge_low_fc", "charge_mid_fc", "charge_high_fc"]
+    runs = []
+    for index, load in enumerate(GATE_LOADS):
+        runs.append(run_deck("benches/switch_sweep.sp", os.path.join(folder, f"switch_sweep_{index}"), names,
+                             {"gate_load": f"{load:g}", "level_step": f"{LEVEL_STEP:g}"}))
+    own = runs[0]
+    vicm = own["vicm_v"]
+    if max(abs(run["vicm_v"] - vicm) for run in runs) > VICM_SPREAD:
+        raise ParameterError("VICM differs between the sweep runs")
+    levels = (vicm - LEVEL_STEP, vicm, vicm + LEVEL_STEP)
+    rows = []
+    for run in runs:
+        for level, name in zip(levels, ("low", "mid", "high")):
+            rows.append((level, run["fall_ns"] * 1e-9, run[f"charge_{name}_fc"] * 1e-15))
+    falls = [run["fall_ns"] for run in runs]
+    if sorted(falls) != falls or len(set(falls)) != len(falls):
+        raise ParameterError(f"gate load does not slow the fall: {falls} ns")
+    return {"vicm": vicm, "fall": own["fall_ns"] * 1e-9, "lag": own["lag_ns"] * 1e-9, "charge": rows}
+
+
+def measure(folder, environment=None):
+    environment = os.environ if environment is None else environment
+    header, netlist = environment_paths(environment)
+    corner = environment.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ParameterError("$SIGNOFF_CORNER is not set")
+    units = read_units(netlist, os.path.join(ROOT, "spice", "integ2.spice"))
+    unit = run_deck("benches/unit_cap.sp", os.path.join(folder, "unit_cap"), ["unit_cap_ff"])
+
+    gain = gain_table(run_deck("benches/ota_gain.sp", os.path.join(folder, "ota_gain"), ["gain_min_db"]))
+
+    loop_folder = os.path.join(folder, "loop")
+    run_deck("benches/loop.sp", loop_folder, ["op_distance_mv"])
+    margins = run_script("loop_margin.py", loop_folder)
+    bandwidth = {}
+    for ota in (1, 2):
+        for phase in (1, 2):
+            name = f"ota{ota}_ugf_phase{phase}_mhz"
+            if name not in margins:
+                raise ParameterError(f"loop_margin.py printed no {name}")
+            bandwidth[(ota, phase)] = margins[name] * 1e6
+
+    switches = charge_grid(folder)
+    return {
+        "corner": corner,
+        "period": PERIOD,
+        "settle": PHASE_HIGH - switches["lag"],
+        "vocm": deck_parameter(os.path.join(ROOT, "benches", "step.sp"), "vocm_level"),
+        "vicm": switches["vicm"],
+        "unit_cap": unit["unit_cap_ff"] * 1e-15,
+        "units": units,
+        "bandwidth": bandwidth,
+        "gain": {1: gain, 2: gain},
+        "offset": {1: 0.0, 2: 0.0},
+        "fall": switches["fall"],
+        "charge": switches["charge"],
+        "charge_mismatch": 0.0,
+    }
+
+
+def switch_mismatch(plate_difference_fc):
+    """Charge mismatch of one switch with its dummy, from the switch-match bench's figure.
+
+    That figure counts electrons left on CA per period by one plate, P side less N side, and a
+    plate has two switches opening each period, so half of it is taken, with the sign turned to
+    charge added to the summing-node plate.
+    """
+    return -0.5e-15 * plate_difference_fc
+
+
+def report_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation CPU time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
+
+
+# PARAMETER FILE
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def format_parameters(parameters):
+    lines = [f"corner {parameters['corner']}"]
+    for key in ("period", "settle", "vocm", "vicm", "unit_cap"):
+        lines.append(f"{key} {number(parameters[key])}")
+    for branch in BRANCH_ORDER:
+        p_count, n_count = parameters["units"][branch]
+        lines.append(f"units {branch} {p_count} {n_count}")
+    for (ota, phase), value in sorted(parameters["bandwidth"].items()):
+        lines.append(f"bandwidth {ota} {phase} {number(value)}")
+    for ota in (1, 2):
+        for vod, gain in parameters["gain"][ota]:
+            lines.append(f"gain {ota} {number(vod)} {number(gain)}")
+    for ota in (1, 2):
+        lines.append(f"offset {ota} {number(parameters['offset'][ota])}")
+    lines.append(f"fall {number(parameters['fall'])}")
+    for level, fall, charge in sorted(parameters["charge"], key=lambda row: (row[1], row[0])):
+        lines.append(f"charge {number(level)} {number(fall)} {number(charge)}")
+    lines.append(f"charge_mismatch {number(parameters['charge_mismatch'])}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path, parameters):
+    with open(path, "w") as handle:
+        handle.write(format_parameters(parameters))
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: model_params.py PARAMS", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        write(argv[1], measure(os.path.join(folder, "params")))
+    except (ParameterError, OSError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,216 @@
+import os
+import stat
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "model_params")
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_params  # noqa: E402
+from model_params import ParameterError  # noqa: E402
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def first_units(text):
+    return model_params.count_units(model_params.subcircuit(text, "integ1"), model_params.FIRST_BRANCHES)
+
+
+# UNIT COUNTS
+
+def test_extracted_units():
+    assert first_units(case("integ1_extracted.spice")) == {"c1": (2, 2), "c5": (2, 2), "ca": (3, 3)}
+
+
+def test_units_from_multiplier():
+    units = model_params.read_units(os.path.join(CASES, "integ1_extracted.spice"), os.path.join(CASES, "integ2.spice"))
+    assert units["cb"] == (7, 7)
+    assert units["c4"] == (3, 3)
+    assert units["c6"] == (1, 2)
+
+
+def test_unit_lost_on_one_side():
+    text = case("integ1_extracted.spice").replace("X15 c5nb c5na", "X15 VSS VSS")
+    assert first_units(text)["c5"] == (2, 1)
+
+
+def test_branch_without_units_fails():
+    text = case("integ1_extracted.spice").replace("X10 c1nb c1na", "X10 VSS VSS").replace("X11 c1nb c1na", "X11 VSS VSS")
+    with pytest.raises(ParameterError, match="c1 has no unit on its N side"):
+        first_units(text)
+
+
+def test_wrong_unit_size_fails():
+    text = case("integ1_extracted.spice").replace("X9 c1pb c1pa cap_cmim l=6.5u", "X9 c1pb c1pa cap_cmim l=7u")
+    with pytest.raises(ParameterError, match="6.5 x 6.5"):
+        first_units(text)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ParameterError, match="integ1"):
+        first_units(case("integ2.spice"))
+
+
+def test_spice_numbers():
+    assert model_params.spice_number("6.5u") == pytest.approx(6.5e-6)
+    assert model_params.spice_number("2meg") == pytest.approx(2e6)
+    assert model_params.spice_number("1e-15") == pytest.approx(1e-15)
+    with pytest.raises(ParameterError):
+        model_params.spice_number("six")
+
+
+# PRINTED FIGURES
+
+SWEEP_NAMES = ["vicm_v", "fall_ns", "lag_ns", "charge_low_fc", "charge_mid_fc", "charge_high_fc"]
+
+
+def test_sweep_figures():
+    figures = model_params.read_figures(case("sweep.log"), SWEEP_NAMES)
+    assert figures["fall_ns"] == pytest.approx(1.99)
+    assert figures["charge_low_fc"] == pytest.approx(-9.502175e-3)
+    assert figures["charge_high_fc"] == pytest.approx(1.0976998e-3)
+    assert figures["q_mid"] == pytest.approx(-1.85213e-17)
+
+
+def test_missing_figure_fails():
+    text = "\n".join(line for line in case("sweep.log").splitlines() if not line.startswith("charge_high_fc"))
+    with pytest.raises(ParameterError, match="charge_high_fc"):
+        model_params.read_figures(text, SWEEP_NAMES)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 6.5e-05, timestep = 1.25e-20: trouble with node \"sum\"",
+    "Error: measure  t_p1e10  when(WHEN) : out of interval",
+    " meas tran t_p1e10 when v(p1e)=0.12 fall=1 td=5.98e-05 failed!",
+    "Error on line 374 or its substitute:",
+    "tran simulation(s) aborted",
+])
+def test_simulation_failure_fails(line):
+    with pytest.raises(ParameterError, match="simulation failed"):
+        model_params.read_figures(case("sweep.log") + line + "\n", SWEEP_NAMES)
+
+
+def test_node_named_error_passes():
+    text = "error                             -2.77485e-11\nerror_raw  1e-9\ncm_error_mv = 0.5\n"
+    assert model_params.read_figures(text, ["cm_error_mv"])["cm_error_mv"] == 0.5
+
+
+# GAIN TABLE
+
+def test_gain_table():
+    rows = model_params.gain_table(model_params.read_figures(case("ota_gain.log"), []))
+    assert [vod for vod, _ in rows] == pytest.approx([-0.44, -0.33, -0.22, -0.11, 0, 0.11, 0.22, 0.33, 0.44])
+    assert rows[0][1] == pytest.approx(20000, rel=1e-5)
+    assert rows[4][1] == pytest.approx(100000, rel=1e-5)
+    assert rows[-1][1] == pytest.approx(10000, rel=1e-5)
+
+
+def test_gain_table_short_of_swing_fails():
+    text = case("ota_gain.log").replace("gain_p220_db", "gain_level_db")
+    with pytest.raises(ParameterError, match="0.44"):
+        model_params.gain_table(model_params.read_figures(text, []))
+
+
+# DECK AND PARAMETER FILE
+
+def test_compose_removes_own_models_and_supply():
+    deck = "* title\n.lib cornerMOSlv.lib mos_tt\n.include build/xschem/ota.spice\n.param vdd=1.2\n" \
+           ".param gate_load=1e-18\n.param vdd_half=0.6\nv1 a 0 {vdd}\n.end\n"
+    lines = model_params.compose(deck, "/h/header.spice", "/n/cells.spice", {"gate_load": "4.5e-14"}).splitlines()
+    assert lines[:3] == ["* title", ".include /h/header.spice", ".include /n/cells.spice"]
+    assert ".param gate_load=4.5e-14" in lines
+    assert ".param vdd_half=0.6" in lines
+    assert not any(line.startswith((".lib", ".param vdd=")) for line in lines)
+    assert sum(line.startswith(".include") for line in lines) == 4
+
+
+def example_parameters():
+    units = {branch: (2, 2) for branch in model_params.BRANCH_ORDER}
+    gain = [(-0.44, 2e4), (0.0, 1e5), (0.44, 1e4)]
+    return {
+        "corner": "tt", "period": 5e-6, "settle": 2.3e-6, "vocm": 0.58, "vicm": 0.2, "unit_cap": 6.4e-14,
+        "units": units, "bandwidth": {(2, 1): 4e6, (1, 2): 2e6, (1, 1): 1e6, (2, 2): 3e6},
+        "gain": {1: gain, 2: gain}, "offset": {1: 1e-3, 2: -2e-3}, "fall": 2e-9,
+        "charge": [(0.25, 4e-9, -3e-18), (0.15, 2e-9, -1e-17), (0.25, 2e-9, 1e-18), (0.15, 4e-9, -4e-18)],
+        "charge_mismatch": 5e-18,
+    }
+
+
+def test_parameter_file_order():
+    lines = model_params.format_parameters(example_parameters()).splitlines()
+    assert lines[0] == "corner tt"
+    assert [line.split()[1] for line in lines if line.startswith("units")] == ["c1", "c5", "ca", "c4", "c6", "cb"]
+    assert [line for line in lines if line.startswith("bandwidth")] == [
+        "bandwidth 1 1 1000000", "bandwidth 1 2 2000000", "bandwidth 2 1 4000000", "bandwidth 2 2 3000000"]
+    assert [line for line in lines if line.startswith("charge ")] == [
+        "charge 0.15 2e-09 -1e-17", "charge 0.25 2e-09 1e-18", "charge 0.15 4e-09 -4e-18", "charge 0.25 4e-09 -3e-18"]
+    assert "offset 2 -0.002" in lines
+    assert lines[-1] == "charge_mismatch 5e-18"
+
+
+def test_switch_mismatch_sign_and_share():
+    # 0.02 fC more electrons on the P side per period, two switches a plate
+    assert model_params.switch_mismatch(0.02) == pytest.approx(-1e-17)
+    assert model_params.switch_mismatch(-0.02) == pytest.approx(1e-17)
+
+
+# RUNS
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in on PATH that prints the given log and exits with the given code."""
+    def make(log, code=0):
+        script = tmp_path / "bin" / "ngspice"
+        script.parent.mkdir(exist_ok=True)
+        (tmp_path / "fake.log").write_text(log)
+        script.write_text(f"#!/bin/sh\ncat {tmp_path / 'fake.log'}\nexit {code}\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        header.write_text("* header\n")
+        netlist.write_text("* cells\n")
+        return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return make
+
+
+def test_run_deck_reads_figures(fake_ngspice, tmp_path):
+    environment = fake_ngspice(case("sweep.log"))
+    figures = model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES,
+                                    environment=environment)
+    assert figures["lag_ns"] == pytest.approx(3.41)
+    assert (tmp_path / "run" / "run.sp").read_text().startswith("* zarbiq switch sweep")
+
+
+def test_run_deck_exit_code_fails(fake_ngspice, tmp_path):
+    environment = fake_ngspice(case("sweep.log"), code=1)
+    with pytest.raises(ParameterError, match="exited 1"):
+        model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment=environment)
+
+
+def test_run_deck_timestep_fails(fake_ngspice, tmp_path):
+    environment = fake_ngspice(case("sweep.log") + "Timestep too small\n")
+    with pytest.raises(ParameterError, match="simulation failed"):
+        model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment=environment)
+
+
+def test_run_deck_without_header_fails(tmp_path):
+    with pytest.raises(ParameterError, match="SIGNOFF_HEADER"):
+        model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment={})
+
+
+@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "model_params.py"])
+def test_command_without_signoff_fails(script, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    arguments = [str(tmp_path / "params.txt")] if script == "model_params.py" else []
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script)] + arguments,
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
