@@ -4,12 +4,14 @@
 import os
 import sys
 
+import model_figures
 import model_params
+import model_run
 
 SINE_HZ = 2000.0
 AMPLITUDE = 0.2            # differential peak at the input, the step record's level
 CLOCKS_PER_CYCLE = 100
-SETTLE_CYCLES = 5          # about nine time constants of the poles
+LEAD = 600                 # periods ahead of the record, leaving under 1e-11 of the start
 MEASURED_CYCLES = 10
 
 
@@ -25,16 +27,14 @@ def main():
         fit_gain = model_params.run_script("fit.py", step_folder).get("gain_2k_db")
         if fit_gain is None:
             raise model_params.ParameterError("fit.py printed no gain_2k_db")
-    except (model_params.ParameterError, OSError) as error:
+
+        # model sine
+        samples = model_run.simulate(params, os.path.join(folder, "model"), sine=(SINE_HZ, AMPLITUDE),
+                                     periods=CLOCKS_PER_CYCLE * MEASURED_CYCLES, lead=LEAD)
+        model_gain = model_figures.sine_gain_db(samples, SINE_HZ)
+    except (model_params.ParameterError, model_run.ModelError, model_figures.FigureError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-
-    # model sine
-    import model_figures
-    import model_run
-    periods = CLOCKS_PER_CYCLE * (SETTLE_CYCLES + MEASURED_CYCLES)
-    samples = model_run.simulate(params, os.path.join(folder, "model"), sine=(SINE_HZ, AMPLITUDE), periods=periods)
-    model_gain = model_figures.sine_gain_db(samples[-CLOCKS_PER_CYCLE * MEASURED_CYCLES:], SINE_HZ)
 
     print(f"model_gain_2k_db = {model_gain:.6g}")
     print(f"fit_gain_2k_db = {fit_gain:.6g}")

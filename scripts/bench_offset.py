@@ -4,15 +4,19 @@
 import os
 import sys
 
+import model_figures
 import model_params
+import model_run
 
-PERIODS = 400              # about 20 time constants of the poles
+LEAD = 600                 # periods ahead of the record, leaving under 1e-11 of the start
+PERIODS = 100
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
-        parameters = model_params.measure(os.path.join(folder, "params"))
+        # The model reads the charge rows at the corner's own fall, so the offset needs no other fall
+        parameters = model_params.measure(os.path.join(folder, "params"), gate_loads=model_params.GATE_LOADS[:1])
 
         # this sample's OTA offsets and switch charge mismatch
         offsets = model_params.run_deck("benches/ota_offset.sp", os.path.join(folder, "ota_offset"),
@@ -23,14 +27,12 @@ def main():
 
         params = os.path.join(folder, "params.txt")
         model_params.write(params, parameters)
-    except (model_params.ParameterError, OSError) as error:
+
+        samples = model_run.simulate(params, os.path.join(folder, "model"), step=0.0, periods=PERIODS, lead=LEAD)
+        offset = model_figures.offset_v(samples)
+    except (model_params.ParameterError, model_run.ModelError, model_figures.FigureError, OSError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1
-
-    import model_figures
-    import model_run
-    samples = model_run.simulate(params, os.path.join(folder, "model"), step=0.0, periods=PERIODS)
-    offset = model_figures.offset_v(samples)
 
     print(f"ota1_offset_mv = {offsets['ota1_offset_mv']:.6g}")
     print(f"ota2_offset_mv = {offsets['ota2_offset_mv']:.6g}")

@@ -5,14 +5,16 @@ import os
 import sys
 
 import capplan
+import model_figures
 import model_params
+import model_run
 
 SINE_HZ = 1000.0
 OUTPUT_PEAK = 0.4          # differential, 0.8 Vpp
 HARMONICS = 5
 CLOCKS_PER_CYCLE = 200
-SETTLE_CYCLES = 3
-MEASURED_CYCLES = 10
+LEAD = 600                 # periods ahead of the record, leaving under 1e-11 of the start
+MEASURED_CYCLES = 16
 
 
 def input_amplitude():
@@ -28,15 +30,14 @@ def main():
         amplitude = input_amplitude()
         params = os.path.join(folder, "params.txt")
         model_params.write(params, model_params.measure(os.path.join(folder, "params")))
-    except (model_params.ParameterError, capplan.PlanError, OSError) as error:
+
+        samples = model_run.simulate(params, os.path.join(folder, "model"), sine=(SINE_HZ, amplitude),
+                                     periods=CLOCKS_PER_CYCLE * MEASURED_CYCLES, lead=LEAD)
+        thd = model_figures.thd_db(samples, SINE_HZ, harmonics=HARMONICS)
+    except (model_params.ParameterError, capplan.PlanError, model_run.ModelError, model_figures.FigureError,
+            OSError) as error:
         print(f"THD bench failed: {error}", file=sys.stderr)
         return 1
-
-    import model_figures
-    import model_run
-    periods = CLOCKS_PER_CYCLE * (SETTLE_CYCLES + MEASURED_CYCLES)
-    samples = model_run.simulate(params, os.path.join(folder, "model"), sine=(SINE_HZ, amplitude), periods=periods)
-    thd = model_figures.thd_db(samples[-CLOCKS_PER_CYCLE * MEASURED_CYCLES:], SINE_HZ, harmonics=HARMONICS)
 
     print(f"input_peak_v = {amplitude:.6g}")
     print(f"thd_db = {thd:.6g}")

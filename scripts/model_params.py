@@ -232,11 +232,11 @@ def environment_paths(environment=None):
 
 # MEASUREMENTS
 
-def charge_grid(folder):
+def charge_grid(folder, gate_loads=GATE_LOADS):
     """Fall, levels and charge per switch from one sweep run for each gate load."""
     names = ["vicm_v", "fall_ns", "lag_ns", "charge_low_fc", "charge_mid_fc", "charge_high_fc"]
     runs = []
-    for index, load in enumerate(GATE_LOADS):
+    for index, load in enumerate(gate_loads):
         runs.append(run_deck("benches/switch_sweep.sp", os.path.join(folder, f"switch_sweep_{index}"), names,
                              {"gate_load": f"{load:g}", "level_step": f"{LEVEL_STEP:g}"}))
     own = runs[0]
@@ -254,7 +254,7 @@ def charge_grid(folder):
     return {"vicm": vicm, "fall": own["fall_ns"] * 1e-9, "lag": own["lag_ns"] * 1e-9, "charge": rows}
 
 
-def measure(folder, environment=None):
+def measure(folder, environment=None, gate_loads=GATE_LOADS):
     environment = os.environ if environment is None else environment
     header, netlist = environment_paths(environment)
     corner = environment.get("SIGNOFF_CORNER")
@@ -276,7 +276,7 @@ def measure(folder, environment=None):
                 raise ParameterError(f"loop_margin.py printed no {name}")
             bandwidth[(ota, phase)] = margins[name] * 1e6
 
-    switches = charge_grid(folder)
+    switches = charge_grid(folder, gate_loads)
     return {
         "corner": corner,
         "period": PERIOD,
