@@ -56,14 +56,18 @@ cocm vocm 0 2p
 xdrv vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
 
 * SUMMING-NODE LEVELS
-* Each level follows the bias cell's VICM, so the grid sits on the corner's own VICM.
-* The sources stand in for a summing node held by its OTA, through 1 kOhm.
+* Each level follows the bias cell's VICM, so the grid sits on the corner's own VICM. Each
+* carries VICM's own 30 x 30 um decoupling, because a switch splits its charge by the
+* impedance on either side: through 1 kOhm alone the count moved by 30 aC.
 elevel_low level_low_src 0 value={v(vicm) - level_step}
 elevel_mid level_mid_src 0 value={v(vicm)}
 elevel_high level_high_src 0 value={v(vicm) + level_step}
 rlevel_low level_low_src level_low 1k
 rlevel_mid level_mid_src level_mid 1k
 rlevel_high level_high_src level_high 1k
+xdlow level_low 0 cap_cmim w=30u l=30u
+xdmid level_mid 0 cap_cmim w=30u l=30u
+xdhigh level_high 0 cap_cmim w=30u l=30u
 
 * PLATES
 * One C1 plate at each level. Both of its switches see that level, the one to the summing

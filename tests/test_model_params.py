@@ -1,3 +1,4 @@
+import math
 import os
 import stat
 import subprocess
@@ -214,3 +215,15 @@ def test_command_without_signoff_fails(script, tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# THD DRIVE
+
+def test_thd_input_amplitude():
+    import bench_thd
+    # the plan's H(z) at 1 kHz, written out for C1 = C5 = 2, C4 = 6, C6 = 5, CA = CB = 54
+    k1, k5, k4, k6 = 2 / 54, 2 / 54, 6 / 54, 5 / 54
+    z = complex(math.cos(2 * math.pi / 200), math.sin(2 * math.pi / 200))
+    gain = abs(k1 * k4 * z / ((1 + k6) * z * z + (k4 * k5 - k6 - 2) * z + 1))
+    assert bench_thd.input_amplitude() == pytest.approx(0.4 / gain, rel=1e-9)
+    assert 0.35 < bench_thd.input_amplitude() < 0.45
