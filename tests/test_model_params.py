@@ -227,3 +227,41 @@ def test_thd_input_amplitude():
     gain = abs(k1 * k4 * z / ((1 + k6) * z * z + (k4 * k5 - k6 - 2) * z + 1))
     assert bench_thd.input_amplitude() == pytest.approx(0.4 / gain, rel=1e-9)
     assert 0.35 < bench_thd.input_amplitude() < 0.45
+
+
+# CHARGE GRID
+
+def sweep_runs(monkeypatch, runs):
+    """run_deck stand-in that returns one canned sweep run for each gate load in turn."""
+    queue = list(runs)
+
+    def fake_run(deck, folder, names, replace=None, environment=None):
+        assert deck == "benches/switch_sweep.sp"
+        return queue.pop(0)
+    monkeypatch.setattr(model_params, "run_deck", fake_run)
+
+
+def sweep_run(fall_ns, vicm=0.2, lag_ns=3.4, charges=(-1e-3, 0.0, 2e-3)):
+    return {"vicm_v": vicm, "fall_ns": fall_ns, "lag_ns": lag_ns, "charge_low_fc": charges[0],
+            "charge_mid_fc": charges[1], "charge_high_fc": charges[2]}
+
+
+def test_charge_grid(monkeypatch, tmp_path):
+    sweep_runs(monkeypatch, [sweep_run(2.0, lag_ns=3.4), sweep_run(3.0, lag_ns=9.0, charges=(1e-3, 2e-3, 3e-3))])
+    grid = model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
+    assert grid["fall"] == pytest.approx(2e-9)
+    assert grid["lag"] == pytest.approx(3.4e-9)
+    assert grid["charge"][0] == pytest.approx((0.15, 2e-9, -1e-18))
+    assert grid["charge"][5] == pytest.approx((0.25, 3e-9, 3e-18))
+
+
+def test_charge_grid_fall_not_slowed_fails(monkeypatch, tmp_path):
+    sweep_runs(monkeypatch, [sweep_run(3.0), sweep_run(2.0)])
+    with pytest.raises(ParameterError, match="does not slow the fall"):
+        model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
+
+
+def test_charge_grid_vicm_moved_fails(monkeypatch, tmp_path):
+    sweep_runs(monkeypatch, [sweep_run(2.0), sweep_run(3.0, vicm=0.205)])
+    with pytest.raises(ParameterError, match="VICM"):
+        model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
