@@ -50,7 +50,7 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
      - OTA gain falling from 70 dB to 60 dB over the swing gives -65.7 dB THD from the OTAs alone.
      - serious
      - At least 66 dB over VOCM +/- 0.2 V per side and at most 2e-4 change of 1/A.
-     - ``ota_gain`` bench at the three corners: project rows ``ota_gain_over_swing`` (at least 66 dB over VOCM +/- 0.22 V per side) and ``ota_inverse_gain_change`` (at most 2e-4). The bench prints the gain at each level for the model.
+     - ``ota_gain`` bench at the three corners: project rows ``ota_gain_over_swing`` (at least 66 dB over VOCM +/- 0.22 V per side) and ``ota_inverse_gain_change`` (at most 2e-4). The ``thd`` command bench runs the same deck at slow_cold and fast_hot, takes its gain at each level into the model, and holds the model's THD at 1 kHz and 0.8 Vpp to the locked THD rows.
    * - R8
      - CI ran the step record six times, and faults aimed at a step row add three more.
      - serious
@@ -75,7 +75,7 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
      - signoff's sign check skips figures in dB, so a lone max of 0.3 dB passed -1.2 dB.
      - serious
      - The model agreement row has min -0.3 dB as well.
-     - Locked row; its bench is not built yet.
+     - ``model`` command bench at the three corners: the model's gain at 2 kHz from a sine less the step fit's, in the same command, judged by the locked row with both bounds.
    * - L3
      - Stand-in model benches would have been judged as real.
      - serious
