@@ -78,3 +78,16 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **LVS refused the schematic's wire loads as ideal elements**, so spice/integ1.spice no longer carries them. It then found OAN shorted to V1N and OAP to CMC, where the upper row of single capacitors dropped vias onto the lower row's lines. The upper row's lines are offset now.
 - **The first extraction put 49 fF between C1NA and C1NB** (38% of C1) and 48 fF from C1NB to C1PA, from long adjacent tracks. VSS shields beside the plate and summing-node tracks, and the centre lanes beside the array column, bring this to about 1.34 fF a unit, near CA's own 1.49 fF a unit of plate parasitic, so the ratios hold. Shielding every net tripled the OTA output load (unity-gain frequency 2.29 and 3.56 MHz at tt), so only the sensitive nets are shielded.
 - **The planted missing tap was too marginal with one tap removed** (21.2 um worst distance). The planted patch removes the two taps beside the OTA sink group.
+
+## Model and its parameter benches
+
+- **A string `case` stopped vvp** ("%cmp/u operand width mismatch") in Icarus 13, and the first draft did not compile in Debian's Icarus 12.0, which has no `break` or `continue` and cannot read a line into a `string`. The reader uses if/else chains, restructured loops and a reg vector, and runs in both versions.
+- **The first hand-worked DC answer of the model test was 4.9 uV off in v1.** It left out that the two openings onto CB at the end of phase 2 move v2 while OTA2 holds in phase 1. The derivation in the test now has that hold.
+- **The parameter script's error check failed a good run**, because a node named `error` in the OTA gain bench's operating-point table matched it. It now reads only ngspice's own messages.
+- **The injected charge of the sweep depended on the level source.** Behind 1 kOhm alone, each level moved the count by about 30 aC against a plate tied to VICM. Each level now has VICM's own decoupling, and the table keeps about 6 aC per opening of bench uncertainty.
+- **A 20 ns step limit in the charge sweep changed the count sevenfold**, so the sweep keeps 2 ns.
+- **The model matched the plan's H(z) but read -3.003 dB at 2 kHz against the step fit's -3.086 dB at tt.** The wiring of the drawn integ1 adds to CA's effective size (54.5 units would give -3.086 dB), which whole-unit counts from the netlist do not carry. The agreement row (+/-0.3 dB) holds at +0.08 to +0.09 dB.
+
+## Planted faults
+
+- **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
