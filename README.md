@@ -2,7 +2,7 @@
 
 zarbiq is a fully differential switched-capacitor Butterworth low-pass biquad on IHP SG13G2, for the anti-alias and smoothing path of a bridge-sensor front end. It has its corner at 2.0 kHz, is clocked at 200 kHz, and draws under 20 uA from 1.14 to 1.26 V over -40 to 125 C. It is a Fleischer-Laker biquad of two integrators with cap_cmim unit capacitors. Charge injection of the virtual-ground switches is cancelled by dummy switches on the capacitor plates, each sized from a turn-off charge budget (see `doc/charge_budget.md`).
 
-The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. The first integrator is drawn in Magic and simulated as its extracted layout in every bench that holds it. The real-number model and the datasheet are not built yet, and `signoff/pending` lists them with every figure that still misses.
+The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. The first integrator is drawn in Magic and simulated as its extracted layout in every bench that holds it. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the THD and model-agreement rows. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses.
 
 ## Block diagram
 
@@ -33,6 +33,7 @@ The whole circuit runs at transistor level at the three corners, with fixed-seed
 | Phase drivers and reset release | `driver` | `xschem/driver.sch` (typed out by `xschem/gen_driver.py`) |
 | First and second integrators, top level | `integ1`, `integ2`, `zarbiq` | `spice/*.spice`, hand-written |
 | First integrator, drawn | `integ1` | `layout/integ1.tcl`, a Magic script |
+| Real-number model of the biquad | `zarbiq_model` | `model/zarbiq_model.sv`, run in Icarus |
 
 The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 x 6.5 um (64 fF). It gives f0 = 1997 Hz, Q = 0.7086 and -3.00 dB at 2 kHz, and keeps v1 below v2 at 1 kHz (0.884) and within 2.2% of it over the passband. The input branch is crossed, so the filter is non-inverting at DC. Each integrator brings its OTA's output (OAP, OAN), summing nodes and CMC out as pins, and the top level joins each OTA output to the network it drives, so a bench can break the loop there.
 
@@ -49,38 +50,41 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this tree on 2026-12-25. The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. Nothing comes from a model yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
+Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 81e03d1 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF OPEN with only the offset rows open). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.38 | 13.18 | at most 20 (stretch 12 at tt) | step |
-| DC gain (dB) | 0.012 | 0.005 | 0.009 | 0 +/- 0.2 | step |
+| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 (stretch 12 at tt) | step |
+| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | step |
 | Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | step |
-| Natural frequency (Hz) | 1986.0 | | | 1920 to 2080, tt | step |
-| Q | 0.7047 | 0.7049 | 0.7040 | 0.66 to 0.76 | step |
-| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.6 | 93.6, 97.4 | 93.2, 100.9 | at most 200 (project) | step |
+| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080, tt | step |
+| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | step |
+| Model gain at 2 kHz less the step fit's (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model |
+| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.6 | -115.6 | at most -66 (stretch -72) | thd |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.5 | 93.5, 97.2 | 93.2, 100.9 | at most 200 (project) | step |
 | Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | loop |
 | Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | loop |
 | Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | loop |
 | Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | loop |
-| Loop operating point from the transient (mV) | 0.004 | 0.009 | 0.095 | at most 5 (project) | loop |
+| Loop operating point from the transient (mV) | 0.005 | 0.016 | 0.094 | at most 5 (project) | loop |
 | OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.0 | 80.9 | at least 60 | integ1_loop |
 | OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain |
 | Change of 1/A over that swing | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain |
 | Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | cmfb |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.92, 0.85 | -3.10, -2.37 | -6.30, -9.62 | +/- 20 | cmfb |
-| Summing-node common mode, peak after EN (mV) | 200 | 186 | 231 | at most 300 (project) | cmfb |
-| EN to the release of the EN-low state (us) | 10.5 | 49.2 | 3.6 | at most 60 (project) | cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | cmfb |
+| Summing-node common mode, peak after EN (mV) | 200 | 185 | 231 | at most 300 (project) | cmfb |
+| EN to the release of the EN-low state (us) | 10.4 | 48.7 | 3.5 | at most 60 (project) | cmfb |
 | Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup |
-| Bias start-up after EN (us) | 1.95 | 4.18 | 2.77 | at most 50 | startup |
+| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | startup |
 | Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
+| Start-up leg once running (nA) | 0.37 | 0.00 | 6.94 | at most 10 (project) | startup |
 | Output noise, 10 Hz to 2 kHz, estimate (uV) | 108.6 | 85.9 | 158.6 | at most 300 | noise |
-| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.053 | at most 5 (project) | noise |
-| Early phase fall time (ns) | 1.99 | 2.21 | 2.19 | 1 to 4 (project) | switch |
-| Early pair skew (ns) | 0.03 | -0.09 | -0.04 | +/- 0.2 (project) | switch |
-| Late pair lag (ns) | 3.41 | 3.28 | 3.75 | at least 2 (project) | switch |
-| Charge left on CA over two periods, dummies in (fC) | -0.007 | -0.016 | -0.011 | +/- 0.05 (project) | switch |
-| Dummy charge over the plate-side share | 0.917 | 0.902 | 0.953 | 0.67 to 1.5 (project) | switch |
+| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.052 | at most 5 (project) | noise |
+| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | switch |
+| Early pair skew (ns) | 0.01 | -0.01 | 0.00 | +/- 0.2 (project) | switch |
+| Late pair lag (ns) | 3.88 | 3.83 | 4.32 | at least 2 (project) | switch |
+| Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch |
+| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch |
 | LU.b and wide-metal violations on the drawn integ1 | 0, 0 | | | none (project) | rules |
 
 Mismatch rows, 30 fixed seeds at tt:
@@ -88,30 +92,39 @@ Mismatch rows, 30 fixed seeds at tt:
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain |
-| P-side less N-side charge left on CA per period, mean +/- 3 sigma (fC) | 0.049 | +/- 0.05 (project) | switch_match |
-| OTA1 and OTA2 offset in their feedback configuration, mean +/- 3 sigma (mV) | no figure (one seed stops) | +/- 5.1 (project) | ota_offset |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | switch_match |
+| OTA1 and OTA2 offset in their feedback configuration, mean -/+ 3 sigma (mV) | no figure (one draw stops) | +/- 5.1 (project) | ota_offset |
+| Untrimmed differential output offset, mean + 3 sigma (mV, model) | no figure (bench not in the configuration) | at most 15 | offset |
 
-The OTA offset bench loses one of its 30 seeds to 'timestep too small' with the drawn integ1, so both of its rows are listed in `signoff/pending`. Before integ1 was drawn, the same bench gave OTA1 -3.98 to 4.46 mV and OTA2 -5.30 to 3.83 mV (sigma 1.41 and 1.52 mV, `signoff sim signoff/zarbiq.toml ota_offset switch_match --corner tt --samples 30`), and OTA2's row missed by its mean.
+One of the 30 draws of the OTA offset bench (sample 15) stops on 'timestep too small' where the driver releases its EN-low hold: a device evaluates to NaN in one Newton iterate and ngspice never recovers (`doc/failures.md`). The 29 draws that ran give OTA1 -3.01 to 3.33 mV and OTA2 -4.07 to 3.68 mV as mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30`, before the last CI run, on the same circuit). Both rows stay in `signoff/pending`.
 
-Until the model exists, we estimate the untrimmed differential output offset by hand from those runs. At DC the output offset is twice OTA1's offset (C1 = C5 both charge CA) plus the differential charge left per period over C5 (128 fF); OTA2's offset moves v1 only. With OTA1 at mean 0.24 mV and sigma 1.41 mV and the charge difference at sigma 0.0149 fC (0.12 mV over C5), the output offset has a mean of 0.5 mV and a sigma of 2.8 mV, so mean plus three sigma is about 9 mV against the specification's 15 mV. This is an estimate, not the model's row, which stays pending.
+The model's offset row has its command (`scripts/bench_offset.py`), which runs the OTA offset and switch-match benches under each sample's seed and then the model. Each sample also measures every other parameter of the model, about 370 s of CPU, so the 30 samples would take about 190 CPU-minutes, more than the whole CI budget. The bench is therefore not in the configuration, and the row stays pending. Two samples run by hand (seeds 1 and 2, with the driver before its resistor-timed early pairs) gave 3.39 and -2.05 mV.
+
+Until that row has a figure, we estimate the untrimmed differential output offset by hand. At DC the output offset is twice OTA1's offset (C1 = C5 both charge CA) plus the differential charge left per period over C5 (128 fF), and OTA2's offset moves v1 only. With OTA1 at mean 0.16 mV and sigma 1.06 mV over the 29 draws, and the charge difference of the two plates of each side at sigma about 0.02 fC (0.16 mV over C5), the output offset has a mean of about 0.3 mV and a sigma of about 2.1 mV, so mean plus three sigma is about 7 mV against the specification's 15 mV. This is an estimate, not the model's row.
+
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). With the parameters of each corner it reads -3.003 to -3.008 dB at 2 kHz, against the step fit's -3.085 to -3.102 dB. We put the difference down to the drawn integ1's wiring, which adds to CA's effective size, while the model takes whole unit counts from the netlists. In the capacitor plan an effective CA of 54.5 units gives the step fit's -3.086 dB. THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. The model and THD commands took 775 to 875 s and 368 to 424 s of simulation CPU a corner, most of it in the step record, the loop bench and the charge sweep.
 
 The drawn integ1 lowers OTA1's loop unity-gain frequency about 1.8 times against the schematic, all of it from wiring (the summing nodes carry about 140 fF to ground, mostly from their VSS shields, and the outputs about 70 fF each). It moves the gain at 2 kHz from -3.00 to -3.09 dB and f0 from 1998 to 1986 Hz. integ1 measures 39,125 um2 and carries 2,551 fF of extracted wiring (`signoff run signoff/integ1.toml`). `doc/integ1.png` shows it.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration of the drawn integ1, with the OTA's thermal floor folded by sampling (fold factor 34 at tt). On the schematic integ1 the same estimate gives 122.8 uV at tt. The offset, THD and model agreement rows need the real-number model and are pending.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration of the drawn integ1, with the OTA's thermal floor folded by sampling (fold factor 34 at tt). On the schematic integ1 the same estimate gives 122.8 uV at tt.
 
-signoff notes that the step, cmfb, ota_offset and ota_gain benches reach an operating point only through ngspice's transient fallback. The step, cmfb and ota_offset records start from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
+signoff notes that the step, ota_offset and ota_gain benches reach an operating point only through ngspice's transient fallback. The step and ota_offset records start from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
 
-Both configurations pass every other locked and project row. The whole `.ci/run` took about 15 minutes on 8 cores. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. Every period has about sixteen driver edges of 2 ns, and each forces the time step down across the extracted integ1's 1,000 capacitors and the rest of the circuit. The crossings are recorded in `doc/crossings.md`.
+Both planted circuit faults and the layout fault are caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), and integ1 drawn without two substrate taps fails LU.b.
+
+Both configurations pass every other locked and project row. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in the previous run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md`, and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 
-The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make step        # the step record at tt, with its fit
-make check       # the tests of the measurement scripts
+make check       # the tests of the measurement scripts and the model's testbench
 make layout      # integ1 drawn into build/layout/integ1.gds
 make crossings   # each block's shortest bench at the nine crossings, outside CI
+make sweeps      # THD and gain sweeps on the model, charge against level on transistors, outside CI
+make plots       # the datasheet's curves
 ```
 
 `make bench BENCH=loop CORNER=slow_cold` runs any other bench at one corner. `make layout-png` redraws `doc/integ1.png`. `.ci/run` installs what it can from Debian where it is missing, builds the netlists and the layout from source, runs `make check`, and runs `signoff run` on each configuration in `signoff/` (`zarbiq.toml` of kind models, `integ1.toml` of kind analog).
@@ -124,7 +137,8 @@ make crossings   # each block's shortest bench at the nine crossings, outside CI
 | `spice/` | integrators and top level |
 | `benches/` | ngspice decks, one per bench; the crossing corners (`crossings.toml`); block benches outside sign-off (`blocks.toml` with `ota_headroom.sp` and `tgate_ron.sp`, and `driver_edges.sp`) |
 | `layout/` | the Magic script that draws integ1 |
-| `scripts/` | measurements (step fit, charge split, noise estimate, common-mode settling, loop margin, capacitor plan), the LU.b and wide-metal rule measurement, the layout picture |
+| `model/` | the real-number model, its run top and its self-checking testbench |
+| `scripts/` | measurements (step fit, charge split, noise estimate, common-mode settling, loop margin, capacitor plan), the model's runner, figures and parameter benches, the command benches, the LU.b and wide-metal rule measurement, sweeps and plots |
 | `tests/` | pytest tests, with the synthetic records in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | charge budget, design review, design failures, crossings, the layout picture |
+| `doc/` | datasheet and its curves, charge budget, design review, design failures, crossings, sweeps |

@@ -77,9 +77,11 @@ Without dummies the residual is small because each plate has two switches. The V
 
 | over two periods | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dummies in (`dq_dummy_in_fc`) | 0.023 fC | 0.004 fC | 0.009 fC |
-| dummies out (`dq_dummy_out_fc`) | 0.005 fC | 0.003 fC | 0.017 fC |
-| gates held off (`dq_leak_fc`) | 0.0002 fC | -0.0001 fC | 0.004 fC |
+| dummies in (`dq_dummy_in_fc`) | -0.020 fC | -0.039 fC | -0.017 fC |
+| dummies out (`dq_dummy_out_fc`) | -0.032 fC | -0.038 fC | -0.012 fC |
+| gates held off (`dq_leak_fc`) | 0.004 fC | 0.004 fC | 0.009 fC |
+
+These are from the switch bench of the CI run on commit 81e03d1, with the resistor-timed early pairs.
 
 The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_hot. Leakage is not the cause, since the held-off copy takes at most 0.004 fC at 125 C. In that bench the driver released its hold in the gap between the phases, so both switches of each plate opened together while the plate was still joined to its stand-in summing node. The traces show the stand-ins left 0.12 mV (dummies in) and 0.14 mV (dummies out) below VICM by that edge. Their level at the same point of each period then rose by about 17 uV a period, which is 0.06 fC a period on CA, and the count took in that return. The present bench still releases the hold two to three periods ahead of the count. Moving EN by half a period, so that the release falls in the other phase, changes the count with the dummies by at most 0.0015 fC and without them by up to 0.018 fC (`--at t_en=3u` at tt and fast_hot), so the dummies also cancel most of what the release leaves. In the integrators the same release edge only sets the starting charge of CA.
 
@@ -87,36 +89,36 @@ The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_
 
 The bench `switch_match` has one C1 plate for each side, with the switch sizes, stand-in summing nodes and gate loads of the integrators, fed from the bias and driver cells. It prints the charge left on each stand-in per period, counted over two periods, and their difference `dq_pn_fc`. The kit's mismatch models give each device its own draw. The project row holds the mean plus and minus three sigma of `dq_pn_fc` over 30 fixed seeds at tt within +/-0.05 fC, the plan's charge-mismatch budget.
 
-Run with `signoff sim signoff/zarbiq.toml switch_match --corner tt --samples 30`, which takes the kit's mismatch sections and one seed a sample:
+The count starts at 24.9 us, past the driver's release, which mismatch moves from about 10 to 16 us at tt. The figures below are from the CI run on commit 81e03d1, which takes the kit's mismatch sections and one seed a sample:
 
 | figure, per period | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| dq_p_fc | 0.0170 fC | 0.0114 fC | -0.0173 fC | 0.0513 fC |
-| dq_n_fc | 0.0136 fC | 0.0132 fC | -0.0260 fC | 0.0533 fC |
-| dq_pn_fc | 0.0033 fC | 0.0148 fC | -0.0410 fC | 0.0477 fC |
+| dq_p_fc | -0.0057 fC | 0.0105 fC | -0.0373 fC | 0.0258 fC |
+| dq_n_fc | -0.0047 fC | 0.0116 fC | -0.0394 fC | 0.0300 fC |
+| dq_pn_fc | -0.0010 fC | 0.0138 fC | -0.0424 fC | 0.0403 fC |
 
-The row is met with 0.002 fC to spare. Each plate's residual is the difference of two shares and two dummy charges, four devices with independent threshold draws of about 18 mV (switch) and 28 mV (dummy), so the sigma is close to what the 0.05 fC budget allows.
+The row is met with 0.008 fC to spare. Each plate's residual is the difference of two shares and two dummy charges, four devices with independent threshold draws of about 18 mV (switch) and 28 mV (dummy), so the sigma is close to what the 0.05 fC budget allows.
 
 ## Results
 
-Bench `switch`, run through `signoff sim` with the bias and driver cells and their gate loads.
+Bench `switch` in the CI run on commit 81e03d1, with the bias and driver cells and their gate loads.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall_ns | 1.99 | 2.33 | 1.72 |
+| fall_ns | 1.99 | 2.33 | 1.73 |
 | skew_ns | 0.01 | -0.01 | 0.00 |
 | lag_ns | 3.88 | 3.83 | 4.32 |
-| vicm_v | 0.200 | 0.166 | 0.241 |
-| vth_v | 0.486 | 0.585 | 0.355 |
-| q_total_fc | 0.302 | 0.277 | 0.323 |
-| q_dummy_fc | 0.277 | 0.250 | 0.308 |
-| dummy_ratio | 0.917 | 0.904 | 0.952 |
-| dq_dummy_in_fc | 0.023 | 0.004 | 0.009 |
-| dq_dummy_out_fc | 0.005 | 0.003 | 0.017 |
-| dq_leak_fc | 0.0002 | -0.0001 | 0.004 |
-| peak_offset_ns | -0.57 | -0.56 | -0.82 |
+| vicm_v | 0.212 | 0.180 | 0.242 |
+| vth_v | 0.487 | 0.587 | 0.356 |
+| q_total_fc | 0.300 | 0.270 | 0.327 |
+| q_dummy_fc | 0.275 | 0.246 | 0.304 |
+| dummy_ratio | 0.916 | 0.913 | 0.930 |
+| dq_dummy_in_fc | -0.020 | -0.039 | -0.017 |
+| dq_dummy_out_fc | -0.032 | -0.038 | -0.012 |
+| dq_leak_fc | 0.004 | 0.004 | 0.009 |
+| peak_offset_ns | -0.39 | -0.33 | -0.51 |
 
-The current peak comes 0.6 to 0.8 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
+The current peak comes 0.3 to 0.5 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
 
 ## Driver edges
 

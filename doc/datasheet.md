@@ -48,95 +48,93 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the two tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 215b32a. They will be renewed after the next full CI run. Figures outside these tables name their own runs. Those made on commit 5c23e1c come before the driver's resistor-timed early pair and will be renewed with the rest. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, and "schematic" means a block bench on schematics.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 81e03d1. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.38 | 13.18 | at most 20 | extracted, step |
-| DC gain (dB) | 0.012 | 0.005 | 0.009 | 0 +/- 0.2 | extracted, step |
+| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 | extracted, step |
+| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | extracted, step |
 | Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | extracted, step |
-| Natural frequency (Hz) | 1986.0 | | | 1920 to 2080 at tt | extracted, step |
-| Q | 0.7047 | 0.7049 | 0.7040 | 0.66 to 0.76 | extracted, step |
+| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080 at tt | extracted, step |
+| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | extracted, step |
+| Gain at 2.0 kHz from a sine (dB) | -3.003 | -3.003 | -3.008 | | model |
+| Model less step fit at 2.0 kHz (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB) | | -121.6 | -115.6 | at most -66 (stretch -72) | model |
 | Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | extracted, loop |
 | Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | extracted, loop |
 | Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | extracted, loop |
 | Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | extracted, loop |
 | Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | extracted, cmfb |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.92, 0.85 | -3.10, -2.37 | -6.30, -9.62 | +/- 20 | extracted, cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | extracted, cmfb |
 | Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | schematic, startup |
-| Bias start-up after EN (us) | 1.95 | 4.18 | 2.77 | at most 50 | schematic, startup |
+| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | schematic, startup |
 | Bias current after start-up over its working point | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | schematic, startup |
 | Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 108.6 | 85.9 | 158.6 | at most 300 | extracted, noise |
 | OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | schematic, ota_gain |
-| Early phase fall time (ns) | 1.99 | 2.21 | 2.19 | 1 to 4 (project) | schematic, switch |
-| Charge left on CA over two periods by one plate, dummies in (fC) | -0.007 | -0.016 | -0.011 | +/- 0.05 (project) | schematic, switch |
-| Dummy charge over the plate-side share | 0.917 | 0.902 | 0.953 | 0.67 to 1.5 (project) | schematic, switch |
+| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | schematic, switch |
+| Charge left on CA over two periods by one plate, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | schematic, switch |
+| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | schematic, switch |
 
-Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with the drawn integ1, and the same estimate on the schematic integ1 gave 122.8 uV at tt.
+Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with the drawn integ1, and the same estimate on the schematic integ1 gave 122.8 uV at tt. The model reads about 0.08 dB less loss at 2 kHz than the step fit, because it takes whole unit counts from the netlists and not the extra capacitance that the drawn integ1's wiring adds to CA. The THD is far inside its row because 1/A changes by at most 1.2e-5 over the swing.
 
 Mismatch, 30 fixed seeds at tt:
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | schematic, ota_gain |
-| P-side less N-side charge left on CA per period, mean +/- 3 sigma (fC) | 0.049 | +/- 0.05 (project) | schematic, switch_match |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | schematic, switch_match |
 | OTA1 and OTA2 offset in their feedback configuration (mV) | no figure | +/- 5.1 (project) | extracted, ota_offset |
+| Untrimmed differential output offset, mean + 3 sigma (mV) | no figure | at most 15 | model |
 
-The OTA offset bench lost one of its 30 seeds to 'timestep too small' in that run, so it has no figure.
-
-Three rows of the specification are taken on the real-number model and have no figure yet, because the benches that measure the model's parameters at each corner have not landed. They stand in the pending list:
-
-| Figure | Limit | Source |
-|---|---|---|
-| Untrimmed differential output offset, mean + 3 sigma at tt (mV) | at most 15 | model, fed per sample from the transistor benches |
-| THD at 1 kHz and 0.8 Vpp differential output, slow_cold and fast_hot (dB) | at most -66 (stretch -72) | model |
-| Model gain at 2 kHz less the transistor step fit (dB) | +/- 0.3 | model and extracted |
-
-Until then, an estimate by hand from the transistor runs gives an output offset of 0.5 mV mean and 2.8 mV sigma, about 9 mV at mean plus three sigma (see Charge-error budget below).
+One of the 30 draws of the OTA offset bench stops on 'timestep too small' at the driver's release, so both OTA offset rows have no figure. The 29 draws that ran give OTA1 -3.01 to 3.33 mV and OTA2 -4.07 to 3.68 mV as mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30` on the same circuit). The model's offset row has its command, but its 30 samples would cost about 190 CPU-minutes, so it is not run in CI yet and the row is pending. An estimate by hand from the 29 draws and the switch-match run gives an output offset of about 0.3 mV mean and 2.1 mV sigma, about 7 mV at mean plus three sigma (see Charge-error budget below).
 
 ## Step and frequency response
 
 ![Step response at tt](step.png)
 
-The step record at tt, with the differential output sampled once a period at the end of phase 1, from `signoff sim signoff/zarbiq.toml step --corner tt --samples 0` on commit 5c23e1c (extracted integ1). Its fit gives the same figures as the CI run. The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
+The step record at tt, with the differential output sampled once a period at the end of phase 1, from the step bench of the CI run on commit 81e03d1 (extracted integ1). The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
 
 ![Gain against frequency](gain.png)
 
-Gain against frequency of the second-order fit to the transistor step record at each corner (`signoff sim signoff/zarbiq.toml step --corner C --samples 0` on commit 5c23e1c, extracted integ1), with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The fit has the form of the plan's second-order H(z), so well above f0 it extrapolates from the record rather than measures. The model's gain from 100 Hz to 20 kHz at the three corners, and the THD spectrum at fast_hot, wait for the model's parameter files from the parameter benches (see Long sweeps, Model sweeps).
+Gain against frequency of the model at the three corners (`make sweep-model` on the parameter files of the CI run on commit 81e03d1, see `doc/sweeps.md`) and of the second-order fit to the transistor step record of the same run, with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The model follows the plan within 0.006 dB. The step fits lie up to 0.12 dB under it near 3 kHz, which we put down to the drawn integ1's wiring. The fit has the form of the plan's H(z), so well above f0 it extrapolates from the record rather than measures.
+
+![THD spectrum at fast_hot](thd_spectrum.png)
+
+The model's output spectrum at fast_hot, 1 kHz and 0.8 Vpp differential (`make plot-spectrum` on the same parameter file). THD is -115.6 dB, almost all third harmonic, from the OTA's gain change over the swing. Over 250 Hz to 2 kHz and up to 1.0 Vpp it stays under -109 dB at every corner (`doc/sweeps.md`).
 
 ## Charge-error budget
 
 Every virtual-ground switch is an sg13_lv_nmos of 0.35/0.13 um with a 0.15/0.13 um dummy on its capacitor plate, driven by the complement of the switch's early phase. Each integrator has eight of them, two on each plate of its input and feedback capacitors. One joins the plate to the summing node and opens at the end of the phase that dumps the plate, and the other joins it to VICM and opens at the end of the other phase. All sixteen have the same size and drive, and each opens at VICM or at a summing node, which sits near VICM in operation, so one budget covers them all.
 
-When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from `signoff sim signoff/zarbiq.toml switch --corner C --samples 0` on commit 5c23e1c, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
+When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from the switch bench of the CI run on commit 81e03d1, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
 
 | Per switch and edge | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | VICM (V) | 0.212 | 0.180 | 0.242 |
-| Early fall time (ns) | 1.99 | 2.21 | 2.19 |
+| Early fall time (ns) | 1.99 | 2.33 | 1.73 |
 | Threshold from the replica (V) | 0.487 | 0.587 | 0.356 |
-| Strong-inversion charge before Vin + Vth, measured (fC) | 0.151 | 0.111 | 0.196 |
-| Same, Sheu-Hu expression (fC) | 0.126 | 0.103 | 0.146 |
+| Strong-inversion charge before Vin + Vth, measured (fC) | 0.150 | 0.112 | 0.199 |
+| Same, Sheu-Hu expression (fC) | 0.126 | 0.102 | 0.159 |
 | Overlap charge, Col (Vin + Vth - VL) (fC) | 0.146 | 0.158 | 0.126 |
-| Weak-inversion remainder (fC) | 0.004 | 0.007 | 0.001 |
-| Plate-side share, total (fC) | 0.301 | 0.276 | 0.323 |
-| Dummy takes (fC) | 0.276 | 0.249 | 0.307 |
-| Dummy over share | 0.917 | 0.902 | 0.953 |
-| Share less dummy (fC) | 0.025 | 0.027 | 0.015 |
+| Weak-inversion remainder (fC) | 0.003 | -0.000 | 0.002 |
+| Plate-side share, total (fC) | 0.300 | 0.270 | 0.327 |
+| Dummy takes (fC) | 0.275 | 0.246 | 0.304 |
+| Dummy over share | 0.916 | 0.913 | 0.930 |
+| Share less dummy (fC) | 0.025 | 0.024 | 0.023 |
 
 Each plate has two switches, and their shares nearly cancel. The VICM switch leaves its share on the plate at the end of one phase and the plate carries it into CA in the next, while the summing-node switch leaves its share on the plate as it opens and so takes the same charge back out of CA. What a plate leaves on CA is the difference of the two shares less the difference of the two dummy charges.
 
 | One plate, over two periods | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Left on CA with dummies (fC) | -0.007 | -0.014 | -0.012 |
-| Left on CA without dummies (fC) | -0.020 | -0.016 | -0.006 |
+| Left on CA with dummies (fC) | -0.020 | -0.039 | -0.017 |
+| Left on CA without dummies (fC) | -0.032 | -0.038 | -0.012 |
 | Copy with every gate held off, leakage alone (fC) | 0.004 | 0.004 | 0.009 |
 
-Because the shares cancel in pairs, the residual is small with or without the dummies. The dummy's own charge is the direct check of the budget. Two plates (C1 and C5) feed each side of CA, so each side of CA receives about -0.007 fC per period at tt, nominally the same on both sides. A charge common to both sides moves only the summing nodes' common mode, so the output offset comes from the P-side less N-side difference alone.
+Because the shares cancel in pairs, the residual is small with or without the dummies. The dummy's own charge is the direct check of the budget. Two plates (C1 and C5) feed each side of CA, so each side of CA receives about -0.020 fC per period at tt, nominally the same on both sides. A charge common to both sides moves only the summing nodes' common mode, so the output offset comes from the P-side less N-side difference alone.
 
-At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match bench gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as a mean of 0.0033 fC and a sigma of 0.0148 fC (Charge budget of the virtual-ground switches, Matching). With independent draws on the C1 and C5 plates, the sum has a mean of 0.007 fC and a sigma of 0.021 fC, which gives 0.05 mV mean and 0.16 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
+At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match bench of the CI run on commit 81e03d1 gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as -0.042 to 0.040 fC at mean -/+ 3 sigma, a mean near zero and a sigma of about 0.014 fC. With independent draws on the C1 and C5 plates, the sum has a sigma of about 0.020 fC, which gives 0.15 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
 
-OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.24 mV and a sigma of 1.41 mV (`signoff sim signoff/zarbiq.toml ota_offset switch_match --corner tt --samples 30` before integ1 was drawn), the output offset has a mean of about 0.5 mV and a sigma of about 2.8 mV, so the charge term adds less than 1% to the variance. Mean plus three sigma is about 9 mV against 15 mV. This is an estimate, not the model's row, which stays pending.
+OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.16 mV and a sigma of 1.06 mV over the 29 draws that ran (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30` on the circuit of the CI run), the output offset has a mean of about 0.3 mV and a sigma of about 2.1 mV, so the charge term adds about 0.5% to the variance. Mean plus three sigma is about 7 mV against 15 mV. This is an estimate, not the model's row, which stays pending.
 
 ![Charge against level](charge_level.png)
 
@@ -182,8 +180,8 @@ The figures for integ2, bias and driver are estimates, not drawn layouts, and th
 | Bias, at its working point | 1.36 | startup |
 | OTA1 | 3.33 | ota_gain |
 | OTA2 | 3.33 | ota_gain (the same cell) |
-| Driver, clocked | 0.12 | driver_edges |
-| Sum | 8.14 | |
+| Driver, clocked | 0.15 | driver_edges |
+| Sum | 8.17 | |
 | Whole circuit, averaged over the step record | 8.14 | step |
 
-Each figure is from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 5c23e1c, with `signoff/zarbiq.toml` for step, startup and ota_gain and `benches/sweeps.toml` for driver_edges. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.
+The bias and driver figures are from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 81e03d1 (`benches/sweeps.toml` for driver_edges), the OTA figures from the same command on commit 5c23e1c, whose OTA and bias are unchanged, and the whole circuit from the CI run on commit 81e03d1. Each block bench has its own loads and clocking, so the sum differs from the whole circuit by 0.03 uA. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.

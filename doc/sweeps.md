@@ -19,17 +19,30 @@ Each THD record holds 16 whole input periods after the lead, and its input ampli
 
 ## Model sweeps
 
-The model's parameter files at the three corners come from the parameter benches, which have not landed, so neither model sweep has a result yet.
-
-Both sweeps were run once on the hand-typed typical file, to bring up the scripts:
+The parameter files are those that the `model` command of the CI run on commit 81e03d1 wrote at each corner (`build/signoff/zarbiq/spec/model/CORNER/params.txt`, copied to `build/params/`):
 
 ```
-python3 scripts/sweeps.py gain tests/cases/model/tt_results.params --out build/sweeps/gain_dev.tsv
-python3 scripts/sweeps.py thd tests/cases/model/tt_results.params --out build/sweeps/thd_dev.tsv
+make sweep-model SWEEP_PARAMS="build/params/tt.params build/params/slow_cold.params build/params/fast_hot.params"
 ```
 
-- The gain sweep follows the plan's H(z) within 0.002 dB from 100 Hz to 20 kHz. That file carries the plan's unit counts and no wiring, so this only shows that the sweep and the model agree with the plan. The step fit on transistors at tt lies 0.09 dB under the plan at 2 kHz (the datasheet's gain plot).
-- The THD sweep gives -268 to -281 dB at every point. The file holds the OTA gain flat over the swing and the charge flat over level, so the model has nothing to distort with, and these figures are numerical noise, not THD.
+The two sweeps took 101 s of CPU together.
+
+- The model's gain follows the capacitor plan's H(z) within 0.006 dB from 100 Hz to 20 kHz at every corner (largest at 1998 Hz, fast_hot). The files carry whole unit counts from the netlists, so the model does not see the wiring that moves the transistor step fit about 0.09 dB under the plan near f0 (`doc/gain.png`).
+- THD at 0.8 Vpp lies between -115.4 and -125.2 dB over 250 Hz to 2 kHz, highest at 500 Hz at fast_hot. At 1 kHz it rises with level from about -141 dB at 0.2 Vpp to -109.5 dB at 1.0 Vpp at fast_hot, close to 12 dB per doubling, as a third-order term gives.
+
+| THD (dB) | 250 Hz | 500 Hz | 1 kHz | 1.25 kHz | 1.6 kHz | 2 kHz |
+|---|---|---|---|---|---|---|
+| tt, 0.8 Vpp | -124.5 | -120.6 | -121.0 | -122.1 | -123.5 | -124.6 |
+| slow_cold, 0.8 Vpp | -125.2 | -121.3 | -121.6 | -122.7 | -124.0 | -125.1 |
+| fast_hot, 0.8 Vpp | -119.5 | -115.4 | -115.6 | -116.7 | -117.8 | -118.7 |
+
+| THD at 1 kHz (dB) | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 0.9 Vpp | 1.0 Vpp |
+|---|---|---|---|---|---|---|
+| tt | -142.5 | -132.2 | -125.6 | -121.0 | -119.0 | -117.5 |
+| slow_cold | -145.7 | -134.2 | -126.9 | -121.6 | -119.4 | -117.7 |
+| fast_hot | -140.5 | -129.8 | -122.3 | -115.6 | -112.1 | -109.5 |
+
+The model's THD comes from the OTA gain table alone: the charge rows are taken at the corner's fall and the summing nodes stay near VICM, so injection adds no distortion that the model carries. These figures are the model's, and no transistor record long enough to check them has been run.
 
 ## Charge against summing-node level
 
@@ -67,12 +80,13 @@ The model's charge rows in the typical file that the model was brought up on hol
 
 ## Plots
 
-The datasheet's pictures were made on commit 5c23e1c from the runs named there:
+The datasheet's pictures were made from the CI run on commit 81e03d1 and the model sweeps above:
 
 ```
-python3 scripts/plots.py step build/runs/step_tt --out doc/step.png
-python3 scripts/plots.py gain --steps build/runs/step_tt build/runs/step_slow_cold build/runs/step_fast_hot \
-    --out doc/gain.png
+S=build/signoff/zarbiq/spec/step
+make plot-step STEP_RUN=$S/tt
+make plot-gain STEP_RUNS="$S/tt $S/slow_cold $S/fast_hot"
+make plot-spectrum SPECTRUM_PARAMS=build/params/fast_hot.params
 ```
 
-Each step folder is the `--out` of `signoff sim signoff/zarbiq.toml step --corner C --samples 0`. The gain plot has no model curve yet, and the THD spectrum at fast_hot (`make plot-spectrum`) has not been made, because both need the model's parameter files.
+`doc/charge_level.png` was made on commit 5c23e1c from the level sweep above.
