@@ -66,7 +66,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
 - **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
 - **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt, and nearly the same without dummies. A copy of the plate with every gate held off takes at most 0.004 fC over the same two periods, so leakage is not the cause. The driver's EN-low hold released in the gap between the phases, which opened both switches of each plate together while the plate was still joined to the stand-in summing node and left the stand-ins about 0.13 mV below VICM. Their drift back took about 0.06 fC a period and came into the count. The bias is now enabled from the start, the driver half a microsecond later, so the stand-ins start on a settled VICM, and the held-off copy is printed as its own figure (`dq_leak_fc`). The row now reads 0.023, 0.004 and 0.009 fC at tt, slow_cold and fast_hot.
-- **One of the 30 mismatch draws of the OTA offset bench stops on 'timestep too small'** with the drawn integ1, either 3.6 us into the supply ramp or where the driver's Schmitt trigger releases. With `set ngdebug` ngspice reports every node as NaN from that point, so one Newton iterate evaluated a device to NaN and the run never recovers from it. The kit's PSP103 has no voltage limiting. Every change tried rescued the failing draw and stopped another: a 20 ns step limit, trtol=1, abstol=1e-14, a 20 fF or 1 pF load on EN, EN driven without its 1 kOhm, trapezoidal integration, and backward Euler (`maxord=1`). Backward Euler ran all 30 locked draws with the inverter-only driver, but 2 of 30 of another draw (`--seed 2`) and, once the resistor-timed driver had shifted the draws, one of the locked 30 again. A second record after a short one is no answer, because signoff voids any run whose log holds the error. The deck is back on the configuration's gear integration, and both offset rows stay pending with the figures of the 29 draws that ran.
+- **One of the 30 mismatch draws of the OTA offset bench stops on 'timestep too small'** with the drawn integ1, either 3.6 us into the supply ramp or where the driver's Schmitt trigger releases. With `set ngdebug` ngspice reports every node as NaN from that point, so one Newton iterate evaluated a device to NaN and the run never recovers from it. The kit's PSP103 has no voltage limiting. Every change tried rescued the failing draw and stopped another: a 20 ns step limit, trtol=1, abstol=1e-14, a 20 fF or 1 pF load on EN, EN driven without its 1 kOhm, trapezoidal integration, and backward Euler (`maxord=1`). Backward Euler ran all 30 locked draws with the inverter-only driver, but 2 of 30 of another draw (`--seed 2`) and, once the resistor-timed driver had shifted the draws, one of the locked 30 again. A second record after a short one is no answer, because signoff voids any run whose log holds the error. With `.option sparse` in place of the default KLU solver the same draw stops at the same time, so the linear solver is not the cause. A `stop when` breakpoint just before the stop moved the time steps and the draw then ran past it, so the device that returns NaN was not found. The deck is back on the configuration's gear integration, and both offset rows stay pending with the figures of the 29 draws that ran.
 - **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
 
 ## Layout
