@@ -112,7 +112,7 @@ signoff notes that the step, ota_offset and ota_gain benches reach an operating 
 
 Both planted circuit faults and the layout fault are caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), and integ1 drawn without two substrate taps fails LU.b.
 
-Both configurations pass every other locked and project row. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in the previous run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md`, and the long sweeps in `doc/sweeps.md`.
+Both configurations pass every other locked and project row. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in the previous run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 

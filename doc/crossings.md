@@ -14,16 +14,14 @@ The locked corners are tt, slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast_
 | ss_passives_bcs | ss | 1.14 V | -40 C | bcs |
 | ff_passives_wcs | ff | 1.26 V | 125 C | wcs |
 
-The runs are `make crossings` (startup, ota_gain, cmfb and loop, 2026-12-25) and, for the switch bench after its edge was moved past the slowest release, `signoff sim benches/crossings.toml switch --corner ... --samples 0`. Every figure is from the schematic. The loop figures were taken before integ1's layout was given to the configuration, so OTA1 carries no wiring there; the drawn integ1 lowers OTA1's unity-gain frequency by about 1.8 times (see the README). The mismatch rows were not run at the crossings. The startup and switch tables were renewed after the start-up leg and the early pairs were changed. The OTA, cmfb and loop tables come from the runs before those changes, which leave the OTA and both loops as they were.
+The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef82 (2026-12-25), which runs the startup, ota_gain, cmfb, loop and switch benches at every crossing without mismatch samples. The first integrator is its extracted layout in every bench that holds it (cmfb, loop), and the rest are schematics. Every row of those benches is met at every crossing. The mismatch rows were not run at the crossings. The bias table below is from single startup runs after the start-up leg was lengthened; the same run repeats its figures.
 
 ## Misses
 
 - The driver's early-pair skew was -0.30 ns at sf_hot_low with the inverter-only driver, against the +/-0.2 ns row. The early pairs are now timed by matched poly resistors (see `doc/charge_budget.md`), which gives -0.08 to 0.06 ns at every crossing.
-- The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 96 mV at ff_hot_low and 106 mV at ff_passives_wcs, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
+- The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 98 mV at ff_hot_low and 105 mV at ff_passives_wcs, and 74 to 183 mV over the crossings, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV, in an earlier cmfb run before the resistor-timed early pairs). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
 
 ## Bias (startup)
-
-These figures are from the startup bench after the start-up leg was lengthened to 100 um (`signoff sim benches/crossings.toml startup --corner NAME`, 2026-12-25).
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
@@ -38,9 +36,9 @@ These figures are from the startup bench after the start-up leg was lengthened t
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Least gain over VOCM +/- 0.22 V (dB) | 73.7 | 88.8 | 72.9 | 87.2 | 72.8 | 88.7 | 73.8 | 88.1 | 73.6 |
-| Change of 1/A over the swing | 3.2e-5 | 3.2e-6 | 3.3e-5 | 5.1e-6 | 3.4e-5 | 4.2e-6 | 3.3e-5 | 4.5e-6 | 1.1e-5 |
-| Gain with inputs at 0 V (dB) | 71.9 | 89.1 | **57.8** | 87.9 | **60.5** | 89.5 | 70.0 | 88.9 | **57.2** |
+| Least gain over VOCM +/- 0.22 V (dB) | 73.7 | 88.7 | 72.9 | 87.1 | 72.8 | 88.7 | 73.7 | 88.1 | 73.6 |
+| Change of 1/A over the swing | 3.2e-05 | 3.2e-06 | 3.3e-05 | 5.1e-06 | 3.4e-05 | 4.2e-06 | 3.3e-05 | 4.5e-06 | 1.1e-05 |
+| Gain with inputs at 0 V (dB) | 71.9 | 89.1 | 57.8 | 87.9 | 60.5 | 89.4 | 70.0 | 88.9 | 57.2 |
 | Unity-gain frequency (MHz) | 2.71 | 2.90 | 2.79 | 2.76 | 2.76 | 2.76 | 2.74 | 3.07 | 2.55 |
 | Phase margin (deg) | 85.5 | 85.7 | 85.3 | 85.8 | 85.4 | 85.7 | 85.4 | 85.7 | 85.5 |
 | OTA current (uA) | 4.40 | 2.67 | 4.58 | 2.51 | 4.50 | 2.51 | 4.48 | 2.73 | 4.25 |
@@ -49,32 +47,30 @@ These figures are from the startup bench after the start-up leg was lengthened t
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| EN to release (us) | 13.9 | 5.6 | 4.3 | 20.2 | 9.4 | 9.1 | 6.2 | 32.2 | 5.3 |
-| Settling after a 50 mV VOCM step (us) | 33.6 | 33.6 | 33.6 | 33.6 | 33.6 | 33.6 | 33.6 | 33.6 | 33.6 |
-| OTA1 common-mode error (mV) | -8.4 | -0.3 | -8.7 | -2.6 | -10.1 | -0.5 | -7.2 | -2.2 | -10.1 |
-| OTA2 common-mode error (mV) | -8.0 | 0.5 | -8.4 | -2.1 | -9.7 | 0.1 | -6.7 | -1.9 | -9.8 |
-| Summing-node peak after EN (mV) | 251 | 189 | 237 | 202 | 248 | 185 | 236 | 248 | 251 |
+| EN to release (us) | 13.4 | 5.4 | 4.1 | 19.6 | 9.0 | 8.8 | 5.9 | 31.2 | 5.0 |
+| Settling after a 50 mV VOCM step (us) | 43.6 | 38.6 | 43.6 | 38.6 | 38.6 | 38.6 | 38.6 | 43.6 | 38.6 |
+| OTA1 common-mode error (mV) | -5.7 | -0.4 | -6.2 | -2.8 | -7.2 | -0.7 | -4.7 | -2.5 | -7.9 |
+| OTA2 common-mode error (mV) | -8.0 | 0.5 | -8.4 | -2.1 | -9.8 | -0.0 | -6.8 | -1.9 | -9.8 |
+| Summing-node peak after EN (mV) | 239 | 173 | 235 | 170 | 243 | 163 | 234 | 156 | 248 |
+| Summing nodes at the release, lower (mV) | 183 | 74 | 98 | 142 | 157 | 88 | 109 | 150 | 105 |
 
-## Loops (loop, integ1 without wiring)
+## Loops (loop)
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| OTA1 phase margin, phase 1 / 2 (deg) | 87.4 / 79.5 | 86.3 / 78.7 | 85.9 / 78.9 | 87.2 / 79.5 | 86.4 / 79.0 | 88.7 / 79.7 | 86.5 / 79.2 | 94.0 / 81.0 | 86.3 / 79.5 |
-| OTA2 phase margin, phase 1 / 2 (deg) | 86.5 / 87.8 | 86.6 / 87.6 | 86.3 / 87.3 | 86.8 / 87.9 | 86.4 / 87.5 | 86.7 / 88.3 | 86.4 / 87.5 | 86.8 / 89.9 | 86.5 / 87.4 |
-| OTA1 unity-gain, phase 1 / 2 (MHz) | 3.18 / 6.79 | 3.39 / 7.33 | 3.25 / 6.92 | 3.25 / 7.05 | 3.23 / 6.89 | 3.27 / 7.04 | 3.21 / 6.84 | 4.03 / 8.52 | 2.82 / 6.13 |
-| OTA2 unity-gain, phase 1 / 2 (MHz) | 2.24 / 1.73 | 2.39 / 1.85 | 2.31 / 1.79 | 2.29 / 1.77 | 2.28 / 1.77 | 2.29 / 1.77 | 2.27 / 1.76 | 2.55 / 2.01 | 2.11 / 1.61 |
-| Operating point from the transient (mV) | 0.071 | 0.009 | 0.084 | 0.003 | 0.081 | 0.007 | 0.073 | 0.006 | 0.098 |
+| OTA1 phase margin, phase 1 / 2 (deg) | 87.1 / 81.8 | 86.8 / 81.6 | 86.5 / 81.4 | 87.2 / 82.3 | 86.7 / 81.5 | 87.6 / 82.3 | 86.7 / 81.5 | 89.4 / 84.2 | 86.7 / 81.7 |
+| OTA2 phase margin, phase 1 / 2 (deg) | 86.8 / 87.8 | 86.9 / 87.6 | 86.6 / 87.3 | 87.1 / 87.9 | 86.7 / 87.5 | 87.2 / 88.3 | 86.7 / 87.5 | 88.0 / 89.8 | 86.7 / 87.5 |
+| OTA1 unity-gain, phase 1 / 2 (MHz) | 1.80 / 3.32 | 1.93 / 3.60 | 1.86 / 3.42 | 1.84 / 3.44 | 1.84 / 3.38 | 1.85 / 3.44 | 1.83 / 3.36 | 2.12 / 4.01 | 1.67 / 3.12 |
+| OTA2 unity-gain, phase 1 / 2 (MHz) | 2.06 / 1.72 | 2.19 / 1.83 | 2.12 / 1.77 | 2.09 / 1.75 | 2.09 / 1.75 | 2.10 / 1.75 | 2.08 / 1.74 | 2.34 / 1.99 | 1.94 / 1.60 |
+| Operating point from the transient (mV) | 0.072 | 0.005 | 0.084 | 0.003 | 0.081 | 0.003 | 0.075 | 0.005 | 0.101 |
 
 ## Switches and driver (switch)
 
-These figures are from the switch bench with the resistor-timed early pairs (`signoff sim benches/crossings.toml switch --corner NAME --samples 0`, 2026-12-25).
-
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| Early fall (ns) | 2.09 | 1.94 | 2.07 | 1.99 | 2.08 | 1.97 | 2.07 | 1.66 | 2.42 |
-| Early pair skew (ns) | -0.06 | 0.04 | 0.00 | -0.03 | -0.03 | -0.01 | -0.01 | -0.08 | 0.06 |
-| Late lag (ns) | 6.04 | 2.62 | 4.75 | 3.46 | 5.36 | 3.39 | 5.38 | 3.94 | 4.15 |
-| Charge left on CA, dummies in (fC) | -0.032 | -0.000 | -0.024 | -0.034 | -0.031 | -0.012 | -0.026 | -0.024 | -0.033 |
+| Early fall (ns) | 2.09 | 1.95 | 2.07 | 1.99 | 2.08 | 1.96 | 2.07 | 1.66 | 2.42 |
+| Early pair skew (ns) | -0.06 | 0.03 | 0.01 | -0.03 | -0.03 | -0.01 | -0.01 | -0.08 | 0.06 |
+| Late lag (ns) | 6.04 | 2.61 | 4.76 | 3.46 | 5.36 | 3.39 | 5.38 | 3.94 | 4.16 |
+| Charge left on CA, dummies in (fC) | -0.030 | 0.002 | -0.024 | -0.034 | -0.031 | -0.010 | -0.026 | -0.024 | -0.034 |
 | Charge of the held-off copy (fC) | 0.0060 | 0.0036 | 0.0084 | 0.0033 | 0.0062 | 0.0033 | 0.0070 | 0.0031 | 0.0083 |
-
-The dummy's charge over the plate-side share lies between 0.901 and 0.931 at every crossing.
+| Dummy charge over the plate-side share | 0.901 | 0.931 | 0.921 | 0.905 | 0.900 | 0.935 | 0.921 | 0.919 | 0.928 |
