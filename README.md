@@ -50,51 +50,51 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 81e03d1 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF OPEN with only the offset rows open). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own.
+Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 81e03d1 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF OPEN with only the offset rows open). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with integ1 as its extracted layout and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of integ1's GDS, and "model" the real-number model.
 
-| Figure | tt | slow_cold | fast_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 (stretch 12 at tt) | step |
-| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | step |
-| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | step |
-| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080, tt | step |
-| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | step |
-| Model gain at 2 kHz less the step fit's (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model |
-| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.6 | -115.6 | at most -66 (stretch -72) | thd |
-| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.5 | 93.5, 97.2 | 93.2, 100.9 | at most 200 (project) | step |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | loop |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | loop |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | loop |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | loop |
-| Loop operating point from the transient (mV) | 0.005 | 0.016 | 0.094 | at most 5 (project) | loop |
-| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.0 | 80.9 | at least 60 | integ1_loop |
-| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain |
-| Change of 1/A over that swing | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain |
-| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | cmfb |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | cmfb |
-| Summing-node common mode, peak after EN (mV) | 200 | 185 | 231 | at most 300 (project) | cmfb |
-| EN to the release of the EN-low state (us) | 10.4 | 48.7 | 3.5 | at most 60 (project) | cmfb |
-| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup |
-| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | startup |
-| Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
-| Start-up leg once running (nA) | 0.37 | 0.00 | 6.94 | at most 10 (project) | startup |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | 108.6 | 85.9 | 158.6 | at most 300 | noise |
-| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.052 | at most 5 (project) | noise |
-| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | switch |
-| Early pair skew (ns) | 0.01 | -0.01 | 0.00 | +/- 0.2 (project) | switch |
-| Late pair lag (ns) | 3.88 | 3.83 | 4.32 | at least 2 (project) | switch |
-| Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch |
-| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch |
-| LU.b and wide-metal violations on the drawn integ1 | 0, 0 | | | none (project) | rules |
+| Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
+|---|---|---|---|---|---|---|
+| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 (stretch 12 at tt) | step | extracted |
+| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | step | extracted |
+| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | step | extracted |
+| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080, tt | step | extracted |
+| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | step | extracted |
+| Model gain at 2 kHz less the step fit's (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.6 | -115.6 | at most -66 (stretch -72) | thd | model |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.5 | 93.5, 97.2 | 93.2, 100.9 | at most 200 (project) | step | extracted |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | loop | extracted |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | loop | extracted |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | loop | extracted |
+| Loop operating point from the transient (mV) | 0.005 | 0.016 | 0.094 | at most 5 (project) | loop | extracted |
+| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.0 | 80.9 | at least 60 | integ1_loop | extracted (integ1 alone) |
+| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain | schematic |
+| Change of 1/A over that swing | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain | schematic |
+| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | cmfb | extracted |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | cmfb | extracted |
+| Summing-node common mode, peak after EN (mV) | 200 | 185 | 231 | at most 300 (project) | cmfb | extracted |
+| EN to the release of the EN-low state (us) | 10.4 | 48.7 | 3.5 | at most 60 (project) | cmfb | extracted |
+| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup | schematic |
+| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | startup | schematic |
+| Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup | schematic |
+| Start-up leg once running (nA) | 0.37 | 0.00 | 6.94 | at most 10 (project) | startup | schematic |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 108.6 | 85.9 | 158.6 | at most 300 | noise | extracted |
+| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.052 | at most 5 (project) | noise | extracted |
+| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | switch | schematic |
+| Early pair skew (ns) | 0.01 | -0.01 | 0.00 | +/- 0.2 (project) | switch | schematic |
+| Late pair lag (ns) | 3.88 | 3.83 | 4.32 | at least 2 (project) | switch | schematic |
+| Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch | schematic |
+| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch | schematic |
+| LU.b and wide-metal violations on the drawn integ1 | 0, 0 | | | none (project) | rules | layout |
 
 Mismatch rows, 30 fixed seeds at tt:
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain |
-| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | switch_match |
-| OTA1 and OTA2 offset in their feedback configuration, mean -/+ 3 sigma (mV) | no figure (one draw stops) | +/- 5.1 (project) | ota_offset |
-| Untrimmed differential output offset, mean + 3 sigma (mV, model) | no figure (bench not in the configuration) | at most 15 | offset |
+| Figure | Value | Limit | Bench | Source |
+|---|---|---|---|---|
+| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain | schematic |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | switch_match | schematic |
+| OTA1 and OTA2 offset in their feedback configuration, mean -/+ 3 sigma (mV) | no figure (one draw stops) | +/- 5.1 (project) | ota_offset | extracted |
+| Untrimmed differential output offset, mean + 3 sigma (mV, model) | no figure (bench not in the configuration) | at most 15 | offset | model |
 
 One of the 30 draws of the OTA offset bench (sample 15) stops on 'timestep too small' where the driver releases its EN-low hold: a device evaluates to NaN in one Newton iterate and ngspice never recovers (`doc/failures.md`). The 29 draws that ran give OTA1 -3.01 to 3.33 mV and OTA2 -4.07 to 3.68 mV as mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30`, before the last CI run, on the same circuit). Both rows stay in `signoff/pending`.
 
