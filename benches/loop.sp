@@ -18,6 +18,9 @@
 .param period=5u
 .param t_stop={20*period + 2.3u}
 .csparam t_stop={t_stop}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=20n
+.csparam t_max={t_max}
 
 * SUPPLY AND ENABLE
 * EN is low at the start of the transient and high for the held operating point
@@ -159,7 +162,7 @@ set wr_vecnames
 option numdgt=10
 
 * SETTLE SWITCHED
-tran 10n $&t_stop 0 20n
+tran 10n $&t_stop 0 $&t_max
 
 * TIE TO THE TRANSIENT
 foreach node sa1p sa1n ca1 sa2p sa2n ca2 sb1p sb1n cb1 sb2p sb2n cb2 oa1p oa1n oa2p oa2n ob1p ob1n ob2p ob2n

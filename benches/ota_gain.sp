@@ -17,6 +17,9 @@
 .csparam t_settle={t_settle}
 .csparam t_level={t_level}
 .csparam t_stop={t_stop}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=100n
+.csparam t_max={t_max}
 
 * SUPPLY
 * The OTA has its own supply branch so its current can be read apart from the bias cell.
@@ -105,7 +108,7 @@ set num_threads=1
 option numdgt=7
 
 * SETTLE EACH LEVEL WITH THE CMFB CLOCKED
-tran 20n $&t_stop 0 100n
+tran 20n $&t_stop 0 $&t_max
 set tie_values = ( )
 set cm_values = ( )
 set cmc_drift_mv = 0

@@ -22,9 +22,12 @@
 .param t_en=15u
 .param t_read={t_en + 6*period - 0.085u}
 .param t_stop={t_read + 0.1u}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=100n
 .csparam t_read={t_read}
 .csparam t_stop={t_stop}
 .csparam period={period}
+.csparam t_max={t_max}
 
 * SUPPLY
 vsup vdd_src 0 pwl(0 0 10u {vdd})
@@ -53,7 +56,7 @@ cloadn outn 0 1p
 .save xdut.s1p xdut.s1n xdut.s2p xdut.s2n outp outn xdut.v1p xdut.v1n
 .control
 set num_threads=1
-tran 10n $&t_stop 0 100n
+tran 10n $&t_stop 0 $&t_max
 
 * SUMMING-NODE DIFFERENTIALS
 * One period earlier as well, to show that the reading has settled

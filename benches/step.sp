@@ -26,6 +26,9 @@
 .csparam period={period}
 .csparam t_base={t_base}
 .csparam t_stop={t_stop}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=100n
+.csparam t_max={t_max}
 
 * SUPPLY
 vsup vdd_src 0 pwl(0 0 10u {vdd})
@@ -58,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 10n $&t_stop $&t_base 100n
+tran 10n $&t_stop $&t_base $&t_max
 
 * SUPPLY CURRENT
 let t_from = t_base

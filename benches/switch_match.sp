@@ -20,6 +20,9 @@
 .param t_stop={t_count + 2*period + 0.1u}
 .csparam t_count={t_count}
 .csparam t_stop={t_stop}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=2n
+.csparam t_max={t_max}
 .csparam period={period}
 
 * SUPPLY, ENABLE AND CLOCK
@@ -122,7 +125,7 @@ xwrstb rstb 0 cparasitic c=10f
 .save vca_p#branch vca_n#branch
 .control
 set num_threads=1
-tran 0.1n $&t_stop 0 2n
+tran 0.1n $&t_stop 0 $&t_max
 
 * CHARGE LEFT PER PERIOD
 * Electrons into each summing-node capacitor over two periods from the same point of

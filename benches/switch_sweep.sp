@@ -25,6 +25,9 @@
 .csparam t_edge={t_edge}
 .csparam t_count={t_count}
 .csparam t_stop={t_stop}
+* Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
+.param t_max=2n
+.csparam t_max={t_max}
 .csparam period={period}
 .csparam level_step={level_step}
 
@@ -143,7 +146,7 @@ xgp2eb p2eb 0 cparasitic c={gate_load}
 .control
 set num_threads=1
 option numdgt=7
-tran 0.1n $&t_stop 0 2n
+tran 0.1n $&t_stop 0 $&t_max
 
 * CORNER LEVELS AND EDGES
 meas tran vicm_v find v(vicm) at=$&t_edge

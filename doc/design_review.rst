@@ -110,7 +110,7 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
      - A 30-sample sigma reads high about one time in twenty.
      - lesser
      - OTA1's offset sigma is sized for 1.7 mV.
-     - ``ota_gain`` bench, ``ota_offset_sigma`` (30 samples, sigma at most 1.7 mV); ``ota_offset`` bench, each OTA's offset in its feedback configuration (30 samples, mean +/- 3 sigma within +/- 5.1 mV).
+     - ``ota_gain`` bench, ``ota_offset_sigma`` (30 samples, sigma at most 1.7 mV); ``offset`` command, which runs the OTA offset deck under each sample's seed: each OTA's offset in its feedback configuration (30 samples, mean +/- 3 sigma within +/- 5.1 mV).
    * - Stretch
      - The 12 uA stretch leaves no margin and costs a quarter of the unity-gain frequency.
      - lesser

@@ -18,13 +18,16 @@ MEASURED_CYCLES = 10
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
-        params = os.path.join(folder, "params.txt")
-        model_params.write(params, model_params.measure(os.path.join(folder, "params")))
-
-        # transistor step record and its fit
+        # the model's parameters and the transistor step record, side by side
         step_folder = os.path.join(folder, "step")
-        model_params.run_deck("benches/step.sp", step_folder, ["idd_ua"])
-        fit_gain = model_params.run_script("fit.py", step_folder).get("gain_2k_db")
+        done = model_params.parallel({
+            "parameters": (model_params.measure, (os.path.join(folder, "params"),)),
+            "step": (model_params.run_deck_step_limits, ("benches/step.sp", step_folder, ["idd_ua"])),
+        })
+        params = os.path.join(folder, "params.txt")
+        model_params.write(params, done["parameters"])
+
+        fit_gain = model_params.run_script("fit.py", done["step"][2]).get("gain_2k_db")
         if fit_gain is None:
             raise model_params.ParameterError("fit.py printed no gain_2k_db")
 

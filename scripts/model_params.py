@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Parameter file of the real-number model, from the block benches at one corner."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -200,11 +201,49 @@ def run_deck(deck, folder, names, replace=None, environment=None):
     with open(os.path.join(folder, "run.log")) as handle:
         log_text = handle.read()
     if result.returncode != 0:
-        raise ParameterError(f"ngspice exited {result.returncode} on {deck} in {folder}")
+        stops = [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+        raise ParameterError(f"ngspice exited {result.returncode} on {deck} in {folder}"
+                             + (f": {stops[0]}" if stops else ""))
     try:
         return read_figures(log_text, names)
     except ParameterError as error:
         raise ParameterError(f"{deck} in {folder}: {error}")
+
+
+# ngspice's OSDI devices start each Newton try from the last iterate, not from the
+# predictor, so one iterate that evaluates to NaN stops the run on 'timestep too small'
+# however far the step is cut. A deck that ends so is run once more, in a folder of its
+# own, under half the step limit that its .param t_max sets.
+RETRY_FOLDER = "half_step"
+
+
+def spice_time(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def run_deck_step_limits(deck, folder, names, replace=None, environment=None):
+    """Figures of a deck, the step limit and the folder of the run that gave them.
+
+    The deck runs under its own t_max, and under half of it if that run stops on
+    'timestep too small'; any other failure, or a stop under both, is an error.
+    """
+    own = deck_parameter(os.path.join(ROOT, deck), "t_max")    # a deck without it would run the same twice
+    stops = []
+    for limit, run_folder in ((own, folder), (own / 2, os.path.join(folder, RETRY_FOLDER))):
+        try:
+            figures = run_deck(deck, run_folder, names, dict(replace or {}, t_max=spice_time(limit)), environment)
+        except ParameterError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stops.append(f"{spice_time(limit)}: {error}")
+            continue
+        return figures, limit, run_folder
+    raise ParameterError(f"{deck} stopped under every step limit: {'; '.join(stops)}")
+
+
+def run_deck_retry(deck, folder, names, replace=None, environment=None):
+    """The figures alone of run_deck_step_limits."""
+    return run_deck_step_limits(deck, folder, names, replace, environment)[0]
 
 
 def run_script(script, folder):
@@ -232,13 +271,16 @@ def environment_paths(environment=None):
 
 # MEASUREMENTS
 
-def charge_grid(folder, gate_loads=GATE_LOADS):
+def charge_grid(folder, gate_loads=GATE_LOADS, replace=None):
     """Fall, levels and charge per switch from one sweep run for each gate load."""
     names = ["vicm_v", "fall_ns", "lag_ns", "charge_low_fc", "charge_mid_fc", "charge_high_fc"]
-    runs = []
+    tasks = {}
     for index, load in enumerate(gate_loads):
-        runs.append(run_deck("benches/switch_sweep.sp", os.path.join(folder, f"switch_sweep_{index}"), names,
-                             {"gate_load": f"{load:g}", "level_step": f"{LEVEL_STEP:g}"}))
+        settings = dict(replace or {}, gate_load=f"{load:g}", level_step=f"{LEVEL_STEP:g}")
+        tasks[index] = (run_deck_retry, ("benches/switch_sweep.sp", os.path.join(folder, f"switch_sweep_{index}"), names,
+                                   settings))
+    done = parallel(tasks)
+    runs = [done[index] for index in range(len(gate_loads))]
     own = runs[0]
     vicm = own["vicm_v"]
     if max(abs(run["vicm_v"] - vicm) for run in runs) > VICM_SPREAD:
@@ -254,20 +296,22 @@ def charge_grid(folder, gate_loads=GATE_LOADS):
     return {"vicm": vicm, "fall": own["fall_ns"] * 1e-9, "lag": own["lag_ns"] * 1e-9, "charge": rows}
 
 
-def measure(folder, environment=None, gate_loads=GATE_LOADS):
-    environment = os.environ if environment is None else environment
-    header, netlist = environment_paths(environment)
-    corner = environment.get("SIGNOFF_CORNER")
-    if not corner:
-        raise ParameterError("$SIGNOFF_CORNER is not set")
-    units = read_units(netlist, os.path.join(ROOT, "spice", "integ2.spice"))
-    unit = run_deck("benches/unit_cap.sp", os.path.join(folder, "unit_cap"), ["unit_cap_ff"])
+def parallel(tasks):
+    """Run each task (function, arguments) in its own thread; their results by key, or the first error."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in tasks.items()}
+        concurrent.futures.wait(futures.values())
+    for key, future in futures.items():
+        error = future.exception()
+        if error is not None:
+            raise error
+    return {key: future.result() for key, future in futures.items()}
 
-    gain = gain_table(run_deck("benches/ota_gain.sp", os.path.join(folder, "ota_gain"), ["gain_min_db"]))
 
-    loop_folder = os.path.join(folder, "loop")
-    run_deck("benches/loop.sp", loop_folder, ["op_distance_mv"])
-    margins = run_script("loop_margin.py", loop_folder)
+def loop_bandwidth(folder, replace=None):
+    """Unity-gain frequency of each OTA in each phase from the loop bench."""
+    _, _, run_folder = run_deck_step_limits("benches/loop.sp", folder, ["op_distance_mv"], replace)
+    margins = run_script("loop_margin.py", run_folder)
     bandwidth = {}
     for ota in (1, 2):
         for phase in (1, 2):
@@ -275,8 +319,28 @@ def measure(folder, environment=None, gate_loads=GATE_LOADS):
             if name not in margins:
                 raise ParameterError(f"loop_margin.py printed no {name}")
             bandwidth[(ota, phase)] = margins[name] * 1e6
+    return bandwidth
 
-    switches = charge_grid(folder, gate_loads)
+
+def measure(folder, environment=None, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None):
+    """Every model parameter at the corner, the block benches run side by side.
+
+    sweep_replace and loop_replace set .param lines of the charge sweep and the loop bench.
+    """
+    environment = os.environ if environment is None else environment
+    header, netlist = environment_paths(environment)
+    corner = environment.get("SIGNOFF_CORNER")
+    if not corner:
+        raise ParameterError("$SIGNOFF_CORNER is not set")
+    units = read_units(netlist, os.path.join(ROOT, "spice", "integ2.spice"))
+    done = parallel({
+        "unit": (run_deck, ("benches/unit_cap.sp", os.path.join(folder, "unit_cap"), ["unit_cap_ff"])),
+        "gain": (run_deck_retry, ("benches/ota_gain.sp", os.path.join(folder, "ota_gain"), ["gain_min_db"])),
+        "bandwidth": (loop_bandwidth, (os.path.join(folder, "loop"), loop_replace)),
+        "switches": (charge_grid, (folder, gate_loads, sweep_replace)),
+    })
+    unit, bandwidth, switches = done["unit"], done["bandwidth"], done["switches"]
+    gain = gain_table(done["gain"])
     return {
         "corner": corner,
         "period": PERIOD,

@@ -201,12 +201,98 @@ def test_run_deck_timestep_fails(fake_ngspice, tmp_path):
         model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment=environment)
 
 
+# STEP LIMITS
+
+OFFSET_NAMES = ["ota1_offset_mv", "ota2_offset_mv"]
+OFFSET_LOG = "ota1_offset_mv = 1.25\nota2_offset_mv = -0.5\n"
+STOP_LOG = "doAnalyses: TRAN:  Timestep too small; time = 2.47879e-05, timestep = 1.25e-19\n"
+
+
+@pytest.fixture
+def limit_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in that stops, and exits 1 as ngspice does, unless the deck sets .param t_max to one limit."""
+    def make(finishes_at, other_failure=False):
+        script = tmp_path / "bin" / "ngspice"
+        script.parent.mkdir(exist_ok=True)
+        (tmp_path / "good.log").write_text(OFFSET_LOG)
+        (tmp_path / "stop.log").write_text("Error: measure failed!\n" if other_failure else STOP_LOG)
+        script.write_text(f"#!/bin/sh\nif grep -q '^.param t_max={finishes_at}$' \"$2\"; then cat {tmp_path / 'good.log'}; "
+                          f"else cat {tmp_path / 'stop.log'}; exit 1; fi\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        header.write_text("* header\n")
+        netlist.write_text("* cells\n")
+        return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return make
+
+
+def test_step_limits_first_run_finishes(limit_ngspice, tmp_path):
+    environment = limit_ngspice("100n")
+    figures, limit, folder = model_params.run_deck_step_limits("benches/ota_offset.sp", str(tmp_path / "run"),
+                                                               OFFSET_NAMES, environment=environment)
+    assert figures["ota1_offset_mv"] == pytest.approx(1.25)
+    assert limit == pytest.approx(1e-7)
+    assert folder == str(tmp_path / "run")
+    assert not (tmp_path / "run" / model_params.RETRY_FOLDER).exists()
+
+
+def test_step_limits_half_step_after_a_stop(limit_ngspice, tmp_path):
+    environment = limit_ngspice("50n")
+    figures, limit, folder = model_params.run_deck_step_limits("benches/ota_offset.sp", str(tmp_path / "run"),
+                                                               OFFSET_NAMES, environment=environment)
+    assert figures["ota2_offset_mv"] == pytest.approx(-0.5)
+    assert limit == pytest.approx(5e-8)
+    assert folder == str(tmp_path / "run" / model_params.RETRY_FOLDER)
+    assert "Timestep too small" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_step_limits_keep_other_settings(limit_ngspice, tmp_path):
+    environment = limit_ngspice("10n")
+    figures, limit, _ = model_params.run_deck_step_limits("benches/loop.sp", str(tmp_path / "run"), OFFSET_NAMES,
+                                                          {"t_stop": "{12*period + 2.3u}"}, environment)
+    assert limit == pytest.approx(1e-8)
+    deck = (tmp_path / "run" / model_params.RETRY_FOLDER / "run.sp").read_text()
+    assert ".param t_stop={12*period + 2.3u}" in deck
+
+
+def test_step_limits_stop_under_every_limit_fails(limit_ngspice, tmp_path):
+    environment = limit_ngspice("20n")
+    with pytest.raises(ParameterError, match="every step limit"):
+        model_params.run_deck_step_limits("benches/ota_offset.sp", str(tmp_path / "run"), OFFSET_NAMES,
+                                          environment=environment)
+
+
+def test_step_limits_other_failure_is_not_retried(limit_ngspice, tmp_path):
+    environment = limit_ngspice("50n", other_failure=True)
+    with pytest.raises(ParameterError, match="measure failed"):
+        model_params.run_deck_step_limits("benches/ota_offset.sp", str(tmp_path / "run"), OFFSET_NAMES,
+                                          environment=environment)
+    assert not (tmp_path / "run" / model_params.RETRY_FOLDER).exists()
+
+
+def test_step_limits_deck_without_limit_fails(limit_ngspice, tmp_path):
+    environment = limit_ngspice("100n")
+    with pytest.raises(ParameterError, match="t_max"):
+        model_params.run_deck_step_limits("benches/unit_cap.sp", str(tmp_path / "run"), OFFSET_NAMES,
+                                          environment=environment)
+
+
+def test_spice_time():
+    assert model_params.spice_time(1e-7) == "100n"
+    assert model_params.spice_time(5e-8) == "50n"
+    assert model_params.spice_time(1e-9) == "1n"
+    assert model_params.spice_number(model_params.spice_time(2e-9)) == pytest.approx(2e-9)
+
+
 def test_run_deck_without_header_fails(tmp_path):
     with pytest.raises(ParameterError, match="SIGNOFF_HEADER"):
         model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment={})
 
 
-@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "model_params.py"])
+@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "bench_ota_offset.py",
+                                    "model_params.py"])
 def test_command_without_signoff_fails(script, tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(tmp_path)
@@ -231,13 +317,16 @@ def test_thd_input_amplitude():
 
 # CHARGE GRID
 
+GATE_LOADS = (1e-18, 15e-15)
+
+
 def sweep_runs(monkeypatch, runs):
-    """run_deck stand-in that returns one canned sweep run for each gate load in turn."""
-    queue = list(runs)
+    """run_deck stand-in that returns one canned sweep run for each gate load; the runs go side by side."""
+    by_load = {f"{load:g}": run for load, run in zip(GATE_LOADS, runs)}
 
     def fake_run(deck, folder, names, replace=None, environment=None):
         assert deck == "benches/switch_sweep.sp"
-        return queue.pop(0)
+        return by_load[replace["gate_load"]]
     monkeypatch.setattr(model_params, "run_deck", fake_run)
 
 
@@ -248,20 +337,32 @@ def sweep_run(fall_ns, vicm=0.2, lag_ns=3.4, charges=(-1e-3, 0.0, 2e-3)):
 
 def test_charge_grid(monkeypatch, tmp_path):
     sweep_runs(monkeypatch, [sweep_run(2.0, lag_ns=3.4), sweep_run(3.0, lag_ns=9.0, charges=(1e-3, 2e-3, 3e-3))])
-    grid = model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
+    grid = model_params.charge_grid(str(tmp_path), gate_loads=GATE_LOADS)
     assert grid["fall"] == pytest.approx(2e-9)
     assert grid["lag"] == pytest.approx(3.4e-9)
     assert grid["charge"][0] == pytest.approx((0.15, 2e-9, -1e-18))
     assert grid["charge"][5] == pytest.approx((0.25, 3e-9, 3e-18))
 
 
+def test_charge_grid_passes_settings_to_every_run(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(deck, folder, names, replace=None, environment=None):
+        seen.append(dict(replace))
+        return sweep_run(2.0 if replace["gate_load"] == "1e-18" else 3.0)
+    monkeypatch.setattr(model_params, "run_deck", fake_run)
+    model_params.charge_grid(str(tmp_path), gate_loads=GATE_LOADS, replace={"t_edge": "29.925u"})
+    assert sorted(run["gate_load"] for run in seen) == ["1.5e-14", "1e-18"]
+    assert all(run["t_edge"] == "29.925u" and run["level_step"] == "0.05" for run in seen)
+
+
 def test_charge_grid_fall_not_slowed_fails(monkeypatch, tmp_path):
     sweep_runs(monkeypatch, [sweep_run(3.0), sweep_run(2.0)])
     with pytest.raises(ParameterError, match="does not slow the fall"):
-        model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
+        model_params.charge_grid(str(tmp_path), gate_loads=GATE_LOADS)
 
 
 def test_charge_grid_vicm_moved_fails(monkeypatch, tmp_path):
     sweep_runs(monkeypatch, [sweep_run(2.0), sweep_run(3.0, vicm=0.205)])
     with pytest.raises(ParameterError, match="VICM"):
-        model_params.charge_grid(str(tmp_path), gate_loads=(1e-18, 15e-15))
+        model_params.charge_grid(str(tmp_path), gate_loads=GATE_LOADS)
