@@ -9,7 +9,6 @@ and the charge mismatch are printed as well, for the mismatch rows of the transi
 import os
 import sys
 
-import bench_ota_offset
 import model_figures
 import model_params
 import model_run
@@ -23,6 +22,7 @@ PERIODS = 100
 SWEEP_EDGE = {"t_edge": "29.925u"}
 LOOP_STOP = {"t_stop": "{12*period + 2.3u}"}
 MATCH_NAMES = ["dq_pn_fc", "dq_p_fc", "dq_n_fc"]
+OTA_NAMES = ["ota1_offset_mv", "ota2_offset_mv", "ota1_change_uv", "ota2_change_uv", "v1_offset_mv", "v2_offset_mv"]
 
 
 def main():
@@ -32,7 +32,9 @@ def main():
         done = model_params.parallel({
             "parameters": (model_params.measure, (os.path.join(folder, "params"), None,
                                                   model_params.GATE_LOADS[:1], SWEEP_EDGE, LOOP_STOP)),
-            "offsets": (bench_ota_offset.measure, (os.path.join(folder, "ota_offset"),)),
+            # under 100 ns, and 50 ns after a NaN stop (model_params.run_deck_step_limits)
+            "offsets": (model_params.run_deck_step_limits, ("benches/ota_offset.sp", os.path.join(folder, "ota_offset"),
+                                                            OTA_NAMES)),
             "match": (model_params.run_deck_retry, ("benches/switch_match.sp", os.path.join(folder, "switch_match"),
                                               MATCH_NAMES)),
         })
@@ -51,7 +53,7 @@ def main():
         return 1
 
     # this sample's transistor figures, which the mismatch rows judge, then the model's
-    for name in bench_ota_offset.NAMES:
+    for name in OTA_NAMES:
         print(f"{name} = {offsets[name]:.6g}")
     print(f"step_limit_ns = {limit * 1e9:.6g}")
     for name in MATCH_NAMES:

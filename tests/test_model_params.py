@@ -163,6 +163,17 @@ def test_switch_mismatch_sign_and_share():
 
 # RUNS
 
+def install_ngspice(script, tmp_path, monkeypatch):
+    """Put a written ngspice stand-in first on PATH; the signoff header and netlist it needs."""
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice stand-in on PATH that prints the given log and exits with the given code."""
@@ -171,13 +182,7 @@ def fake_ngspice(tmp_path, monkeypatch):
         script.parent.mkdir(exist_ok=True)
         (tmp_path / "fake.log").write_text(log)
         script.write_text(f"#!/bin/sh\ncat {tmp_path / 'fake.log'}\nexit {code}\n")
-        script.chmod(script.stat().st_mode | stat.S_IEXEC)
-        monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
-        header = tmp_path / "header.spice"
-        netlist = tmp_path / "cells.spice"
-        header.write_text("* header\n")
-        netlist.write_text("* cells\n")
-        return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+        return install_ngspice(script, tmp_path, monkeypatch)
     return make
 
 
@@ -218,13 +223,7 @@ def limit_ngspice(tmp_path, monkeypatch):
         (tmp_path / "stop.log").write_text("Error: measure failed!\n" if other_failure else STOP_LOG)
         script.write_text(f"#!/bin/sh\nif grep -q '^.param t_max={finishes_at}$' \"$2\"; then cat {tmp_path / 'good.log'}; "
                           f"else cat {tmp_path / 'stop.log'}; exit 1; fi\n")
-        script.chmod(script.stat().st_mode | stat.S_IEXEC)
-        monkeypatch.setenv("PATH", f"{script.parent}{os.pathsep}{os.environ['PATH']}")
-        header = tmp_path / "header.spice"
-        netlist = tmp_path / "cells.spice"
-        header.write_text("* header\n")
-        netlist.write_text("* cells\n")
-        return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+        return install_ngspice(script, tmp_path, monkeypatch)
     return make
 
 
@@ -291,8 +290,7 @@ def test_run_deck_without_header_fails(tmp_path):
         model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment={})
 
 
-@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "bench_ota_offset.py",
-                                    "model_params.py"])
+@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "model_params.py"])
 def test_command_without_signoff_fails(script, tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(tmp_path)

@@ -66,7 +66,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The noise estimate's fold factor came out at 133.** It folded the whole output variance, flicker included. Only the thermal floor is folded now (91 at tt).
 - **The common-mode script timed the VOCM step at EN.** The VOCM pin carries switching kicks through its 10 kOhm source resistance. The step is now timed from the source.
 - **The charge left on CA over two periods read -0.094 fC at fast_hot**, against 0.017 fC at tt, and nearly the same without dummies. A copy of the plate with every gate held off takes at most 0.004 fC over the same two periods, so leakage is not the cause. The driver's EN-low hold released in the gap between the phases, which opened both switches of each plate together while the plate was still joined to the stand-in summing node and left the stand-ins about 0.13 mV below VICM. Their drift back took about 0.06 fC a period and came into the count. The bias is now enabled from the start, the driver half a microsecond later, so the stand-ins start on a settled VICM, and the held-off copy is printed as its own figure (`dq_leak_fc`). The row now reads 0.023, 0.004 and 0.009 fC at tt, slow_cold and fast_hot.
-- **One of the 30 mismatch draws of the OTA offset bench stops on 'timestep too small'** with the drawn integ1, either 3.6 us into the supply ramp or where the driver's Schmitt trigger releases. With `set ngdebug` ngspice reports every node as NaN from that point, and the run never recovers from it. Every change tried rescued the failing draw and stopped another: a 20 ns step limit, trtol=1, abstol=1e-14, a 20 fF or 1 pF load on EN, EN driven without its 1 kOhm, trapezoidal integration, backward Euler (`maxord=1`, 2 of 30 of another draw with `--seed 2`), and `itl4=100` (the same stop at the same time). A `stop when` breakpoint just before the stop moved the time steps, so the device that returns NaN was not found. The earlier note that `.option sparse` ruled out the linear solver was wrong: this ngspice already runs Sparse 1.3 (every log says so), so that run changed nothing; `.option klu` ran a good draw slower (over 60 s against 28 s) and was not pursued. The saved time points up to the stop hold no node beyond 1.67 V, so the NaN comes inside one Newton try. Why one bad try ends the run was read in ngspice's public source (not the build here): osdiload.c evaluates every OSDI device, the kit's PSP103 and r3_cmc among them, at CKTrhsOld, the last Newton iterate, and excerpts of dctran.c show that a rejected try cuts the step without restoring CKTrhsOld. So once an iterate is NaN, every later try starts from it. The OTA offset deck now takes its step limit from `.param t_max` (100 ns), and the command that runs it (scripts/bench_ota_offset.py, used by the offset command) runs it once more at 50 ns if it stops on 'timestep too small'; a deck that stops under both fails. `signoff sim signoff/zarbiq.toml offset --corner tt --samples 30`, on the tree committed with this fix, gave figures for all 30 draws, sample 3's OTA offset deck from its 50 ns run: OTA1 -3.48 to 3.59 mV, OTA2 -4.16 to 3.93 mV (limit +/-5.1 mV).
+- **One of the 30 mismatch draws of the OTA offset bench stops on 'timestep too small'** with the drawn integ1, either 3.6 us into the supply ramp or where the driver's Schmitt trigger releases. With `set ngdebug` ngspice reports every node as NaN from that point, and the run never recovers from it. Every change tried rescued the failing draw and stopped another: a 20 ns step limit, trtol=1, abstol=1e-14, a 20 fF or 1 pF load on EN, EN driven without its 1 kOhm, trapezoidal integration, backward Euler (`maxord=1`, 2 of 30 of another draw with `--seed 2`), and `itl4=100` (the same stop at the same time). A `stop when` breakpoint just before the stop moved the time steps, so the device that returns NaN was not found. The earlier note that `.option sparse` ruled out the linear solver was wrong: this ngspice already runs Sparse 1.3 (every log says so), so that run changed nothing; `.option klu` ran a good draw slower (over 60 s against 28 s) and was not pursued. The saved time points up to the stop hold no node beyond 1.67 V, so the NaN comes inside one Newton try. Why one bad try ends the run was read in ngspice's public source (not the build here): osdiload.c evaluates every OSDI device, the kit's PSP103 and r3_cmc among them, at CKTrhsOld, the last Newton iterate, and excerpts of dctran.c show that a rejected try cuts the step without restoring CKTrhsOld. So once an iterate is NaN, every later try starts from it. The OTA offset deck now takes its step limit from `.param t_max` (100 ns), and the offset command (scripts/bench_offset.py) runs it once more at 50 ns if it stops on 'timestep too small'; a deck that stops under both fails. `signoff sim signoff/zarbiq.toml offset --corner tt --samples 30`, on the tree committed with this fix, gave figures for all 30 draws, sample 3's OTA offset deck from its 50 ns run: OTA1 -3.48 to 3.59 mV, OTA2 -4.16 to 3.93 mV (limit +/-5.1 mV).
 - **A record was refused for time that did not increase.** wrdata prints 8 digits, so two close time points can print alike. The reader keeps the first of such points and still refuses time that goes backwards.
 
 ## Layout
