@@ -36,7 +36,7 @@ def main():
             "offsets": (model_params.run_deck_step_limits, ("benches/ota_offset.sp", os.path.join(folder, "ota_offset"),
                                                             OTA_NAMES)),
             "match": (model_params.run_deck_retry, ("benches/switch_match.sp", os.path.join(folder, "switch_match"),
-                                              MATCH_NAMES)),
+                                                    MATCH_NAMES)),
         })
         parameters = done["parameters"]
         offsets, limit, _ = done["offsets"]
