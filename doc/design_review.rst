@@ -79,8 +79,8 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
    * - L3
      - Stand-in model benches would have been judged as real.
      - serious
-     - The first stage defines transistor benches only; offset, THD and model agreement stand in the pending list.
-     - ``signoff/pending``.
+     - The first stage defined transistor benches only, with offset, THD and model agreement in the pending list until the model was built. The model's rows are now judged on the real-number model, fed in the same command by transistor benches.
+     - ``offset``, ``thd`` and ``model`` command benches (CI run on d2414d2, pending list empty).
    * - L4
      - Nothing measured the driver edges that the charge budget assumes.
      - serious
@@ -89,8 +89,8 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
    * - L5
      - The first stage was larger than one sitting.
      - lesser
-     - The planted circuit fault moves to the corners stage.
-     - ``signoff/pending`` lists the three planted faults.
+     - The planted circuit fault moved to the corners stage.
+     - ``[[fault]]`` entries: ``dummy_on_summing_node`` and ``vbnc_diode_length`` in the zarbiq configuration and the layout fault in the integ1 configuration, each caught in the CI run on d2414d2.
    * - Chen eq. (1)
      - The stored text of the Sheu-Hu expression is not dimensionally consistent.
      - lesser

@@ -2,7 +2,7 @@
 
 zarbiq is a fully differential switched-capacitor Butterworth low-pass biquad on IHP SG13G2, for the anti-alias and smoothing path of a bridge-sensor front end. It has its corner at 2.0 kHz, is clocked at 200 kHz, and draws under 20 uA from 1.14 to 1.26 V over -40 to 125 C. It is a Fleischer-Laker biquad of two integrators with cap_cmim unit capacitors. Charge injection of the virtual-ground switches is cancelled by dummy switches on the capacitor plates, each sized from a turn-off charge budget (see `doc/charge_budget.md`).
 
-The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. The first integrator is drawn in Magic and simulated as its extracted layout in every bench that holds it. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the THD and model-agreement rows. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses.
+The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. The first integrator is drawn in Magic and simulated as its extracted layout in every bench that holds it. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the offset, THD and model-agreement rows; each offset sample runs the OTA offset and switch charge-mismatch decks under its seed first. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses, and is empty at d2414d2.
 
 ## Block diagram
 
@@ -50,7 +50,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 81e03d1 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF OPEN with only the offset rows open). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with integ1 as its extracted layout and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of integ1's GDS, and "model" the real-number model.
+Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of d2414d2 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF PASS, with `signoff/pending` empty). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with integ1 as its extracted layout and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of integ1's GDS, and "model" the real-number model.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -92,27 +92,28 @@ Mismatch rows, 30 fixed seeds at tt:
 | Figure | Value | Limit | Bench | Source |
 |---|---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain | schematic |
-| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | switch_match | schematic |
-| OTA1 and OTA2 offset in their feedback configuration, mean -/+ 3 sigma (mV) | no figure (one draw stops) | +/- 5.1 (project) | ota_offset | extracted |
-| Untrimmed differential output offset, mean + 3 sigma (mV, model) | no figure (bench not in the configuration) | at most 15 | offset | model |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | offset (switch_match deck) | schematic |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.48, 3.59 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.16, 3.93 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.09, 7.28 | +/- 15 | offset | model |
 
-One of the 30 draws of the OTA offset bench (sample 15) stops on 'timestep too small' where the driver releases its EN-low hold: a device evaluates to NaN in one Newton iterate and ngspice never recovers (`doc/failures.md`). The 29 draws that ran give OTA1 -3.01 to 3.33 mV and OTA2 -4.07 to 3.68 mV as mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30`, before the last CI run, on the same circuit). Both rows stay in `signoff/pending`.
+The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the model's parameter benches (unit capacitor, OTA gain against swing, loop, and the charge sweep at the driver's own fall), then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. At tt the driver releases about 11 us after EN, so the offset command's loop bench ties its operating point after 12 periods and its charge sweep counts the sixth phase 1, in place of the 20 periods and the twelfth phase that slow_cold needs. A sample took 258 s of simulation CPU on average (327 s at most), 129 CPU-minutes for the 30.
 
-The model's offset row has its command (`scripts/bench_offset.py`), which runs the OTA offset and switch-match benches under each sample's seed and then the model. Each sample also measures every other parameter of the model, about 370 s of CPU, so the 30 samples would take about 190 CPU-minutes, more than the whole CI budget. The bench is therefore not in the configuration, and the row stays pending. Two samples run by hand (seeds 1 and 2, with the driver before its resistor-timed early pairs) gave 3.39 and -2.05 mV.
+The output offset has a mean of 0.10 mV and a sigma of 2.39 mV. OTA1's offset (mean 0.06 mV, sigma 1.18 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
 
-Until that row has a figure, we estimate the untrimmed differential output offset by hand. At DC the output offset is twice OTA1's offset (C1 = C5 both charge CA) plus the differential charge left per period over C5 (128 fF), and OTA2's offset moves v1 only. With OTA1 at mean 0.16 mV and sigma 1.06 mV over the 29 draws, and the charge difference of the two plates of each side at sigma about 0.02 fC (0.16 mV over C5), the output offset has a mean of about 0.3 mV and a sigma of about 2.1 mV, so mean plus three sigma is about 7 mV against the specification's 15 mV. This is an estimate, not the model's row.
+ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run, 3 of the 180 deck runs of the offset command took the second run: sample 3's OTA offset deck, and the loop bench of samples 8 and 26.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). With the parameters of each corner it reads -3.003 to -3.008 dB at 2 kHz, against the step fit's -3.085 to -3.102 dB. We put the difference down to the drawn integ1's wiring, which adds to CA's effective size, while the model takes whole unit counts from the netlists. In the capacitor plan an effective CA of 54.5 units gives the step fit's -3.086 dB. THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. The model and THD commands took 775 to 875 s and 368 to 424 s of simulation CPU a corner, most of it in the step record, the loop bench and the charge sweep.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). With the parameters of each corner it reads -3.003 to -3.008 dB at 2 kHz, against the step fit's -3.085 to -3.102 dB. We put the difference down to the drawn integ1's wiring, which adds to CA's effective size, while the model takes whole unit counts from the netlists. In the capacitor plan an effective CA of 54.5 units gives the step fit's -3.086 dB. THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. The model and THD commands took 767 to 851 s and 398 to 454 s of simulation CPU a corner, most of it in the step record, the loop bench and the charge sweep. A command runs its benches side by side, so the model command takes about as long as its step record.
 
 The drawn integ1 lowers OTA1's loop unity-gain frequency about 1.8 times against the schematic, all of it from wiring (the summing nodes carry about 140 fF to ground, mostly from their VSS shields, and the outputs about 70 fF each). It moves the gain at 2 kHz from -3.00 to -3.09 dB and f0 from 1998 to 1986 Hz. integ1 measures 39,125 um2 and carries 2,551 fF of extracted wiring (`signoff run signoff/integ1.toml`). `doc/integ1.png` shows it.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration of the drawn integ1, with the OTA's thermal floor folded by sampling (fold factor 34 at tt). On the schematic integ1 the same estimate gives 122.8 uV at tt.
 
-signoff notes that the step, ota_offset and ota_gain benches reach an operating point only through ngspice's transient fallback. The step and ota_offset records start from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
+signoff notes that the step and ota_gain benches reach an operating point only through ngspice's transient fallback. The step record (and the OTA offset deck inside the offset command) starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
 
 Both planted circuit faults and the layout fault are caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), and integ1 drawn without two substrate taps fails LU.b.
 
-Both configurations pass every other locked and project row. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in the previous run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+Both configurations pass every locked and project row. `.ci/run` took 39 min 39 s on 8 cores (zarbiq 2144 s, integ1 201 s), over the 30 minutes that CI aims at: the offset command's 30 samples alone took 129 minutes of simulation CPU, of the run's 262 minutes of user CPU. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in an earlier run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 

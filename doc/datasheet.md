@@ -48,7 +48,7 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on commit 81e03d1. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on a clean clone of commit d2414d2 (both SIGNOFF PASS). The corner figures are the same to the printed digits as in the CI run on commit 81e03d1, from which the curves below were drawn. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -82,11 +82,12 @@ Mismatch, 30 fixed seeds at tt:
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | schematic, ota_gain |
-| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | schematic, switch_match |
-| OTA1 and OTA2 offset in their feedback configuration (mV) | no figure | +/- 5.1 (project) | extracted, ota_offset |
-| Untrimmed differential output offset, mean + 3 sigma (mV) | no figure | at most 15 | model |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | schematic, switch_match deck in the offset command |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.48, 3.59 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.16, 3.93 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.09, 7.28 | +/- 15 | model, offset command |
 
-One of the 30 draws of the OTA offset bench stops on 'timestep too small' at the driver's release, so both OTA offset rows have no figure. The 29 draws that ran give OTA1 -3.01 to 3.33 mV and OTA2 -4.07 to 3.68 mV as mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30` on the same circuit). The model's offset row has its command, but its 30 samples would cost about 190 CPU-minutes, so it is not run in CI yet and the row is pending. An estimate by hand from the 29 draws and the switch-match run gives an output offset of about 0.3 mV mean and 2.1 mV sigma, about 7 mV at mean plus three sigma (see Charge-error budget below).
+Each of the 30 samples of the offset command runs, under its seed, the OTA offset deck, the switch charge-mismatch deck and the model's parameter benches, then the model at zero input with that sample's figures; the mismatch rows above read the same runs. The output offset has a mean of 0.10 mV and a sigma of 2.39 mV. A deck that stops on ngspice's NaN iterate is run once more at half its step limit; in this run that happened to 3 of the 180 deck runs (see the README and doc/failures.md).
 
 ## Step and frequency response
 
@@ -132,9 +133,9 @@ Each plate has two switches, and their shares nearly cancel. The VICM switch lea
 
 Because the shares cancel in pairs, the residual is small with or without the dummies. The dummy's own charge is the direct check of the budget. Two plates (C1 and C5) feed each side of CA, so each side of CA receives about -0.020 fC per period at tt, nominally the same on both sides. A charge common to both sides moves only the summing nodes' common mode, so the output offset comes from the P-side less N-side difference alone.
 
-At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match bench of the CI run on commit 81e03d1 gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as -0.042 to 0.040 fC at mean -/+ 3 sigma, a mean near zero and a sigma of about 0.014 fC. With independent draws on the C1 and C5 plates, the sum has a sigma of about 0.020 fC, which gives 0.15 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
+At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match deck, run by the offset command of the CI run on commit d2414d2, gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as -0.042 to 0.040 fC at mean -/+ 3 sigma, a mean near zero and a sigma of 0.014 fC. With independent draws on the C1 and C5 plates, the sum has a sigma of about 0.020 fC, which gives 0.15 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
 
-OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.16 mV and a sigma of 1.06 mV over the 29 draws that ran (`signoff sim signoff/zarbiq.toml ota_offset --corner tt --samples 30` on the circuit of the CI run), the output offset has a mean of about 0.3 mV and a sigma of about 2.1 mV, so the charge term adds about 0.5% to the variance. Mean plus three sigma is about 7 mV against 15 mV. This is an estimate, not the model's row, which stays pending.
+OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.06 mV and a sigma of 1.18 mV over the same 30 samples, that alone gives a sigma of 2.36 mV at the output, and the charge term adds about 0.4% to the variance. The model, fed per sample with both, reads a mean of 0.10 mV and a sigma of 2.39 mV, -7.09 to 7.28 mV at mean -/+ 3 sigma against the specification's +/- 15 mV.
 
 ![Charge against level](charge_level.png)
 
