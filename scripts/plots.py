@@ -177,14 +177,26 @@ def plot_spectrum(params, out, frequency=sweeps.THD_FREQUENCY, level_vpp=sweeps.
 
 
 # CHARGE AGAINST LEVEL
+def model_left_on_ca(path):
+    """Corner, levels and the model's charge rows in fC per opening at the corner's fall, as the
+    level sweep counts them.
+
+    A model row is charge added to the summing-node plate, while the level sweep counts the
+    charge left on CA through its far plate (dq = -q), so the row changes sign.
+    """
+    settings = sweeps.parameter_settings(path)
+    levels, values = sweeps.charge_at_fall(settings["charge"], settings["fall"])
+    return settings["corner"], levels, -1e15 * values
+
+
 def plot_charge(tables, out, params=()):
     if isinstance(tables, str):
         tables = [tables]
     corners = read_tables(tables, sweeps.LEVEL_COLUMNS)
     model_rows = {}
     for path in params:
-        settings = sweeps.parameter_settings(path)
-        model_rows[settings["corner"]] = sweeps.charge_at_fall(settings["charge"], settings["fall"])
+        corner, levels, values = model_left_on_ca(path)
+        model_rows[corner] = (levels, values)
 
     figure, (budget, left) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for corner, rows in corners.items():
@@ -201,7 +213,7 @@ def plot_charge(tables, out, params=()):
         left.axvline(vicm, color=colour(corner), linewidth=0.5)
         if corner in model_rows:
             levels, values = model_rows[corner]
-            left.plot(levels, 1e15 * values, linestyle="none", marker="D", markersize=5,
+            left.plot(levels, values, linestyle="none", marker="D", markersize=5,
                       markerfacecolor="none", color=colour(corner), label=f"model rows, {corner}")
     budget.set_xlabel("level (V)")
     budget.set_ylabel("charge at turn-off (fC)")

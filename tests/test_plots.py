@@ -67,6 +67,14 @@ def test_gain_and_charge_plots_from_tables(tmp_path):
     assert (tmp_path / "charge.png").stat().st_size > 1000
 
 
+def test_model_rows_turn_to_charge_left_on_ca():
+    # rows of 1 and 2 aC at 0.1 V and 3 and 5 aC at 0.3 V, at falls of 1 and 3 ns; the corner's fall is 2 ns
+    corner, levels, values = plots.model_left_on_ca(case("sweeps/charge_two_falls.params"))
+    assert corner == "slow_cold"
+    assert list(levels) == pytest.approx([0.1, 0.3])
+    assert list(values) == pytest.approx([-0.0015, -0.004])
+
+
 def test_plots_refuse_missing_inputs(tmp_path):
     with pytest.raises(sweeps.SweepError, match="no table"):
         plots.plot_gain([case("sweeps/absent.tsv")], str(tmp_path / "gain.png"))

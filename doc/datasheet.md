@@ -139,7 +139,7 @@ OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA.
 
 ![Charge against level](charge_level.png)
 
-The charge budget against the level at which the switches open, swept on transistors (schematic) at the three corners with `benches/switch_level.sp` (see Long sweeps, Charge against summing-node level). The left panel gives one switch's plate-side share and its dummy's charge, and the right the charge left on CA per opening by one plate with and without dummies. The vertical lines mark each corner's VICM. Over 0.10 to 0.35 V the share moves by 2 to 9% and the dummy's charge falls by about 11%. The residual per opening stays within +/- 0.03 fC and moves with the level by -0.19 to +0.07 fC/V, with or without the dummies, because the two switches of a plate and their two dummies cancel in pairs. In the biquad the summing nodes stay near VICM, so the level matters through the corner's VICM more than through the signal.
+The charge budget against the level at which the switches open, swept on transistors (schematic) at the three corners with `benches/switch_level.sp` on the circuit of the CI run on d2414d2 (see Long sweeps, Charge against summing-node level). The left panel gives one switch's plate-side share and its dummy's charge, and the right the charge left on CA per opening by one plate with and without dummies, with the model's charge rows of the same CI run as diamonds. The vertical lines mark each corner's VICM. Over 0.10 to 0.35 V the share moves by -8 to +2% and the dummy's charge falls by 11 to 12%. The residual per opening stays within +/- 0.025 fC and moves with the level by -0.15 to +0.06 fC/V, with or without the dummies, because the two switches of a plate and their two dummies cancel in pairs. The model's rows sit about 0.009 fC per opening below this sweep at every corner, with slopes of the same sign; the decks differ in what sits beside the plate, and the difference is not traced. In the biquad the summing nodes stay near VICM, so the level matters through the corner's VICM more than through the signal.
 
 ## Noise
 

@@ -89,6 +89,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The model matched the plan's H(z) but read -3.003 dB at 2 kHz against the step fit's -3.086 dB at tt.** The wiring of the drawn integ1 adds to CA's effective size (54.5 units would give -3.086 dB), which whole-unit counts from the netlist do not carry. The agreement row (+/-0.3 dB) holds at +0.08 to +0.09 dB.
 - **The offset command took about 370 s of CPU a sample**, about 190 CPU-minutes for the 30 samples, so it stayed out of the configuration. It re-ran every parameter bench of the model one after another under each seed. The benches of a command now run side by side, the offset command's charge sweep counts the sixth phase 1 after EN and its loop bench ties after 12 periods (enough at tt, where the driver releases about 11 us after EN), and the OTA offset and charge-mismatch rows read the offset command's own runs of those decks, so the decks no longer run a second time as benches of their own. A 100 ns step limit on the loop bench saved nothing (its transient alone took 185 s at tt, against 186 s for the whole 20 ns run in the last CI), because the clock edges set its steps, and was dropped.
 - **The loop bench stopped on 'timestep too small' at 10.5 us in one sample of the offset command** (sample 8), the same NaN iterate as in the OTA offset deck. Every deck that a command runs now takes its step limit from `.param t_max` and is run once more at half of it after such a stop.
+- **The charge-against-level plot drew the model's charge rows with the wrong sign.** A row is charge added to the summing-node plate (the charge sweep's convention), while the level sweep counts the charge left on CA through its far plate, and the plot put both on one axis as they were. It had only ever drawn hand-typed rows of the level sweep's sign. The plot now turns the rows over (`model_left_on_ca`), and a test holds the sign and the interpolation between falls.
 
 ## Planted faults
 

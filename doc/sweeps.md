@@ -49,32 +49,31 @@ The model's THD comes from the OTA gain table alone: the charge rows are taken a
 The deck `benches/switch_level.sp` is the switch bench's plate test with one level node in place of VICM. A plate of C1's size is switched to that level in phase 2 and to a stand-in summing node of CA's size in phase 1, whose DC level is the same, once with its dummies driven and once with their gates at VSS. Beside it, one switch samples the level onto a hold plate with its dummy held off (the plate-side share), and one dummy alone takes its charge from another (the dummy's charge). The level comes from a bench source through 1 kOhm and stands in for a summing node held by its OTA. The bias cell, the driver and the gate loads are those of the switch bench.
 
 ```
-cd scripts && python3 sweeps.py level tt --out ../build/sweeps/level_tt.tsv
-python3 scripts/sweeps.py level slow_cold fast_hot --out build/sweeps/level_corners.tsv
-python3 scripts/plots.py charge build/sweeps/level_tt.tsv build/sweeps/level_corners.tsv \
-    --out doc/charge_level.png
+python3 scripts/sweeps.py level tt --out build/sweeps/level_tt.tsv
+python3 scripts/sweeps.py level slow_cold --out build/sweeps/level_slow_cold.tsv
+python3 scripts/sweeps.py level fast_hot --out build/sweeps/level_fast_hot.tsv
 ```
 
-The sweep ran on commit 5c23e1c, before the driver's resistor-timed early pair. Each corner ran all six levels without a failed run, with the dummies in and out (tables `level_tt.tsv` and `level_corners.tsv`). The residual columns are per opening, a quarter of what one plate leaves on CA over two periods.
+The sweep ran on commit 5c8f258, whose circuit is that of the CI run on d2414d2 (the resistor-timed driver), one process a corner (`python3 scripts/sweeps.py level CORNER --out build/sweeps/level_CORNER.tsv`). Each corner ran all six levels without a failed run, with the dummies in and out. The residual columns are per opening, a quarter of what one plate leaves on CA over two periods. The earlier sweep on commit 5c23e1c, before the resistor-timed driver, gave the same shape, with residuals within 6 aC of these.
 
 | Level (V) | share, tt | dummy, tt | residual in, tt | residual out, tt | share, slow_cold | dummy, slow_cold | residual in, slow_cold | share, fast_hot | dummy, fast_hot | residual in, fast_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.10 | 0.294 | 0.291 | +0.0094 | +0.0058 | 0.281 | 0.258 | +0.0183 | 0.284 | 0.327 | -0.0228 |
-| 0.15 | 0.297 | 0.284 | +0.0071 | +0.0035 | 0.280 | 0.252 | +0.0131 | 0.293 | 0.321 | -0.0159 |
-| 0.20 | 0.298 | 0.277 | +0.0040 | +0.0005 | 0.277 | 0.246 | +0.0052 | 0.301 | 0.314 | -0.0109 |
-| 0.25 | 0.297 | 0.271 | -0.0002 | -0.0036 | 0.273 | 0.240 | -0.0036 | 0.306 | 0.306 | -0.0074 |
-| 0.30 | 0.295 | 0.264 | -0.0055 | -0.0088 | 0.267 | 0.234 | -0.0165 | 0.309 | 0.299 | -0.0058 |
-| 0.35 | 0.291 | 0.258 | -0.0119 | -0.0150 | 0.260 | 0.228 | -0.0287 | 0.310 | 0.291 | -0.0052 |
+| 0.10 | 0.305 | 0.289 | +0.0073 | +0.0035 | 0.282 | 0.256 | +0.0130 | 0.313 | 0.325 | -0.0166 |
+| 0.15 | 0.306 | 0.283 | +0.0057 | +0.0024 | 0.279 | 0.250 | +0.0079 | 0.320 | 0.317 | -0.0094 |
+| 0.20 | 0.306 | 0.276 | +0.0042 | +0.0013 | 0.275 | 0.244 | +0.0014 | 0.324 | 0.310 | -0.0046 |
+| 0.25 | 0.303 | 0.269 | +0.0011 | -0.0016 | 0.271 | 0.238 | -0.0063 | 0.325 | 0.303 | -0.0017 |
+| 0.30 | 0.298 | 0.263 | -0.0033 | -0.0059 | 0.266 | 0.232 | -0.0152 | 0.323 | 0.296 | -0.0011 |
+| 0.35 | 0.292 | 0.256 | -0.0095 | -0.0120 | 0.260 | 0.226 | -0.0242 | 0.320 | 0.289 | -0.0017 |
 
-Charges are in fC. VICM was 0.212 V at tt, 0.180 V at slow_cold and 0.242 V at fast_hot.
+Charges are in fC. VICM was 0.212 V at tt, 0.180 V at slow_cold and 0.242 V at fast_hot, and the early fall 1.98 to 2.00, 2.33 and 1.71 to 1.73 ns.
 
-- Over 0.10 to 0.35 V the plate-side share of one switch changes by 2% at tt, falls by 7% at slow_cold and rises by 9% at fast_hot. The dummy's charge falls by about 11% over the same range at every corner, as its gate overdrive shrinks with the level.
-- What a plate leaves on CA moves with the level by -0.085 fC/V per opening at tt, -0.19 fC/V at slow_cold and +0.07 fC/V at fast_hot (least-squares slopes). Per opening it stays within +/- 0.03 fC over the whole range at every corner.
+- Over 0.10 to 0.35 V the plate-side share of one switch falls by 4% at tt and 8% at slow_cold and rises by 2% at fast_hot. The dummy's charge falls by 11 to 12% over the same range at every corner, as its gate overdrive shrinks with the level.
+- What a plate leaves on CA moves with the level by -0.065 fC/V per opening at tt, -0.150 fC/V at slow_cold and +0.058 fC/V at fast_hot (least-squares slopes). Per opening it stays within +/- 0.025 fC over the whole range at every corner.
 - The dummies hardly change the residual or its slope. Each plate has two switches and two dummies, so the shares cancel in pairs and the dummies cancel in pairs. We read the slope as a difference between the two switches' shares, since one switch has the stand-in summing node (CA) on its far side and the other the level source. No separate run has checked that reading.
-- At VICM the sweep reads +0.003 fC per opening at tt, +0.008 fC at slow_cold and -0.008 fC at fast_hot. The switch bench reads -0.0017, -0.0035 and -0.0029 fC per opening at the same corners (a quarter of `dq_dummy_in_fc`). The decks differ in the node beside the plate, which is the bias cell's VICM output in the switch bench, shared with the gate loads' channels, and a 1 kOhm source here. We have not traced the difference further.
-- The sweep's share at VICM is within 1% of the switch bench's split at tt and slow_cold and 6% under it at fast_hot (0.302 against 0.323 fC), and its dummy ratio at VICM is 0.926, 0.894 and 1.008 against 0.917, 0.902 and 0.953. The sweep integrates the hold current from 50 ns before the fall to 75 ns after it, while the split script stops three fall times after the fall, so at 125 C the sweep's window also takes in the open switch's leakage. We have not checked that this accounts for the whole difference.
+- At VICM the sweep reads +0.0035 fC per opening at tt, +0.0040 fC at slow_cold and -0.0022 fC at fast_hot. The switch bench of the CI run on d2414d2 reads -0.0050, -0.0098 and -0.0042 fC per opening at the same corners (a quarter of `dq_dummy_in_fc`). The decks differ in the node beside the plate, which is the bias cell's VICM output in the switch bench, shared with the gate loads' channels, and a 1 kOhm source here. We have not traced the difference further.
+- The sweep's share at VICM is within 2% of the switch bench's split at tt (0.305 against 0.300 fC), 3% at slow_cold (0.277 against 0.270 fC) and 1% at fast_hot (0.325 against 0.327 fC), and its dummy ratio at VICM is 0.901, 0.891 and 0.936 against 0.916, 0.913 and 0.930.
 
-The model's charge rows in the typical file that the model was brought up on hold -0.00175 fC per opening at 0.1 and 0.3 V, a quarter of the switch bench's figure spread flat over level. The transistors give +0.009 fC at 0.1 V and -0.006 fC at 0.3 V at tt. The parameter benches take the charge rows from their own sweep at VICM and 50 mV either side, and their files should be compared with this table once they land. In the biquad the summing nodes stay near VICM, so the slope matters through the corner's VICM more than through the signal.
+The model's charge rows come from the charge sweep (`benches/switch_sweep.sp`) that each model command runs at its own corner. A row is the charge added to the summing-node plate, the opposite sign to the charge left on CA counted here, so the plot turns it over. In the parameter files of the model commands of the CI run on d2414d2, the rows at VICM and the corner's own fall give -0.0052, -0.0050 and -0.0119 fC per opening left on CA at tt, slow_cold and fast_hot, close to the switch bench at tt and about 0.009 fC below this sweep at every corner. Their slopes over VICM +/- 50 mV are -0.025, -0.091 and +0.060 fC/V, the same signs as this sweep's. The three decks place the plate and its neighbours differently, and we have not traced which of them the biquad follows. In the biquad the summing nodes stay near VICM, so the slope matters through the corner's VICM more than through the signal, and the model's THD stays far inside its row.
 
 ![Charge against level](charge_level.png)
 
@@ -89,4 +88,12 @@ make plot-gain STEP_RUNS="$S/tt $S/slow_cold $S/fast_hot"
 make plot-spectrum SPECTRUM_PARAMS=build/params/fast_hot.params
 ```
 
-`doc/charge_level.png` was made on commit 5c23e1c from the level sweep above.
+`doc/charge_level.png` was made on commit 5c8f258 from the level sweep above and the parameter files of the model commands of the CI run on d2414d2 (copied to `build/params/d2414d2/`):
+
+```
+python3 scripts/plots.py charge build/sweeps/level_tt.tsv build/sweeps/level_slow_cold.tsv \
+    build/sweeps/level_fast_hot.tsv --params build/params/d2414d2/tt.params \
+    build/params/d2414d2/slow_cold.params build/params/d2414d2/fast_hot.params --out doc/charge_level.png
+```
+
+The plots made before that commit drew the model's rows with the wrong sign against the sweep; the plot now turns them over (`model_left_on_ca` in scripts/plots.py, with its test).
