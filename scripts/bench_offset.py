@@ -30,8 +30,8 @@ def main():
     try:
         # The model reads the charge rows at the corner's own fall, so the offset needs no other fall
         done = model_params.parallel({
-            "parameters": (model_params.measure, (os.path.join(folder, "params"), None,
-                                                  model_params.GATE_LOADS[:1], SWEEP_EDGE, LOOP_STOP)),
+            "parameters": (model_params.measure, (os.path.join(folder, "params"), model_params.GATE_LOADS[:1],
+                                                  SWEEP_EDGE, LOOP_STOP)),
             # under 100 ns, and 50 ns after a NaN stop (model_params.run_deck_step_limits)
             "offsets": (model_params.run_deck_step_limits, ("benches/ota_offset.sp", os.path.join(folder, "ota_offset"),
                                                             OTA_NAMES)),

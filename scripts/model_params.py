@@ -322,14 +322,13 @@ def loop_bandwidth(folder, replace=None):
     return bandwidth
 
 
-def measure(folder, environment=None, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None):
-    """Every model parameter at the corner, the block benches run side by side.
+def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None):
+    """Every model parameter at signoff's corner, the block benches run side by side.
 
     sweep_replace and loop_replace set .param lines of the charge sweep and the loop bench.
     """
-    environment = os.environ if environment is None else environment
-    header, netlist = environment_paths(environment)
-    corner = environment.get("SIGNOFF_CORNER")
+    _, netlist = environment_paths()
+    corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise ParameterError("$SIGNOFF_CORNER is not set")
     units = read_units(netlist, os.path.join(ROOT, "spice", "integ2.spice"))
