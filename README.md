@@ -113,7 +113,7 @@ signoff notes that the step and ota_gain benches reach an operating point only t
 
 Both planted circuit faults and the layout fault are caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), and integ1 drawn without two substrate taps fails LU.b.
 
-Both configurations pass every locked and project row. `.ci/run` took 39 min 39 s on 8 cores on d2414d2 (zarbiq 2144 s, integ1 201 s, one after the other), over the 30 minutes that CI aims at. Running the two configurations side by side (5ded2de) took 39 min 45 s with every figure the same, so `.ci/run` runs them one after the other again. The offset command's 30 samples alone took 129 minutes of simulation CPU, of the run's 262 minutes of user CPU, so 8 cores need at least 33 minutes for the whole of it. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in an earlier run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+Both configurations pass every locked and project row. `.ci/run` took 39 min 39 s on 8 cores on d2414d2 (zarbiq 2144 s, integ1 201 s, one after the other), over the 30 minutes that CI aims at. Running the two configurations side by side (5ded2de) took 39 min 45 s with every figure the same, so `.ci/run` runs them one after the other again. On b3e76e0, in a clone with nothing beside it (so signoff's lock check had nothing to compare), `.ci/run` took 43 min 8 s (zarbiq 2342 s, integ1 197 s), every figure the same. The offset command's 30 samples alone took 129 minutes of simulation CPU, of the run's 262 minutes of user CPU, so 8 cores need at least 33 minutes for the whole of it. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in an earlier run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 
