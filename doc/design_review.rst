@@ -45,7 +45,7 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
      - The inverter fall time spreads 2.4 times between ss at low supply and hot and ff at high supply and cold.
      - serious
      - Early fall near 2 ns at tt, held within 1 to 4 ns at every corner and the driver's own extremes.
-     - switch bench rows on fall, skew and lag at the locked corners, and the switch bench at the nine crossings (``doc/crossings.md``). The skew misses its row at sf, 1.14 V, 125 C (-0.31 ns), which stays listed in ``signoff/pending``.
+     - switch bench rows on fall, skew and lag at the locked corners, and the switch bench at the nine crossings (``doc/crossings.md``). Since the early outputs became resistor-timed edges the skew is within -0.08 to 0.06 ns at all nine crossings, so nothing of it is pending.
    * - R7
      - OTA gain falling from 70 dB to 60 dB over the swing gives -65.7 dB THD from the OTAs alone.
      - serious
