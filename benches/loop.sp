@@ -233,6 +233,46 @@ foreach ota 1 2
   wrdata loop_i_ota{$ota}.dat tia_re tia_im tib_re tib_im
   alter @ija{$ota}p[acmag] = 0
   alter @ija{$ota}n[acmag] = 0
+  alter @ija{$ota}n[acphase] = 0
+  alter @ijb{$ota}p[acmag] = 0
+  alter @ijb{$ota}n[acmag] = 0
+  alter @ijb{$ota}n[acphase] = 0
+  alter @vja{$ota}n[acphase] = 0
+  alter @vjb{$ota}n[acphase] = 0
+
+  * Common mode: the same probes driven in phase. The CMFB senses the network side
+  * (V1P/V1N, V2P/V2N), so the break at OAP/OAN opens its loop too.
+  alter @vja{$ota}p[acmag] = 0.5
+  alter @vja{$ota}n[acmag] = 0.5
+  alter @vjb{$ota}p[acmag] = 0.5
+  alter @vjb{$ota}n[acmag] = 0.5
+  ac dec 20 100k 1g
+  let tva = -(v(oa{$ota}p) + v(oa{$ota}n))/(v(a{$ota}p) + v(a{$ota}n))
+  let tvb = -(v(ob{$ota}p) + v(ob{$ota}n))/(v(b{$ota}p) + v(b{$ota}n))
+  let tva_re = real(tva)
+  let tva_im = imag(tva)
+  let tvb_re = real(tvb)
+  let tvb_im = imag(tvb)
+  wrdata loop_vcm_ota{$ota}.dat tva_re tva_im tvb_re tvb_im
+  alter @vja{$ota}p[acmag] = 0
+  alter @vja{$ota}n[acmag] = 0
+  alter @vjb{$ota}p[acmag] = 0
+  alter @vjb{$ota}n[acmag] = 0
+
+  alter @ija{$ota}p[acmag] = 1
+  alter @ija{$ota}n[acmag] = 1
+  alter @ijb{$ota}p[acmag] = 1
+  alter @ijb{$ota}n[acmag] = 1
+  ac dec 20 100k 1g
+  let tia = 2/(i(vja{$ota}p) + i(vja{$ota}n)) - 1
+  let tib = 2/(i(vjb{$ota}p) + i(vjb{$ota}n)) - 1
+  let tia_re = real(tia)
+  let tia_im = imag(tia)
+  let tib_re = real(tib)
+  let tib_im = imag(tib)
+  wrdata loop_icm_ota{$ota}.dat tia_re tia_im tib_re tib_im
+  alter @ija{$ota}p[acmag] = 0
+  alter @ija{$ota}n[acmag] = 0
   alter @ijb{$ota}p[acmag] = 0
   alter @ijb{$ota}n[acmag] = 0
 
