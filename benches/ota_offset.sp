@@ -1,4 +1,4 @@
-* zarbiq OTA offsets: summing-node differentials at zero input, end of phase 1, a few periods after EN
+* zarbiq OTA offsets: summing-node differentials at zero input, end of phase 1, once the common mode has settled
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -15,12 +15,13 @@
 
 * TIMING
 * Supply ramp and EN as in the step record. The driver releases about 11 us after EN at
-* tt, and the differentials are read at the end of the sixth phase 1 after EN, 10 ns
-* before PHI1 falls at its source.
+* tt and the common mode settles about 38 us after that, so the differentials are read at
+* the end of the twelfth phase 1 after EN, about 49 us after the release and 10 ns before
+* PHI1 falls at its source.
 .param period=5u
 .param vocm_level=0.58
 .param t_en=15u
-.param t_read={t_en + 6*period - 0.085u}
+.param t_read={t_en + 12*period - 0.085u}
 .param t_stop={t_read + 0.1u}
 * Step limit; a command that runs this deck runs it again at half if ngspice stops on a NaN
 .param t_max=100n
