@@ -126,47 +126,123 @@ end
 echo cmc_drift_mv = $cmc_drift_mv
 
 * MARGINS AT EACH LEVEL
-* vds - vdss of each cascode, source, sink and the tail, the smaller of the two
-* sides, in mV. Device probes need the schematic (signoff sim --schematic).
+* vds - vdss of every OTA device in mV, the least over the levels for each. The
+* cascode, sink, source and tail figures keep the smaller of their two sides, and the
+* booster figure covers both boosters and their reference (xmrc, xmrs). The boosters'
+* diode loads (xmbd1, xmbd2) have vds = vgs, and in weak inversion at 125 C that can lie
+* below PSP's vdss, so they have a figure of their own. Device probes need the schematic
+* (signoff sim --schematic).
 alter cerror 1e9
 alter rtie 1m
-set names = ( m220 m165 m110 m055 p000 p055 p110 p165 p220 )
-set worst_nc = 1000
-set worst_sink = 1000
-set worst_pc = 1000
-set worst_source = 1000
-set worst_tail = 1000
+set pmos = ( xmt xmps1 xmps2 xm1 xm2 xmpc1 xmpc2 xmbt1 xmba1 xmbr1 xmbt2 xmba2 xmbr2 )
+set nmos = ( xmnc1 xmnc2 xms1 xms2 xmrc xmrs xmbo1 xmbd1 xmbo2 xmbd2 )
+* The least of each device lives in the const plot, since every op makes a new plot
+setplot const
+foreach device $pmos $nmos
+  let least_{$device} = 1000
+  let at_{$device} = 0
+end
 foreach step 1 2 3 4 5 6 7 8 9
   let level = 0.11*($step - 5)
   alter vlevel_dc dc = $&level
   alter vtie dc = $tie_values[$step]
   op
-  let margin_nc = 1e3*min(@n.xdut.xmnc1.nsg13_lv_nmos[vds] - @n.xdut.xmnc1.nsg13_lv_nmos[vdss], @n.xdut.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xmnc2.nsg13_lv_nmos[vdss])
-  let margin_sink = 1e3*min(@n.xdut.xms1.nsg13_lv_nmos[vds] - @n.xdut.xms1.nsg13_lv_nmos[vdss], @n.xdut.xms2.nsg13_lv_nmos[vds] - @n.xdut.xms2.nsg13_lv_nmos[vdss])
-  let margin_pc = 1e3*min(@n.xdut.xmpc1.nsg13_lv_pmos[vds] - @n.xdut.xmpc1.nsg13_lv_pmos[vdss], @n.xdut.xmpc2.nsg13_lv_pmos[vds] - @n.xdut.xmpc2.nsg13_lv_pmos[vdss])
-  let margin_source = 1e3*min(@n.xdut.xmps1.nsg13_lv_pmos[vds] - @n.xdut.xmps1.nsg13_lv_pmos[vdss], @n.xdut.xmps2.nsg13_lv_pmos[vds] - @n.xdut.xmps2.nsg13_lv_pmos[vdss])
-  let margin_tail = 1e3*(@n.xdut.xmt.nsg13_lv_pmos[vds] - @n.xdut.xmt.nsg13_lv_pmos[vdss])
-  echo level $names[$step] nc $&margin_nc sink $&margin_sink pc $&margin_pc source $&margin_source tail $&margin_tail
-  if margin_nc < $worst_nc
-    set worst_nc = "$&margin_nc"
+  foreach device $pmos
+    let margin = 1e3*(@n.xdut.{$device}.nsg13_lv_pmos[vds] - @n.xdut.{$device}.nsg13_lv_pmos[vdss])
+    let old = least_{$device}
+    if margin < old
+      set here = $curplot
+      setplot const
+      let least_{$device} = {$here}.margin
+      let at_{$device} = 55*($step - 5)
+      setplot $here
+    end
   end
-  if margin_sink < $worst_sink
-    set worst_sink = "$&margin_sink"
-  end
-  if margin_pc < $worst_pc
-    set worst_pc = "$&margin_pc"
-  end
-  if margin_source < $worst_source
-    set worst_source = "$&margin_source"
-  end
-  if margin_tail < $worst_tail
-    set worst_tail = "$&margin_tail"
+  foreach device $nmos
+    let margin = 1e3*(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
+    let old = least_{$device}
+    if margin < old
+      set here = $curplot
+      setplot const
+      let least_{$device} = {$here}.margin
+      let at_{$device} = 55*($step - 5)
+      setplot $here
+    end
   end
 end
-echo margin_nc_mv = $worst_nc
-echo margin_sink_mv = $worst_sink
-echo margin_pc_mv = $worst_pc
-echo margin_source_mv = $worst_source
-echo margin_tail_mv = $worst_tail
+
+* LEAST OF EACH GROUP AND OF ALL
+let least = 1000
+let least_at = 0
+set least_device = none
+foreach device $pmos $nmos
+  let value = least_{$device}
+  let at = at_{$device}
+  echo device $device least $&value mV at $&at mV per side
+  if value < least
+    let least = value
+    let least_at = at
+    set least_device = $device
+  end
+end
+let margin_nc_mv = 1000
+foreach device xmnc1 xmnc2
+  let old = least_{$device}
+  if old < margin_nc_mv
+    let margin_nc_mv = least_{$device}
+  end
+end
+let margin_sink_mv = 1000
+foreach device xms1 xms2
+  let old = least_{$device}
+  if old < margin_sink_mv
+    let margin_sink_mv = least_{$device}
+  end
+end
+let margin_pc_mv = 1000
+foreach device xmpc1 xmpc2
+  let old = least_{$device}
+  if old < margin_pc_mv
+    let margin_pc_mv = least_{$device}
+  end
+end
+let margin_source_mv = 1000
+foreach device xmps1 xmps2
+  let old = least_{$device}
+  if old < margin_source_mv
+    let margin_source_mv = least_{$device}
+  end
+end
+let margin_tail_mv = 1000
+foreach device xmt
+  let old = least_{$device}
+  if old < margin_tail_mv
+    let margin_tail_mv = least_{$device}
+  end
+end
+let margin_pair_mv = 1000
+foreach device xm1 xm2
+  let old = least_{$device}
+  if old < margin_pair_mv
+    let margin_pair_mv = least_{$device}
+  end
+end
+let margin_booster_mv = 1000
+foreach device xmbt1 xmba1 xmbr1 xmbo1 xmbt2 xmba2 xmbr2 xmbo2 xmrc xmrs
+  let old = least_{$device}
+  if old < margin_booster_mv
+    let margin_booster_mv = least_{$device}
+  end
+end
+let margin_diode_mv = 1000
+foreach device xmbd1 xmbd2
+  let old = least_{$device}
+  if old < margin_diode_mv
+    let margin_diode_mv = least_{$device}
+  end
+end
+let margin_least_mv = least
+echo least device $least_device at $&least_at mV per side
+print margin_nc_mv margin_sink_mv margin_pc_mv margin_source_mv margin_tail_mv margin_pair_mv margin_booster_mv margin_diode_mv margin_least_mv
 .endc
 .end
