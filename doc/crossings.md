@@ -20,6 +20,7 @@ The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef8
 
 - The driver's early-pair skew was -0.30 ns at sf_hot_low with the inverter-only driver, against the +/-0.2 ns row. The early pairs are now timed by matched poly resistors (see `doc/charge_budget.md`), which gives -0.08 to 0.06 ns at every crossing.
 - The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 98 mV at ff_hot_low and 105 mV at ff_passives_wcs, and 74 to 183 mV over the crossings, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV, in an earlier cmfb run before the resistor-timed early pairs). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
+- The gain boosters' diode loads read up to 24.9 mV below PSP's vdss at the hot ff and fs points (ff_passives_wcs, ff_hot_low, fast_hot, fs_hot_low), a reading of a diode in moderate inversion rather than a device out of saturation (see the headroom table). Every other OTA device keeps at least 10.5 mV at every corner and crossing.
 
 ## Bias (startup)
 
@@ -42,6 +43,27 @@ The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef8
 | Unity-gain frequency (MHz) | 2.71 | 2.90 | 2.79 | 2.76 | 2.76 | 2.76 | 2.74 | 3.07 | 2.55 |
 | Phase margin (deg) | 85.5 | 85.7 | 85.3 | 85.8 | 85.4 | 85.7 | 85.4 | 85.7 | 85.5 |
 | OTA current (uA) | 4.40 | 2.67 | 4.58 | 2.51 | 4.50 | 2.51 | 4.48 | 2.73 | 4.25 |
+
+## OTA headroom (ota_headroom)
+
+The headroom bench holds the OTA with its bias cell and clocked cmfb at nine output levels over VOCM +/- 0.22 V per side, and prints the least vds - vdss of every OTA device over those levels. The table is from `signoff sim benches/blocks.toml ota_headroom --schematic` at the three corners and the nine crossings on commit 84d4ee9 (run folder build/run/headroom_all). A level is per side, positive where OUTP is above VOCM.
+
+| Corner | Least, every device (mV) | Least without the diode loads (mV) | Input pair | Boosters | Booster diode loads | NMOS cascodes | Sinks | PMOS cascodes | Sources | Tail |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.6 (xms1, +220 mV) | 19.6 (xms1, +220 mV) | 289.9 | 26.0 | 118.8 | 111.1 | 19.6 | 150.5 | 28.2 | 547.2 |
+| slow_cold | 14.7 (xms1, +220 mV) | 14.7 (xms1, +220 mV) | 394.1 | 20.7 | 222.9 | 165.3 | 14.7 | 156.1 | 15.3 | 466.7 |
+| fast_hot | -15.2 (xmbd2, -220 mV) | 16.5 (xmnc2, -220 mV) | 120.4 | 34.9 | -15.2 | 16.5 | 27.4 | 126.6 | 47.5 | 650.0 |
+| ss_hot_low | 12.6 (xmpc2, +220 mV) | 12.6 (xmpc2, +220 mV) | 219.1 | 38.3 | 69.9 | 22.1 | 28.5 | 12.6 | 41.2 | 435.7 |
+| ff_cold_high | 12.3 (xms1, +220 mV) | 12.3 (xms1, +220 mV) | 310.7 | 16.6 | 134.5 | 166.0 | 12.3 | 268.9 | 19.1 | 668.6 |
+| ff_hot_low | -21.5 (xmbd1, +220 mV) | 16.3 (xmpc2, +220 mV) | 129.7 | 30.4 | -21.5 | 25.2 | 23.2 | 16.3 | 38.9 | 530.9 |
+| sf_cold_low | 13.5 (xmps1, -220 mV) | 13.5 (xmps1, -220 mV) | 320.9 | 20.6 | 203.3 | 164.1 | 14.6 | 155.8 | 13.5 | 537.1 |
+| sf_hot_low | 17.9 (xmpc2, +220 mV) | 17.9 (xmpc2, +220 mV) | 153.5 | 31.1 | 47.8 | 20.4 | 28.4 | 17.9 | 37.4 | 501.5 |
+| fs_cold_low | 11.9 (xms1, +220 mV) | 11.9 (xms1, +220 mV) | 369.3 | 16.7 | 155.0 | 167.1 | 11.9 | 149.6 | 19.0 | 491.7 |
+| fs_hot_low | -0.8 (xmbd2, -220 mV) | 10.5 (xmpc2, +220 mV) | 199.6 | 32.8 | -0.8 | 24.4 | 25.3 | 10.5 | 43.3 | 458.6 |
+| ss_passives_bcs | 15.4 (xms1, +220 mV) | 15.4 (xms1, +220 mV) | 371.8 | 22.2 | 228.5 | 163.1 | 15.4 | 149.4 | 19.1 | 483.8 |
+| ff_passives_wcs | -24.9 (xmbd1, +220 mV) | 24.1 (xmnc2, -220 mV) | 146.6 | 31.1 | -24.9 | 24.1 | 24.1 | 136.5 | 41.9 | 636.0 |
+
+Every cascode, source, sink, the tail, the input pair and the boosters' own devices keep a positive margin everywhere, the least being 10.5 mV (PMOS cascode at fs_hot_low, +0.22 V per side). The boosters' diode loads (xmbd1, xmbd2) are the only devices that read below PSP's vdss, at the hot ff and fs points. A diode has vds = vgs. At fast_hot it carries 112 nA at a vgs of 152 mV against a threshold of 88 mV, so it sits in moderate inversion, where PSP's vdss (167 mV at 125 C) is a few thermal voltages. Its current then still depends on vds by about exp(-vds/UT), 1.2%, against 0.2% for its mirror's output device (xmbo, 212 to 229 mV), which moves the boosters' mirror ratio by about 1%. The OTA's gain held at those points in the ota_gain table above (least 72.8 dB) and at fast_hot in the CI run on d2414d2 (74.5 dB). The OTA is drawn inside integ1, so no resize was tried.
 
 ## Common mode and release (cmfb)
 
