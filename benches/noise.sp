@@ -1,4 +1,4 @@
-* zarbiq noise: OTA1 in its phase-1 feedback configuration, .noise and noise gain
+* zarbiq noise: OTA1 and OTA2 in their phase-1 feedback configurations, .noise and noise gains
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -33,24 +33,25 @@ rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
 * REFERENCES AND INPUTS
-* OTA2's outputs are held at VOCM, an AC ground for C5
 vocm vocm_src 0 {vocm_level}
 rocm vocm_src vocm 10k
 rinp vocm_src inp 1k
 rinn vocm_src inn 1k
-vv2 v2 0 {vocm_level}
 
 * FIRST INTEGRATOR
 xbias vdd 0 en vbp vbpc vbnc vcmb vicm bias
 xdrv vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
-xinteg vdd 0 inp inn oap oan v1p v1n v2 v2 sump sumn cmc vocm vicm vbp vbpc vbnc vcmb
+xinteg vdd 0 inp inn oap oan v1p v1n v2p v2n sump sumn cmc vocm vicm vbp vbpc vbnc vcmb
 + p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ1
 
-* SECOND INTEGRATOR AS A LOAD
-* Its C4 loads v1 in phase 1 as in the biquad. OTA2's output is left off its network,
-* so its noise does not reach v1, and its inputs and CMC are tied after the transient.
-xinteg2 vdd 0 v1p v1n o2p o2n v2 v2 s2p s2n cmc2 vocm vicm vbp vbpc vbnc vcmb
+* SECOND INTEGRATOR
+* In phase 1 C4 sits between v1 and VICM, so OTA1's noise does not reach v2. OTA2's
+* noise reaches v1 only through C5 (C5/CA = 0.037 of v2), under 0.2% of OTA1's noise
+* power, so each OTA is read at its own output with both loops closed.
+xinteg2 vdd 0 v1p v1n o2p o2n v2p v2n s2p s2n cmc2 vocm vicm vbp vbpc vbnc vcmb
 + p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ2
+cloadp v2p 0 1p
+cloadn v2n 0 1p
 
 * LOOP BREAK
 * The OTA output drives its network through these sources. A differential voltage here
@@ -60,6 +61,10 @@ vxp oap v1p dc 0 ac 0
 vxn oan v1n dc 0 ac 0
 ixp 0 v1p dc 0 ac 0
 ixn 0 v1n dc 0 ac 0
+vyp o2p v2p dc 0 ac 0
+vyn o2n v2n dc 0 ac 0
+iyp 0 v2p dc 0 ac 0
+iyn 0 v2n dc 0 ac 0
 
 * TIES
 * Open (1e15 Ohm) during the transient, shorted after it, each to its node's final
@@ -75,9 +80,9 @@ ltie mid node 1e12
 xtsump sump v1p v1n tie gain1=0.25 gain2=-0.25
 xtsumn sumn v1n v1p tie gain1=0.25 gain2=-0.25
 xtcmc cmc v1p v1n tie gain1=0.5 gain2=0.5
-xts2p s2p 0 0 tie gain1=0
-xts2n s2n 0 0 tie gain1=0
-xtcmc2 cmc2 0 0 tie gain1=0
+xts2p s2p v2p v2n tie gain1=0.25 gain2=-0.25
+xts2n s2n v2n v2p tie gain1=0.25 gain2=-0.25
+xtcmc2 cmc2 v2p v2n tie gain1=0.5 gain2=0.5
 
 * TRANSIENT REFERENCES
 * Isolated sources that keep each node's final transient value for the distance
@@ -86,6 +91,11 @@ vrsumn rsumn 0 dc 0
 vrcmc rcmc 0 dc 0
 vroap roap 0 dc 0
 vroan roan 0 dc 0
+vrs2p rs2p 0 dc 0
+vrs2n rs2n 0 dc 0
+vrcmc2 rcmc2 0 dc 0
+vro2p ro2p 0 dc 0
+vro2n ro2n 0 dc 0
 
 * BIAS RESISTOR
 * The bias core's rppd, fed by 1 uA, shows that the kit's resistors make noise
@@ -97,6 +107,7 @@ vcap unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=6.5u l=6.5u
 
 .ic v(sump)=0.2 v(sumn)=0.2 v(oap)={vocm_level} v(oan)={vocm_level} v(cmc)=0.3
+.ic v(s2p)=0.2 v(s2n)=0.2 v(o2p)={vocm_level} v(o2n)={vocm_level} v(cmc2)=0.3
 .control
 set num_threads=1
 set wr_singlescale
@@ -107,7 +118,7 @@ option numdgt=7
 tran 10n $&t_stop 0 20n
 
 * TIE TO THE TRANSIENT
-foreach node sump sumn cmc oap oan
+foreach node sump sumn cmc oap oan s2p s2n cmc2 o2p o2n
   let final = v($node)[length(v($node)) - 1]
   alter @vr{$node}[dc] = $&final
 end
@@ -119,21 +130,27 @@ foreach tie sump:v1p:v1n sumn:v1n:v1p
   alter @v.xt{$node}.vtie[dc] = $&final
   alter @r.xt{$node}.rtie[resistance] = 1m
 end
-let final = v(cmc)[length(v(cmc)) - 1] - 0.5*v(v1p)[length(v(v1p)) - 1] - 0.5*v(v1n)[length(v(v1n)) - 1]
-alter @v.xtcmc.vtie[dc] = $&final
-alter @r.xtcmc.rtie[resistance] = 1m
-foreach node s2p s2n cmc2
-  let final = v($node)[length(v($node)) - 1]
+foreach tie s2p:v2p:v2n s2n:v2n:v2p
+  strslice node $tie 0 3
+  strslice output $tie 4 3
+  strslice other $tie 8 3
+  let final = v($node)[length(v($node)) - 1] - 0.25*v($output)[length(v($output)) - 1] + 0.25*v($other)[length(v($other)) - 1]
   alter @v.xt{$node}.vtie[dc] = $&final
   alter @r.xt{$node}.rtie[resistance] = 1m
 end
+let final = v(cmc)[length(v(cmc)) - 1] - 0.5*v(v1p)[length(v(v1p)) - 1] - 0.5*v(v1n)[length(v(v1n)) - 1]
+alter @v.xtcmc.vtie[dc] = $&final
+alter @r.xtcmc.rtie[resistance] = 1m
+let final = v(cmc2)[length(v(cmc2)) - 1] - 0.5*v(v2p)[length(v(v2p)) - 1] - 0.5*v(v2n)[length(v(v2n)) - 1]
+alter @v.xtcmc2.vtie[dc] = $&final
+alter @r.xtcmc2.rtie[resistance] = 1m
 
 * OPERATING POINT DISTANCE
 * A tied operating point that does not converge falls back to a transient one with EN
 * low, and the noise would then be read with the bias off
 op
 let op_distance_mv = 0
-foreach node sump sumn cmc oap oan
+foreach node sump sumn cmc oap oan s2p s2n cmc2 o2p o2n
   let distance = 1e3*abs(v($node) - v(r$node))
   let op_distance_mv = (op_distance_mv + distance + abs(op_distance_mv - distance))/2
 end
@@ -142,6 +159,7 @@ print op_distance_mv
 * NOISE GAIN FROM THE OTA INPUT
 * An input-referred source vn gives (oap - oan) = A vn / (1 - A beta), with
 * A = (oap - oan)/(sumn - sump) and beta = (sumn - sump)/(oap - oan) in the closed loop.
+* One OTA at a time, since v2 reaches OTA1's summing node through C5
 alter vxp acmag=0.5
 alter vxn acmag=0.5
 alter vxn acphase=180
@@ -163,13 +181,38 @@ set gain_plot = $curplot
 alter ixp acmag=0
 alter ixn acmag=0
 
+alter vyp acmag=0.5
+alter vyn acmag=0.5
+alter vyn acphase=180
+ac dec 20 1 100meg
+let ota2_gain = (v(o2p) - v(o2n))/(v(s2n) - v(s2p))
+set ota2_plot = $curplot
+alter vyp acmag=0
+alter vyn acmag=0
+
+alter iyp acmag=0.5u
+alter iyn acmag=0.5u
+alter iyn acphase=180
+ac dec 20 1 100meg
+let beta2 = (v(s2n) - v(s2p))/(v(o2p) - v(o2n))
+let gain2 = mag(1/(1/{$ota2_plot}.ota2_gain - beta2))
+set gain2_plot = $curplot
+alter iyp acmag=0
+alter iyn acmag=0
+
 * OUTPUT NOISE
 * Each noise run leaves its spectrum one plot before the current one
 noise v(v1p, v1n) vcap dec 20 1 100meg
 setplot previous
 let onoise = onoise_spectrum
 let gain = {$gain_plot}.gain
-wrdata noise_ota.dat onoise gain
+wrdata noise_ota1.dat onoise gain
+
+noise v(v2p, v2n) vcap dec 20 1 100meg
+setplot previous
+let onoise = onoise_spectrum
+let gain = {$gain2_plot}.gain2
+wrdata noise_ota2.dat onoise gain
 
 * RESISTOR NOISE
 op

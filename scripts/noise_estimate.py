@@ -74,7 +74,9 @@ def ota_transfers(units, unit_farad, frequency):
 
 
 # ESTIMATE
-def estimate(units, unit_farad, temperature_c, record):
+def estimate(units, unit_farad, temperature_c, ota1_record, ota2_record):
+    """Each OTA's term takes the density and fold of its own phase-1 configuration, where its
+    output is sampled. OTA2's C4 share is delivered in phase 2 and takes the same figures."""
     kelvin = temperature_c + 273.15
     frequency = np.geomspace(BAND_HZ[0], BAND_HZ[1], POINTS)
     h = transfers(units, unit_farad, frequency)
@@ -88,17 +90,23 @@ def estimate(units, unit_farad, temperature_c, record):
     terms["ktc_c4"] = band_power(charge_density["c4"] * np.abs(h["sum2"]) ** 2, frequency)
     terms["ktc_c6"] = band_power(charge_density["c6"] * np.abs(h["sum2"]) ** 2, frequency)
 
-    # OTA, flicker as measured and the thermal floor folded by sampling
-    noise_frequency, input_referred, thermal, fold = ota_density(record)
-    density = np.interp(np.log(frequency), np.log(noise_frequency), input_referred)
-    effective = density ** 2 + thermal ** 2 * (fold - 1)
-    ota1, ota2 = ota_transfers(units, unit_farad, frequency)
-    terms["ota1"] = band_power(effective * np.abs(ota1) ** 2, frequency)
-    terms["ota2"] = band_power(effective * np.abs(ota2) ** 2, frequency)
+    # OTAS, flicker as measured and the thermal floor folded by sampling
+    transfer = dict(zip(("ota1", "ota2"), ota_transfers(units, unit_farad, frequency)))
+    floors = {}
+    for name, record in (("ota1", ota1_record), ("ota2", ota2_record)):
+        try:
+            noise_frequency, input_referred, thermal, fold = ota_density(record)
+        except NoiseError as error:
+            raise NoiseError(f"{name.upper()}: {error}") from None
+        density = np.interp(np.log(frequency), np.log(noise_frequency), input_referred)
+        effective = density ** 2 + thermal ** 2 * (fold - 1)
+        terms[name] = band_power(effective * np.abs(transfer[name]) ** 2, frequency)
+        floors[name] = (thermal, fold)
 
     result = {f"noise_{name}_uv": 1e6 * math.sqrt(power) for name, power in terms.items()}
-    result["ota_thermal_nv"] = 1e9 * thermal
-    result["ota_fold_factor"] = fold
+    for name, (thermal, fold) in floors.items():
+        result[f"{name}_thermal_nv"] = 1e9 * thermal
+        result[f"{name}_fold_factor"] = fold
     result["noise_uv"] = 1e6 * math.sqrt(sum(terms.values()))
     return result
 
@@ -117,19 +125,31 @@ def unit_capacitance(path):
     return float(np.mean(values))
 
 
+def extracted_flags(path):
+    """1 for an integrator that the run simulated as its extracted layout, else 0, from the
+    cells file that signoff writes into the run folder."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"no cells file at {path}")
+    with open(path) as handle:
+        text = handle.read()
+    return {f"ota{index}_extracted": int(f"* integ{index}, extracted" in text) for index in (1, 2)}
+
+
 def run_estimate(folder):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if "SIGNOFF_TEMP" not in os.environ:
         raise NoiseError("SIGNOFF_TEMP is not set")
     units = capplan.read_units([os.path.join(root, "spice", name) for name in ("integ1.spice", "integ2.spice")])
-    record = wrdata.read(os.path.join(folder, "noise_ota.dat"), ("onoise", "gain"), scale="frequency")
+    records = [wrdata.read(os.path.join(folder, f"noise_ota{index}.dat"), ("onoise", "gain"), scale="frequency")
+               for index in (1, 2)]
     unit_farad = unit_capacitance(os.path.join(folder, "noise_cap.dat"))
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    result = estimate(units, unit_farad, temperature, record)
+    result = estimate(units, unit_farad, temperature, *records)
     resistor = wrdata.read(os.path.join(folder, "noise_resistor.dat"), ("rnoise", "rohm"),
                            scale="frequency", min_rows=2)
     result["resistor_noise_ratio"] = resistor_noise_ratio(resistor, temperature)
     result["unit_cap_ff"] = 1e15 * unit_farad
+    result.update(extracted_flags(os.path.join(folder, "cells.spice")))
     return result
 
 
