@@ -46,7 +46,7 @@ The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef8
 
 ## OTA headroom (ota_headroom)
 
-The headroom bench holds the OTA with its bias cell and clocked cmfb at nine output levels over VOCM +/- 0.22 V per side, and prints the least vds - vdss of every OTA device over those levels. The table is from `signoff sim benches/blocks.toml ota_headroom --schematic` at the three corners and the nine crossings on commit 84d4ee9 (run folder build/run/headroom_all). A level is per side, positive where OUTP is above VOCM.
+The headroom bench holds the OTA with its bias cell and clocked cmfb at nine output levels over VOCM +/- 0.22 V per side, and prints the least vds - vdss of every OTA device over those levels. The table is from `signoff sim benches/blocks.toml ota_headroom --schematic` at the three corners and the nine crossings on commit 84d4ee9. A level is per side, positive where OUTP is above VOCM.
 
 | Corner | Least, every device (mV) | Least without the diode loads (mV) | Input pair | Boosters | Booster diode loads | NMOS cascodes | Sinks | PMOS cascodes | Sources | Tail |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -85,6 +85,17 @@ Every cascode, source, sink, the tail, the input pair and the boosters' own devi
 | OTA1 unity-gain, phase 1 / 2 (MHz) | 1.80 / 3.32 | 1.93 / 3.60 | 1.86 / 3.42 | 1.84 / 3.44 | 1.84 / 3.38 | 1.85 / 3.44 | 1.83 / 3.36 | 2.12 / 4.01 | 1.67 / 3.12 |
 | OTA2 unity-gain, phase 1 / 2 (MHz) | 2.06 / 1.72 | 2.19 / 1.83 | 2.12 / 1.77 | 2.09 / 1.75 | 2.09 / 1.75 | 2.10 / 1.75 | 2.08 / 1.74 | 2.34 / 1.99 | 1.94 / 1.60 |
 | Operating point from the transient (mV) | 0.072 | 0.005 | 0.084 | 0.003 | 0.081 | 0.003 | 0.075 | 0.005 | 0.101 |
+
+## Common-mode loops (loop)
+
+The loop bench also drives its probes at OAP and OAN in phase, which opens each OTA's common-mode loop. This table is from one `signoff sim benches/crossings.toml loop --samples 0` at the nine crossings on commit 9fdcfc0, with the drawn integ1. Its differential figures agree with the loop table above within 0.1 degree. The common-mode rows (at least 60 degrees) are met at every crossing, the least being OTA1 in phase 2 at ss_passives_bcs (82.4 degrees).
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| OTA1 common-mode phase margin, phase 1 / 2 (deg) | 96.2 / 87.3 | 95.6 / 87.0 | 96.0 / 88.0 | 95.9 / 86.0 | 96.0 / 87.9 | 96.1 / 85.7 | 96.0 / 87.9 | 97.8 / 82.4 | 95.3 / 87.3 |
+| OTA2 common-mode phase margin, phase 1 / 2 (deg) | 89.2 / 88.6 | 88.9 / 88.5 | 89.1 / 88.6 | 89.0 / 88.4 | 89.1 / 88.6 | 89.1 / 88.5 | 89.1 / 88.6 | 89.5 / 87.6 | 89.1 / 88.6 |
+| OTA1 common-mode unity-gain, phase 1 / 2 (MHz) | 0.82 / 3.39 | 0.99 / 4.13 | 0.82 / 3.46 | 0.96 / 3.98 | 0.82 / 3.44 | 0.96 / 3.94 | 0.82 / 3.42 | 0.99 / 3.70 | 0.81 / 3.44 |
+| OTA2 common-mode unity-gain, phase 1 / 2 (MHz) | 0.69 / 1.02 | 0.83 / 1.23 | 0.69 / 1.02 | 0.82 / 1.20 | 0.69 / 1.03 | 0.81 / 1.19 | 0.69 / 1.02 | 0.81 / 1.22 | 0.70 / 1.01 |
 
 ## Switches and driver (switch)
 

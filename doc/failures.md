@@ -94,3 +94,10 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Planted faults
 
 - **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
+
+## Loop, headroom, offset and noise benches
+
+- **The loop bench broke each OTA's loop differentially only**, and the common-mode settling script samples once a period, so a common-mode loop that rang inside a phase would have passed. The probes at OAP and OAN are now also driven in phase, which opens the common-mode loop as well because each CMFB senses the network side of the break, and each OTA's common-mode phase margin is a row in both phases. OTA1's phase-2 common-mode loop is the lowest: 70.4 degrees at 11.4 MHz at slow_cold on the schematic integ1, and 80.9 degrees at 3.5 MHz with the drawn integ1.
+- **The headroom bench left out the input pair and the gain boosters.** It now reads every OTA device. Its first version kept each device's least margin as a vector, which was lost at every `op` because each makes a new plot; the least values are kept in the const plot. The boosters' diode loads read up to 24.9 mV below PSP's vdss at the hot ff and fs points, a diode in moderate inversion rather than a device out of saturation (see Crossings, OTA headroom). The OTA is drawn in integ1, so it was not resized.
+- **The OTA offset deck read about 19 us after the driver's release**, before the common mode had settled (about 38 us). Over two seeds at tt, read once a period up to the twentieth phase 1 after EN, the offsets moved by at most 5 uV from the sixth to the twelfth phase 1, while the common mode was still 2.8 to 5.3 mV from its final value at the sixth. The deck now reads at the end of the twelfth phase 1, about 49 us after the release.
+- **The noise estimate gave OTA2 the density and fold of OTA1's phase-1 loop.** OTA2 is now closed on its own network in the noise deck, and its term takes its own phase-1 figures (fold 35.7 against OTA1's 34.1 at tt). A second biquad for OTA2 took 206 s of CPU at tt, against 84 s for the deck before. One biquad with both loops closed gave the same OTA2 figure and OTA1 within 0.05% in 89 s, since OTA2 reaches v1 only through C5, and is kept. Its gain sweeps drive one OTA at a time, because v2 reaches OTA1's summing node through C5.
