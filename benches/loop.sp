@@ -196,7 +196,8 @@ set op_distance_mv = "$&op_distance_mv"
 
 * LOOP GAINS
 * Each loop takes a voltage run and a current run, which scripts/loop_margin.py
-* combines. The A and B copies are probed together because they share no signal node.
+* combines (scripts/cm_loop_margin.py for the common mode). The A and B copies are
+* probed together because they share no signal node.
 foreach ota 1 2
   alter @vja{$ota}p[acmag] = 0.5
   alter @vja{$ota}n[acmag] = 0.5
