@@ -48,15 +48,16 @@ crossings: netlist venv
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT
-layout: build/layout/integ1.gds
+layout: build/layout/integ1.gds build/layout/integ2.gds
 
-build/layout/integ1.gds: layout/integ1.tcl layout/build.tcl
+build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/build.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/integ1.gds venv
+layout-png: build/layout/integ1.gds build/layout/integ2.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
+	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png
 
 # TESTS
 check: venv model-check

@@ -1,4 +1,4 @@
-if {[catch {source layout/integ1.tcl} message]} {
+if {[catch {source layout/$env(LAYOUT_CELL).tcl} message]} {
     puts stderr $::errorInfo
     exit 1
 }
