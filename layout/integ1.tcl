@@ -101,11 +101,14 @@ set single_caps {
     CRN  TOPN BOTN
 }
 # integrating array: columns left to right, each CA column one net pair (9 units); the centre
-# column holds C1 and C5 of both sides, placed symmetrically about its middle unit
+# column (-) holds C1 and C5 of both sides, placed symmetrically about its middle unit
 set array_rows 9
 set ca_columns {CAP CAN CAN CAP CAP CAN - CAN CAP CAP CAN CAN CAP}
 set ca_nets {CAP {SUMP V1P} CAN {SUMN V1N}}
-set centre_column {C1P C1N C5P C5N DUMMY C5N C5P C1N C1P}
+set centre_columns {
+    {C1P C1N C5P C5N DUMMY C5N C5P C1N C1P}
+}
+set uniform_gaps 0
 set centre_nets {C1P {C1PB C1PA} C1N {C1NB C1NA} C5P {C5PB C5PA} C5N {C5NB C5NA} DUMMY {VSS VSS}}
 
 # ROWS

@@ -377,18 +377,31 @@ set array_columns [expr {[llength $ca_columns] + 2}]
 set array_bottom [expr {$top_channel_y + 6.0}]
 set array_x0 [expr {$half_plate + 1.2}]
 
-# the centre column has wide gaps either side for its lanes
-set centre_index [expr {[lsearch $ca_columns -] + 1}]
+# each centre column has wide gaps either side for its lanes; with uniform gaps every column
+# has them, so every unit sees the same edges
+set centre_indices {}
+set column 1
+foreach kind $ca_columns {
+    if {$kind eq "-"} {
+        lappend centre_indices $column
+    }
+    incr column
+}
+if {[llength $centre_indices] != [llength $centre_columns]} {
+    error "[llength $centre_indices] centre places in the array for [llength $centre_columns] centre columns"
+}
 set centre_shift [expr {$centre_gap - ($cap_pitch_x - $plate)}]
+for {set k 0} {$k < $array_columns - 1} {incr k} {
+    set wide_gap($k) [expr {$uniform_gaps || [lsearch $centre_indices $k] >= 0 || [lsearch $centre_indices [expr {$k + 1}]] >= 0}]
+}
 
 proc unit_centre {column row} {
-    global array_x0 array_bottom cap_pitch_x cap_pitch_y plate centre_index centre_shift
+    global array_x0 array_bottom cap_pitch_x cap_pitch_y plate centre_shift wide_gap
     set x [expr {$array_x0 + $column * $cap_pitch_x}]
-    if {$column >= $centre_index} {
-        set x [expr {$x + $centre_shift}]
-    }
-    if {$column > $centre_index} {
-        set x [expr {$x + $centre_shift}]
+    for {set k 0} {$k < $column} {incr k} {
+        if {$wide_gap($k)} {
+            set x [expr {$x + $centre_shift}]
+        }
     }
     return [list $x [expr {$array_bottom + $plate / 2.0 + $row * $cap_pitch_y}]]
 }
@@ -459,9 +472,10 @@ foreach kind $ca_columns {
     incr column
 }
 
-# centre column: one Metal4 lane a net in the gaps beside it, top plates on the left and bottom
-# plates on the right, with a VSS lane either side of every net lane, because a lane beside
-# another plate's lane adds to that capacitor or couples the two sides
+# centre columns: one Metal4 lane a net in the gaps beside each, top plates on the left and
+# bottom plates on the right, with a VSS lane either side of every net lane, because a lane
+# beside another plate's lane adds to that capacitor or couples the two sides. Every net lane
+# runs to the column's top, so the two sides of a pair carry lanes of one length.
 set top_lane_nets {}
 set bottom_lane_nets {}
 foreach {key nets} $centre_nets {
@@ -472,53 +486,95 @@ foreach {key nets} $centre_nets {
     lappend top_lane_nets $top_net
     lappend bottom_lane_nets $bottom_net
 }
-lassign [unit_centre $centre_index 1] centre_x y_first
-lassign [unit_centre $centre_index $array_rows] centre_x y_last
+set lane_count [expr {2 * [llength $top_lane_nets] + 1}]
+lassign [unit_centre 1 $array_rows] x_any y_last
 set lane_top [expr {$y_last + $h}]
-set shield_lanes {}
-foreach side {-1 1} nets [list $top_lane_nets $bottom_lane_nets] {
-    set gap_centre [expr {$centre_x + $side * ($h + $centre_gap / 2.0)}]
-    set count [expr {2 * [llength $nets] + 1}]
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$gap_centre + ($k - ($count - 1) / 2.0) * $lane_pitch}]
-        if {$k % 2 == 0} {
-            lappend shield_lanes $x
-        } else {
-            set lane_x([lindex $nets [expr {$k / 2}]]) $x
-        }
+set lane_end [expr {$lane_top + 1.9}]
+
+proc comb {gap_centre} {
+    global lane_count lane_pitch
+    set xs {}
+    for {set k 0} {$k < $lane_count} {incr k} {
+        lappend xs [expr {$gap_centre + ($k - ($lane_count - 1) / 2.0) * $lane_pitch}]
     }
-}
-set lane_x(VSS) [lindex $shield_lanes end]
-foreach x $shield_lanes {
-    lappend cap_lines [list VSS $x $lane_top]
-}
-set row 1
-foreach key $centre_column {
-    lassign [dict get $centre_nets $key] top_net bottom_net
-    lassign [unit_centre $centre_index $row] xc yc
-    place $cap $xc $yc
-    if {$key eq "DUMMY"} {
-        set top_lane [lindex $shield_lanes 0]
-    } else {
-        set top_lane $lane_x($top_net)
-    }
-    top_drop $xc [expr {$yc + $h}] up $top_net $top_lane
-    # Metal5 tab from the plate's lower margin across to its lane
-    set yb [expr {$yc - $h}]
-    rect metal5 [expr {$xc + $h - 0.1}] $yb [expr {$lane_x($bottom_net) + 0.3}] [expr {$yb + 0.5}]
-    set via4_y [expr {$yb + 0.25}]
-    square via4 $lane_x($bottom_net) $via4_y $via_size
-    lappend cap_lines [list $bottom_net $lane_x($bottom_net) $via4_y]
-    incr row
+    return $xs
 }
 
-# single capacitors right of the device rows, below the top channel, three to a row
+foreach centre_index $centre_indices keys $centre_columns {
+    if {[llength $keys] != $array_rows} {
+        error "centre column $centre_index holds [llength $keys] units for $array_rows rows"
+    }
+    lassign [unit_centre $centre_index 1] centre_x y_first
+    set shield_lanes {}
+    array unset lane_x
+    foreach side {-1 1} nets [list $top_lane_nets $bottom_lane_nets] {
+        set gap_centre [expr {$centre_x + $side * ($h + $centre_gap / 2.0)}]
+        set k 0
+        foreach x [comb $gap_centre] {
+            if {$k % 2 == 0} {
+                lappend shield_lanes $x
+            } else {
+                set net [lindex $nets [expr {$k / 2}]]
+                set lane_x($net) $x
+                lappend cap_lines [list $net $x $lane_end]
+            }
+            incr k
+        }
+        set comb_done([on_grid $gap_centre]) 1
+    }
+    set lane_x(VSS) [lindex $shield_lanes end]
+    foreach x $shield_lanes {
+        lappend cap_lines [list VSS $x $lane_end]
+    }
+    set row 1
+    foreach key $keys {
+        lassign [dict get $centre_nets $key] top_net bottom_net
+        lassign [unit_centre $centre_index $row] xc yc
+        place $cap $xc $yc
+        if {$key eq "DUMMY"} {
+            set top_lane [lindex $shield_lanes 0]
+        } else {
+            set top_lane $lane_x($top_net)
+        }
+        top_drop $xc [expr {$yc + $h}] up $top_net $top_lane
+        # Metal5 tab from the plate's lower margin across to its lane
+        set yb [expr {$yc - $h}]
+        rect metal5 [expr {$xc + $h - 0.1}] $yb [expr {$lane_x($bottom_net) + 0.3}] [expr {$yb + 0.5}]
+        set via4_y [expr {$yb + 0.25}]
+        square via4 $lane_x($bottom_net) $via4_y $via_size
+        lappend cap_lines [list $bottom_net $lane_x($bottom_net) $via4_y]
+        incr row
+    }
+}
+
+# every other wide gap holds a comb of VSS lanes tied to the dummy ring at both ends
+for {set k 0} {$k < $array_columns - 1} {incr k} {
+    if {!$wide_gap($k)} {
+        continue
+    }
+    lassign [unit_centre $k 0] x_left ring_bottom
+    lassign [unit_centre [expr {$k + 1}] $last_row] x_right ring_top
+    set gap_centre [expr {($x_left + $x_right) / 2.0}]
+    if {[info exists comb_done([on_grid $gap_centre])]} {
+        continue
+    }
+    foreach x [comb $gap_centre] {
+        rect metal4 [expr {$x - $lane_width / 2.0}] [expr {$ring_bottom - 0.3}] [expr {$x + $lane_width / 2.0}] [expr {$ring_top + 0.3}]
+        square via4 $x $ring_bottom $via_size
+        square via4 $x $ring_top $via_size
+    }
+}
+
+# single capacitors right of the device rows, below the top channel, three to a row,
 set row_right 0.0
 foreach row $row_layout {
     foreach unit [lindex $row 1] {
         set row_right [expr {max($row_right, [lindex $unit 1])}]
     }
 }
+# and right of the array, so that no lane comes down where their lines go up
+lassign [unit_centre $last_column 0] ring_right_x
+set row_right [expr {max($row_right, $ring_right_x + $h)}]
 set index 0
 foreach {name top_net bottom_net} $single_caps {
     set single_x [expr {$row_right + 6.0 + $h + ($index % 3) * $cap_pitch_x}]

@@ -61,9 +61,9 @@ def read_loop(folder, ota):
     return voltage["frequency"], loops
 
 
-def margins(folder):
+def margins(folder, otas=(1, 2)):
     result = {}
-    for ota in (1, 2):
+    for ota in otas:
         frequency, loops = read_loop(folder, ota)
         for phase, loop in loops.items():
             ugf, pm = margin(frequency, loop)
@@ -72,16 +72,26 @@ def margins(folder):
     return result
 
 
-def first_integrator(folder):
-    """OTA1 alone, with the lower of its two margins, for the drawn first integrator."""
-    result = {name: value for name, value in margins(folder).items() if name.startswith("ota1_")}
-    result["pm_min_deg"] = min(result["ota1_pm_phase1"], result["ota1_pm_phase2"])
+def one_integrator(folder, ota):
+    """One OTA alone, with the lower of its two margins, for a drawn integrator."""
+    prefix = f"ota{ota}_"
+    result = margins(folder, (ota,))
+    result["pm_min_deg"] = min(result[prefix + "pm_phase1"], result[prefix + "pm_phase2"])
     return result
 
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    compute = first_integrator if "--ota1" in argv[1:] else margins
+    options = argv[1:]
+    if "--ota1" in options and "--ota2" in options:
+        print("loop margin: give --ota1 or --ota2, not both", file=sys.stderr)
+        return 2
+    if "--ota1" in options:
+        compute = lambda folder: one_integrator(folder, 1)
+    elif "--ota2" in options:
+        compute = lambda folder: one_integrator(folder, 2)
+    else:
+        compute = margins
     return wrdata.report("loop margin", lambda: compute(folder), (wrdata.RecordError, MarginError))
 
 

@@ -41,18 +41,4 @@ xg6nr C6NB VICM P1E P1EB VSS vgswitch
 xrstp V2P VOCM RST RSTB VDD VSS tgate
 xrstn V2N VOCM RST RSTB VDD VSS tgate
 
-* WIRE LOADS
-xwsp SUMP VSS cparasitic c=12f
-xwsn SUMN VSS cparasitic c=12f
-* output: CB bottom plate, the CMFB, C5 in integ1 and the output pins
-xwop V2P VSS cparasitic c=40f
-xwon V2N VSS cparasitic c=40f
-xw4pa C4PA VSS cparasitic c=8f
-xw4na C4NA VSS cparasitic c=8f
-xw4pb C4PB VSS cparasitic c=3f
-xw4nb C4NB VSS cparasitic c=3f
-xw6pa C6PA VSS cparasitic c=8f
-xw6na C6NA VSS cparasitic c=8f
-xw6pb C6PB VSS cparasitic c=3f
-xw6nb C6NB VSS cparasitic c=3f
 .ends integ2

@@ -50,6 +50,32 @@ def test_first_integrator_takes_the_lower_margin(case):
     assert not any(name.startswith("ota2_") for name in result)
 
 
+@pytest.mark.parametrize("case", ["good", "swapped_ota2"])
+def test_second_integrator_takes_the_lower_margin(case):
+    lower = min(two_pole_crossing(5e3, 200, 5e6)[1], two_pole_crossing(1e4, 100, 3e6)[1])
+    result = figures(case, "--ota2")
+    assert result["pm_min_deg"] == pytest.approx(lower, abs=0.3)
+    assert not any(name.startswith("ota1_") for name in result)
+
+
+def test_second_integrator_fails_on_a_flipped_loop():
+    done = run("flipped_ota2", "--ota2")
+    assert done.returncode != 0
+    assert "not negative feedback" in done.stderr
+
+
+def test_second_integrator_fails_on_a_garbled_record():
+    done = run("garbled", "--ota2")
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+def test_both_integrators_at_once_is_refused():
+    done = run("good", "--ota1", "--ota2")
+    assert done.returncode != 0
+    assert "not both" in done.stderr
+
+
 def test_swapped_copies_swap_the_phases():
     good, swapped = figures("good"), figures("swapped")
     assert swapped["ota1_pm_phase1"] == pytest.approx(good["ota1_pm_phase2"], abs=1e-6)

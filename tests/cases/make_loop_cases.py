@@ -54,6 +54,12 @@ def main():
     swapped = {1: {"a": good[1]["b"], "b": good[1]["a"]}, 2: good[2]}
     for ota, loops in swapped.items():
         write(os.path.join(FOLDER, "swapped"), ota, loops)
+    flipped_second = {1: good[1], 2: {"a": good[2]["a"], "b": (-two_pole(1e4, 100, 3e6), 0.5)}}
+    for ota, loops in flipped_second.items():
+        write(os.path.join(FOLDER, "flipped_ota2"), ota, loops)
+    swapped_second = {1: good[1], 2: {"a": good[2]["b"], "b": good[2]["a"]}}
+    for ota, loops in swapped_second.items():
+        write(os.path.join(FOLDER, "swapped_ota2"), ota, loops)
     short = {1: {"a": (two_pole(10, 100, 10e6), 0.3), "b": good[1]["b"]}, 2: good[2]}
     for ota, loops in short.items():
         write(os.path.join(FOLDER, "no_crossing"), ota, loops)

@@ -1,0 +1,144 @@
+# DEVICE TABLE
+# name type w l drain gate source bulk; w in um is the whole device, split evenly over the
+# places it takes in the rows below
+set device_table {
+    MT      p 28   2    TAIL  VBP   VDD   VDD
+    MPS1    p 17.6 4    YN    VBP   VDD   VDD
+    MPS2    p 17.6 4    YP    VBP   VDD   VDD
+    M1      p 20   1    XN    SUMN  TAIL  TAIL
+    M2      p 20   1    XP    SUMP  TAIL  TAIL
+    MPC1    p 24   1    OAN   VBPC  YN    VDD
+    MPC2    p 24   1    OAP   VBPC  YP    VDD
+    MNC1    n 20   1    OAN   GN    XN    VSS
+    MNC2    n 20   1    OAP   GP    XP    VSS
+    MS1     n 12.7 4    XN    CMC   VSS   VSS
+    MS2     n 12.7 4    XP    CMC   VSS   VSS
+    MRC     n 4    1    VDD   VBNC  XREF  VSS
+    MRS     n 0.9  4    XREF  CMC   VSS   VSS
+    MBT1    p 2    2    BTN   VBP   VDD   VDD
+    MBA1    p 1    2    GN    XN    BTN   BTN
+    MBR1    p 1    2    BDN   XREF  BTN   BTN
+    MBO1    n 0.5  4    GN    BDN   VSS   VSS
+    MBD1    n 0.5  4    BDN   BDN   VSS   VSS
+    MBT2    p 2    2    BTP   VBP   VDD   VDD
+    MBA2    p 1    2    GP    XP    BTP   BTP
+    MBR2    p 1    2    BDP   XREF  BTP   BTP
+    MBO2    n 0.5  4    GP    BDP   VSS   VSS
+    MBD2    n 0.5  4    BDP   BDP   VSS   VSS
+
+    CMN1    n 0.3  0.13 BOTP  P1L   VOCM  VSS
+    CMP1    p 0.6  0.13 BOTP  P1LB  VOCM  VDD
+    CMN2    n 0.3  0.13 TOPP  P1L   VCMB  VSS
+    CMP2    p 0.6  0.13 TOPP  P1LB  VCMB  VDD
+    CMN3    n 0.3  0.13 BOTN  P1L   VOCM  VSS
+    CMP3    p 0.6  0.13 BOTN  P1LB  VOCM  VDD
+    CMN4    n 0.3  0.13 TOPN  P1L   VCMB  VSS
+    CMP4    p 0.6  0.13 TOPN  P1LB  VCMB  VDD
+    CMN5    n 0.3  0.13 BOTP  P2L   V2P   VSS
+    CMP5    p 0.6  0.13 BOTP  P2LB  V2P   VDD
+    CMN6    n 0.3  0.13 TOPP  P2L   CMC   VSS
+    CMP6    p 0.6  0.13 TOPP  P2LB  CMC   VDD
+    CMN7    n 0.3  0.13 BOTN  P2L   V2N   VSS
+    CMP7    p 0.6  0.13 BOTN  P2LB  V2N   VDD
+    CMN8    n 0.3  0.13 TOPN  P2L   CMC   VSS
+    CMP8    p 0.6  0.13 TOPN  P2LB  CMC   VDD
+    CMN9    n 0.3  0.13 CMC   RST   VCMB  VSS
+    CMN10   n 0.3  0.13 TOPP  RST   VCMB  VSS
+    CMN11   n 0.3  0.13 TOPN  RST   VCMB  VSS
+    CMN12   n 0.3  0.13 BOTP  RST   VOCM  VSS
+    CMP12   p 0.6  0.13 BOTP  RSTB  VOCM  VDD
+    CMN13   n 0.3  0.13 BOTN  RST   VOCM  VSS
+    CMP13   p 0.6  0.13 BOTN  RSTB  VOCM  VDD
+
+    S4PIN   n 0.3  0.13 C4PA  P1L   V1P   VSS
+    S4PIP   p 3.6  0.13 V1P   P1LB  C4PA  VDD
+    S4NIN   n 0.3  0.13 C4NA  P1L   V1N   VSS
+    S4NIP   p 3.6  0.13 V1N   P1LB  C4NA  VDD
+    S4PRN   n 0.3  0.13 C4PA  P2L   VOCM  VSS
+    S4PRP   p 3.6  0.13 VOCM  P2LB  C4PA  VDD
+    S4NRN   n 0.3  0.13 C4NA  P2L   VOCM  VSS
+    S4NRP   p 3.6  0.13 VOCM  P2LB  C4NA  VDD
+    S6PIN   n 0.3  0.13 C6PA  P2L   V2P   VSS
+    S6PIP   p 3.6  0.13 V2P   P2LB  C6PA  VDD
+    S6NIN   n 0.3  0.13 C6NA  P2L   V2N   VSS
+    S6NIP   p 3.6  0.13 V2N   P2LB  C6NA  VDD
+    S6PRN   n 0.3  0.13 C6PA  P1L   VOCM  VSS
+    S6PRP   p 3.6  0.13 VOCM  P1LB  C6PA  VDD
+    S6NRN   n 0.3  0.13 C6NA  P1L   VOCM  VSS
+    S6NRP   p 3.6  0.13 VOCM  P1LB  C6NA  VDD
+    RSTPN   n 0.3  0.13 V2P   RST   VOCM  VSS
+    RSTPP   p 3.6  0.13 VOCM  RSTB  V2P   VDD
+    RSTNN   n 0.3  0.13 V2N   RST   VOCM  VSS
+    RSTNP   p 3.6  0.13 VOCM  RSTB  V2N   VDD
+
+    G4PS    n 0.35 0.13 C4PB  P2E   SUMP  VSS
+    G4PSD   n 0.15 0.13 C4PB  P2EB  C4PB  VSS
+    G4NS    n 0.35 0.13 C4NB  P2E   SUMN  VSS
+    G4NSD   n 0.15 0.13 C4NB  P2EB  C4NB  VSS
+    G4PR    n 0.35 0.13 C4PB  P1E   VICM  VSS
+    G4PRD   n 0.15 0.13 C4PB  P1EB  C4PB  VSS
+    G4NR    n 0.35 0.13 C4NB  P1E   VICM  VSS
+    G4NRD   n 0.15 0.13 C4NB  P1EB  C4NB  VSS
+    G6PS    n 0.35 0.13 C6PB  P2E   SUMP  VSS
+    G6PSD   n 0.15 0.13 C6PB  P2EB  C6PB  VSS
+    G6NS    n 0.35 0.13 C6NB  P2E   SUMN  VSS
+    G6NSD   n 0.15 0.13 C6NB  P2EB  C6NB  VSS
+    G6PR    n 0.35 0.13 C6PB  P1E   VICM  VSS
+    G6PRD   n 0.15 0.13 C6PB  P1EB  C6PB  VSS
+    G6NR    n 0.35 0.13 C6NB  P1E   VICM  VSS
+    G6NRD   n 0.15 0.13 C6NB  P1EB  C6NB  VSS
+}
+
+# CAPACITORS
+# unit 6.5 x 6.5 um cap_cmim; name top bottom
+set unit_cap 6.5
+set single_caps {
+    CC1  OAP  OAN
+    CC2  OAN  OAP
+    CSP  CMC  V2P
+    CSN  CMC  V2N
+    CRP  TOPP BOTP
+    CRN  TOPN BOTN
+}
+# integrating array: columns left to right, each CB column one net pair (9 units); the three
+# centre columns (-) hold C4 and C6 of both sides and five dummies, the outer two alike, so
+# that every net's units share the array's centre
+set array_rows 9
+set ca_columns {CBP CBN CBP - CBN CBP CBN - CBN CBP CBN - CBP CBN CBP}
+set ca_nets {CBP {SUMP V2P} CBN {SUMN V2N}}
+set centre_columns {
+    {C4P C4N C6N C6P DUMMY C6N C6P C4N C4P}
+    {DUMMY C4P C6P C4N DUMMY C4N C6N C4P DUMMY}
+    {C4P C4N C6N C6P DUMMY C6N C6P C4N C4P}
+}
+set centre_nets {C4P {C4PB C4PA} C4N {C4NB C4NA} C6P {C6PB C6PA} C6N {C6NB C6NA} DUMMY {VSS VSS}}
+set uniform_gaps 0
+
+# ROWS
+# bottom to top; D:NAME is a dummy shaped like NAME with every terminal on the row's dummy net,
+# T is a tap to the row's well or substrate, | starts a new well
+set rows {
+    {n VSS {T G4PS G4PSD G4NS G4NSD G4PR G4PRD G4NR G4NRD T G6PS G6PSD G6NS G6NSD G6PR G6PRD G6NR G6NRD T
+            S4PIN S4NIN S4PRN S4NRN S6PIN S6NIN S6PRN S6NRN RSTPN RSTNN T
+            CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
+    {p VDD {T S4PIP S4NIP S4PRP S4NRP S6PIP S6NIP S6PRP S6NRP RSTPP RSTNP T
+            CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP12 CMP13 T}}
+    {n VSS {T D:MS1 MS1 MS2 MS2 MS1 D:MS1 T D:MNC1 MNC1 MNC2 MNC2 MNC1 MNC1 MNC2 MNC2 MNC1 D:MNC1 T
+            MRC MRS MBO1 MBD1 MBD2 MBO2 T}}
+    {p VDD {T D:MT MT MT MT MT D:MT T D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T
+            D:MPC1 MPC1 MPC2 MPC2 MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
+    {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
+}
+
+# SHIELDED NETS
+# a VSS shield runs beside every track and trunk of these nets; any other net beside them would
+# add to a capacitor or couple charge into a summing node
+set shielded_nets {SUMP SUMN C4PA C4PB C4NA C4NB C6PA C6PB C6NA C6NB}
+
+# PORTS
+set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
+           P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
+
+
+set cell_name integ2
+source layout/integrator.tcl
