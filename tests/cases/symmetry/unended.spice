@@ -1,0 +1,6 @@
+* typed in: the subcircuit has no end
+.subckt cell VSS SUMP SUMN OAP OAN
+C0 SUMP VSS 100f
+C1 SUMN VSS 100f
+C2 OAP VSS 50f
+C3 OAN VSS 50f
