@@ -130,12 +130,16 @@ set rows {
 # SHIELDED NETS
 # a VSS shield runs beside every track and trunk of these nets; any other net beside them would
 # add to a capacitor or couple charge into a summing node
-set shielded_nets {SUMP SUMN C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
+set shielded_nets {SUMP SUMN OAP OAN V1P V1N C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
 
 # PORTS
 set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
            P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
 
+
+# TRACK BALANCE
+# extra track length in um for the lighter net of a pair, set from the extracted loads
+set balance {TOPN 38.4 BOTP 103.3 SUMN 19.1 OAN 12.6 V1N 32.1 C1NB 10.7 C5NA 4.3 C5NB 6.5}
 
 set cell_name integ1
 source layout/integrator.tcl

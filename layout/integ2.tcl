@@ -140,5 +140,9 @@ set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC
            P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
 
 
+# TRACK BALANCE
+# extra track length in um for the lighter net of a pair, set from the extracted loads
+set balance {}
+
 set cell_name integ2
 source layout/integrator.tcl

@@ -671,6 +671,7 @@ foreach item [lsort -real -index 1 $wanted] {
 set trunk_span [dict create]
 set channel_extent [dict create]
 set track_extent [dict create]
+set track_ends [dict create]
 dict for {key span} $track_span {
     lassign [split $key ,] channel half net
     lassign $span x1 x2
@@ -695,7 +696,43 @@ dict for {key span} $track_span {
     } else {
         dict set channel_extent $channel [list $x1 $x2]
     }
-    set hw [expr {$track_width / 2.0}]
+    dict set track_ends $key [list $x1 $x2]
+}
+
+# balance: the lighter net of a pair gets its tracks lengthened inside their channels, right
+# first and then left, by the length that the data script gives from the extracted loads
+if {![info exists balance]} {
+    set balance {}
+}
+dict for {net length} $balance {
+    set left_over $length
+    foreach key [lsort [dict keys $track_ends "*,$net"]] {
+        if {$left_over <= 0} {
+            break
+        }
+        lassign [split $key ,] channel
+        lassign [dict get $track_ends $key] x1 x2
+        lassign [dict get $channel_extent $channel] left right
+        set grow [expr {min($left_over, $right - $x2)}]
+        set x2 [expr {$x2 + $grow}]
+        set left_over [expr {$left_over - $grow}]
+        set grow [expr {min($left_over, $x1 - $left)}]
+        set x1 [expr {$x1 - $grow}]
+        set left_over [expr {$left_over - $grow}]
+        dict set track_ends $key [list $x1 $x2]
+    }
+    # what the channels can't hold goes past the right end of the net's last track
+    if {$left_over > 0.01} {
+        lassign [dict get $track_ends $key] x1 x2
+        dict set track_ends $key [list $x1 [expr {$x2 + $left_over}]]
+    }
+}
+
+set hw [expr {$track_width / 2.0}]
+dict for {key ends} $track_ends {
+    lassign [split $key ,] channel half net
+    lassign $ends x1 x2
+    set ty $track_y($channel,$half,$net)
     rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $hw}] [expr {$x2 + 0.2}] [expr {$ty + $hw}]
 }
 
