@@ -108,7 +108,7 @@ set ca_nets {CAP {SUMP V1P} CAN {SUMN V1N}}
 set centre_columns {
     {C1P C1N C5P C5N DUMMY C5N C5P C1N C1P}
 }
-set uniform_gaps 0
+set uniform_gaps 1
 set centre_nets {C1P {C1PB C1PA} C1N {C1NB C1NA} C5P {C5PB C5PA} C5N {C5NB C5NA} DUMMY {VSS VSS}}
 
 # ROWS
@@ -130,7 +130,7 @@ set rows {
 # SHIELDED NETS
 # a VSS shield runs beside every track and trunk of these nets; any other net beside them would
 # add to a capacitor or couple charge into a summing node
-set shielded_nets {SUMP SUMN OAP OAN V1P V1N C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
+set shielded_nets {SUMP SUMN C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
 
 # PORTS
 set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
@@ -139,7 +139,7 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {TOPN 38.4 BOTP 103.3 SUMN 19.1 OAN 12.6 V1N 32.1 C1NB 10.7 C5NA 4.3 C5NB 6.5}
+set balance {SUMN 17.4 OAN 48.1 V1P 52.0 C1NB 11.2 C5NA 4.4 C5NB 6.4 TOPN 116.1 BOTP 142.5}
 
 set cell_name integ1
 source layout/integrator.tcl

@@ -112,7 +112,7 @@ set centre_columns {
     {C4P C4N C6N C6P DUMMY C6N C6P C4N C4P}
 }
 set centre_nets {C4P {C4PB C4PA} C4N {C4NB C4NA} C6P {C6PB C6PA} C6N {C6NB C6NA} DUMMY {VSS VSS}}
-set uniform_gaps 0
+set uniform_gaps 1
 
 # ROWS
 # bottom to top; D:NAME is a dummy shaped like NAME with every terminal on the row's dummy net,
@@ -142,7 +142,7 @@ set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {}
+set balance {SUMN 16.7 OAN 43.3 V2N 57.3 C4PA 4.6 C4NB 11.7 C6NA 4.4 C6NB 8.1 TOPN 80.5 BOTP 288.2}
 
 set cell_name integ2
 source layout/integrator.tcl

@@ -658,7 +658,8 @@ foreach item [lsort -real -index 1 $wanted] {
     while {$moved} {
         set moved 0
         foreach line_x $line_xs {
-            if {abs($x - $line_x) < $trunk_pitch} {
+            # a hair under the pitch, because x = line_x + pitch can come back a rounding short of it
+            if {abs($x - $line_x) < $trunk_pitch - 1e-6} {
                 set x [expr {$line_x + $trunk_pitch}]
                 set moved 1
             }
