@@ -57,7 +57,7 @@ build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/build.tcl
 
 layout-png: build/layout/integ1.gds build/layout/integ2.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
-	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png
+	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png --cell integ2
 
 # TESTS
 check: venv model-check

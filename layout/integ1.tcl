@@ -139,7 +139,7 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {SUMN 17.4 OAN 48.1 V1P 52.0 C1NB 11.2 C5NA 4.4 C5NB 6.4 TOPN 116.1 BOTP 142.5}
+set balance {OAN 15.3 TOPN 101.0 BOTP 167.2 SUMN 16.7 C1NB 10.6 C5NA 4.0 C5NB 6.6 V1N 19.9}
 
 set cell_name integ1
 source layout/integrator.tcl

@@ -142,7 +142,7 @@ set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {SUMN 16.7 OAN 43.3 V2N 57.3 C4PA 4.6 C4NB 11.7 C6NA 4.4 C6NB 8.1 TOPN 80.5 BOTP 288.2}
+set balance {OAN 16.4 V2P 145.7 TOPN 75.7 BOTP 199.4 SUMN 17.6 C4PA 4.8 C4NB 11.1 C6NA 4.1 C6NB 8.9}
 
 set cell_name integ2
 source layout/integrator.tcl

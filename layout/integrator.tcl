@@ -565,27 +565,48 @@ for {set k 0} {$k < $array_columns - 1} {incr k} {
     }
 }
 
-# single capacitors right of the device rows, below the top channel, three to a row,
+# single capacitors right of the device rows, below the top channel, three to a row, each
+# under an array gap that no lane comes down through, so that their lines go up clear of the
+# array's
 set row_right 0.0
 foreach row $row_layout {
     foreach unit [lindex $row 1] {
         set row_right [expr {max($row_right, [lindex $unit 1])}]
     }
 }
-# and right of the array, so that no lane comes down where their lines go up
-lassign [unit_centre $last_column 0] ring_right_x
-set row_right [expr {max($row_right, $ring_right_x + $h)}]
+set windows {}
+for {set k [expr {$last_column - 1}]} {$k >= 1} {incr k -1} {
+    set left_kind [lindex $ca_columns [expr {$k - 1}]]
+    set right_kind [expr {$k + 1 == $last_column ? "ring" : [lindex $ca_columns $k]}]
+    if {$left_kind eq "-" || $right_kind eq "-"} {
+        continue
+    }
+    lassign [unit_centre $k 0] x_left
+    lassign [unit_centre [expr {$k + 1}] 0] x_right
+    set x [expr {($x_left + $x_right) / 2.0}]
+    if {$x - $h < $row_right + 6.0} {
+        break
+    }
+    set windows [linsert $windows 0 $x]
+}
+set single_count [expr {[llength $single_caps] / 3}]
+set per_row [expr {min(3, $single_count)}]
+if {[llength $windows] < $per_row} {
+    error "room under the array for [llength $windows] of $per_row single capacitors a row"
+}
+set windows [lrange $windows end-[expr {$per_row - 1}] end]
 set index 0
 foreach {name top_net bottom_net} $single_caps {
-    set single_x [expr {$row_right + 6.0 + $h + ($index % 3) * $cap_pitch_x}]
-    set single_y [expr {4.0 + $h + ($index / 3) * $cap_pitch_y}]
+    set single_x [lindex $windows [expr {$index % $per_row}]]
+    set single_y [expr {4.0 + $h + ($index / $per_row) * $cap_pitch_y}]
     # the upper row's lines run beside the lower row's, which pass under it
-    set offset [expr {$index / 3 == 0 ? 2.6 : 1.6}]
+    set offset [expr {$index / $per_row == 0 ? 2.6 : 1.6}]
     place $cap $single_x $single_y
     top_drop $single_x [expr {$single_y - $h}] down $top_net [expr {$single_x - $offset}]
     bottom_drop [expr {$single_x + $offset}] [expr {$single_y - $h}] $bottom_net
     incr index
 }
+set free_right [expr {[lindex $windows 0] - $h - 2.0}]
 
 # Metal4 lines: every lane and drop runs to its track in the top channel, and the lines of
 # one net in the centre column become one lane
@@ -634,8 +655,8 @@ foreach stub $stubs {
         dict set track_span $key [list $x $x]
     }
 }
-# each trunk stands just left of its net's leftmost stub, a pitch from the next trunk and clear
-# of the capacitor lines that come down into the top channel
+# each trunk stands just left of its net's leftmost stub, a pitch from the next trunk and, if
+# it reaches the top channel, clear of the capacitor lines that come down into it
 set line_xs {}
 dict for {key y} $lines {
     lappend line_xs [lindex [split $key /] 1]
@@ -654,7 +675,8 @@ set last -1e9
 foreach item [lsort -real -index 1 $wanted] {
     lassign $item net x
     set x [expr {max($x, $last + $trunk_pitch)}]
-    set moved 1
+    # only a trunk that climbs into the top channel can meet a capacitor line
+    set moved [expr {[lsearch -glob [dict get $net_places $net] "$row_count,*"] >= 0}]
     while {$moved} {
         set moved 0
         foreach line_x $line_xs {
@@ -722,10 +744,20 @@ dict for {net length} $balance {
         set left_over [expr {$left_over - $grow}]
         dict set track_ends $key [list $x1 $x2]
     }
-    # what the channels can't hold goes past the right end of the net's last track
-    if {$left_over > 0.01} {
+    # what the channels can't hold goes on past their right ends, short of the single capacitors
+    foreach key [lsort [dict keys $track_ends "*,$net"]] {
+        if {$left_over <= 0.01} {
+            break
+        }
         lassign [dict get $track_ends $key] x1 x2
-        dict set track_ends $key [list $x1 [expr {$x2 + $left_over}]]
+        set grow [expr {min($left_over, $free_right - $x2)}]
+        if {$grow > 0} {
+            dict set track_ends $key [list $x1 [expr {$x2 + $grow}]]
+            set left_over [expr {$left_over - $grow}]
+        }
+    }
+    if {$left_over > 0.01} {
+        error "balance of $net: [format %.1f $left_over] um find no room beside its tracks"
     }
 }
 
