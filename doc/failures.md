@@ -94,3 +94,12 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Planted faults
 
 - **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
+
+## Drawn integ2 and pair symmetry
+
+- **integ2's first LVS found C4PB, C4NB, C6PB and C6NB shorted to OAP.** Its array is wider than the device rows, so the single capacitors, placed right of the rows, sent their Metal4 lines up where the array's centre lanes came down into the top channel. The single capacitors now sit under array gaps that no lane comes down through.
+- **Magic never finished integ1 once every array gap was made wide.** The trunk placement moved a trunk to a capacitor line's x plus one pitch, and the next pass found it a rounding short of that pitch from the same line, for ever. The comparison now allows 1e-6 um.
+- **Shielding OAP, OAN, V1P and V1N like the summing nodes brought those pairs within 3.8%,** but added about 65 fF to each OTA output and 85 fF to each side of v1. Shielding the CMFB's TOP and BOT nets too put about 150 fF on each. Those nets stay unshielded, and the lighter net of every pair gets a longer track instead (the `balance` table of each data script, set from signoff's extraction in two or three rounds).
+- **The balance of the CMFB's BOTP needed up to 290 um of track,** because BOTN runs beside a shield that BOTP lacks. The first cut let the surplus run past the cell's right edge, which grew integ1's box from 61,822 to 85,422 um2. The surplus now runs on into the free area right of the device rows, and a table that asks for more than fits stops the build.
+- **Trunks of nets that never reach the top channel were pushed right by the capacitor lines,** which only live in that channel, so their tracks were longer than needed and unequal between the two sides. Only trunks that reach the top channel now avoid the lines.
+- **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold**, under the project's 1 MHz row (schematic: 1.77 MHz). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A lane pitch of 0.8 um in place of 0.5 um cut C4PB from 302 to 243 fF in a trial, which alone does not reach 1 MHz.
