@@ -102,4 +102,4 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **Shielding OAP, OAN, V1P and V1N like the summing nodes brought those pairs within 3.8%,** but added about 65 fF to each OTA output and 85 fF to each side of v1. Shielding the CMFB's TOP and BOT nets too put about 150 fF on each. Those nets stay unshielded, and the lighter net of every pair gets a longer track instead (the `balance` table of each data script, set from signoff's extraction in two or three rounds).
 - **The balance of the CMFB's BOTP needed up to 290 um of track,** because BOTN runs beside a shield that BOTP lacks. The first cut let the surplus run past the cell's right edge, which grew integ1's box from 61,822 to 85,422 um2. The surplus now runs on into the free area right of the device rows, and a table that asks for more than fits stops the build.
 - **Trunks of nets that never reach the top channel were pushed right by the capacitor lines,** which only live in that channel, so their tracks were longer than needed and unequal between the two sides. Only trunks that reach the top channel now avoid the lines.
-- **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold** (bench integ2_loop of `signoff run signoff/integ2.toml` on 9033d5e; 0.93 MHz at tt in the loop bench of the models configuration with both integrators extracted), under the project's 1 MHz row (1.77 MHz with the schematic integ2). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A trial build of 4543e6f with a lane pitch of 0.8 um in place of 0.5 um cut C4PB from 302 to 243 fF, which by our estimate of the phase-2 feedback factor and load raises the frequency by about 5%, not enough for 1 MHz.
+- **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold** (bench integ2_loop of `signoff run signoff/integ2.toml` on 9033d5e; 0.93 MHz at tt in the loop bench of the models configuration with both integrators extracted), under the project's 1 MHz row (1.77 MHz with the schematic integ2). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A trial build of 9033d5e with a lane pitch of 0.8 um in place of 0.5 um (gaps 8.0 um in place of 5.5 um) cut C4PB to about 243 fF and raised the slow_cold figure only from 0.83 to 0.88 MHz (integ2_loop alone, `signoff sim` at slow_cold), so it was not kept.
