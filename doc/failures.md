@@ -101,3 +101,12 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The headroom bench left out the input pair and the gain boosters.** It now reads every OTA device. Its first version kept each device's least margin as a vector, which was lost at every `op` because each makes a new plot; the least values are kept in the const plot. The boosters' diode loads read up to 24.9 mV below PSP's vdss at the hot ff and fs points, a diode in moderate inversion rather than a device out of saturation (see Crossings, OTA headroom). The OTA is drawn in integ1, so it was not resized.
 - **The OTA offset deck read about 19 us after the driver's release**, before the common mode had settled (about 38 us). Over two seeds at tt, read once a period up to the twentieth phase 1 after EN, the offsets moved by at most 5 uV from the sixth to the twelfth phase 1, while the common mode was still 2.8 to 5.3 mV from its final value at the sixth. The deck now reads at the end of the twelfth phase 1, about 49 us after the release.
 - **The noise estimate gave OTA2 the density and fold of OTA1's phase-1 loop.** OTA2 is now closed on its own network in the noise deck, and its term takes its own phase-1 figures (fold 35.7 against OTA1's 34.1 at tt). A second biquad for OTA2 took 206 s of CPU at tt, against 84 s for the deck before. One biquad with both loops closed gave the same OTA2 figure and OTA1 within 0.05% in 89 s, since OTA2 reaches v1 only through C5, and is kept. Its gain sweeps drive one OTA at a time, because v2 reaches OTA1's summing node through C5.
+
+## Drawn integ2 and pair symmetry
+
+- **integ2's first LVS found C4PB, C4NB, C6PB and C6NB shorted to OAP.** Its array is wider than the device rows, so the single capacitors, placed right of the rows, sent their Metal4 lines up where the array's centre lanes came down into the top channel. The single capacitors now sit under array gaps that no lane comes down through.
+- **Magic never finished integ1 once every array gap was made wide.** The trunk placement moved a trunk to a capacitor line's x plus one pitch, and the next pass found it a rounding short of that pitch from the same line, for ever. The comparison now allows 1e-6 um.
+- **Shielding OAP, OAN, V1P and V1N like the summing nodes brought those pairs within 3.8%,** but added about 65 fF to each OTA output and 85 fF to each side of v1. Shielding the CMFB's TOP and BOT nets too put about 150 fF on each. Those nets stay unshielded, and the lighter net of every pair gets a longer track instead (the `balance` table of each data script, set from signoff's extraction in two or three rounds).
+- **The balance of the CMFB's BOTP needed up to 290 um of track,** because BOTN runs beside a shield that BOTP lacks. The first cut let the surplus run past the cell's right edge, which grew integ1's box from 61,822 to 85,422 um2. The surplus now runs on into the free area right of the device rows, and a table that asks for more than fits stops the build.
+- **Trunks of nets that never reach the top channel were pushed right by the capacitor lines,** which only live in that channel, so their tracks were longer than needed and unequal between the two sides. Only trunks that reach the top channel now avoid the lines.
+- **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold** (bench integ2_loop of `signoff run signoff/integ2.toml` on 9033d5e; 0.93 MHz at tt in the loop bench of the models configuration with both integrators extracted), under the project's 1 MHz row (1.77 MHz with the schematic integ2). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A trial build of 9033d5e with a lane pitch of 0.8 um in place of 0.5 um (gaps 8.0 um in place of 5.5 um) cut C4PB to about 243 fF and raised the slow_cold figure only from 0.83 to 0.88 MHz (integ2_loop alone, `signoff sim` at slow_cold), so it was not kept.
