@@ -11,7 +11,7 @@
 .param period=5u
 .param t_settle=60u
 .param t_level=25u
-.param t_stop={t_settle + 8*t_level}
+.param t_stop={t_settle + 10*t_level}
 .csparam vocm_level={vocm_level}
 .csparam period={period}
 .csparam t_settle={t_settle}
@@ -53,17 +53,21 @@ rrst rst_src rst 1k
 rrstb rstb_src rstb 1k
 
 * OUTPUT LEVELS
-* OUTP - OUTN in steps of 110 mV (55 mV per side), each held for t_level after
-* a first settling at the lowest level. vlevel_dc carries the level for the
-* operating points after the transient; the staircase is 0 at t = 0.
-vstair stair 0 pwl(0 0 10n -0.44 {t_settle} -0.44
-+ {t_settle + 10n} -0.33 {t_settle + t_level} -0.33 {t_settle + t_level + 10n} -0.22
-+ {t_settle + 2*t_level} -0.22 {t_settle + 2*t_level + 10n} -0.11
-+ {t_settle + 3*t_level} -0.11 {t_settle + 3*t_level + 10n} 0
-+ {t_settle + 4*t_level} 0 {t_settle + 4*t_level + 10n} 0.11
-+ {t_settle + 5*t_level} 0.11 {t_settle + 5*t_level + 10n} 0.22
-+ {t_settle + 6*t_level} 0.22 {t_settle + 6*t_level + 10n} 0.33
-+ {t_settle + 7*t_level} 0.33 {t_settle + 7*t_level + 10n} 0.44)
+* OUTP - OUTN from -0.6 to 0.6 V, each level held for t_level after a first settling at
+* the lowest. Inside VOCM +/- 0.22 V per side the steps are 110 mV (55 mV per side); the
+* two outer levels on each side, 0.3 V per side, extend the model's gain table past every
+* swing it is run at. vlevel_dc carries the level for the operating points after the
+* transient; the staircase is 0 at t = 0.
+vstair stair 0 pwl(0 0 10n -0.6 {t_settle} -0.6
++ {t_settle + 10n} -0.44 {t_settle + t_level} -0.44 {t_settle + t_level + 10n} -0.33
++ {t_settle + 2*t_level} -0.33 {t_settle + 2*t_level + 10n} -0.22
++ {t_settle + 3*t_level} -0.22 {t_settle + 3*t_level + 10n} -0.11
++ {t_settle + 4*t_level} -0.11 {t_settle + 4*t_level + 10n} 0
++ {t_settle + 5*t_level} 0 {t_settle + 5*t_level + 10n} 0.11
++ {t_settle + 6*t_level} 0.11 {t_settle + 6*t_level + 10n} 0.22
++ {t_settle + 7*t_level} 0.22 {t_settle + 7*t_level + 10n} 0.33
++ {t_settle + 8*t_level} 0.33 {t_settle + 8*t_level + 10n} 0.44
++ {t_settle + 9*t_level} 0.44 {t_settle + 9*t_level + 10n} 0.6)
 vlevel_dc level stair 0
 
 * DIFFERENTIAL SERVO
@@ -112,7 +116,7 @@ tran 20n $&t_stop 0 $&t_max
 set tie_values = ( )
 set cm_values = ( )
 set cmc_drift_mv = 0
-foreach step 1 2 3 4 5 6 7 8 9
+foreach step 1 2 3 4 5 6 7 8 9 10 11
   let t_end = $&t_settle + ($step - 1)*$&t_level - 10n
   let t_mid = t_end - 4*$&period
   let t_from = t_end - 2*$&period
@@ -131,17 +135,19 @@ end
 echo cmc_drift_mv = $cmc_drift_mv
 
 * GAIN AT EACH LEVEL
-* OUTP - VOCM per side in mV, in the figure's name (m for below VOCM)
+* OUTP - VOCM per side in mV, in the figure's name (m for below VOCM). The least gain and
+* the change of 1/A are taken over the inner nine levels, VOCM +/- 0.22 V per side.
 alter cerror 1e9
 alter rtie 1m
-set names = ( m220 m165 m110 m055 p000 p055 p110 p165 p220 )
+set names = ( m300 m220 m165 m110 m055 p000 p055 p110 p165 p220 p300 )
+set levels = ( -0.6 -0.44 -0.33 -0.22 -0.11 0 0.11 0.22 0.33 0.44 0.6 )
 set gain_min_db = 1000
 set inverse_min = 1
 set inverse_max = 0
 set cm_error_mv = 0
 set op_distance_mv = 0
-foreach step 1 2 3 4 5 6 7 8 9
-  let level = 0.11*($step - 5)
+foreach step 1 2 3 4 5 6 7 8 9 10 11
+  let level = $levels[$step]
   alter vlevel_dc dc = $&level
   alter vtie dc = $tie_values[$step]
   op
@@ -153,7 +159,7 @@ foreach step 1 2 3 4 5 6 7 8 9
   if cm_distance > $op_distance_mv
     set op_distance_mv = "$&cm_distance"
   end
-  if $step = 5
+  if $step = 6
     let ota_ua = 1e6*i(vidd_ota)
     let xn_mv = 1e3*v(xdut.xn)
     let vdd_yn_mv = 1e3*(v(vdd_ota) - v(xdut.yn))
@@ -166,14 +172,16 @@ foreach step 1 2 3 4 5 6 7 8 9
   let gain = db(v(outp) - v(outn))
   let inverse = 1/mag(v(outp) - v(outn))
   echo gain_$names[$step]_db = $&gain
-  if gain < $gain_min_db
-    set gain_min_db = "$&gain"
-  end
-  if inverse < $inverse_min
-    set inverse_min = "$&inverse"
-  end
-  if inverse > $inverse_max
-    set inverse_max = "$&inverse"
+  if $step > 1 and $step < 11
+    if gain < $gain_min_db
+      set gain_min_db = "$&gain"
+    end
+    if inverse < $inverse_min
+      set inverse_min = "$&inverse"
+    end
+    if inverse > $inverse_max
+      set inverse_max = "$&inverse"
+    end
   end
 end
 let inverse_gain_change = $inverse_max - $inverse_min
@@ -186,7 +194,7 @@ echo op_distance_mv = $op_distance_mv
 * Gain at VOCM with the inputs at 0 V and at 0.3 V, where the summing nodes start
 * after EN and where they may peak
 alter vlevel_dc dc = 0
-alter vtie dc = $tie_values[5]
+alter vtie dc = $tie_values[6]
 set icm_names = ( 0 300 )
 foreach step 1 2
   let shift = $icm_names[$step]/1000 - $vicm_value

@@ -237,7 +237,9 @@ module zarbiq_model (
 
   // GAIN TABLE
   // The rows are incremental gains, so the OTA's input at an output level is the integral
-  // of 1/A from zero output. 1/A is interpolated linearly between rows and held beyond them.
+  // of 1/A from zero output. 1/A is interpolated linearly between rows. The Newton search
+  // may step past the rows on its way, where 1/A is held, but an output that settles past
+  // them stops the run, because the table says nothing of the gain there.
   function automatic real inverse_gain(int ota, real output_level);
     int last = gain_rows[ota] - 1;
     if (output_level <= gain_output[ota][0]) return gain_inverse[ota][0];
@@ -305,12 +307,14 @@ module zarbiq_model (
     end
   endtask
 
-  // Charge one opening leaves on its plate, held beyond the end levels
+  // Charge one opening leaves on its plate; a level past the rows stops the run
   function automatic real charge_left(real level, int side);
     real charge;
     int l = 0;
-    if (level <= charge_level[0]) charge = charge_at_fall[0];
-    else if (level >= charge_level[charge_levels - 1]) charge = charge_at_fall[charge_levels - 1];
+    if (level < charge_level[0] || level > charge_level[charge_levels - 1])
+      $fatal(1, "plate level %g V lies outside the charge rows, %g to %g V", level,
+             charge_level[0], charge_level[charge_levels - 1]);
+    if (level == charge_level[charge_levels - 1]) charge = charge_at_fall[charge_levels - 1];
     else begin
       while (level > charge_level[l + 1]) l++;
       charge = charge_at_fall[l] + (charge_at_fall[l + 1] - charge_at_fall[l])
@@ -334,7 +338,12 @@ module zarbiq_model (
       residual = a + b * vod - offset[ota] + input_from_rows(ota, vod);
       step = residual / (b + inverse_gain(ota, vod));
       vod -= step;
-      if (step < 1e-15 && step > -1e-15) return vod;
+      if (step < 1e-15 && step > -1e-15) begin
+        if (vod < gain_output[ota][0] || vod > gain_output[ota][gain_rows[ota] - 1])
+          $fatal(1, "OTA %0d output %g V lies outside its gain rows, %g to %g V", ota, vod,
+                 gain_output[ota][0], gain_output[ota][gain_rows[ota] - 1]);
+        return vod;
+      end
     end
     $fatal(1, "OTA %0d found no operating point", ota);
   endfunction

@@ -15,7 +15,7 @@ PHASE_HIGH = 2.348e-6      # PHIx high time at the source
 UNIT_SIDE = 6.5e-6
 LEVEL_STEP = 0.05          # summing-node levels at VICM and this far either side
 GATE_LOADS = (1e-18, 15e-15, 45e-15)   # added to each early output; the first leaves the driver's own fall
-MIN_SWING = 0.44           # the gain table must reach this differential output either way
+MIN_SWING = 0.6            # the gain table must reach this differential output either way
 VICM_SPREAD = 1e-3         # largest VICM difference between the sweep runs
 
 # Branch capacitors by the nets their units join, P side then N side

@@ -106,15 +106,19 @@ def test_node_named_error_passes():
 
 def test_gain_table():
     rows = model_params.gain_table(model_params.read_figures(case("ota_gain.log"), []))
-    assert [vod for vod, _ in rows] == pytest.approx([-0.44, -0.33, -0.22, -0.11, 0, 0.11, 0.22, 0.33, 0.44])
-    assert rows[0][1] == pytest.approx(20000, rel=1e-5)
-    assert rows[4][1] == pytest.approx(100000, rel=1e-5)
-    assert rows[-1][1] == pytest.approx(10000, rel=1e-5)
+    assert [vod for vod, _ in rows] == pytest.approx([-0.6, -0.44, -0.33, -0.22, -0.11, 0, 0.11, 0.22, 0.33, 0.44,
+                                                      0.6])
+    assert rows[0][1] == pytest.approx(15000, rel=1e-5)
+    assert rows[1][1] == pytest.approx(20000, rel=1e-5)
+    assert rows[5][1] == pytest.approx(100000, rel=1e-5)
+    assert rows[-2][1] == pytest.approx(10000, rel=1e-5)
+    assert rows[-1][1] == pytest.approx(5000, rel=1e-5)
 
 
-def test_gain_table_short_of_swing_fails():
-    text = case("ota_gain.log").replace("gain_p220_db", "gain_level_db")
-    with pytest.raises(ParameterError, match="0.44"):
+@pytest.mark.parametrize("name", ["gain_p300_db", "gain_m300_db"])
+def test_gain_table_short_of_swing_fails(name):
+    text = case("ota_gain.log").replace(name, "gain_level_db")
+    with pytest.raises(ParameterError, match="0.6"):
         model_params.gain_table(model_params.read_figures(text, []))
 
 

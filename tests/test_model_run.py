@@ -58,8 +58,8 @@ def patched_model(tmp_path, name):
 
 def test_testbench_catches_swapped_c6_phase(tmp_path):
     model_dir = patched_model(tmp_path, "swapped_c6_phase.patch")
-    # Positive feedback through C6 runs away before the figures are read
-    with pytest.raises(model_run.ModelError, match="no operating point|off the capacitor plan"):
+    # Positive feedback through C6 runs away past the gain rows before the figures are read
+    with pytest.raises(model_run.ModelError, match="outside its gain rows|no operating point|off the capacitor plan"):
         model_run.selftest(case("ideal.params"), tmp_path / "run", model_dir=model_dir)
 
 
@@ -104,6 +104,23 @@ def test_model_stops_on_its_own_without_the_file(tmp_path):
     with pytest.raises(model_run.ModelError, match="no parameter file"):
         model_run.run_compiled(compiled, {"params": str(tmp_path / "none.params"), "out": "x.dat",
                                           "periods": 3, "step": 0.1}, str(tmp_path))
+
+
+# TABLE LIMITS
+def test_swing_inside_the_gain_rows_runs(tmp_path):
+    samples = model_run.simulate(case("gain_at_span.params"), tmp_path, sine=(1000.0, 0.4), periods=400, lead=200)
+    assert 0.35 < np.max(np.abs(samples[:, 3])) < 0.44
+
+
+def test_swing_past_the_gain_rows_stops_the_model(tmp_path):
+    # 0.6 V at the input takes v1 past the rows' 0.44 V ahead of v2
+    with pytest.raises(model_run.ModelError, match="OTA 1 output .* outside its gain rows"):
+        model_run.simulate(case("gain_at_span.params"), tmp_path, sine=(1000.0, 0.6), periods=400, lead=200)
+
+
+def test_level_past_the_charge_rows_stops_the_model(tmp_path):
+    with pytest.raises(model_run.ModelError, match="outside the charge rows"):
+        model_run.simulate(case("charge_narrow.params"), tmp_path, step=0.0, periods=10)
 
 
 # RECORDS

@@ -94,7 +94,15 @@ def known_answers(lines):
     mirror_a += ["units c1 3 2", "units c5 2 1", "units ca 55 54", "units c4 6 7", "units c6 5 4", "units cb 54 52"]
     mirror_b = without(lines, "units ")
     mirror_b += ["units c1 2 3", "units c5 1 2", "units ca 54 55", "units c4 7 6", "units c6 4 5", "units cb 52 54"]
+    # Gain rows ending at the least span the file may have, and charge rows 1 mV either side of
+    # vicm with OTA1 holding its summing nodes 10 mV apart
+    at_span = without(lines, "gain ")
+    at_span += [f"gain {ota} {level} 1e9" for ota in (1, 2) for level in (-0.44, 0, 0.44)]
+    narrow = replace(without(lines, "charge "), "offset 1 0", "offset 1 1e-2")
+    narrow += [f"charge {level} {fall} 0" for fall in ("1e-9", "4e-9") for level in (0.199, 0.201)]
     return {
+        "gain_at_span": (at_span, "gain rows that end at +/-0.44 V"),
+        "charge_narrow": (narrow, "charge rows 1 mV either side of vicm and an OTA1 offset of 10 mV"),
         "dc_known": (nonlinear, "OTA1 gain falling with output, offsets, charge and its mismatch"),
         "settle_tenth": (slow, "OTA1 leaves a tenth of each phase-1 step unsettled"),
         "ota1_offset": (replace(lines, "offset 1 0", "offset 1 1e-3"), "OTA1 offset of 1 mV"),
