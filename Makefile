@@ -15,7 +15,7 @@ CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist venv step check model-check bench crossings clean layout layout-png \
-	sweeps sweep-model sweep-level plots plot-step plot-gain plot-spectrum plot-charge
+	sweeps sweep-model sweep-level thd-transistor plots plot-step plot-gain plot-spectrum plot-charge
 
 all: netlist
 
@@ -86,6 +86,11 @@ sweep-model: venv
 
 sweep-level: netlist layout venv
 	$(PYTHON) scripts/sweeps.py level $(SWEEP_CORNERS) --out build/sweeps/level.tsv
+
+# THD on transistors at the two extreme corners, about an hour of one core each
+thd-transistor: netlist layout venv
+	signoff sim benches/sweeps.toml sine_thd --corner slow_cold,fast_hot -j 2 --out build/thd_transistor \
+		2>&1 | tee build/thd_transistor.log
 
 # DATASHEET PLOTS
 plots: plot-step plot-gain plot-spectrum plot-charge
