@@ -297,8 +297,19 @@ def charge_grid(folder, gate_loads=GATE_LOADS, replace=None):
 
 
 def parallel(tasks):
-    """Run each task (function, arguments) in its own thread; their results by key, or the first error."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+    """Run each task (function, arguments) in its own thread; their results by key, or the first error.
+
+    $MODEL_BENCH_JOBS, where set, caps the tasks that run at once.
+    """
+    workers = max(1, len(tasks))
+    if os.environ.get("MODEL_BENCH_JOBS"):
+        try:
+            workers = min(workers, int(os.environ["MODEL_BENCH_JOBS"]))
+        except ValueError:
+            raise ParameterError(f"$MODEL_BENCH_JOBS is not a whole number: {os.environ['MODEL_BENCH_JOBS']}")
+        if workers < 1:
+            raise ParameterError("$MODEL_BENCH_JOBS must be 1 or more")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in tasks.items()}
         concurrent.futures.wait(futures.values())
     for key, future in futures.items():
