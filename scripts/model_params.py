@@ -30,6 +30,7 @@ SECOND_BRANCHES = {
     "cb": (("SUMP", "V2P"), ("SUMN", "V2N")),
 }
 BRANCH_ORDER = ("c1", "c5", "ca", "c4", "c6", "cb")
+RATIO_NAMES = {"c1": "c1_over_ca", "c5": "c5_over_ca", "c4": "c4_over_cb", "c6": "c6_over_cb"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -108,11 +109,22 @@ def count_units(lines, branches):
     return {branch: tuple(value) for branch, value in counts.items()}
 
 
+def defines(path, cell):
+    """Whether a netlist holds a subcircuit of that name."""
+    with open(path) as handle:
+        return any(re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I) for line in handle)
+
+
 def read_units(netlist_path, second_path):
+    """Unit counts of both integrators. integ2 is read from the corner's netlist where that
+    holds it (its extraction, once drawn), and from second_path otherwise."""
     units = {}
-    for path, cell, branches in ((netlist_path, "integ1", FIRST_BRANCHES), (second_path, "integ2", SECOND_BRANCHES)):
+    for path in (netlist_path, second_path):
         if not os.path.isfile(path):
             raise ParameterError(f"{path} is missing")
+    if defines(netlist_path, "integ2"):
+        second_path = netlist_path
+    for path, cell, branches in ((netlist_path, "integ1", FIRST_BRANCHES), (second_path, "integ2", SECOND_BRANCHES)):
         with open(path) as handle:
             units.update(count_units(subcircuit(handle.read(), cell), branches))
     return units
@@ -167,13 +179,15 @@ def gain_table(figures):
 # DECKS
 
 def compose(deck_text, header, netlist, replace=None):
-    """The bench deck under the corner's header and netlist, with its own models, cells and vdd removed."""
+    """The bench deck under the corner's header and netlist, with its own models, cells and vdd
+    removed. integ2 and the top level come from the project's netlists unless signoff's holds them."""
     lines = deck_text.splitlines()
     if not lines:
         raise ParameterError("empty deck")
-    out = [lines[0], f".include {header}", f".include {netlist}",
-           f".include {os.path.join(ROOT, 'spice', 'integ2.spice')}",
-           f".include {os.path.join(ROOT, 'spice', 'zarbiq.spice')}"]
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for cell in ("integ2", "zarbiq"):
+        if not (os.path.isfile(netlist) and defines(netlist, cell)):
+            out.append(f".include {os.path.join(ROOT, 'spice', cell + '.spice')}")
     for line in lines[1:]:
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
@@ -291,7 +305,7 @@ def charge_grid(folder, gate_loads=GATE_LOADS, replace=None):
         for level, name in zip(levels, ("low", "mid", "high")):
             rows.append((level, run["fall_ns"] * 1e-9, run[f"charge_{name}_fc"] * 1e-15))
     falls = [run["fall_ns"] for run in runs]
-    if sorted(falls) != falls or len(set(falls)) != len(falls):
+    if len(falls) > 1 and (sorted(falls) != falls or len(set(falls)) != len(falls)):
         raise ParameterError(f"gate load does not slow the fall: {falls} ns")
     return {"vicm": vicm, "fall": own["fall_ns"] * 1e-9, "lag": own["lag_ns"] * 1e-9, "charge": rows}
 
@@ -333,10 +347,33 @@ def loop_bandwidth(folder, replace=None):
     return bandwidth
 
 
-def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None):
+def capacitor_ratios(folder):
+    """C1/CA, C5/CA, C4/CB and C6/CB from the charge-transfer bench on both integrators."""
+    _, _, run_folder = run_deck_step_limits("benches/cap_ratio.sp", folder, ["record_end"])
+    ratios = run_script("cap_ratio.py", run_folder)
+    missing = [name for name in RATIO_NAMES.values() if name not in ratios]
+    if missing:
+        raise ParameterError(f"cap_ratio.py printed no {', '.join(missing)}")
+    return ratios
+
+
+def effective_units(units, ratios):
+    """Unit counts that carry the measured ratios, CA and CB kept at their own counts.
+
+    The bench drives each integrator differentially, so both sides take the same ratio."""
+    effective = dict(units)
+    for branch, name in RATIO_NAMES.items():
+        reference = units["ca"] if branch in ("c1", "c5") else units["cb"]
+        effective[branch] = tuple(count * ratios[name] for count in reference)
+    return effective
+
+
+def measure(folder, gate_loads=GATE_LOADS[:1], sweep_replace=None, loop_replace=None):
     """Every model parameter at signoff's corner, the block benches run side by side.
 
-    sweep_replace and loop_replace set .param lines of the charge sweep and the loop bench.
+    The model reads the charge rows at the corner's own fall, which the smallest gate load
+    gives, so by default the sweep runs at that load alone. sweep_replace and loop_replace
+    set .param lines of the charge sweep and the loop bench.
     """
     _, netlist = environment_paths()
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -348,8 +385,10 @@ def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None
         "gain": (run_deck_retry, ("benches/ota_gain.sp", os.path.join(folder, "ota_gain"), ["gain_min_db"])),
         "bandwidth": (loop_bandwidth, (os.path.join(folder, "loop"), loop_replace)),
         "switches": (charge_grid, (folder, gate_loads, sweep_replace)),
+        "ratios": (capacitor_ratios, (os.path.join(folder, "cap_ratio"),)),
     })
     unit, bandwidth, switches = done["unit"], done["bandwidth"], done["switches"]
+    units = effective_units(units, done["ratios"])
     gain = gain_table(done["gain"])
     return {
         "corner": corner,
@@ -395,7 +434,7 @@ def format_parameters(parameters):
         lines.append(f"{key} {number(parameters[key])}")
     for branch in BRANCH_ORDER:
         p_count, n_count = parameters["units"][branch]
-        lines.append(f"units {branch} {p_count} {n_count}")
+        lines.append(f"units {branch} {number(p_count)} {number(n_count)}")
     for (ota, phase), value in sorted(parameters["bandwidth"].items()):
         lines.append(f"bandwidth {ota} {phase} {number(value)}")
     for ota in (1, 2):

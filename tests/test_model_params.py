@@ -36,6 +36,40 @@ def test_units_from_multiplier():
     assert units["c6"] == (1, 2)
 
 
+def test_integ2_from_the_netlist_where_it_is_there(tmp_path):
+    joined = tmp_path / "cells.spice"
+    second = case("integ2.spice").replace("m=7", "m=9")
+    joined.write_text(case("integ1_extracted.spice") + second)
+    units = model_params.read_units(str(joined), os.path.join(CASES, "integ2.spice"))
+    assert units["cb"] == (9, 9)
+    assert units["ca"] == (3, 3)
+
+
+def test_compose_takes_integ2_from_the_netlist(tmp_path):
+    alone = tmp_path / "alone.spice"
+    alone.write_text(case("integ1_extracted.spice"))
+    joined = tmp_path / "joined.spice"
+    joined.write_text(case("integ1_extracted.spice") + case("integ2.spice"))
+    deck = "* title\n.include spice/integ2.spice\nv1 a 0 1\n.end\n"
+    own = model_params.compose(deck, "/h/header.spice", str(alone)).splitlines()
+    taken = model_params.compose(deck, "/h/header.spice", str(joined)).splitlines()
+    assert any(line.endswith("spice/integ2.spice") for line in own)
+    assert not any(line.endswith("spice/integ2.spice") for line in taken)
+    assert any(line.endswith("spice/zarbiq.spice") for line in taken)
+
+
+def test_effective_units_carry_the_ratios():
+    units = {"c1": (2, 2), "c5": (2, 2), "ca": (54, 53), "c4": (6, 6), "c6": (5, 5), "cb": (54, 55)}
+    ratios = {"c1_over_ca": 0.0367, "c5_over_ca": 0.0385, "c4_over_cb": 0.111, "c6_over_cb": 0.0922}
+    effective = model_params.effective_units(units, ratios)
+    assert effective["ca"] == (54, 53)
+    assert effective["cb"] == (54, 55)
+    assert effective["c1"] == pytest.approx((54 * 0.0367, 53 * 0.0367))
+    assert effective["c5"] == pytest.approx((54 * 0.0385, 53 * 0.0385))
+    assert effective["c4"] == pytest.approx((54 * 0.111, 55 * 0.111))
+    assert effective["c6"] == pytest.approx((54 * 0.0922, 55 * 0.0922))
+
+
 def test_unit_lost_on_one_side():
     text = case("integ1_extracted.spice").replace("X15 c5nb c5na", "X15 VSS VSS")
     assert first_units(text)["c5"] == (2, 1)
