@@ -11,6 +11,7 @@ import numpy as np
 import capplan
 import clock
 import model_params
+import model_run
 import wrdata
 
 SINE_HZ = 1000.0
@@ -86,6 +87,16 @@ def harmonics(values, drive, period, frequency=SINE_HZ, count=HARMONICS):
     }
 
 
+def model_figures(path):
+    """The same figures from a model record (scripts/model_run.py), for comparison."""
+    try:
+        samples = model_run.read_samples(path)
+    except model_run.ModelError as error:
+        raise HarmonicError(str(error))
+    time, drive, _, output = samples.T
+    return harmonics(output, drive, float(np.median(np.diff(time))))
+
+
 def record_figures(path):
     try:
         record = wrdata.read(path, SIGNAL_NAMES)
@@ -114,9 +125,12 @@ def run(folder):
 def main(argv):
     parser = argparse.ArgumentParser(description="Harmonics of a transistor sine record.")
     parser.add_argument("record", nargs="?", help="a sine.dat to read; without it the deck runs at signoff's corner")
+    parser.add_argument("--model", action="store_true", help="the record is the model's samples.dat")
     options = parser.parse_args(argv[1:])
     try:
-        if options.record:
+        if options.record and options.model:
+            result = model_figures(options.record)
+        elif options.record:
             result = record_figures(options.record)
         else:
             result = run(os.environ.get("SIGNOFF_DIR") or os.getcwd())

@@ -87,5 +87,16 @@ def test_broken_record_fails(name, reason):
         sine_thd.record_figures(case(name))
 
 
+def test_model_record(tmp_path):
+    output, drive, period = tone(1e-4, 3e-5, periods=3200)
+    time = (np.arange(output.size) + 0.985) * period
+    path = tmp_path / "samples.dat"
+    rows = ["time vind v1d v2d"] + [f"{a:.12e} {b:.12e} 0 {c:.12e}" for a, b, c in zip(time, drive, output)]
+    path.write_text("\n".join(rows) + "\n")
+    figures = sine_thd.model_figures(str(path))
+    assert figures["hd2_db"] == pytest.approx(-80.0, abs=1e-4)
+    assert figures["hd3_db"] == pytest.approx(HD_SMALL, abs=1e-4)
+
+
 def test_command_fails_on_a_broken_record():
     assert sine_thd.main(["sine_thd.py", case("truncated.dat")]) == 1
