@@ -13,6 +13,8 @@ The switching is that of `spice/integ1.spice` and `spice/integ2.spice`. Each pha
 
 In every phase each OTA solves charge conservation on its two summing nodes together with its own law. The summing-node differential (SUMP - SUMN) is the OTA's offset less its input at that output level. The gain rows are incremental gains, as the OTA gain bench measures them with .ac at each level, so the input is the integral of 1/A from zero output. Reading the rows as vod/vid instead would triple the cubic term. With 1/A rising as the square of the output, from 70 dB at zero to 60 dB at 0.4 V, the model gives -75.2 dB THD at 1 kHz and 0.8 Vpp out, and a copy of it changed to the ratio reading gave -65.7 dB.
 
+The gain rows span VOCM +/- 0.3 V per side (0.6 V differential either way). Between rows 1/A is interpolated linearly, and an output that settles past the rows stops the run, as does a plate level past the charge rows, because neither table says anything there.
+
 The output then settles to that level by a first-order step, leaving exp(-2 pi f settle) of the step, where f is the loop unity-gain frequency of that OTA in that phase. The summing nodes follow from the charge at the settled output.
 
 Each integrator has four virtual-ground switch openings a period. The switches to the summing node leave their charge on CA or CB at the summing-node level, and the switches to VICM leave it on their own plate at VICM, which carries it into the summing node in the next phase. `charge_mismatch` is added on the P side at every opening.
@@ -22,7 +24,8 @@ Each integrator has four virtual-ground switch openings a period. The switches t
 - The CMFB is exact, so each output sits at VOCM +/- vod/2.
 - Settling is linear, with no slewing.
 - Signal switches settle fully. There is no leakage and no noise.
-- Summing-node wiring enters only through the unit counts and the loop bandwidths that the parameter file carries.
+- Summing-node wiring enters only through the unit counts and the loop bandwidths that the parameter file carries. The parameter script takes the counts of C1, C5, C4 and C6 from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), so they carry the wiring's share against CA and CB and need not be whole numbers. CA and CB keep their netlist counts.
+- A direct coupling from the v2 pins to OTA1's summing nodes (about 0.2 fF on the drawn integ1) passes each step of v2 straight through. The ratio fit separates it, and the model leaves it out.
 
 ## Running
 
