@@ -94,3 +94,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Planted faults
 
 - **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
+- **The model held 1/A flat past the last gain row.** An output beyond the OTA gain bench's +/-0.22 V per side took the end row's gain without a word, and the 1.0 Vpp sweep asked for up to 0.25 V per side. The gain bench now measures out to 0.3 V per side (the gain rows of the configuration still read the inner nine levels), the parameter script refuses a table short of 0.6 V differential either way, and the model stops when an output settles past its gain rows or a plate level lies past its charge rows.
+- **The model's gain at 2 kHz read 0.08 to 0.095 dB above the step fit at every corner**, because the unit counts came from the netlists and missed the drawn wiring of integ1 (the README's 54.5 effective units of CA). The parameter script now takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), which gives 54.6 effective units of CA against two of C1 at tt. The agreement row reads -0.013 dB at tt and -0.005 dB at slow_cold.
+- **The first charge-transfer fit left 12 uV rms on integ1**, against 0.04 uV on integ2. Each step of the drive on integ1's v2 pins went straight to the summing nodes (-67 ppm of CA, about 0.2 fF of wiring), which biased C5/CA because the steps follow the drive's sign, and the record started 20 periods after EN with a 24 uV tail still decaying. The fit now carries the steps of both drives as columns of their own, and the record starts 40 periods after EN. It leaves 0.75 uV rms at tt.
+- **The offset command took 258 s of CPU a sample**, 129 of CI's 262 CPU-minutes, mostly the loop bench and the charge sweep, which the zero-input offset does not depend on. Each sample now runs the OTA offset, switch-match and unit capacitor decks alone, and the model takes a 1 MHz bandwidth, an ideal gain and flat charge rows, with the bound of each error in scripts/bench_offset.py. Two samples at tt took 66 and 62 s.
