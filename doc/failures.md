@@ -90,6 +90,10 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The offset command took about 370 s of CPU a sample**, about 190 CPU-minutes for the 30 samples, so it stayed out of the configuration. It re-ran every parameter bench of the model one after another under each seed. The benches of a command now run side by side, the offset command's charge sweep counts the sixth phase 1 after EN and its loop bench ties after 12 periods (enough at tt, where the driver releases about 11 us after EN), and the OTA offset and charge-mismatch rows read the offset command's own runs of those decks, so the decks no longer run a second time as benches of their own. A 100 ns step limit on the loop bench saved nothing (its transient alone took 185 s at tt, against 186 s for the whole 20 ns run in the last CI), because the clock edges set its steps, and was dropped.
 - **The loop bench stopped on 'timestep too small' at 10.5 us in one sample of the offset command** (sample 8), the same NaN iterate as in the OTA offset deck. Every deck that a command runs now takes its step limit from `.param t_max` and is run once more at half of it after such a stop.
 - **The charge-against-level plot drew the model's charge rows with the wrong sign.** A row is charge added to the summing-node plate (the charge sweep's convention), while the level sweep counts the charge left on CA through its far plate, and the plot put both on one axis as they were. It had only ever drawn hand-typed rows of the level sweep's sign. The plot now turns the rows over (`model_left_on_ca`), and a test holds the sign and the interpolation between falls.
+- **The model held 1/A flat past the last gain row.** An output beyond the OTA gain bench's +/-0.22 V per side took the end row's gain without a word, and the 1.0 Vpp sweep asked for up to 0.25 V per side. The gain bench now measures out to 0.3 V per side (the gain rows of the configuration still read the inner nine levels), the parameter script refuses a table short of 0.6 V differential either way, and the model stops when an output settles past its gain rows or a plate level lies past its charge rows.
+- **The model's gain at 2 kHz read 0.08 to 0.095 dB above the step fit at every corner**, because the unit counts came from the netlists and missed the drawn wiring of integ1 (the README's 54.5 effective units of CA). The parameter script now takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), which gives 54.6 effective units of CA against two of C1 at tt. The agreement row reads -0.013 dB at tt and -0.005 dB at slow_cold.
+- **The first charge-transfer fit left 12 uV rms on integ1**, against 0.04 uV on integ2. Each step of the drive on integ1's v2 pins went straight to the summing nodes (-67 ppm of CA, about 0.2 fF of wiring), which biased C5/CA because the steps follow the drive's sign, and the record started 20 periods after EN with a 24 uV tail still decaying. The fit now carries the steps of both drives as columns of their own, and the record starts 40 periods after EN. It leaves 0.75 uV rms at tt.
+- **The offset command took 258 s of CPU a sample**, 129 of CI's 262 CPU-minutes, mostly the loop bench and the charge sweep, which the zero-input offset does not depend on. Each sample now runs the OTA offset, switch-match and unit capacitor decks alone, and the model takes a 1 MHz bandwidth, an ideal gain and flat charge rows, with the bound of each error in scripts/bench_offset.py. Two samples at tt took 66 and 62 s.
 
 ## Planted faults
 
