@@ -368,12 +368,12 @@ def effective_units(units, ratios):
     return effective
 
 
-def measure(folder, gate_loads=GATE_LOADS[:1], sweep_replace=None, loop_replace=None):
+def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None):
     """Every model parameter at signoff's corner, the block benches run side by side.
 
-    The model reads the charge rows at the corner's own fall, which the smallest gate load
-    gives, so by default the sweep runs at that load alone. sweep_replace and loop_replace
-    set .param lines of the charge sweep and the loop bench.
+    The charge rows span level and fall (one sweep for each gate load), as the model carries
+    injected charge against both. sweep_replace and loop_replace set .param lines of the
+    charge sweep and the loop bench.
     """
     _, netlist = environment_paths()
     corner = os.environ.get("SIGNOFF_CORNER")
