@@ -118,8 +118,7 @@ set uniform_gaps 1
 # bottom to top; D:NAME is a dummy shaped like NAME with every terminal on the row's dummy net,
 # T is a tap to the row's well or substrate, | starts a new well
 set rows {
-    {n VSS {T G4PS G4PSD G4NS G4NSD G4PR G4PRD G4NR G4NRD T G6PS G6PSD G6NS G6NSD G6PR G6PRD G6NR G6NRD T
-            S4PIN S4NIN S4PRN S4NRN S6PIN S6NIN S6PRN S6NRN RSTPN RSTNN T
+    {n VSS {T S4PIN S4NIN S4PRN S4NRN S6PIN S6NIN S6PRN S6NRN RSTPN RSTNN T
             CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
     {p VDD {T S4PIP S4NIP S4PRP S4NRP S6PIP S6NIP S6PRP S6NRP RSTPP RSTNP T
             CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP12 CMP13 T}}
@@ -128,12 +127,22 @@ set rows {
     {p VDD {T D:MT MT MT MT MT D:MT T D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T
             D:MPC1 MPC1 MPC2 MPC2 MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
     {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
+    {n VSS {T G4PS G4PSD G4NS G4NSD G4PR G4PRD G4NR G4NRD T G6PS G6PSD G6NS G6NSD G6PR G6PRD G6NR G6NRD T}}
 }
 
 # SHIELDED NETS
 # a VSS shield runs beside every track and trunk of these nets; any other net beside them would
-# add to a capacitor or couple charge into a summing node
-set shielded_nets {SUMP SUMN C4PA C4PB C4NA C4NB C6PA C6PB C6NA C6NB}
+# add to a capacitor or couple charge into a summing node. The A plates are driven from V1, V2
+# or VOCM in both phases, so they go unshielded.
+set shielded_nets {SUMP SUMN C4PB C4NB C6PB C6NB}
+
+# in phase 2 each B plate is switched onto its summing node, and in phase 1 every B plate sits
+# on VICM, so a group's lanes and tracks run side by side; the A plates of one side likewise
+set shield_groups {{SUMP C4PB C6PB} {SUMN C4NB C6NB} {C4PA C6PA} {C4NA C6NA}}
+
+# wider than integ1's, so the shields stand off the summing-node tracks
+set track_pitch 1.4
+set trunk_pitch 1.4
 
 # PORTS
 set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
@@ -142,7 +151,7 @@ set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {OAN 16.4 V2P 145.7 TOPN 75.7 BOTP 199.4 SUMN 17.6 C4PA 4.8 C4NB 11.1 C6NA 4.1 C6NB 8.9}
+set balance {OAN 49.8 BOTP 125.0 C4PA 48.5 C4NB 5.3 C6NB 20.4 V2N 2.3 C6PA 6.8 SUMP 5.5 TOPP 32.2}
 
 set cell_name integ2
 source layout/integrator.tcl

@@ -2,9 +2,13 @@
 set grid 0.005
 set stub_width 0.28
 set track_width 0.3
-set track_pitch 1.0
+if {![info exists track_pitch]} {
+    set track_pitch 1.0
+}
 set trunk_width 0.3
-set trunk_pitch 1.0
+if {![info exists trunk_pitch]} {
+    set trunk_pitch 1.0
+}
 set shield_width 0.24
 set via_size 0.2
 set topvia_size 0.62
@@ -221,6 +225,23 @@ foreach {key nets} $centre_nets {
 lappend cap_line_nets VSS
 lappend channel_nets($row_count,upper) {*}$cap_line_nets
 
+# nets of one shield group run side by side with no shield between them; the cell's table says
+# why each group may
+if {![info exists shield_groups]} {
+    set shield_groups {}
+}
+proc shield_group {net} {
+    global shield_groups
+    set index 0
+    foreach group $shield_groups {
+        if {[lsearch $group $net] >= 0} {
+            return "group$index"
+        }
+        incr index
+    }
+    return $net
+}
+
 # shielded nets meet in the middle of each channel, where neighbours share one shield, so fewer
 # shields lie beside the other nets and add to their load
 for {set k 0} {$k <= $row_count} {incr k} {
@@ -229,11 +250,14 @@ for {set k 0} {$k <= $row_count} {incr k} {
         set guarded($half) {}
         foreach net [lsort -unique $channel_nets($k,$half)] {
             if {[lsearch $shielded_nets $net] >= 0} {
-                lappend guarded($half) $net
+                lappend guarded($half) [list [shield_group $net] $net]
             } else {
                 lappend plain($half) $net
             }
         }
+    }
+    foreach half {lower upper} {
+        set guarded($half) [lmap item [lsort -index 0 [lsort -index 1 $guarded($half)]] {lindex $item 1}]
     }
     set channel_nets($k,lower) [concat $plain(lower) $guarded(lower)]
     set channel_nets($k,upper) [concat $guarded(upper) $plain(upper)]
@@ -275,7 +299,8 @@ for {set k 0} {$k <= $row_count} {incr k} {
     set previous ""
     foreach half {lower upper} {
         foreach net $channel_nets($k,$half) {
-            if {$previous ne "" && ([shielded $net] || [shielded $previous])} {
+            if {$previous ne "" && ([shielded $net] || [shielded $previous])
+                    && [shield_group $net] ne [shield_group $previous]} {
                 lappend shield_tracks [list $k [expr {$y - $track_pitch / 2.0}]]
             }
             set previous $net
@@ -473,9 +498,9 @@ foreach kind $ca_columns {
 }
 
 # centre columns: one Metal4 lane a net in the gaps beside each, top plates on the left and
-# bottom plates on the right, with a VSS lane either side of every net lane, because a lane
-# beside another plate's lane adds to that capacitor or couples the two sides. Every net lane
-# runs to the column's top, so the two sides of a pair carry lanes of one length.
+# bottom plates on the right, with a VSS lane between lanes of different shield groups, because
+# such a lane beside another plate's lane adds to that capacitor or couples the two sides. Every
+# net lane runs to the column's top, so the two sides of a pair carry lanes of one length.
 set top_lane_nets {}
 set bottom_lane_nets {}
 foreach {key nets} $centre_nets {
@@ -486,16 +511,40 @@ foreach {key nets} $centre_nets {
     lappend top_lane_nets $top_net
     lappend bottom_lane_nets $bottom_net
 }
-set lane_count [expr {2 * [llength $top_lane_nets] + 1}]
+# the comb keeps its width whatever its lane count, so fewer lanes stand farther apart
+proc lane_list {nets} {
+    global shield_groups
+    set ordered $nets
+    if {[llength $shield_groups] > 0} {
+        set ordered [lmap item [lsort -index 0 [lmap net $nets {list [shield_group $net] $net}]] {lindex $item 1}]
+    }
+    set lanes {VSS}
+    set previous ""
+    foreach net $ordered {
+        if {$previous ne "" && [shield_group $net] ne [shield_group $previous]} {
+            lappend lanes VSS
+        }
+        lappend lanes $net
+        set previous $net
+    }
+    lappend lanes VSS
+    return $lanes
+}
+set side_lanes [list [lane_list $top_lane_nets] [lane_list $bottom_lane_nets]]
+set lane_count [llength [lindex $side_lanes 0]]
+if {[llength [lindex $side_lanes 1]] != $lane_count} {
+    error "top and bottom lanes make combs of [llength [lindex $side_lanes 0]] and [llength [lindex $side_lanes 1]]"
+}
+set comb_span [expr {2 * [llength $top_lane_nets] * $lane_pitch}]
 lassign [unit_centre 1 $array_rows] x_any y_last
 set lane_top [expr {$y_last + $h}]
 set lane_end [expr {$lane_top + 1.9}]
 
 proc comb {gap_centre} {
-    global lane_count lane_pitch
+    global lane_count comb_span
     set xs {}
     for {set k 0} {$k < $lane_count} {incr k} {
-        lappend xs [expr {$gap_centre + ($k - ($lane_count - 1) / 2.0) * $lane_pitch}]
+        lappend xs [expr {$gap_centre + ($k / ($lane_count - 1.0) - 0.5) * $comb_span}]
     }
     return $xs
 }
@@ -507,18 +556,15 @@ foreach centre_index $centre_indices keys $centre_columns {
     lassign [unit_centre $centre_index 1] centre_x y_first
     set shield_lanes {}
     array unset lane_x
-    foreach side {-1 1} nets [list $top_lane_nets $bottom_lane_nets] {
+    foreach side {-1 1} lanes $side_lanes {
         set gap_centre [expr {$centre_x + $side * ($h + $centre_gap / 2.0)}]
-        set k 0
-        foreach x [comb $gap_centre] {
-            if {$k % 2 == 0} {
+        foreach x [comb $gap_centre] net $lanes {
+            if {$net eq "VSS"} {
                 lappend shield_lanes $x
             } else {
-                set net [lindex $nets [expr {$k / 2}]]
                 set lane_x($net) $x
                 lappend cap_lines [list $net $x $lane_end]
             }
-            incr k
         }
         set comb_done([on_grid $gap_centre]) 1
     }
