@@ -97,6 +97,22 @@ The loop bench also drives its probes at OAP and OAN in phase, which opens each 
 | OTA1 common-mode unity-gain, phase 1 / 2 (MHz) | 0.82 / 3.39 | 0.99 / 4.13 | 0.82 / 3.46 | 0.96 / 3.98 | 0.82 / 3.44 | 0.96 / 3.94 | 0.82 / 3.42 | 0.99 / 3.70 | 0.81 / 3.44 |
 | OTA2 common-mode unity-gain, phase 1 / 2 (MHz) | 0.69 / 1.02 | 0.83 / 1.23 | 0.69 / 1.02 | 0.82 / 1.20 | 0.69 / 1.03 | 0.81 / 1.19 | 0.69 / 1.02 | 0.81 / 1.22 | 0.70 / 1.01 |
 
+## Loop with both integrators drawn (loop)
+
+The loop bench was run once more at the nine crossings after integ2 was drawn, with both integrators as their extracted layouts (`signoff sim benches/crossings.toml loop --samples 0` on commit d2317cc). Every differential and common-mode row of the bench is met at every crossing. OTA2's phase-2 unity-gain frequency, which the drawn integ2 lowers most, is least at ff_passives_wcs (1.13 MHz against the 1 MHz row). The tables above it are from the drawn integ1 and the schematic integ2, and are kept as they were run.
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| OTA1 phase margin, phase 1 / 2 (deg) | 87.5 / 82.0 | 87.2 / 81.6 | 86.8 / 81.4 | 87.6 / 82.4 | 87.1 / 81.6 | 88.3 / 82.5 | 87.1 / 81.5 | 91.2 / 84.6 | 87.0 / 81.7 |
+| OTA2 phase margin, phase 1 / 2 (deg) | 86.3 / 87.8 | 86.5 / 87.7 | 86.2 / 87.5 | 86.7 / 88.0 | 86.2 / 87.6 | 86.8 / 88.2 | 86.2 / 87.6 | 87.4 / 89.7 | 86.3 / 87.5 |
+| OTA1 unity-gain, phase 1 / 2 (MHz) | 1.61 / 3.18 | 1.72 / 3.44 | 1.66 / 3.27 | 1.64 / 3.29 | 1.64 / 3.24 | 1.65 / 3.30 | 1.63 / 3.22 | 1.89 / 3.89 | 1.49 / 2.99 |
+| OTA2 unity-gain, phase 1 / 2 (MHz) | 1.64 / 1.19 | 1.75 / 1.28 | 1.69 / 1.23 | 1.67 / 1.22 | 1.67 / 1.22 | 1.67 / 1.22 | 1.66 / 1.21 | 1.84 / 1.36 | 1.56 / 1.13 |
+| OTA1 common-mode phase margin, phase 1 / 2 (deg) | 97.1 / 88.9 | 96.6 / 88.7 | 96.8 / 89.6 | 96.8 / 87.7 | 96.9 / 89.4 | 97.2 / 87.4 | 96.9 / 89.4 | 99.3 / 83.8 | 96.1 / 88.9 |
+| OTA2 common-mode phase margin, phase 1 / 2 (deg) | 96.0 / 95.2 | 95.9 / 95.2 | 96.0 / 95.3 | 96.0 / 95.1 | 96.0 / 95.3 | 96.0 / 95.1 | 96.0 / 95.3 | 97.0 / 94.1 | 95.5 / 94.9 |
+| OTA1 common-mode unity-gain, phase 1 / 2 (MHz) | 0.66 / 2.82 | 0.80 / 3.42 | 0.66 / 2.87 | 0.77 / 3.30 | 0.66 / 2.86 | 0.77 / 3.27 | 0.66 / 2.84 | 0.79 / 3.08 | 0.66 / 2.86 |
+| OTA2 common-mode unity-gain, phase 1 / 2 (MHz) | 0.53 / 0.75 | 0.64 / 0.90 | 0.54 / 0.76 | 0.63 / 0.87 | 0.54 / 0.76 | 0.62 / 0.87 | 0.53 / 0.76 | 0.62 / 0.88 | 0.55 / 0.76 |
+| Operating point from the transient (mV) | 0.068 | 0.005 | 0.079 | 0.003 | 0.076 | 0.003 | 0.070 | 0.004 | 0.095 |
+
 ## Switches and driver (switch)
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
