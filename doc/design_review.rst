@@ -6,6 +6,7 @@ Each finding below has a failing case worked by hand, the fix that the design ca
 "Not run yet" means that nothing in the project exercises the case today.
 Items V1 to V7 come from a review of the first working circuit at the three corners.
 Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OTA, bias, gates and benches) by a reviewer with no part in it, before the layout was brought up to date.
+Items W1 to W9 come from a review of the landing in which every row first passed with integ1 extracted, before integ2 was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,48 @@ Items A1 to A7 come from a reading of the re-planned circuit (capacitor plan, OT
      - lesser
      - Updated from the runs named beside them.
      - README, ``doc/charge_budget.md``.
+   * - W1
+     - The THD row had been read on the model alone, whose only distortion is the change of 1/A over the swing. Gate resistance against level with finite settling, the weak-inversion pair's settling and the CMFB were never in a record, and the model's 0.9 and 1.0 Vpp sweep points held 1/A past its table.
+     - serious
+     - ``make thd-transistor`` runs a 1 kHz sine through the whole IP on transistors (0.8 Vpp differential out, 1.35 ms of lead, then 2 ms sampled at the end of phase 1, coherent, no window) at slow_cold and fast_hot, with the half-step rerun of the commands. The datasheet gives its HD2, HD3 and THD beside the model's and names what the model lacks.
+     - ``make thd-transistor`` (outside CI, on commit 968b917, both integrators extracted): THD -95.0 dB at slow_cold and -104.9 dB at fast_hot against the -66 dB row; ``tests/test_sine_thd.py`` (two known harmonics in both orders, a swapped sign, a truncated and a non-coherent record).
+   * - W2
+     - The model held 1/A at the end row of its gain table for any larger swing, so a sweep past +/- 0.22 V per side read a gain that nobody measured.
+     - serious
+     - The model stops with an error when an OTA output leaves its gain table or a plate level leaves its charge rows. The ``ota_gain`` deck measures the table out to +/- 0.3 V per side, while its two project rows still read +/- 0.22 V.
+     - ``tests/test_model_run.py`` (a swing past the table and a level past the charge rows must fail); ``ota_gain`` bench; the 1.0 Vpp point of the model's THD sweep lies inside the table.
+   * - W3
+     - The model counted unit capacitors from the netlists, so it missed the drawn wiring and read 0.083 to 0.095 dB less loss at 2 kHz than the extracted step fit.
+     - serious
+     - A charge-transfer bench (``benches/cap_ratio.sp``) drives both extracted integrators at the corner and fits C1/CA, C5/CA, C4/CB and C6/CB, and the model takes those ratios.
+     - ``model`` command, row ``model_agreement``: @AGREE@ dB at tt, slow_cold and fast_hot; ``tests/test_cap_ratio.py``.
+   * - W4
+     - The loop bench broke each loop differentially only and the common-mode script samples once a period, so a common-mode loop that rings inside a phase passed. On the schematic integ1 at slow_cold OTA1's phase-2 common-mode loop had 70.4 degrees near 12 MHz.
+     - serious
+     - The loop deck also drives its output-pin probes in phase, which breaks each CMFB loop at the same pins, and ``scripts/cm_loop_margin.py`` reads the margin.
+     - loop bench, project rows ``ota1_cm_phase_margin_phase1`` to ``ota2_cm_phase_margin_phase2`` (at least 60 degrees) at the three corners with both integrators extracted, least @CMPM@ degrees; the nine crossings in ``doc/crossings.md``; ``tests/test_cm_loop_margin.py``.
+   * - W5
+     - The drawn integ1 carried 245 fF of wiring on V1P against 223 fF on V1N and 150 fF on C1PB against 143 fF on C1NB, and C1 and C5 sat between wide lane gaps that CA's units never see, which is a ratio error.
+     - serious
+     - Every gap of each array is drawn alike, with lanes or a VSS comb beneath it, and the lighter net of each pair is lengthened by a balance table set from the extraction. integ2 is drawn the same way.
+     - ``symmetry`` command bench, project row ``pair_symmetry`` (at most 2%) in the integ1 and integ2 configurations: 0.34% and 0.25% (CI run on @CI@); ``tests/test_symmetry.py``; the planted ``integ2_unshielded_plate`` fails it.
+   * - W6
+     - The headroom bench read the cascodes, sources and sinks but not the input pair or the gain boosters.
+     - moderate
+     - ``benches/ota_headroom.sp`` reads every OTA device over VOCM +/- 0.22 V per side and names the least.
+     - ``ota_headroom`` design bench at the three corners and nine crossings (``doc/crossings.md``). The least margin outside the boosters' diode loads is 10.5 mV (PMOS cascode at fs, 1.14 V, 125 C). The diode loads read up to 24.9 mV under PSP's Vdsat at the hot ff points, which a diode in moderate inversion does with Vds equal to Vgs; this is recorded there and carries no row.
+   * - W7
+     - The OTA offset deck read about 20 us after the driver's release, before the common mode had settled (about 38 us).
+     - lesser
+     - The deck reads at the end of the twelfth phase 1 after EN, about 49 us after the release at tt. Read once a period on two seeds, the old reading was within 5 uV of the settled one.
+     - ``offset`` command (rows ``ota1_offset`` and ``ota2_offset``, 30 seeds).
+   * - W8
+     - The noise estimate gave OTA2 the density and fold of OTA1's phase-1 configuration.
+     - lesser
+     - The noise deck closes OTA2 on its own network and takes its density, noise gain and fold from its own phase-1 loop. The bench prints whether each integrator ran extracted.
+     - noise bench, row ``output_noise`` (@NOISE@ uV at tt, slow_cold and fast_hot); ``tests/test_noise_estimate.py``.
+   * - W9
+     - R6 still said that the skew missed at sf and stayed pending, while the pending list was empty.
+     - lesser
+     - R6 and the README, datasheet and crossings notes were brought up to the tree.
+     - Reading of each document against the CI run named in it.

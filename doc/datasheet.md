@@ -48,34 +48,37 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of both configurations that CI made on 2026-12-25 on a clean clone of commit d2414d2 (both SIGNOFF PASS). The corner figures are the same to the printed digits as in the CI run on commit 81e03d1, from which the curves below were drawn. In the source column, "extracted" means the whole circuit with the first integrator as its extracted layout (capacitance only) and the rest as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of the three configurations that CI made on 2026-12-26 on a clean clone of commit 296f2b0 (each SIGNOFF PASS), and the curves below were drawn from the same run. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts (capacitance only) and the bias, driver and top level as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 | extracted, step |
-| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | extracted, step |
-| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | extracted, step |
-| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080 at tt | extracted, step |
-| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | extracted, step |
-| Gain at 2.0 kHz from a sine (dB) | -3.003 | -3.003 | -3.008 | | model |
-| Model less step fit at 2.0 kHz (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model and extracted |
-| THD at 1 kHz, 0.8 Vpp differential (dB) | | -121.6 | -115.6 | at most -66 (stretch -72) | model |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | extracted, loop |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | extracted, loop |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | extracted, loop |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | extracted, loop |
-| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | extracted, cmfb |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | extracted, cmfb |
+| Supply current (uA) | 8.14 | 5.39 | 13.18 | at most 20 | extracted, step |
+| DC gain (dB) | 0.006 | 0.006 | -0.001 | 0 +/- 0.2 | extracted, step |
+| Gain at 2.0 kHz (dB) | -3.158 | -3.143 | -3.185 | -3.0 +/- 0.5 | extracted, step |
+| Natural frequency (Hz) | 1976.1 | | | 1920 to 2080 at tt | extracted, step |
+| Q | 0.7030 | 0.7035 | 0.7020 | 0.66 to 0.76 | extracted, step |
+| Gain at 2.0 kHz from a sine (dB) | -3.164 | -3.149 | -3.192 | | model |
+| Model less step fit at 2.0 kHz (dB) | -0.006 | -0.006 | -0.007 | +/- 0.3 | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB) | | -121.7 | -115.8 | at most -66 (stretch -72) | model |
+| THD at 1 kHz, 0.8 Vpp differential (dB), transistor record | | -95.0 | -104.9 | no row | extracted, `make thd-transistor` on 968b917 |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 87.3, 81.8 | 91.4, 85.4 | 86.5, 80.9 | at least 60 | extracted, loop |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.5, 87.8 | 87.6, 90.0 | 86.0, 87.3 | at least 60 | extracted, loop |
+| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 96.8, 88.8 | 98.1, 82.3 | 97.7, 90.5 | at least 60 (project) | extracted, loop |
+| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 95.9, 95.2 | 95.8, 93.2 | 96.7, 95.9 | at least 60 (project) | extracted, loop |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.66, 3.30 | 1.44, 3.03 | 1.95, 3.80 | at least 1 (project) | extracted, loop |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.69, 1.23 | 1.48, 1.08 | 1.93, 1.42 | at least 1 (project) | extracted, loop |
+| Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | extracted, cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.38, 0.53 | -4.11, -4.12 | -6.95, -6.36 | +/- 20 | extracted, cmfb |
 | Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | schematic, startup |
 | Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | schematic, startup |
 | Bias current after start-up over its working point | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | schematic, startup |
-| Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 108.6 | 85.9 | 158.6 | at most 300 | extracted, noise |
+| Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 107.2 | 84.9 | 155.8 | at most 300 | extracted, noise |
 | OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | schematic, ota_gain |
 | Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | schematic, switch |
 | Charge left on CA over two periods by one plate, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | schematic, switch |
 | Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | schematic, switch |
 
-Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with the drawn integ1, and the same estimate on the schematic integ1 gave 122.8 uV at tt. The model reads about 0.08 dB less loss at 2 kHz than the step fit, because it takes whole unit counts from the netlists and not the extra capacitance that the drawn integ1's wiring adds to CA. The THD is far inside its row because 1/A changes by at most 1.2e-5 over the swing.
+Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with both integrators extracted, and each OTA's term takes the density and fold of its own phase-1 loop. The model takes its capacitor ratios from a charge-transfer bench on the extracted integrators at the corner, so it reads the same loss at 2 kHz as the step fit within 0.007 dB. The model's THD is far inside its row because 1/A changes by at most 1.2e-5 over the swing, and the transistor record, which has no row, is the whole circuit's (see Distortion on transistors).
 
 Mismatch, 30 fixed seeds at tt:
 
@@ -83,31 +86,45 @@ Mismatch, 30 fixed seeds at tt:
 |---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | schematic, ota_gain |
 | P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | schematic, switch_match deck in the offset command |
-| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.48, 3.59 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
-| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.16, 3.93 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
-| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.09, 7.28 | +/- 15 | model, offset command |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.64, 3.57 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.17, 3.98 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.34, 7.16 | +/- 15 | model, offset command |
 
-Each of the 30 samples of the offset command runs, under its seed, the OTA offset deck, the switch charge-mismatch deck and the model's parameter benches, then the model at zero input with that sample's figures; the mismatch rows above read the same runs. The output offset has a mean of 0.10 mV and a sigma of 2.39 mV. A deck that stops on ngspice's NaN iterate is run once more at half its step limit; in this run that happened to 3 of the 180 deck runs (see the README and doc/failures.md).
+Each of the 30 samples of the offset command runs, under its seed, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's figures. The mismatch rows above read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, once the common mode has settled. At zero input the settled output does not depend on the loop bandwidth, the gain table or the slope of the charge rows to better than 15 uV, so the model takes the rows' least bandwidth (1 MHz), an ideal gain and flat charge rows there, and the command fails if an output leaves 20 mV, where that holds. The output offset has a mean of -0.09 mV and a sigma of 2.42 mV. No deck of this run stopped on ngspice's NaN iterate, so none needed the rerun at half its step limit.
 
 ## Step and frequency response
 
 ![Step response at tt](step.png)
 
-The step record at tt, with the differential output sampled once a period at the end of phase 1, from the step bench of the CI run on commit 81e03d1 (extracted integ1). The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
+The step record at tt, with the differential output sampled once a period at the end of phase 1, from the step bench of the CI run on commit 296f2b0 (both integrators extracted). The input holds -0.2 V for ten periods and then steps to +0.2 V. The output has not yet reached -0.2 V when the record starts, which the fit allows for because it fits the baseline and the step together. Between samples the output carries the switching of phase 2.
 
 ![Gain against frequency](gain.png)
 
-Gain against frequency of the model at the three corners (`make sweep-model` on the parameter files of the CI run on commit 81e03d1, see `doc/sweeps.md`) and of the second-order fit to the transistor step record of the same run, with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The model follows the plan within 0.006 dB. The step fits lie up to 0.12 dB under it near 3 kHz, which we put down to the drawn integ1's wiring. The fit has the form of the plan's H(z), so well above f0 it extrapolates from the record rather than measures.
+Gain against frequency of the model at the three corners (`make sweep-model` on the parameter files of the CI run on commit 296f2b0, see `doc/sweeps.md`) and of the second-order fit to the transistor step record of the same run, with the capacitor plan's H(z) for reference. The lower panel gives each curve less the plan. The drawn wiring adds to CA and CB and to the branch capacitors, and both the model, whose ratios come from the charge-transfer bench, and the step fits lie up to 0.24 dB under the plan above f0. The fit has the form of the plan's H(z), so well above f0 it extrapolates from the record rather than measures.
 
 ![THD spectrum at fast_hot](thd_spectrum.png)
 
-The model's output spectrum at fast_hot, 1 kHz and 0.8 Vpp differential (`make plot-spectrum` on the same parameter file). THD is -115.6 dB, almost all third harmonic, from the OTA's gain change over the swing. Over 250 Hz to 2 kHz and up to 1.0 Vpp it stays under -109 dB at every corner (`doc/sweeps.md`).
+The model's output spectrum at fast_hot, 1 kHz and 0.8 Vpp differential (`make plot-spectrum` on the parameter file of the CI run on commit 296f2b0). THD is -115.8 dB, almost all third harmonic, from the OTA's gain change over the swing. The model's gain table reaches VOCM +/- 0.3 V per side, and the model stops on any output outside it, so every point of the level sweep in `doc/sweeps.md` (up to 1.0 Vpp) is read inside measured gain.
+
+### Distortion on transistors
+
+The THD row is judged on the model, which carries one mechanism, the change of 1/A over the swing. A transistor record checks it: `make thd-transistor` drives a 1 kHz sine through the whole IP (both integrators extracted, bias, driver and top level as schematics) at 0.8 Vpp differential out, with 1.35 ms of lead and then 2 ms (two whole input periods, 400 clock periods) sampled at the end of phase 1, coherent and without a window. It ran at slow_cold and fast_hot on commit 968b917, whose circuit and layout are those of the CI run, in 2,510 s and 2,561 s of simulation CPU. Neither record needed the half-step rerun.
+
+| Harmonic at 1 kHz, 0.8 Vpp (dB) | slow_cold, transistors | slow_cold, model | fast_hot, transistors | fast_hot, model |
+|---|---|---|---|---|
+| HD2 | -100.4 | -198.1 | -107.1 | -193.2 |
+| HD3 | -97.3 | -121.7 | -109.2 | -115.8 |
+| THD | -95.0 | -121.7 | -104.9 | -115.8 |
+
+The transistors sit 29 dB inside the -66 dB row at the worse corner, but they distort more than the model, and the model's THD must be read as the OTA's share alone. Two harmonics differ by more than 6 dB:
+- HD2, by about 90 dB at both corners. The model is exactly symmetric between its P and N sides, so it makes no even order. The transistors' HD2 comes from what differs between the sides. Two earlier records at fast_hot on commit c17a2a1, where integ2 was still a schematic, gave HD2 at -102.5 dB with integ1 extracted and -130.4 dB with integ1 as its schematic, so we put it down to the drawn integrators' residual P/N differences, which the model lacks.
+- HD3, by 24 dB at slow_cold and 7 dB at fast_hot. The model settles every branch at the loop bandwidth alone and has no transmission-gate resistance. The gates' on-resistance changes with level and is highest at ss, 1.14 V, -40 C (40 kOhm at VOCM, rising to 99.8 kOhm at 0.53 V), which is where the transistors' HD3 is worst while the model's is best. We read the missing HD3 as the gates' resistance against level with finite settling. No separate run has isolated it.
 
 ## Charge-error budget
 
 Every virtual-ground switch is an sg13_lv_nmos of 0.35/0.13 um with a 0.15/0.13 um dummy on its capacitor plate, driven by the complement of the switch's early phase. Each integrator has eight of them, two on each plate of its input and feedback capacitors. One joins the plate to the summing node and opens at the end of the phase that dumps the plate, and the other joins it to VICM and opens at the end of the other phase. All sixteen have the same size and drive, and each opens at VICM or at a summing node, which sits near VICM in operation, so one budget covers them all.
 
-When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from the switch bench of the CI run on commit 81e03d1, schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
+When a switch opens, the part of its channel and overlap charge that lands on the plate stays on the capacitor (the plate-side share). Its dummy turns on at the same moment and takes its own channel charge and two overlap charges from the plate. The figures below come from the switch bench of the CI run on commit 296f2b0 (the same to the printed digits as on commit 81e03d1), schematic with the bias and driver cells and their real gate loads. Charges count electrons onto the plate.
 
 | Per switch and edge | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -133,9 +150,9 @@ Each plate has two switches, and their shares nearly cancel. The VICM switch lea
 
 Because the shares cancel in pairs, the residual is small with or without the dummies. The dummy's own charge is the direct check of the budget. Two plates (C1 and C5) feed each side of CA, so each side of CA receives about -0.020 fC per period at tt, nominally the same on both sides. A charge common to both sides moves only the summing nodes' common mode, so the output offset comes from the P-side less N-side difference alone.
 
-At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match deck, run by the offset command of the CI run on commit d2414d2, gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as -0.042 to 0.040 fC at mean -/+ 3 sigma, a mean near zero and a sigma of 0.014 fC. With independent draws on the C1 and C5 plates, the sum has a sigma of about 0.020 fC, which gives 0.15 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
+At DC the charge on CA balances each period, so the output offset is the differential residual per period over C5 (128 fF). The switch_match deck, run by the offset command of the CI run on commit 296f2b0, gives the P-side less N-side charge of one plate pair per period over 30 fixed seeds at tt as -0.042 to 0.040 fC at mean -/+ 3 sigma, a mean near zero and a sigma of 0.014 fC. With independent draws on the C1 and C5 plates, the sum has a sigma of about 0.020 fC, which gives 0.15 mV sigma at the output. The switches of the second integrator move v1 only, as OTA2's offset does.
 
-OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of 0.06 mV and a sigma of 1.18 mV over the same 30 samples, that alone gives a sigma of 2.36 mV at the output, and the charge term adds about 0.4% to the variance. The model, fed per sample with both, reads a mean of 0.10 mV and a sigma of 2.39 mV, -7.09 to 7.28 mV at mean -/+ 3 sigma against the specification's +/- 15 mV.
+OTA1's offset enters the output twice, because both C1 and C5 sample it onto CA. With OTA1 at a mean of -0.04 mV and a sigma of 1.20 mV over the same 30 samples, that alone gives a sigma of 2.41 mV at the output, and the charge term adds about 0.4% to the variance. The model, fed per sample with both, reads a mean of -0.09 mV and a sigma of 2.42 mV, -7.34 to 7.16 mV at mean -/+ 3 sigma against the specification's +/- 15 mV.
 
 ![Charge against level](charge_level.png)
 
@@ -143,7 +160,7 @@ The charge budget against the level at which the switches open, swept on transis
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in the phase-1 feedback configuration (the bias cell that feeds the OTA included), with the OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from `signoff sim signoff/zarbiq.toml noise --corner C --samples 0` on commit 5c23e1c (extracted integ1):
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in each OTA's own phase-1 feedback configuration (the bias cell that feeds the OTAs included), with each OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from the noise bench of the CI run on commit 296f2b0. Both OTA terms are read on the extracted integrators (the bench prints `ota1_extracted` and `ota2_extracted`, both 1), while the kT/C terms use the capacitor plan's unit counts with the kit's cap_cmim at the corner, so they are schematic figures.
 
 | Term (uV rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -151,28 +168,34 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | kT/C of C5 | 47.1 | 39.6 | 57.2 |
 | kT/C of C4 | 24.6 | 20.7 | 29.8 |
 | kT/C of C6 | 22.4 | 18.9 | 27.2 |
-| OTA1 | 72.4 | 51.6 | 125.0 |
-| OTA2 | 31.6 | 28.2 | 37.0 |
-| Total, root sum of squares | 108.6 | 85.9 | 158.6 |
-| Fold factor of the OTA thermal floor | 34.1 | 33.4 | 30.3 |
+| OTA1 | 71.2 | 51.0 | 122.1 |
+| OTA2 | 29.6 | 26.2 | 34.5 |
+| Total, root sum of squares | 107.2 | 84.9 | 155.8 |
+| Fold factor of OTA1's thermal floor | 31.6 | 31.9 | 27.7 |
+| Fold factor of OTA2's thermal floor | 28.8 | 27.1 | 28.6 |
 
-OTA1 is the largest term at every corner, and it grows most toward fast_hot (72 uV at tt, 125 uV at fast_hot). The unit capacitance follows the corner (64 fF at tt, 71 fF at slow_cold and 58 fF at fast_hot), which moves the kT/C terms with it.
+OTA1 is the largest term at every corner, and it grows most toward fast_hot (71 uV at tt, 122 uV at fast_hot). The unit capacitance follows the corner (64 fF at tt, 71 fF at slow_cold and 58 fF at fast_hot), which moves the kT/C terms with it.
 
 ## Area
 
-The first integrator is drawn. Its cell measures 142.9 x 273.8 um, 39,125 um2 (`signoff run signoff/integ1.toml --only lvs` on commit 5c23e1c prints `integ1.area_um2`, and LVS matches 94 devices). Its capacitor array of 15 x 11 units at a pitch of 8.7 x 10.5 um takes 137 x 112 um at the top of the cell. It holds the 116 units of C1, C5 and CA, with 49 dummy units in a ring around them and in the middle of the centre column. OTA1, CMFB1, the switches and their shielded wiring take the rest.
+Both integrators are drawn. The figures below are from the `signoff run` of their configurations in the CI run on commit 296f2b0, which prints each cell's area, and the GDS that the same tree builds.
 
-The other blocks are not drawn. We estimate them from integ1 and from their schematics:
+| Block | Size (um) | Area (um2) | Extracted wiring (fF) | Array |
+|---|---|---|---|---|
+| integ1 | 196.9 x 273.8 | 53,909 | 2,909 | CA in 12 columns of 9 units, one centre column of C1, C5 and a dummy, inside a ring of dummy units |
+| integ2 | 223.3 x 316.1 | 70,578 | 2,330 | CB in 12 columns of 9 units, three centre columns of C4, C6 and five dummies, inside a ring of dummy units |
+
+Every gap between array columns is drawn alike, with plate lanes or a comb of VSS lanes beneath it, so each unit of C1, C5, C4 and C6 sees the same edges as a unit of CA or CB. The equal gaps made integ1 38% larger than its first drawing (39,125 um2). In integ2 the switches of the summing-node plates sit in a row of their own just under the array, so that the plate wiring in OTA2's phase-2 loop stays short.
+
+The bias cell, the driver and the top level are not drawn yet. We estimate them from their schematics:
 
 | Block | Basis | Estimate (um2) |
 |---|---|---|
-| integ1 | drawn | 39,125 |
-| integ2 | the same OTA, CMFB and switch count as integ1, and 130 units (CB 108, C4 12, C6 10) in 15 columns of 9 inside a dummy ring, 17 x 11 units at integ1's pitch | 41,000 |
 | bias | 1,277 um of 0.5 um poly resistor (rppd and rhigh) folded at an assumed 1.2 um pitch (1,500 um2), a 30 x 30 um cap_cmim on VICM (1,000 um2), 21 devices and their wiring | 4,000 |
 | driver | 82 small devices (12 um2 of gate in all) in rows, and a 13 x 13 um cap_cmim | 2,000 |
-| Total, before top-level wiring | | about 86,000 |
+| Total with both integrators, before top-level wiring | | about 130,500 |
 
-The figures for integ2, bias and driver are estimates, not drawn layouts, and the top-level wiring between the blocks is not counted.
+The figures for the bias and driver are estimates, not drawn layouts, and the top-level wiring between the blocks is not counted.
 
 ## Supply current by block
 
@@ -185,4 +208,4 @@ The figures for integ2, bias and driver are estimates, not drawn layouts, and th
 | Sum | 8.17 | |
 | Whole circuit, averaged over the step record | 8.14 | step |
 
-The bias and driver figures are from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 81e03d1 (`benches/sweeps.toml` for driver_edges), the OTA figures from the same command on commit 5c23e1c, whose OTA and bias are unchanged, and the whole circuit from the CI run on commit 81e03d1. Each block bench has its own loads and clocking, so the sum differs from the whole circuit by 0.03 uA. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.
+The bias and driver figures are from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 81e03d1 (`benches/sweeps.toml` for driver_edges), the OTA figures from the same command on commit 5c23e1c, whose OTA and bias are unchanged, and the whole circuit from the CI run on commit 296f2b0 (8.14 uA, as on commit 81e03d1). Each block bench has its own loads and clocking, so the sum differs from the whole circuit by 0.03 uA. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.

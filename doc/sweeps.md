@@ -19,30 +19,31 @@ Each THD record holds 16 whole input periods after the lead, and its input ampli
 
 ## Model sweeps
 
-The parameter files are those that the `model` command of the CI run on commit 81e03d1 wrote at each corner (`build/signoff/zarbiq/spec/model/CORNER/params.txt`, copied to `build/params/`):
+The parameter files are those that the `model` command of the CI run on commit 296f2b0 wrote at each corner (`build/signoff/zarbiq/spec/model/CORNER/params.txt`, copied to `build/params/`), with both integrators extracted:
 
 ```
 make sweep-model SWEEP_PARAMS="build/params/tt.params build/params/slow_cold.params build/params/fast_hot.params"
 ```
 
-The two sweeps took 101 s of CPU together.
+The two sweeps took 118 s of CPU together.
 
-- The model's gain follows the capacitor plan's H(z) within 0.006 dB from 100 Hz to 20 kHz at every corner (largest at 1998 Hz, fast_hot). The files carry whole unit counts from the netlists, so the model does not see the wiring that moves the transistor step fit about 0.09 dB under the plan near f0 (`doc/gain.png`).
-- THD at 0.8 Vpp lies between -115.4 and -125.2 dB over 250 Hz to 2 kHz, highest at 500 Hz at fast_hot. At 1 kHz it rises with level from about -141 dB at 0.2 Vpp to -109.5 dB at 1.0 Vpp at fast_hot, close to 12 dB per doubling, as a third-order term gives.
+- The model's capacitor ratios come from the charge-transfer bench on the extracted integrators, so its gain follows the drawn wiring. It lies up to 0.238 dB under the capacitor plan's H(z) (at 3167 Hz, fast_hot), together with the transistor step fits of the same run (`doc/gain.png`).
+- THD at 0.8 Vpp lies between -115.3 and -125.4 dB over 250 Hz to 2 kHz, highest at 500 Hz at fast_hot. At 1 kHz it rises with level from about -141 dB at 0.2 Vpp to -106.1 dB at 1.0 Vpp at fast_hot, close to 12 dB per doubling, as a third-order term gives.
+- The OTA gain table now reaches VOCM +/- 0.3 V per side (0.6 V differential), and the model stops on any output outside it, so every point here is read inside measured gain. With the old table, which ended at +/- 0.22 V per side, the 0.9 and 1.0 Vpp points held the end row's gain and read -112.1 and -109.5 dB at fast_hot.
 
 | THD (dB) | 250 Hz | 500 Hz | 1 kHz | 1.25 kHz | 1.6 kHz | 2 kHz |
 |---|---|---|---|---|---|---|
-| tt, 0.8 Vpp | -124.5 | -120.6 | -121.0 | -122.1 | -123.5 | -124.6 |
-| slow_cold, 0.8 Vpp | -125.2 | -121.3 | -121.6 | -122.7 | -124.0 | -125.1 |
-| fast_hot, 0.8 Vpp | -119.5 | -115.4 | -115.6 | -116.7 | -117.8 | -118.7 |
+| tt, 0.8 Vpp | -124.3 | -120.6 | -121.1 | -122.3 | -123.7 | -124.9 |
+| slow_cold, 0.8 Vpp | -125.0 | -121.2 | -121.7 | -122.8 | -124.2 | -125.4 |
+| fast_hot, 0.8 Vpp | -119.3 | -115.3 | -115.8 | -116.9 | -118.3 | -119.3 |
 
 | THD at 1 kHz (dB) | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 0.9 Vpp | 1.0 Vpp |
 |---|---|---|---|---|---|---|
-| tt | -142.5 | -132.2 | -125.6 | -121.0 | -119.0 | -117.5 |
-| slow_cold | -145.7 | -134.2 | -126.9 | -121.6 | -119.4 | -117.7 |
-| fast_hot | -140.5 | -129.8 | -122.3 | -115.6 | -112.1 | -109.5 |
+| tt | -142.4 | -132.2 | -125.7 | -121.1 | -119.1 | -117.2 |
+| slow_cold | -145.7 | -134.3 | -127.0 | -121.7 | -119.5 | -117.3 |
+| fast_hot | -140.6 | -129.9 | -122.5 | -115.8 | -112.2 | -106.1 |
 
-The model's THD comes from the OTA gain table alone: the charge rows are taken at the corner's fall and the summing nodes stay near VICM, so injection adds no distortion that the model carries. These figures are the model's, and no transistor record long enough to check them has been run.
+The model's THD comes from the OTA gain table alone: the charge rows are taken at the corner's fall and the summing nodes stay near VICM, so injection adds no distortion that the model carries. A transistor record at 0.8 Vpp and 1 kHz (`make thd-transistor`, see the datasheet's Distortion on transistors) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with more HD2 and HD3 than the model, so these figures are the OTA's share of the distortion and not the whole of it.
 
 ## Charge against summing-node level
 
