@@ -211,20 +211,20 @@ Items W1 to W9 come from a review of the landing in which every row first passed
      - The model counted unit capacitors from the netlists, so it missed the drawn wiring and read 0.083 to 0.095 dB less loss at 2 kHz than the extracted step fit.
      - serious
      - A charge-transfer bench (``benches/cap_ratio.sp``) drives both extracted integrators at the corner and fits C1/CA, C5/CA, C4/CB and C6/CB, and the model takes those ratios.
-     - ``model`` command, row ``model_agreement``: @AGREE@ dB at tt, slow_cold and fast_hot; ``tests/test_cap_ratio.py``.
+     - ``model`` command, row ``model_agreement``: -0.006, -0.006 and -0.007 dB at tt, slow_cold and fast_hot (CI run on 296f2b0); ``tests/test_cap_ratio.py``.
    * - W4
      - The loop bench broke each loop differentially only and the common-mode script samples once a period, so a common-mode loop that rings inside a phase passed. On the schematic integ1 at slow_cold OTA1's phase-2 common-mode loop had 70.4 degrees near 12 MHz.
      - serious
      - The loop deck also drives its output-pin probes in phase, which breaks each CMFB loop at the same pins, and ``scripts/cm_loop_margin.py`` reads the margin.
-     - loop bench, project rows ``ota1_cm_phase_margin_phase1`` to ``ota2_cm_phase_margin_phase2`` (at least 60 degrees) at the three corners with both integrators extracted, least @CMPM@ degrees; the nine crossings in ``doc/crossings.md``; ``tests/test_cm_loop_margin.py``.
+     - loop bench, project rows ``ota1_cm_phase_margin_phase1`` to ``ota2_cm_phase_margin_phase2`` (at least 60 degrees) at the three corners with both integrators extracted, least 82.3 degrees (OTA1 in phase 2 at slow_cold, CI run on 296f2b0); the nine crossings in ``doc/crossings.md``; ``tests/test_cm_loop_margin.py``.
    * - W5
      - The drawn integ1 carried 245 fF of wiring on V1P against 223 fF on V1N and 150 fF on C1PB against 143 fF on C1NB, and C1 and C5 sat between wide lane gaps that CA's units never see, which is a ratio error.
      - serious
      - Every gap of each array is drawn alike, with lanes or a VSS comb beneath it, and the lighter net of each pair is lengthened by a balance table set from the extraction. integ2 is drawn the same way.
-     - ``symmetry`` command bench, project row ``pair_symmetry`` (at most 2%) in the integ1 and integ2 configurations: 0.34% and 0.25% (CI run on @CI@); ``tests/test_symmetry.py``; the planted ``integ2_unshielded_plate`` fails it.
+     - ``symmetry`` command bench, project row ``pair_symmetry`` (at most 2%) in the integ1 and integ2 configurations: 0.34% and 0.25% (CI run on 296f2b0); ``tests/test_symmetry.py``; the planted ``integ2_unshielded_plate`` fails it.
    * - W6
      - The headroom bench read the cascodes, sources and sinks but not the input pair or the gain boosters.
-     - moderate
+     - lesser
      - ``benches/ota_headroom.sp`` reads every OTA device over VOCM +/- 0.22 V per side and names the least.
      - ``ota_headroom`` design bench at the three corners and nine crossings (``doc/crossings.md``). The least margin outside the boosters' diode loads is 10.5 mV (PMOS cascode at fs, 1.14 V, 125 C). The diode loads read up to 24.9 mV under PSP's Vdsat at the hot ff points, which a diode in moderate inversion does with Vds equal to Vgs; this is recorded there and carries no row.
    * - W7
@@ -236,7 +236,7 @@ Items W1 to W9 come from a review of the landing in which every row first passed
      - The noise estimate gave OTA2 the density and fold of OTA1's phase-1 configuration.
      - lesser
      - The noise deck closes OTA2 on its own network and takes its density, noise gain and fold from its own phase-1 loop. The bench prints whether each integrator ran extracted.
-     - noise bench, row ``output_noise`` (@NOISE@ uV at tt, slow_cold and fast_hot); ``tests/test_noise_estimate.py``.
+     - noise bench, row ``output_noise`` (107.2, 84.9 and 155.8 uV at tt, slow_cold and fast_hot, CI run on 296f2b0); ``tests/test_noise_estimate.py``.
    * - W9
      - R6 still said that the skew missed at sf and stayed pending, while the pending list was empty.
      - lesser

@@ -50,42 +50,56 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of both configurations that `.ci/run` made on a clean clone of d2414d2 on 2026-12-25 (integ1 SIGNOFF PASS, zarbiq SIGNOFF PASS, with `signoff/pending` empty). The first integrator is its extracted layout (capacitance only) in every bench that holds it; the bias, driver, second integrator and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with integ1 as its extracted layout and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of integ1's GDS, and "model" the real-number model.
+Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.38 | 13.17 | at most 20 (stretch 12 at tt) | step | extracted |
-| DC gain (dB) | 0.013 | 0.005 | 0.009 | 0 +/- 0.2 | step | extracted |
-| Gain at 2.0 kHz (dB) | -3.086 | -3.085 | -3.102 | -3.0 +/- 0.5 | step | extracted |
-| Natural frequency (Hz) | 1985.9 | | | 1920 to 2080, tt | step | extracted |
-| Q | 0.7047 | 0.7050 | 0.7040 | 0.66 to 0.76 | step | extracted |
-| Model gain at 2 kHz less the step fit's (dB) | +0.083 | +0.082 | +0.095 | +/- 0.3 | model | model and extracted |
-| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.6 | -115.6 | at most -66 (stretch -72) | thd | model |
-| Peak swing of v1 from the VOCM source, P and N side (mV) | 99.4, 94.5 | 93.5, 97.2 | 93.2, 100.9 | at most 200 (project) | step | extracted |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 86.9, 81.7 | 90.0, 85.0 | 86.1, 80.9 | at least 60 | loop | extracted |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.9, 87.7 | 88.2, 90.3 | 86.4, 87.1 | at least 60 | loop | extracted |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.86, 3.45 | 1.60, 3.11 | 2.20, 3.97 | at least 1 (project) | loop | extracted |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 2.12, 1.77 | 1.84, 1.52 | 2.45, 2.08 | at least 1 (project) | loop | extracted |
-| Loop operating point from the transient (mV) | 0.005 | 0.016 | 0.094 | at most 5 (project) | loop | extracted |
-| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.0 | 80.9 | at least 60 | integ1_loop | extracted (integ1 alone) |
+| Supply current (uA) | 8.14 | 5.39 | 13.18 | at most 20 (stretch 12 at tt) | step | extracted |
+| DC gain (dB) | 0.006 | 0.006 | -0.001 | 0 +/- 0.2 | step | extracted |
+| Gain at 2.0 kHz (dB) | -3.158 | -3.143 | -3.185 | -3.0 +/- 0.5 | step | extracted |
+| Natural frequency (Hz) | 1976.1 | | | 1920 to 2080, tt | step | extracted |
+| Q | 0.7030 | 0.7035 | 0.7020 | 0.66 to 0.76 | step | extracted |
+| Model gain at 2 kHz less the step fit's (dB) | -0.006 | -0.006 | -0.007 | +/- 0.3 | model | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.7 | -115.8 | at most -66 (stretch -72) | thd | model |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 102.7, 93.9 | 96.4, 96.7 | 96.5, 99.8 | at most 200 (project) | step | extracted |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 87.3, 81.8 | 91.4, 85.4 | 86.5, 80.9 | at least 60 | loop | extracted |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.5, 87.8 | 87.6, 90.0 | 86.0, 87.3 | at least 60 | loop | extracted |
+| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 96.8, 88.8 | 98.1, 82.3 | 97.7, 90.5 | at least 60 (project) | loop | extracted |
+| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 95.9, 95.2 | 95.8, 93.2 | 96.7, 95.9 | at least 60 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.66, 3.30 | 1.44, 3.03 | 1.95, 3.80 | at least 1 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.69, 1.23 | 1.48, 1.08 | 1.93, 1.42 | at least 1 (project) | loop | extracted |
+| Loop operating point from the transient (mV) | 0.004 | 0.016 | 0.086 | at most 5 (project) | loop | extracted |
+| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.4 | 80.8 | at least 60 | integ1_loop | extracted (integ1 alone) |
+| OTA2 phase margin on the drawn integ2, lower phase (deg) | 86.0 | 86.6 | 85.6 | at least 60 | integ2_loop | extracted (integ2 alone) |
 | OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain | schematic |
-| Change of 1/A over that swing | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain | schematic |
-| Common-mode settling after a 50 mV VOCM step (us) | 38.6 | 38.6 | 43.6 | at most 100 | cmfb | extracted |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.96, 0.87 | -3.11, -2.38 | -6.27, -9.51 | +/- 20 | cmfb | extracted |
-| Summing-node common mode, peak after EN (mV) | 200 | 185 | 231 | at most 300 (project) | cmfb | extracted |
-| EN to the release of the EN-low state (us) | 10.4 | 48.7 | 3.5 | at most 60 (project) | cmfb | extracted |
+| OTA gain at VOCM +/- 0.3 V per side, the model's table end (dB) | 84.8 | 87.3 | 70.1 | no row | ota_gain | schematic |
+| Change of 1/A over VOCM +/- 0.22 V per side | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain | schematic |
+| Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | cmfb | extracted |
+| Common-mode error, OTA1 and OTA2 (mV) | 0.38, 0.53 | -4.11, -4.12 | -6.95, -6.36 | +/- 20 | cmfb | extracted |
+| Summing-node common mode, peak after EN (mV) | 201 | 179 | 235 | at most 300 (project) | cmfb | extracted |
+| EN to the release of the EN-low state (us) | 10.0 | 47.9 | 3.4 | at most 60 (project) | cmfb | extracted |
 | Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup | schematic |
 | Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | startup | schematic |
 | Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup | schematic |
 | Start-up leg once running (nA) | 0.37 | 0.00 | 6.94 | at most 10 (project) | startup | schematic |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | 108.6 | 85.9 | 158.6 | at most 300 | noise | extracted |
-| Noise bench operating point from the transient (mV) | 0.013 | 0.012 | 0.052 | at most 5 (project) | noise | extracted |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 107.2 | 84.9 | 155.8 | at most 300 | noise | extracted |
+| Noise bench operating point from the transient (mV) | 0.004 | 0.016 | 0.057 | at most 5 (project) | noise | extracted |
 | Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | switch | schematic |
 | Early pair skew (ns) | 0.01 | -0.01 | 0.00 | +/- 0.2 (project) | switch | schematic |
 | Late pair lag (ns) | 3.88 | 3.83 | 4.32 | at least 2 (project) | switch | schematic |
 | Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch | schematic |
 | Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch | schematic |
-| LU.b and wide-metal violations on the drawn integ1 | 0, 0 | | | none (project) | rules | layout |
+
+Layout rows, the same at every corner:
+
+| Figure | integ1 | integ2 | Limit | Bench | Source |
+|---|---|---|---|---|---|
+| LU.b and wide-metal violations | 0, 0 | 0, 0 | none (project) | rules | layout |
+| Largest P/N difference of extracted capacitance over the pairs (%) | 0.34 | 0.25 | at most 2 (project) | symmetry | layout |
+| Area (um2) | 53,909 | 70,578 | | signoff | layout |
+| Extracted wiring (fF) | 2,909 | 2,330 | | signoff | layout |
+
+The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net.
 
 Mismatch rows, 30 fixed seeds at tt:
 
@@ -93,27 +107,27 @@ Mismatch rows, 30 fixed seeds at tt:
 |---|---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain | schematic |
 | P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | offset (switch_match deck) | schematic |
-| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.48, 3.59 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.16, 3.93 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.09, 7.28 | +/- 15 | offset | model |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.64, 3.57 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.17, 3.98 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.34, 7.16 | +/- 15 | offset | model |
 
-The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the model's parameter benches (unit capacitor, OTA gain against swing, loop, and the charge sweep at the driver's own fall), then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. At tt the driver releases about 11 us after EN, so the offset command's loop bench ties its operating point after 12 periods and its charge sweep counts the sixth phase 1, in place of the 20 periods and the twelfth phase that slow_cold needs. A sample took 258 s of simulation CPU on average (327 s at most), 129 CPU-minutes for the 30.
+The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 95 s of simulation CPU on average (101 s at most) in this run, 47 CPU-minutes for the 30, against 258 s a sample before.
 
-The output offset has a mean of 0.10 mV and a sigma of 2.39 mV. OTA1's offset (mean 0.06 mV, sigma 1.18 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
+The output offset has a mean of -0.09 mV and a sigma of 2.42 mV. OTA1's offset (mean -0.04 mV, sigma 1.20 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
 
-ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run, 3 of the 180 deck runs of the offset command took the second run: sample 3's OTA offset deck, and the loop bench of samples 8 and 26.
+ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). With the parameters of each corner it reads -3.003 to -3.008 dB at 2 kHz, against the step fit's -3.085 to -3.102 dB. We put the difference down to the drawn integ1's wiring, which adds to CA's effective size, while the model takes whole unit counts from the netlists. In the capacitor plan an effective CA of 54.5 units gives the step fit's -3.086 dB. THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. The model and THD commands took 767 to 851 s and 398 to 454 s of simulation CPU a corner, most of it in the step record, the loop bench and the charge sweep. A command runs its benches side by side, so the model command takes about as long as its step record.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.164, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.158, -3.143 and -3.185 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands took 1,364 to 1,499 s and 878 to 983 s of simulation CPU a corner.
 
-The drawn integ1 lowers OTA1's loop unity-gain frequency about 1.8 times against the schematic, all of it from wiring (the summing nodes carry about 140 fF to ground, mostly from their VSS shields, and the outputs about 70 fF each). It moves the gain at 2 kHz from -3.00 to -3.09 dB and f0 from 1998 to 1986 Hz. integ1 measures 39,125 um2 and carries 2,551 fF of extracted wiring (`signoff run signoff/integ1.toml`). `doc/integ1.png` shows it.
+Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. That keeps OTA2's phase-2 loop at 1.08 MHz at slow_cold, where the first drawing, with every plate shielded, gave 0.83 MHz. With both integrators drawn the gain at 2 kHz moves from -3.00 dB (schematics) to -3.16 dB and f0 to 1976 Hz at tt. `doc/integ1.png` and `doc/integ2.png` show the cells.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in the phase-1 feedback configuration of the drawn integ1, with the OTA's thermal floor folded by sampling (fold factor 34 at tt). On the schematic integ1 the same estimate gives 122.8 uV at tt.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 31.6 and 28.8 at tt). Both OTA terms are read on the extracted integrators, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts.
 
-signoff notes that the step and ota_gain benches reach an operating point only through ngspice's transient fallback. The step record (and the OTA offset deck inside the offset command) starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start.
+signoff notes that the step and ota_gain benches reach an operating point only through ngspice's transient fallback. The step record (and the OTA offset deck inside the offset command) starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 1e11 Ohm in place of 1e12 Ohm, because at slow_cold the integ2_loop deck's tied operating point failed every gmin and source step with 1e12 (`doc/failures.md`).
 
-Both planted circuit faults and the layout fault are caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), and integ1 drawn without two substrate taps fails LU.b.
+Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), integ1 drawn without two substrate taps fails LU.b, and integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`.
 
-Both configurations pass every locked and project row. `.ci/run` took 39 min 39 s on 8 cores on d2414d2 (zarbiq 2144 s, integ1 201 s, one after the other), over the 30 minutes that CI aims at. Running the two configurations side by side (5ded2de) took 39 min 45 s with every figure the same, so `.ci/run` runs them one after the other again. On b3e76e0, in a clone with nothing beside it (so signoff's lock check had nothing to compare), `.ci/run` took 43 min 8 s (zarbiq 2342 s, integ1 197 s), every figure the same. The offset command's 30 samples alone took 129 minutes of simulation CPU, of the run's 262 minutes of user CPU, so 8 cores need at least 33 minutes for the whole of it. A step record took 7 min 13 s of one core at slow_cold with the drawn integ1 in an earlier run (`ngspice -b` on the run's own deck while the machine was busy), over the 6-minute budget. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+`.ci/run` took 38 min 35 s on 8 cores on 296f2b0 (2,315 s; zarbiq 2,272 s, integ1 350 s and integ2 356 s, side by side), which misses the 35 minutes that this stage aims at by 3.6 minutes. The zarbiq configuration spent 1,783 s on its rows and 488 s on its two faults, which it runs after the rows. signoff starts the benches in the order of the rows, locked rows first, so the three model commands (1,364 to 1,499 s of CPU each) start only after the 30 offset samples, about 15 minutes in, and end last. The THD fault reruns the THD command at two corners, and its longest deck, the charge-transfer bench on both integrators, sets the 8 minutes of the fault stage. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 

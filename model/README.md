@@ -24,6 +24,7 @@ Each integrator has four virtual-ground switch openings a period. The switches t
 - The CMFB is exact, so each output sits at VOCM +/- vod/2.
 - Settling is linear, with no slewing.
 - Signal switches settle fully. There is no leakage and no noise.
+- The transmission gates have no resistance, so the OTA gain is the only thing in the model that changes with level, and the P and N sides of each branch take the same ratio. The transistor sine record (`make thd-transistor`) shows more third harmonic than the model at slow_cold, where the gates' resistance is highest, and a second harmonic from the drawn integrators' residual P/N differences that the model has none of.
 - Summing-node wiring enters only through the unit counts and the loop bandwidths that the parameter file carries. The parameter script takes the counts of C1, C5, C4 and C6 from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), so they carry the wiring's share against CA and CB and need not be whole numbers. CA and CB keep their netlist counts.
 - A direct coupling from the v2 pins to OTA1's summing nodes (about 0.2 fF on the drawn integ1) passes each step of v2 straight through. The ratio fit separates it, and the model leaves it out.
 
