@@ -116,3 +116,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold** (bench integ2_loop of `signoff run signoff/integ2.toml` on 9033d5e; 0.93 MHz at tt in the loop bench of the models configuration with both integrators extracted), under the project's 1 MHz row (1.77 MHz with the schematic integ2). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A trial build of 9033d5e with a lane pitch of 0.8 um in place of 0.5 um (gaps 8.0 um in place of 5.5 um) cut C4PB to about 243 fF and raised the slow_cold figure only from 0.83 to 0.88 MHz (integ2_loop alone, `signoff sim` at slow_cold), so it was not kept.
 - **Attempt 3 brought OTA2's phase-2 loop unity-gain frequency on the drawn integ2 to 1.08 MHz at slow_cold, 1.23 MHz at tt and 1.42 MHz at fast_hot** (loop bench of the models configuration, both integrators extracted, `signoff sim` at each corner on the layout of 963c5c3). Most of the plate wiring was the VSS shields 0.23 um off every lane, track and trunk. In phase 2 every B plate is switched onto its summing node and in phase 1 onto VICM, so a B plate beside another of its own side, or beside its summing node, costs nothing, and the A plates are driven from V1, V2 or VOCM in both phases. The nets of one such group now run side by side with a VSS lane or track only between groups (seven lanes in place of nine in each centre-column comb, over the same width), the A plates are unshielded, and integ2's track and trunk pitch is 1.4 um in place of 1.0 um. The eight summing-node switches moved into an n row of their own just under the top channel, which cut the B plates' trunks from 106 um to 8 um. Per side, SUM went from 305 to 206 fF, C4PB from 302 to 155 fF, C6PB from 291 to 142 fF, C6PA from 301 to 152 fF and V2 from 290 to 260 fF, and the cell from 60,244 to 70,578 um2. Little or nothing came from a pitch of 1.8 um, the switches at the right end of row 0, 0.2 um lanes, or lanes that end at their net's highest unit. Moving the A-side transmission gates to the top as well lengthened the lanes by one more channel and lost more than it gained. Running the P and N groups side by side without a shield was worse too, because that coupling counts twice on the differential loop.
 - **With the summing-node switches under the array, integ2's own loop bench failed at slow_cold.** After the transient, the tied operating point found every gmin and source step failing at once, and the transient fallback stopped on 'timestep too small' at EN. The same layout converged in the models configuration's loop bench at every corner. The integ2 configuration's node shunt is now 1e11 Ohm in place of 1e12 Ohm, which converged with an operating-point distance of 0.037 mV and read 1.09 MHz for OTA2's phase-2 loop at slow_cold (the failing deck run again by hand with only that option changed). A step limit of 10 ns in place of 20 ns failed its gmin and source steps the same way.
+
+## CI time
+
+- **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. Running the three configurations side by side in place of one after the other saved the integ configurations' 12 minutes. Not tried yet: a shorter charge-transfer record (it holds 40 periods of lead and 72 of record, where its fit needs 48), which would shorten the fault stage most.
