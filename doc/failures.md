@@ -119,4 +119,4 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 ## CI time
 
-- **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. Running the three configurations side by side in place of one after the other saved the integ configurations' 12 minutes. Not tried yet: a shorter charge-transfer record (it holds 40 periods of lead and 72 of record, where its fit needs 48), which would shorten the fault stage most.
+- **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. Not tried yet: a shorter charge-transfer record (it holds 40 periods of lead and 72 of record, where its fit needs 48), which would shorten the fault stage most.
