@@ -14,13 +14,14 @@
 
 * TIMING
 * Period 5 us, PHI1 ends at 4.925 us of every period. Every drive changes 1.25 us into
-* phase 2 and holds through phase 1. The record starts 40 periods after EN, because 20
-* periods left a slow tail of 24 uV on integ1's first steps at tt, and holds 72 periods.
+* phase 2 and holds through phase 1. The record starts 30 periods after EN, because 20
+* periods left a slow tail of 24 uV on integ1's first steps at tt, and holds 50 periods,
+* past the 48 that repeat every drive's pattern.
 .param period=5u
 .param vocm_level=0.58
 .param t_en=15u
-.param t_base={t_en + 40*period}
-.param t_stop={t_base + 72*period + 2u}
+.param t_base={t_en + 30*period}
+.param t_stop={t_base + 50*period + 2u}
 .param t_edge=1.25u
 .csparam period={period}
 .csparam t_base={t_base}
