@@ -50,7 +50,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
+Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ signoff notes that the step and ota_gain benches reach an operating point only t
 
 Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), integ1 drawn without two substrate taps fails LU.b, and integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`.
 
-`.ci/run` took 38 min 35 s on 8 cores on 296f2b0 (2,315 s; zarbiq 2,272 s, integ1 350 s and integ2 356 s, side by side), which misses the 35 minutes that this stage aims at by 3.6 minutes. The zarbiq configuration spent 1,783 s on its rows and 488 s on its two faults, which it runs after the rows. signoff starts the benches in the order of the rows, locked rows first, so the three model commands (1,364 to 1,499 s of CPU each) start only after the 30 offset samples, about 15 minutes in, and end last. The THD fault reruns the THD command at two corners, and its longest deck, the charge-transfer bench on both integrators, sets the 8 minutes of the fault stage. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+`.ci/run` took 38 min 35 s on 8 cores on 296f2b0 (2,315 s; zarbiq 2,272 s, integ1 350 s and integ2 356 s, side by side) and 37 min 18 s on 35f56ee (2,238 s; zarbiq 2,193 s, integ1 371 s, integ2 377 s), which misses the 35 minutes that this stage aims at by 2.3 minutes. In the later run the zarbiq configuration spent 1,830 s on its rows and 363 s on its two faults, which it runs after the rows. signoff starts the benches in the order of the rows, locked rows first, so the three model commands (1,364 to 1,499 s of CPU each on 296f2b0) start only after the 30 offset samples, about 15 minutes in, and end last, paced by their own step records on a machine that is then fully loaded. The THD fault reruns the THD command at two corners after the rows. Cutting the charge-transfer record from 40 periods of lead and 72 of record to 30 and 50 (ratios the same to five digits at the three corners) shortened that fault stage from 488 to 363 s. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 

@@ -48,7 +48,7 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of the three configurations that CI made on 2026-12-26 on a clean clone of commit 296f2b0 (each SIGNOFF PASS), and the curves below were drawn from the same run. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts (capacitance only) and the bias, driver and top level as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of the three configurations that CI made on 2026-12-26 on a clean clone of commit 296f2b0 (each SIGNOFF PASS), and the curves below were drawn from the same run. A second CI run on commit 35f56ee, which only shortens the charge-transfer record, gave every figure the same to the printed digits. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts (capacitance only) and the bias, driver and top level as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|

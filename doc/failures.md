@@ -92,7 +92,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The charge-against-level plot drew the model's charge rows with the wrong sign.** A row is charge added to the summing-node plate (the charge sweep's convention), while the level sweep counts the charge left on CA through its far plate, and the plot put both on one axis as they were. It had only ever drawn hand-typed rows of the level sweep's sign. The plot now turns the rows over (`model_left_on_ca`), and a test holds the sign and the interpolation between falls.
 - **The model held 1/A flat past the last gain row.** An output beyond the OTA gain bench's +/-0.22 V per side took the end row's gain without a word, and the 1.0 Vpp sweep asked for up to 0.25 V per side. The gain bench now measures out to 0.3 V per side (the gain rows of the configuration still read the inner nine levels), the parameter script refuses a table short of 0.6 V differential either way, and the model stops when an output settles past its gain rows or a plate level lies past its charge rows.
 - **The model's gain at 2 kHz read 0.08 to 0.095 dB above the step fit at every corner**, because the unit counts came from the netlists and missed the drawn wiring of integ1 (the README's 54.5 effective units of CA). The parameter script now takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), which gives 54.6 effective units of CA against two of C1 at tt. The agreement row reads -0.013 dB at tt and -0.005 dB at slow_cold.
-- **The first charge-transfer fit left 12 uV rms on integ1**, against 0.04 uV on integ2. Each step of the drive on integ1's v2 pins went straight to the summing nodes (-67 ppm of CA, about 0.2 fF of wiring), which biased C5/CA because the steps follow the drive's sign, and the record started 20 periods after EN with a 24 uV tail still decaying. The fit now carries the steps of both drives as columns of their own, and the record starts 40 periods after EN. It leaves 0.75 uV rms at tt.
+- **The first charge-transfer fit left 12 uV rms on integ1**, against 0.04 uV on integ2. Each step of the drive on integ1's v2 pins went straight to the summing nodes (-67 ppm of CA, about 0.2 fF of wiring), which biased C5/CA because the steps follow the drive's sign, and the record started 20 periods after EN with a 24 uV tail still decaying. The fit now carries the steps of both drives as columns of their own, and the record starts 40 periods after EN. It leaves 0.75 uV rms at tt. The record was later cut to start 30 periods after EN, which left the ratios the same to five digits.
 - **The offset command took 258 s of CPU a sample**, 129 of CI's 262 CPU-minutes, mostly the loop bench and the charge sweep, which the zero-input offset does not depend on. Each sample now runs the OTA offset, switch-match and unit capacitor decks alone, and the model takes a 1 MHz bandwidth, an ideal gain and flat charge rows, with the bound of each error in scripts/bench_offset.py. Two samples at tt took 66 and 62 s.
 
 ## Planted faults
@@ -119,4 +119,4 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 ## CI time
 
-- **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. Not tried yet: a shorter charge-transfer record (it holds 40 periods of lead and 72 of record, where its fit needs 48), which would shorten the fault stage most.
+- **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. A shorter charge-transfer record (30 periods of lead and 50 of record, in place of 40 and 72, with the ratios the same to five digits at the three corners) brought the fault stage from 488 to 363 s and the whole run to 37 min 18 s on 35f56ee, still 2.3 minutes over. The rest of the row stage is paced by the model commands' step records, which start late because of the rows' order.
