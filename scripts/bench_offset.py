@@ -42,6 +42,11 @@ GAIN_SPAN = model_params.MIN_SWING
 # mismatch comes from the switch-match deck, and vicm and fall only place the flat rows.
 VICM = 0.2
 FALL = 2e-9
+# Capacitor counts: the zero-input output is OTA1's offset times (C1 + C5)/C5 plus OTA2's
+# share through C6/C4, ratios of like branches. On the drawn integrators the charge-transfer
+# bench finds C1 and C5 within 0.1% of each other and C6/C4 0.8% under the counts' 5/6, which
+# moves an output of a few mV by under 40 uV against the sigma of 2.4 mV, so the netlist's
+# whole counts stand in for the bench here.
 CHARGE_LEVELS = (VICM - model_params.LEVEL_STEP, VICM + model_params.LEVEL_STEP)
 CHARGE_FALLS = (1e-9, 4e-9)
 

@@ -305,7 +305,7 @@ def charge_grid(folder, gate_loads=GATE_LOADS, replace=None):
         for level, name in zip(levels, ("low", "mid", "high")):
             rows.append((level, run["fall_ns"] * 1e-9, run[f"charge_{name}_fc"] * 1e-15))
     falls = [run["fall_ns"] for run in runs]
-    if len(falls) > 1 and (sorted(falls) != falls or len(set(falls)) != len(falls)):
+    if sorted(falls) != falls or len(set(falls)) != len(falls):
         raise ParameterError(f"gate load does not slow the fall: {falls} ns")
     return {"vicm": vicm, "fall": own["fall_ns"] * 1e-9, "lag": own["lag_ns"] * 1e-9, "charge": rows}
 
