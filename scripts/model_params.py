@@ -2,10 +2,13 @@
 """Parameter file of the real-number model, from the block benches at one corner."""
 
 import concurrent.futures
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -202,21 +205,107 @@ def compose(deck_text, header, netlist, replace=None):
     return "\n".join(out) + "\n"
 
 
+# SHARED RUNS
+# Under one signoff run the step, loop, model and THD commands at a corner compose some of
+# the same decks over the same files. A finished run is kept under a hash of all that
+# ngspice reads: the composed deck, the content of every file that it includes (wherever
+# the file lies, and without its comment lines), and the .spiceinit that signoff writes afresh for each sign-off run (its path, inode, time and
+# content), so no kept run outlives the sign-off run that made it. A command that composes
+# the same deck again waits for the first run to end and takes a copy of its folder, with
+# its exit code, in place of simulating it again. Outside signoff (no $SPICE_USERINIT_DIR)
+# every deck is simulated.
+KEPT_RUNS = os.path.join(ROOT, "build", "deck_runs")
+EXIT_FILE = "exit_code"
+ORIGIN_FILE = "origin.txt"
+REUSED_FILE = "reused.txt"
+
+
+def run_key(text, environment):
+    """Hash of one composed deck and all it reads, or None where no sign-off run is named."""
+    folder = environment.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return None
+    init = os.path.join(folder, ".spiceinit")
+    if not os.path.isfile(init):
+        raise ParameterError(f"$SPICE_USERINIT_DIR holds no .spiceinit: {folder}")
+    digest = hashlib.sha256()
+    state = os.stat(init)
+    digest.update(f"{init}\0{state.st_ino}\0{state.st_mtime_ns}\0".encode())
+    with open(init, "rb") as handle:
+        digest.update(handle.read())
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() in (".include", ".inc"):
+            digest.update(b"\0include\0" + included_content(fields[1]) + b"\0")
+        else:
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def included_content(path):
+    """An included file as ngspice reads it: its comment lines, which signoff heads with the
+    bench's name, are left out, and so is the folder it lies in."""
+    with open(path, "rb") as handle:
+        return b"".join(line for line in handle if not line.startswith(b"*"))
+
+
+def simulate(folder):
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def copy_files(source, target, skip=()):
+    for name in os.listdir(source):
+        path = os.path.join(source, name)
+        if os.path.isfile(path) and name not in skip:
+            shutil.copy2(path, os.path.join(target, name))
+
+
+def shared_run(text, folder, environment):
+    """ngspice's exit code on the run.sp in folder, simulated here or copied from a kept run."""
+    key = run_key(text, environment)
+    if key is None:
+        return simulate(folder)
+    kept = os.path.join(KEPT_RUNS, key)
+    os.makedirs(KEPT_RUNS, exist_ok=True)
+    with open(kept + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isfile(os.path.join(kept, EXIT_FILE)):
+            copy_files(kept, folder, skip=(EXIT_FILE, ORIGIN_FILE, "run.sp"))
+            with open(os.path.join(kept, ORIGIN_FILE)) as handle:
+                origin = handle.read().strip()
+            with open(os.path.join(folder, REUSED_FILE), "w") as handle:
+                handle.write(f"run {key} simulated in {origin}, copied here\n")
+            with open(os.path.join(kept, EXIT_FILE)) as handle:
+                return int(handle.read())
+        code = simulate(folder)
+        partial = kept + ".part"
+        shutil.rmtree(partial, ignore_errors=True)
+        os.makedirs(partial)
+        copy_files(folder, partial)
+        with open(os.path.join(partial, EXIT_FILE), "w") as handle:
+            handle.write(f"{code}\n")
+        with open(os.path.join(partial, ORIGIN_FILE), "w") as handle:
+            handle.write(f"{folder}\n")
+        os.rename(partial, kept)
+        return code
+
+
 def run_deck(deck, folder, names, replace=None, environment=None):
     """Run one bench deck in its own folder and return its printed figures."""
+    environment = os.environ if environment is None else environment
     header, netlist = environment_paths(environment)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, deck)) as handle:
         text = compose(handle.read(), header, netlist, replace)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    returncode = shared_run(text, folder, environment)
     with open(os.path.join(folder, "run.log")) as handle:
         log_text = handle.read()
-    if result.returncode != 0:
+    if returncode != 0:
         stops = [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
-        raise ParameterError(f"ngspice exited {result.returncode} on {deck} in {folder}"
+        raise ParameterError(f"ngspice exited {returncode} on {deck} in {folder}"
                              + (f": {stops[0]}" if stops else ""))
     try:
         return read_figures(log_text, names)

@@ -56,8 +56,16 @@ def fit_response_db(run_folder, frequencies):
     except fit.FitError as error:
         raise PlotError(str(error))
     response = fit.response(coefficients, np.asarray(frequencies, dtype=float), 1.0 / period)
-    corner = os.path.basename(os.path.dirname(path)) if path != run_folder else "record"
-    return corner, 20 * np.log10(np.abs(response))
+    return record_corner(path) if path != run_folder else "record", 20 * np.log10(np.abs(response))
+
+
+def record_corner(path):
+    """The corner of a record below signoff's spec/step/CORNER folder, or else its folder's name."""
+    parts = os.path.normpath(path).split(os.sep)
+    for index in range(len(parts) - 2):
+        if parts[index] == "spec" and parts[index + 1] == "step":
+            return parts[index + 2]
+    return os.path.basename(os.path.dirname(path))
 
 
 def plot_gain(tables, out, steps=(), low=100.0, high=20e3):
@@ -90,14 +98,26 @@ def plot_gain(tables, out, steps=(), low=100.0, high=20e3):
 
 
 # STEP RESPONSE
+def corner_record(corner_folder):
+    """The record that the step command fitted in one corner's folder: its half-step rerun's
+    where ngspice stopped under the deck's own step limit, its own run's otherwise, or the
+    record of a step deck that signoff ran itself (runs before the step command)."""
+    for path in (os.path.join(corner_folder, "step", "half_step", "step.dat"),
+                 os.path.join(corner_folder, "step", "step.dat"), os.path.join(corner_folder, "step.dat")):
+        if os.path.isfile(path):
+            return path
+    return None
+
+
 def step_record_path(run_folder):
     """The step deck's record: the file itself, in a run folder, or below a signoff --out folder."""
     if os.path.isfile(run_folder):
         return run_folder
-    direct = os.path.join(run_folder, "step.dat")
-    if os.path.isfile(direct):
-        return direct
-    found = sorted(glob.glob(os.path.join(run_folder, "spec", "step", "*", "step.dat")))
+    for path in (os.path.join(run_folder, "step.dat"), corner_record(run_folder)):
+        if path and os.path.isfile(path):
+            return path
+    corners = sorted(glob.glob(os.path.join(run_folder, "spec", "step", "*")))
+    found = [path for path in map(corner_record, corners) if path]
     if len(found) > 1:
         raise PlotError(f"{len(found)} step records in {run_folder}, name one corner's folder")
     if not found:

@@ -323,12 +323,118 @@ def test_spice_time():
     assert model_params.spice_number(model_params.spice_time(2e-9)) == pytest.approx(2e-9)
 
 
+# SHARED RUNS
+
+@pytest.fixture
+def counting_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in that counts its runs, prints the sweep log, writes a data file and
+    exits with the given code; the environment names a sign-off run's .spiceinit."""
+    def make(code=0):
+        script = tmp_path / "bin" / "ngspice"
+        script.parent.mkdir(exist_ok=True)
+        (tmp_path / "fake.log").write_text(case("sweep.log"))
+        script.write_text(f"#!/bin/sh\necho run >> {tmp_path / 'count'}\ncat {tmp_path / 'fake.log'}\n"
+                          f"echo 1 2 3 > sweep.dat\nexit {code}\n")
+        environment = install_ngspice(script, tmp_path, monkeypatch)
+        init = tmp_path / "init"
+        init.mkdir()
+        (init / ".spiceinit").write_text("set num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(init)
+        monkeypatch.setattr(model_params, "KEPT_RUNS", str(tmp_path / "kept"))
+        return environment
+    return make
+
+
+def runs(tmp_path):
+    path = tmp_path / "count"
+    return len(path.read_text().splitlines()) if path.exists() else 0
+
+
+def test_shared_run_simulates_once(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    first = model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    second = model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "b"), SWEEP_NAMES, environment=environment)
+    assert runs(tmp_path) == 1
+    assert first == second
+    assert (tmp_path / "b" / "sweep.dat").read_text() == "1 2 3\n"
+    assert str(tmp_path / "a") in (tmp_path / "b" / model_params.REUSED_FILE).read_text()
+    assert not (tmp_path / "a" / model_params.REUSED_FILE).exists()
+
+
+def test_shared_run_other_netlist_simulates_again(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    (tmp_path / "cells.spice").write_text("* cells\nr1 a 0 1k\n")
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "b"), SWEEP_NAMES, environment=environment)
+    assert runs(tmp_path) == 2
+    assert not (tmp_path / "b" / model_params.REUSED_FILE).exists()
+
+
+def test_shared_run_reads_includes_not_their_names(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "header.spice").write_text("* header of another bench\n")
+    (other / "cells.spice").write_text("* the cells of another bench\n* cells\n")
+    moved = dict(environment, SIGNOFF_HEADER=str(other / "header.spice"), SIGNOFF_NETLIST=str(other / "cells.spice"))
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "b"), SWEEP_NAMES, environment=moved)
+    assert runs(tmp_path) == 1
+    (other / "cells.spice").write_text("* cells\nr1 a 0 1k\n")
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "c"), SWEEP_NAMES, environment=moved)
+    assert runs(tmp_path) == 2
+
+
+def test_shared_run_other_settings_simulate_again(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "b"), SWEEP_NAMES, {"gate_load": "15f"},
+                          environment=environment)
+    assert runs(tmp_path) == 2
+
+
+def test_shared_run_lasts_one_signoff_run(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    init = tmp_path / "init" / ".spiceinit"
+    state = init.stat()
+    os.utime(init, ns=(state.st_atime_ns, state.st_mtime_ns + 1_000_000_000))
+    model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "b"), SWEEP_NAMES, environment=environment)
+    assert runs(tmp_path) == 2
+
+
+def test_shared_run_keeps_a_failure(counting_ngspice, tmp_path):
+    environment = counting_ngspice(code=1)
+    for folder in ("a", "b"):
+        with pytest.raises(ParameterError, match="exited 1"):
+            model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / folder), SWEEP_NAMES,
+                                  environment=environment)
+    assert runs(tmp_path) == 1
+
+
+def test_shared_run_without_signoff_simulates_each_time(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    del environment["SPICE_USERINIT_DIR"]
+    for folder in ("a", "b"):
+        model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / folder), SWEEP_NAMES, environment=environment)
+    assert runs(tmp_path) == 2
+
+
+def test_shared_run_without_spiceinit_fails(counting_ngspice, tmp_path):
+    environment = counting_ngspice()
+    (tmp_path / "init" / ".spiceinit").unlink()
+    with pytest.raises(ParameterError, match="spiceinit"):
+        model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "a"), SWEEP_NAMES, environment=environment)
+    assert runs(tmp_path) == 0
+
+
 def test_run_deck_without_header_fails(tmp_path):
     with pytest.raises(ParameterError, match="SIGNOFF_HEADER"):
         model_params.run_deck("benches/switch_sweep.sp", str(tmp_path / "run"), SWEEP_NAMES, environment={})
 
 
-@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "model_params.py"])
+@pytest.mark.parametrize("script", ["bench_model.py", "bench_thd.py", "bench_offset.py", "bench_step.py", "bench_loop.py",
+                                    "model_params.py"])
 def test_command_without_signoff_fails(script, tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(tmp_path)

@@ -58,6 +58,24 @@ def test_step_plot_refuses_a_missing_folder_and_a_truncated_record(tmp_path):
         plots.plot_step(case("fit_truncated.dat"), str(tmp_path / "step.png"))
 
 
+def test_step_record_below_a_signoff_folder(tmp_path):
+    corner = tmp_path / "spec" / "step" / "tt" / "step"
+    corner.mkdir(parents=True)
+    (corner / "step.dat").write_text("own")
+    assert plots.step_record_path(str(tmp_path)) == str(corner / "step.dat")
+    (corner / "half_step").mkdir()
+    (corner / "half_step" / "step.dat").write_text("rerun")
+    assert plots.step_record_path(str(tmp_path)) == str(corner / "half_step" / "step.dat")
+    other = tmp_path / "spec" / "step" / "slow_cold" / "step"
+    other.mkdir(parents=True)
+    (other / "step.dat").write_text("own")
+    with pytest.raises(plots.PlotError, match="2 step records"):
+        plots.step_record_path(str(tmp_path))
+    assert plots.step_record_path(str(tmp_path / "spec" / "step" / "slow_cold")) == str(other / "step.dat")
+    assert plots.record_corner(str(corner / "half_step" / "step.dat")) == "tt"
+    assert plots.record_corner(str(other / "step.dat")) == "slow_cold"
+
+
 # TABLES
 def test_gain_and_charge_plots_from_tables(tmp_path):
     plots.plot_gain([case("sweeps/gain.tsv")], str(tmp_path / "gain.png"), [case("fit_butterworth.dat")])

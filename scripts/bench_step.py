@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Step record at signoff's corner, with its fit: the figures of the step rows.
+
+The model command runs the same deck at the same corner, so under one sign-off run the
+record is simulated once and kept (model_params.py, SHARED RUNS). The record lies in
+$SIGNOFF_DIR/step, as in the model command's folder, or in its half_step folder where ngspice
+stopped on a NaN under the deck's own step limit (model_params.run_deck_step_limits).
+"""
+
+import os
+import sys
+
+import model_params
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        figures, limit, run_folder = model_params.run_deck_step_limits("benches/step.sp", os.path.join(folder, "step"),
+                                                                        ["idd_ua"])
+        fit = model_params.run_script("fit.py", run_folder)
+    except (model_params.ParameterError, OSError) as error:
+        print(f"step bench failed: {error}", file=sys.stderr)
+        return 1
+    if not fit:
+        print("step bench failed: fit.py printed no figure", file=sys.stderr)
+        return 1
+    print(f"idd_ua = {figures['idd_ua']:.9g}")
+    for name, value in fit.items():
+        print(f"{name} = {value:.9g}")
+    print(f"step_limit_ns = {limit * 1e9:.6g}")
+    model_params.report_cpu()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
