@@ -56,7 +56,7 @@ Items W1 to W9 come from a review of the landing in which every row first passed
      - CI ran the step record six times, and faults aimed at a step row add three more.
      - serious
      - Faults aim at short benches, one record under 6 minutes at slow_cold, only outputs and supply current saved.
-     - CPU time of each bench in the README's results.
+     - CPU time of each bench in the README's results. Since 6d7c709 the model command takes the step command's record at its corner (shared runs, ``tests/test_model_params.py``), so CI runs the record three times; the faults aim at the switch and THD benches. The record at slow_cold takes 447 s of one core and 576 s of CPU in the CI run on 6d7c709, over the 6 minutes: listed in ``signoff/pending`` as ``step_record_cpu``.
    * - R9
      - 9 time constants at 0.8 MHz take 1.8 us of the 2.2 us window, and OTA1 settles behind OTA2 in phase 1.
      - serious

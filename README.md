@@ -50,7 +50,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
+Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). A third, on a clean clone of 6d7c709 with nothing beside it (so its lock check read N/A), runs the step and loop benches as commands that share their runs with the model commands; every row's figure in its table is the same to the digits signoff prints as on 296f2b0. Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -117,17 +117,19 @@ The output offset has a mean of -0.09 mV and a sigma of 2.42 mV. OTA1's offset (
 
 ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.164, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.158, -3.143 and -3.185 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands took 1,364 to 1,499 s and 878 to 983 s of simulation CPU a corner.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.164, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.158, -3.143 and -3.185 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 551 and 599 s of simulation CPU, and the model command at tt, which ran them itself, 582 s.
 
 Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. That keeps OTA2's phase-2 loop at 1.08 MHz at slow_cold, where the first drawing, with every plate shielded, gave 0.83 MHz. With both integrators drawn the gain at 2 kHz moves from -3.00 dB (schematics) to -3.16 dB and f0 to 1976 Hz at tt. `doc/integ1.png` and `doc/integ2.png` show the cells.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 31.6 and 28.8 at tt). Both OTA terms are read on the extracted integrators, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts.
 
-signoff notes that the step and ota_gain benches reach an operating point only through ngspice's transient fallback. The step record (and the OTA offset deck inside the offset command) starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 1e11 Ohm in place of 1e12 Ohm, because at slow_cold the integ2_loop deck's tied operating point failed every gmin and source step with 1e12 (`doc/failures.md`).
+signoff notes that the ota_gain bench reaches an operating point only through ngspice's transient fallback. It reads that from the logs of the decks that it runs itself, so it no longer says so of the step record, which the step command now runs; that record (and the OTA offset deck inside the offset command) still starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 1e11 Ohm in place of 1e12 Ohm, because at slow_cold the integ2_loop deck's tied operating point failed every gmin and source step with 1e12 (`doc/failures.md`).
 
 Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), integ1 drawn without two substrate taps fails LU.b, and integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`.
 
-`.ci/run` took 38 min 35 s on 8 cores on 296f2b0 (2,315 s; zarbiq 2,272 s, integ1 350 s and integ2 356 s, side by side) and 37 min 18 s on 35f56ee (2,238 s; zarbiq 2,193 s, integ1 371 s, integ2 377 s), which misses the 35 minutes that this stage aims at by 2.3 minutes. In the later run the zarbiq configuration spent 1,830 s on its rows and 363 s on its two faults, which it runs after the rows. signoff starts the benches in the order of the rows, locked rows first, so the three model commands (1,364 to 1,499 s of CPU each on 296f2b0) start only after the 30 offset samples, about 15 minutes in, and end last, paced by their own step records on a machine that is then fully loaded. The THD fault reruns the THD command at two corners after the rows. Cutting the charge-transfer record from 40 periods of lead and 72 of record to 30 and 50 (ratios the same to five digits at the three corners) shortened that fault stage from 488 to 363 s. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+`.ci/run` took 30 min 46 s on 8 cores on a clean clone of 6d7c709 (1,846 s; zarbiq 1,783 s, integ1 450 s and integ2 460 s, side by side), under the 35 minutes that this stage aims at. The zarbiq configuration spent 1,426 s on its rows and 355 s on its two faults. It was 38 min 35 s on 296f2b0 and 37 min 18 s on 35f56ee, before the runs were shared.
+
+**Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 599, 576 and 620 s of simulation CPU at tt, slow_cold and fast_hot (a step record at slow_cold took 447 s of one core in `signoff sim signoff/zarbiq.toml model --corner slow_cold`, beside the model's parameter decks for its first 3 minutes, over the 6 minutes that the plan sets it, listed in `signoff/pending`; Failures, CI time), the loop command 272 to 335 s, the 30 offset samples 3,139 s (105 s each on average, 114 s at most), and the model commands at slow_cold and fast_hot 1 s each. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 17 minutes in, and end the row stage 7 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 
