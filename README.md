@@ -50,7 +50,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). A third, on a clean clone of 6d7c709 with nothing beside it (so its lock check read N/A), runs the step and loop benches as commands that share their runs with the model commands; every row's figure in its table is the same to the digits signoff prints as on 296f2b0. Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
+Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). A third, on a clean clone of 6d7c709 with nothing beside it (so its lock check read N/A), runs the step and loop benches as commands that share their runs with the model commands; every figure in the tables below reads the same in its tables and values, to the digits printed here. Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
