@@ -16,19 +16,12 @@ import model_params
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
-        figures, limit, run_folder = model_params.run_deck_step_limits("benches/step.sp", os.path.join(folder, "step"),
-                                                                        ["idd_ua"])
-        fit = model_params.run_script("fit.py", run_folder)
+        figures, limit = model_params.deck_and_scripts("benches/step.sp", os.path.join(folder, "step"), ["idd_ua"],
+                                                       ["fit.py"])
     except (model_params.ParameterError, OSError) as error:
         print(f"step bench failed: {error}", file=sys.stderr)
         return 1
-    if not fit:
-        print("step bench failed: fit.py printed no figure", file=sys.stderr)
-        return 1
-    print(f"idd_ua = {figures['idd_ua']:.9g}")
-    for name, value in fit.items():
-        print(f"{name} = {value:.9g}")
-    print(f"step_limit_ns = {limit * 1e9:.6g}")
+    model_params.print_figures(figures, limit)
     model_params.report_cpu()
     return 0
 

@@ -209,11 +209,11 @@ def compose(deck_text, header, netlist, replace=None):
 # Under one signoff run the step, loop, model and THD commands at a corner compose some of
 # the same decks over the same files. A finished run is kept under a hash of all that
 # ngspice reads: the composed deck, the content of every file that it includes (wherever
-# the file lies, and without its comment lines), and the .spiceinit that signoff writes afresh for each sign-off run (its path, inode, time and
-# content), so no kept run outlives the sign-off run that made it. A command that composes
-# the same deck again waits for the first run to end and takes a copy of its folder, with
-# its exit code, in place of simulating it again. Outside signoff (no $SPICE_USERINIT_DIR)
-# every deck is simulated.
+# the file lies, and without its comment lines), and the .spiceinit that signoff writes
+# afresh for each sign-off run (its path, inode, time and content), so no kept run outlives
+# the sign-off run that made it. A command that composes the same deck again waits for the
+# first run to end and takes a copy of its folder, with its exit code, in place of
+# simulating it again. Outside signoff (no $SPICE_USERINIT_DIR) every deck is simulated.
 KEPT_RUNS = os.path.join(ROOT, "build", "deck_runs")
 EXIT_FILE = "exit_code"
 ORIGIN_FILE = "origin.txt"
@@ -234,9 +234,9 @@ def run_key(text, environment):
     with open(init, "rb") as handle:
         digest.update(handle.read())
     for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() in (".include", ".inc"):
-            digest.update(b"\0include\0" + included_content(fields[1]) + b"\0")
+        keyword, _, path = line.strip().partition(" ")
+        if keyword.lower() in (".include", ".inc") and path.strip():
+            digest.update(b"\0include\0" + included_content(path.strip()) + b"\0")
         else:
             digest.update(line.encode() + b"\n")
     return digest.hexdigest()
@@ -347,6 +347,27 @@ def run_deck_step_limits(deck, folder, names, replace=None, environment=None):
 def run_deck_retry(deck, folder, names, replace=None, environment=None):
     """The figures alone of run_deck_step_limits."""
     return run_deck_step_limits(deck, folder, names, replace, environment)[0]
+
+
+def deck_and_scripts(deck, folder, names, scripts):
+    """The named figures of a deck run under its step limits, then every figure of each
+    measurement script on the folder of the run that gave them, and the step limit.
+    A script that prints no figure is an error."""
+    figures, limit, run_folder = run_deck_step_limits(deck, folder, names)
+    printed = {name: figures[name] for name in names}
+    for script in scripts:
+        measured = run_script(script, run_folder)
+        if not measured:
+            raise ParameterError(f"{script} printed no figure in {run_folder}")
+        printed.update(measured)
+    return printed, limit
+
+
+def print_figures(figures, limit):
+    """A command's figures as name = value, and the step limit that gave them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    print(f"step_limit_ns = {limit * 1e9:.6g}")
 
 
 def run_script(script, folder):

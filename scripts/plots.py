@@ -113,9 +113,9 @@ def step_record_path(run_folder):
     """The step deck's record: the file itself, in a run folder, or below a signoff --out folder."""
     if os.path.isfile(run_folder):
         return run_folder
-    for path in (os.path.join(run_folder, "step.dat"), corner_record(run_folder)):
-        if path and os.path.isfile(path):
-            return path
+    own = corner_record(run_folder)
+    if own:
+        return own
     corners = sorted(glob.glob(os.path.join(run_folder, "spec", "step", "*")))
     found = [path for path in map(corner_record, corners) if path]
     if len(found) > 1:

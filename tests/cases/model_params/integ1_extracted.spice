@@ -1,4 +1,4 @@
-* first integrator as an extraction writes it: one line a unit, dummies on VSS
+* first integrator typed in as an extraction writes it: one line a unit, dummies on VSS
 .subckt integ1 VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM
 + VBP VBPC VBNC VCMB P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB
 X1 VSS VSS cap_cmim l=6.5u w=6.5u
