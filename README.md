@@ -127,7 +127,7 @@ signoff notes that the ota_gain bench reaches an operating point only through ng
 
 Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), integ1 drawn without two substrate taps fails LU.b, and integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`.
 
-`.ci/run` took 30 min 46 s on 8 cores on a clean clone of 6d7c709 (1,846 s; zarbiq 1,783 s, integ1 450 s and integ2 460 s, side by side), under the 35 minutes that this stage aims at. The zarbiq configuration spent 1,426 s on its rows and 355 s on its two faults. A second clean clone, of 29791fd (which changes only documents and `signoff/pending` after 6d7c709), with the project's shared folder beside it so that the lock check ran and passed, took 31 min 10 s (1,870 s; zarbiq 1,822 s, of which rows 1,386 s and faults 435 s; integ1 388 s, integ2 393 s). It was 38 min 35 s on 296f2b0 and 37 min 18 s on 35f56ee, before the runs were shared.
+`.ci/run` took 30 min 46 s on 8 cores on a clean clone of 6d7c709 (1,846 s; zarbiq 1,783 s, integ1 450 s and integ2 460 s, side by side), under the 35 minutes that this stage aims at. The zarbiq configuration spent 1,426 s on its rows and 355 s on its two faults. A second clean clone, of 29791fd (which changes only documents and `signoff/pending` after 6d7c709), with the project's shared folder beside it so that the lock check ran and passed, took 31 min 10 s (1,870 s; zarbiq 1,822 s, of which rows 1,386 s and faults 435 s; integ1 388 s, integ2 393 s). A third clean clone, of 2f58f23 (review mends of the two new commands, no change to what they simulate), with the shared folder beside it, took 34 min 4 s (2,044 s; zarbiq 1,989 s, of which rows 1,564 s and faults 424 s; integ1 490 s, integ2 482 s) on a machine that ran every part slower that hour: the integ configurations, which this change does not touch, took 482 to 490 s against 388 to 460 s, and each step record 3 to 4% more CPU. So the margin under 35 minutes is 1 to 4 minutes on this machine. It was 38 min 35 s on 296f2b0 and 37 min 18 s on 35f56ee, before the runs were shared.
 
 **Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 599, 576 and 620 s of simulation CPU at tt, slow_cold and fast_hot (a step record at slow_cold took 447 s of one core in `signoff sim signoff/zarbiq.toml model --corner slow_cold`, beside the model's parameter decks for its first 3 minutes, over the 6 minutes that the plan sets it, listed in `signoff/pending`; Failures, CI time), the loop command 272 to 335 s, the 30 offset samples 3,139 s (105 s each on average, 114 s at most), and the model commands at slow_cold and fast_hot 1 s each. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 17 minutes in, and end the row stage 7 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 

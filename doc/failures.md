@@ -120,5 +120,5 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## CI time
 
 - **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. A shorter charge-transfer record (30 periods of lead and 50 of record, in place of 40 and 72, with the ratios the same to five digits at the three corners) brought the fault stage from 488 to 363 s and the whole run to 37 min 18 s on 35f56ee, still 2.3 minutes over. The rest of the row stage is paced by the model commands' step records, which start late because of the rows' order.
-- **Fix: runs shared between commands, 30 min 46 s on 6d7c709.** At each corner the model command ran the step record that the step bench had run, and the model and THD commands each ran the loop bench and the parameter decks again; only the model commands' own step records, started about 15 minutes in, kept the row stage going. A longer step limit did not help: the step record at slow_cold with a 200 ns limit in place of 100 ns took 476 s against 447 s and kept 42,855 of 44,831 record points, because the truncation error, not the limit, sets the step (ngspice's rusage over two periods: 3.8 Newton iterations a point, 23% of points rejected, 85% of the time in device evaluation). KLU in place of the default sparse solver was slower (132 s against 114 s over the first 165 us). The step and loop benches now run as commands through `scripts/model_params.py`, which keeps each finished deck run of a sign-off run under a hash of all that ngspice reads, so the model and THD commands take the step, loop and parameter runs of their corner from whichever command ran them first. The first try hashed the include lines as written, and no run was shared, because signoff gives each bench its own copy of the header and netlist; the hash now reads their content, without the comment line in which signoff names the bench. On a clean clone of 6d7c709 the row stage took 1,426 s in place of 1,830 s, and the whole run 1,846 s, with every figure the same to the printed digits.
+- **Fix: runs shared between commands, 30 min 46 s on 6d7c709.** At each corner the model command ran the step record that the step bench had run, and the model and THD commands each ran the loop bench and the parameter decks again; only the model commands' own step records, started about 15 minutes in, kept the row stage going. A longer step limit did not help: the step record at slow_cold with a 200 ns limit in place of 100 ns took 476 s against 447 s and kept 42,855 of 44,831 record points, because the truncation error, not the limit, sets the step (ngspice's rusage over two periods: 3.8 Newton iterations a point, 23% of points rejected, 85% of the time in device evaluation). KLU in place of the default sparse solver was slower (132 s against 114 s over the first 165 us). The step and loop benches now run as commands through `scripts/model_params.py`, which keeps each finished deck run of a sign-off run under a hash of all that ngspice reads, so the model and THD commands take the step, loop and parameter runs of their corner from whichever command ran them first. The first try hashed the include lines as written, and no run was shared, because signoff gives each bench its own copy of the header and netlist; the hash now reads their content, without the comment line in which signoff names the bench. On a clean clone of 6d7c709 the row stage took 1,426 s in place of 1,830 s, and the whole run 1,846 s, with every figure the same to the printed digits. Two more clean-clone runs took 1,870 s (29791fd) and 2,044 s (2f58f23, a slower hour in which the untouched integ configurations also took 482 to 490 s against 388 to 460 s), so the margin is 1 to 4 minutes. The tail that remains is the charge-transfer deck, the longest deck of each parameter measurement: about 7 minutes at the end of the row stage (THD at slow_cold and fast_hot, model at tt) and again in the THD fault, where the loop deck takes 6 minutes beside it. Not tried: splitting the charge-transfer deck by integrator (each would then have its own bias and driver, a change to the gate loads that would need its ratios compared with today's), and splitting the loop deck into its two independent copies.
 - **Not met: the step record's CPU time.** The plan holds one step record under 6 minutes of one core at slow_cold. It takes 447 s in `signoff sim signoff/zarbiq.toml model --corner slow_cold` (beside the parameter decks for its first 3 minutes) and 576 s of CPU in CI, where all cores are busy, with both integrators extracted. The run listed above gives the reason: a 200 ns step limit moves it by under 5%. It stays listed in `signoff/pending` as `step_record_cpu`.
