@@ -50,7 +50,7 @@ crossings: netlist venv
 # LAYOUT
 layout: build/layout/integ1.gds build/layout/integ2.gds
 
-build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/build.tcl
+build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/geometry.tcl layout/build.tcl
 	@mkdir -p build/layout
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
