@@ -48,12 +48,25 @@ crossings: netlist venv
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT
-layout: build/layout/integ1.gds build/layout/integ2.gds
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/zarbiq.gds build/layout/top_loads.spice
 
 build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/geometry.tcl layout/build.tcl
 	@mkdir -p build/layout
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# the top reads its blocks' GDS and lists its own wires beside its own
+build/layout/zarbiq.gds: layout/zarbiq.tcl layout/geometry.tcl layout/build.tcl build/layout/integ1.gds \
+		build/layout/integ2.gds build/layout/bias.gds build/layout/driver.gds
+	LAYOUT_CELL=zarbiq magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/zarbiq.log 2>&1 || { tail -5 build/layout/zarbiq.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# the top's wiring cell extracted alone, split at the loop breaks for the benches that need it
+build/layout/top_loads.spice: build/layout/zarbiq.gds layout/extract_top.tcl scripts/top_loads.py scripts/symmetry.py
+	@mkdir -p build/layout/wiring
+	cd build/layout/wiring && TOP_GDS=$(CURDIR)/build/layout/zarbiq.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/extract_top.tcl > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
+	python3 scripts/top_loads.py build/layout/wiring/zarbiq_wiring.spice build/layout/zarbiq_wires.tsv --out $@
 
 layout-png: build/layout/integ1.gds build/layout/integ2.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png

@@ -10,6 +10,7 @@
 .include build/xschem/tgate.spice
 .include spice/integ1.spice
 .include spice/integ2.spice
+.include build/layout/top_loads.spice
 .param vdd=1.2
 
 * TIMING
@@ -67,18 +68,11 @@ ru3p u3p_src u3p 1k
 ru3n u3n_src u3n 1k
 
 * BIAS AND DRIVER
-* As in the top level, one of each for both integrators, with its wire loads
+* As in the top level, one of each for both integrators, with the top's own wiring
 xbias vdd 0 en vbp vbpc vbnc vcmb vicm bias
 xdriver vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
-xwp1e p1e 0 cparasitic c=25f
-xwp1eb p1eb 0 cparasitic c=25f
-xwp1l p1l 0 cparasitic c=25f
-xwp1lb p1lb 0 cparasitic c=25f
-xwp2e p2e 0 cparasitic c=25f
-xwp2eb p2eb 0 cparasitic c=25f
-xwp2l p2l 0 cparasitic c=25f
-xwp2lb p2lb 0 cparasitic c=25f
-xwvicm vicm 0 cparasitic c=30f
+xwire 0 v1p v1p v1n v1n v2p v2p v2n v2n vocm u1p u1n vbp vbpc vbnc vcmb vicm
++ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phi1 phi2 top_loads
 
 * INTEGRATORS
 * Each OTA output is joined to its own network. integ1 takes u1 at its input and u2 in

@@ -10,6 +10,7 @@
 .include build/xschem/vgswitch.spice
 .include spice/integ1.spice
 .include spice/integ2.spice
+.include build/layout/top_loads.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 .param vocm_level=0.58
@@ -59,6 +60,11 @@ xa2 vdd 0 a1p a1n oa2p oa2n a2p a2n sa2p sa2n ca2 vocma vicma vbpa vbpca vbnca v
 + p1ea p1eba p1la p1lba p2ea p2eba p2la p2lba rsta rstba integ2
 cloadap a2p 0 1p
 cloadan a2n 0 1p
+* TOP-LEVEL WIRING
+* The top's own wires on each copy: a loop net's OTA drop on the OTA side of its break,
+* the rest of the net on the network side
+xwirea 0 oa1p a1p oa1n a1n oa2p a2p oa2n a2n vocma inpa inna vbpa vbpca vbnca vcmba vicma
++ p1ea p1eba p1la p1lba p2ea p2eba p2la p2lba rsta rstba phi1a phi2a top_loads
 
 * HELD IN PHASE 2
 xbiasb vdd 0 en vbpb vbpcb vbncb vcmbb vicmb bias
@@ -69,6 +75,8 @@ xb2 vdd 0 b1p b1n ob2p ob2n b2p b2n sb2p sb2n cb2 vocmb vicmb vbpb vbpcb vbncb v
 + p1eb_ p1ebb p1lb_ p1lbb p2eb_ p2ebb p2lb_ p2lbb rstb_ rstbb integ2
 cloadbp b2p 0 1p
 cloadbn b2n 0 1p
+xwireb 0 ob1p b1p ob1n b1n ob2p b2p ob2n b2n vocmb inpb innb vbpb vbpcb vbncb vcmbb vicmb
++ p1eb_ p1ebb p1lb_ p1lbb p2eb_ p2ebb p2lb_ p2lbb rstb_ rstbb phi1b phi2b top_loads
 
 * PROBES
 * Middlebrook double injection at each OTA output. All AC sources start at zero

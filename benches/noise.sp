@@ -10,6 +10,7 @@
 .include build/xschem/vgswitch.spice
 .include spice/integ1.spice
 .include spice/integ2.spice
+.include build/layout/top_loads.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 .param vocm_level=0.58
@@ -52,6 +53,11 @@ xinteg2 vdd 0 v1p v1n o2p o2n v2p v2n s2p s2n cmc2 vocm vicm vbp vbpc vbnc vcmb
 + p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ2
 cloadp v2p 0 1p
 cloadn v2n 0 1p
+
+* TOP-LEVEL WIRING
+* The top's own wires, each OTA drop on the OTA side of its break
+xwire 0 oap v1p oan v1n o2p v2p o2n v2n vocm inp inn vbp vbpc vbnc vcmb vicm
++ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phi1 phi2 top_loads
 
 * LOOP BREAK
 * The OTA output drives its network through these sources. A differential voltage here

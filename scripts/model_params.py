@@ -183,7 +183,8 @@ def gain_table(figures):
 
 def compose(deck_text, header, netlist, replace=None):
     """The bench deck under the corner's header and netlist, with its own models, cells and vdd
-    removed. integ2 and the top level come from the project's netlists unless signoff's holds them."""
+    removed. integ2 and the top level come from the project's netlists unless signoff's holds them;
+    the top's wiring loads are kept."""
     lines = deck_text.splitlines()
     if not lines:
         raise ParameterError("empty deck")
@@ -195,6 +196,10 @@ def compose(deck_text, header, netlist, replace=None):
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
         if keyword in (".lib", ".include", ".inc"):
+            # the top's wiring loads are no cell, so signoff's netlist doesn't hold them
+            path = line.split(None, 1)[1].strip() if len(fields) > 1 else ""
+            if keyword != ".lib" and path.startswith("build/layout/"):
+                out.append(f".include {os.path.join(ROOT, path)}")
             continue
         if keyword == ".param" and re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
             continue

@@ -72,12 +72,23 @@ def test_step_fit_without_figures_fails(monkeypatch, tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+CASES = os.path.join(HERE, "cases", "top_loads")
+
+
+@pytest.fixture(autouse=True)
+def top_wiring(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "cells.spice"))
+    monkeypatch.setattr(bench_loop, "LOADS", os.path.join(CASES, "top_loads.spice"))
+    monkeypatch.setattr(bench_loop, "WIRES", os.path.join(CASES, "gap_wires.tsv"))
+
+
 def test_loop_prints_both_scripts(monkeypatch, tmp_path, capsys):
     calls = stand_ins(monkeypatch, tmp_path, {"op_distance_mv": 0.4},
                       {"loop_margin.py": MARGINS, "cm_loop_margin.py": COMMON})
     assert bench_loop.main() == 0
     figures = printed_figures(capsys.readouterr().out)
     assert figures["op_distance_mv"] == pytest.approx(0.4)
+    assert figures["wiring_gap_pct"] == pytest.approx(100 * 5 / 95, rel=1e-3)
     assert figures["ota2_ugf_phase2_mhz"] == pytest.approx(1.08)
     assert figures["ota1_cm_pm_phase2"] == pytest.approx(82.3)
     assert [call[1] for call in calls] == ["benches/loop.sp", "loop_margin.py", "cm_loop_margin.py"]
@@ -94,5 +105,13 @@ def test_loop_failure_prints_no_figure(monkeypatch, tmp_path, capsys, failing):
 
 def test_loop_script_without_figures_fails(monkeypatch, tmp_path, capsys):
     stand_ins(monkeypatch, tmp_path, {"op_distance_mv": 0.4}, {"loop_margin.py": MARGINS, "cm_loop_margin.py": {}})
+    assert bench_loop.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_loop_without_the_whole_top_fails(monkeypatch, tmp_path, capsys):
+    stand_ins(monkeypatch, tmp_path, {"op_distance_mv": 0.4},
+              {"loop_margin.py": MARGINS, "cm_loop_margin.py": COMMON})
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     assert bench_loop.main() == 1
     assert capsys.readouterr().out == ""

@@ -169,6 +169,14 @@ def test_compose_removes_own_models_and_supply():
     assert sum(line.startswith(".include") for line in lines) == 4
 
 
+def test_compose_keeps_the_top_wiring_loads():
+    deck = "* title\n.include build/xschem/ota.spice\n.include build/layout/top_loads.spice\nx1 a b top_loads\n.end\n"
+    lines = model_params.compose(deck, "/h/header.spice", "/n/cells.spice").splitlines()
+    kept = [line for line in lines if line.endswith("top_loads.spice")]
+    assert kept == [f".include {os.path.join(model_params.ROOT, 'build/layout/top_loads.spice')}"]
+    assert not any(line.endswith("ota.spice") for line in lines)
+
+
 def example_parameters():
     units = {branch: (2, 2) for branch in model_params.BRANCH_ORDER}
     gain = [(-0.44, 2e4), (0.0, 1e5), (0.44, 1e4)]
