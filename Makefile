@@ -48,12 +48,20 @@ crossings: netlist venv
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT
-layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/zarbiq.gds build/layout/top_loads.spice
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds build/layout/zarbiq.gds \
+	build/layout/top_loads.spice
 
 build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/geometry.tcl layout/build.tcl
 	@mkdir -p build/layout
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Magic leaves EXTBlock and rhigh's nSD out of its resistors, so they are added after it writes
+build/layout/bias.gds: layout/bias.tcl layout/geometry.tcl layout/build.tcl scripts/resistor_layers.py | $(VENV)/.installed
+	@mkdir -p build/layout
+	LAYOUT_CELL=bias magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/bias.log 2>&1 || { tail -5 build/layout/bias.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) scripts/resistor_layers.py $@ || { rm -f $@; exit 1; }
 
 # the top reads its blocks' GDS and lists its own wires beside its own
 build/layout/zarbiq.gds: layout/zarbiq.tcl layout/geometry.tcl layout/build.tcl build/layout/integ1.gds \
@@ -68,9 +76,10 @@ build/layout/top_loads.spice: build/layout/zarbiq.gds layout/extract_top.tcl scr
 		$(CURDIR)/layout/extract_top.tcl > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
 	python3 scripts/top_loads.py build/layout/wiring/zarbiq_wiring.spice build/layout/zarbiq_wires.tsv --out $@
 
-layout-png: build/layout/integ1.gds build/layout/integ2.gds venv
+layout-png: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png --cell integ2
+	$(PYTHON) scripts/layout_png.py build/layout/bias.gds doc/bias.png --cell bias
 
 # TESTS
 check: venv model-check

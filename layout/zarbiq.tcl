@@ -21,6 +21,8 @@ set in build/layout
 if {[info exists env(LAYOUT_IN)]} {
     set in $env(LAYOUT_IN)
 }
+# read as they are, so the resistor layers that Magic can't write stay in the blocks
+gds readonly true
 foreach block $blocks {
     gds read $in/$block.gds
 }
@@ -94,9 +96,9 @@ set left_ports {INP INN VOCM EN PHI1 PHI2}
 set right_ports {OUTP OUTN}
 
 # PLACEMENT
-# integ1 and integ2 side by side on one baseline, the channel below them, the driver and
-# bias below the channel between the two integrators' port columns, so that no drop from
-# an integrator meets one from below
+# integ1 and integ2 side by side on one baseline and the channel below them; the driver
+# below integ1 and the bias below integ2, each right of its integrator's port column, so
+# that no drop from an integrator meets one from below
 proc box_of {block} {
     global cell_box
     return $cell_box($block)
@@ -130,12 +132,11 @@ lassign [pin_span integ1] p1 integ1_pins_right
 set origin(integ1) [list [expr {$edge_margin - $ax1}] [expr {$integ_bottom - $ay1}]]
 set driver_left [expr {[lindex $origin(integ1) 0] + $integ1_pins_right + $block_gap}]
 set origin(driver) [list [expr {$driver_left - $dx1}] [expr {$lower_top - $dy2}]]
-set bias_left [expr {$driver_left + ($dx2 - $dx1) + $block_gap}]
-set origin(bias) [list [expr {$bias_left - $bx1}] [expr {$lower_top - $by2}]]
-lassign [pin_span integ2] integ2_pins_left p2
-set integ2_left [expr {max([lindex $origin(integ1) 0] + $ax2 + $block_gap,
-                            $bias_left + ($bx2 - $bx1) + $block_gap - ($integ2_pins_left - $cx1))}]
+set integ2_left [expr {max([lindex $origin(integ1) 0] + $ax2, $driver_left + ($dx2 - $dx1)) + $block_gap}]
 set origin(integ2) [list [expr {$integ2_left - $cx1}] [expr {$integ_bottom - $cy1}]]
+lassign [pin_span integ2] p1 integ2_pins_right
+set bias_left [expr {[lindex $origin(integ2) 0] + $integ2_pins_right + $block_gap}]
+set origin(bias) [list [expr {$bias_left - $bx1}] [expr {$lower_top - $by2}]]
 
 # WIRING
 # the top's own wires are a cell of their own, so the top's extraction gives their
@@ -143,7 +144,7 @@ set origin(integ2) [list [expr {$integ2_left - $cx1}] [expr {$integ_bottom - $cy
 load zarbiq_wiring
 snap internal
 box 0 0 0 0
-set right_edge [expr {[lindex $origin(integ2) 0] + $cx2 + $edge_margin}]
+set right_edge [expr {max([lindex $origin(integ2) 0] + $cx2, [lindex $origin(bias) 0] + $bx2) + $edge_margin}]
 set top_edge [expr {$integ_bottom + max($ay2 - $ay1, $cy2 - $cy1) + $edge_margin}]
 
 # TRACK Y
@@ -260,8 +261,9 @@ proc via_stack {x y} {
     square via4 $x $y 0.2
     square metal5 $x $y 0.6
     square via5 $x $y 0.62
-    square metal6 $x $y 2.0
-    square via6 $x $y 0.9
+    # Magic's TopVia2 is drawn with its TopMetal enclosure, 1.9 um at least
+    square metal6 $x $y 2.4
+    square via6 $x $y 2.0
 }
 set strap_y(VDD) [expr {$channel_bottom + $channel_height * 0.75}]
 set strap_y(VSS) [expr {$channel_bottom + $channel_height * 0.25}]
