@@ -67,14 +67,9 @@ print idd_op_ua
 
 * START-UP LEG
 * Its current once running, from the pull-up that feeds the start node. An extracted cell's
-* devices are renumbered, so a configuration that simulates the drawn bias sets bias_drawn
-* and goes without this probe.
-if $?bias_drawn
-  echo start-up leg not probed on the extracted bias cell
-else
-  let leg_na = 1e9*abs(@n.xop.xm11.nsg13_lv_pmos[ids])
-  print leg_na
-end
+* devices are renumbered, so the startup command puts the drawn device's name in place of xm11.
+let leg_na = 1e9*abs(@n.xop.xm11.nsg13_lv_pmos[ids])
+print leg_na
 if idd_op < 1e-7
   echo working point did not converge to the running state
 end

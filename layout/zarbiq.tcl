@@ -85,15 +85,19 @@ foreach block $blocks {
 }
 
 # CHANNEL TRACKS
-# top to bottom; S is a VSS shield track. Each pair of a differential signal and each early
-# and late phase pair lie side by side and span the same length.
+# top to bottom; S is a VSS shield track and - an empty place. Each pair of a differential
+# signal and each early and late phase pair lie side by side and span the same length. The
+# two sides of v1 and of the output stand two places apart, because at one place their
+# coupling alone loaded OTA2's phase-2 loop with some 60 fF a side.
 set tracks {
-    INP INN S V1P V1N S OUTP OUTN S VOCM VBP VBPC VBNC VCMB S VICM S
+    INP INN S V1P - V1N S OUTP - OUTN S VOCM VBP VBPC VBNC VCMB S VICM S
     P1E P1EB P1L P1LB S P2E P2EB P2L P2LB S RST RSTB EN PHI1 PHI2 VDD VSS
 }
 set pairs {INP INN V1P V1N OUTP OUTN P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}
-set left_ports {INP INN VOCM EN PHI1 PHI2}
-set right_ports {OUTP OUTN}
+# every port on the left edge; the outputs too, because their tracks must reach integ1's C5
+# at the left, and a right-edge port would add a third to their wiring
+set left_ports {INP INN OUTP OUTN VOCM EN PHI1 PHI2}
+set right_ports {}
 
 # PLACEMENT
 # integ1 and integ2 side by side on one baseline and the channel below them; the driver
@@ -153,7 +157,7 @@ set shields {}
 foreach track $tracks {
     if {$track eq "S"} {
         lappend shields $y
-    } else {
+    } elseif {$track ne "-"} {
         set track_y($track) $y
     }
     set y [expr {$y - $track_pitch}]

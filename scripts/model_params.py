@@ -296,13 +296,15 @@ def shared_run(text, folder, environment):
         return code
 
 
-def run_deck(deck, folder, names, replace=None, environment=None):
-    """Run one bench deck in its own folder and return its printed figures."""
+def run_deck(deck, folder, names, replace=None, environment=None, edit=None):
+    """Run one bench deck in its own folder and return its printed figures. edit, where
+    given, takes the deck's text and returns it changed."""
     environment = os.environ if environment is None else environment
     header, netlist = environment_paths(environment)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, deck)) as handle:
-        text = compose(handle.read(), header, netlist, replace)
+        text = handle.read()
+    text = compose(edit(text) if edit else text, header, netlist, replace)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
     returncode = shared_run(text, folder, environment)
