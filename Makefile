@@ -48,16 +48,24 @@ crossings: netlist venv
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT
-layout: build/layout/integ1.gds build/layout/integ2.gds
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/driver.gds
 
 build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/geometry.tcl layout/build.tcl
 	@mkdir -p build/layout
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/integ1.gds build/layout/integ2.gds venv
+# Magic writes the rppd without its EXTBlock, which the resistor script adds in place
+build/layout/driver.gds: layout/driver.tcl layout/geometry.tcl layout/build.tcl scripts/resistor_layers.py | $(VENV)/.installed
+	@mkdir -p build/layout
+	LAYOUT_CELL=driver magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/driver.log 2>&1 || { tail -5 build/layout/driver.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) scripts/resistor_layers.py $@ || { rm -f $@; exit 1; }
+
+layout-png: build/layout/integ1.gds build/layout/integ2.gds build/layout/driver.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png --cell integ2
+	$(PYTHON) scripts/layout_png.py build/layout/driver.gds doc/driver.png --cell driver
 
 # TESTS
 check: venv model-check
