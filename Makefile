@@ -48,8 +48,8 @@ crossings: netlist venv
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # LAYOUT
-layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds build/layout/zarbiq.gds \
-	build/layout/top_loads.spice
+layout: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds build/layout/driver.gds \
+	build/layout/zarbiq.gds build/layout/top_loads.spice
 
 build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layout/geometry.tcl layout/build.tcl
 	@mkdir -p build/layout
@@ -60,6 +60,13 @@ build/layout/%.gds: layout/%.tcl layout/integrator.tcl layout/amplifier.tcl layo
 build/layout/bias.gds: layout/bias.tcl layout/geometry.tcl layout/build.tcl scripts/resistor_layers.py | $(VENV)/.installed
 	@mkdir -p build/layout
 	LAYOUT_CELL=bias magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/bias.log 2>&1 || { tail -5 build/layout/bias.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) scripts/resistor_layers.py $@ || { rm -f $@; exit 1; }
+
+# Magic writes the rppd without its EXTBlock, which the resistor script adds in place
+build/layout/driver.gds: layout/driver.tcl layout/geometry.tcl layout/build.tcl scripts/resistor_layers.py | $(VENV)/.installed
+	@mkdir -p build/layout
+	LAYOUT_CELL=driver magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/driver.log 2>&1 || { tail -5 build/layout/driver.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) scripts/resistor_layers.py $@ || { rm -f $@; exit 1; }
 
@@ -76,10 +83,13 @@ build/layout/top_loads.spice: build/layout/zarbiq.gds layout/extract_top.tcl scr
 		$(CURDIR)/layout/extract_top.tcl > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
 	python3 scripts/top_loads.py build/layout/wiring/zarbiq_wiring.spice build/layout/zarbiq_wires.tsv --out $@
 
-layout-png: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds venv
+layout-png: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds build/layout/driver.gds \
+		build/layout/zarbiq.gds venv
 	$(PYTHON) scripts/layout_png.py build/layout/integ1.gds doc/integ1.png
 	$(PYTHON) scripts/layout_png.py build/layout/integ2.gds doc/integ2.png --cell integ2
 	$(PYTHON) scripts/layout_png.py build/layout/bias.gds doc/bias.png --cell bias
+	$(PYTHON) scripts/layout_png.py build/layout/driver.gds doc/driver.png --cell driver
+	$(PYTHON) scripts/layout_png.py build/layout/zarbiq.gds doc/zarbiq.png --cell zarbiq --width 900
 
 # TESTS
 check: venv model-check
