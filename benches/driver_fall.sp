@@ -10,6 +10,7 @@
 .include build/xschem/vgswitch.spice
 .include spice/integ1.spice
 .include spice/integ2.spice
+.include build/layout/top_loads.spice
 .param vdd=1.2
 .param period=5u
 .param vocm_level=0.58
@@ -47,20 +48,10 @@ xinteg2 vdd 0 v1p v1n outp outn outp outn s2p s2n cmc2 vocm vicm
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* TOP-LEVEL PHASE AND RESET LINES
-* Estimated until the top cell is drawn. Each line runs about 300 um of Metal3, 0.3 um wide,
-* from the driver to both switch banks: 20 fF to the substrate by the kit's area and fringe
-* coefficients, and 5 fF where other lines cross it.
-xwp1e p1e 0 cparasitic c=25f
-xwp1eb p1eb 0 cparasitic c=25f
-xwp1l p1l 0 cparasitic c=25f
-xwp1lb p1lb 0 cparasitic c=25f
-xwp2e p2e 0 cparasitic c=25f
-xwp2eb p2eb 0 cparasitic c=25f
-xwp2l p2l 0 cparasitic c=25f
-xwp2lb p2lb 0 cparasitic c=25f
-xwrst rst 0 cparasitic c=25f
-xwrstb rstb 0 cparasitic c=25f
+* TOP-LEVEL WIRING
+* The top cell's own wires, from the extraction of its wiring cell, each net whole
+xwire 0 v1p v1p v1n v1n outp outp outn outn vocm inp inn vbp vbpc vbnc vcmb vicm
++ p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phi1 phi2 top_loads
 
 .save p1e p1eb p1l p2e p2eb p2l rst
 .control

@@ -17,7 +17,7 @@ set trunk_pitch 1.0
 set pin_pitch 1.5
 set supply_width 2.0
 set pin_rise 2.0
-set segment_length 4.0
+set segment_length 2.0
 set segment_width 0.5
 set cap_size 13.0
 set cap_line_offset 2.6
@@ -145,12 +145,12 @@ foreach {n p} $phase_columns {
 }
 
 # TIMING RESISTORS
-# Each early pair's resistors are 4 um segments of one array: a dummy, 13 in series for
-# PxE (52 um), 18 in series for PxEB (72 um) and a dummy. The dummies are tied to the ring.
+# Each early pair's resistors are 2 um segments of one array: a dummy, 11 in series for
+# PxE (22 um), 19 in series for PxEB (38 um) and a dummy. The dummies are tied to the ring.
 # Both outputs leave side by side from the two segments where the resistors meet, and each
 # input from its resistor's far end.
-set early_segments 13
-set complement_segments 18
+set early_segments 11
+set complement_segments 19
 set segment_count [expr {$early_segments + $complement_segments + 2}]
 set array_name [magic::gencell_makecell sg13g2::rppd w $segment_width l $segment_length \
     nx $segment_count bar 0 guard 1 vias 0]
@@ -260,8 +260,10 @@ set complement_first [expr {$early_segments + 1}]
 set complement_last [expr {$early_segments + $complement_segments}]
 foreach phase {1 2} {
     set ax $array_x($phase)
+    # the complement's far end lies at the top after an even count of segments, else at the bottom
+    set far_side [expr {$complement_segments % 2 ? -1 : 1}]
     foreach {net k side} [list ner$phase 1 -1 P${phase}E $early_last 1 P${phase}EB $complement_first 1 \
-            nebr$phase $complement_last 1 VSS 0 1] {
+            nebr$phase $complement_last $far_side VSS 0 1] {
         set x [expr {$ax + $segment_x($k)}]
         set dy [expr {$array_lift + $side * $pad_y}]
         lappend stubs [list $net $x 2 $dy [expr {$side > 0 ? "up" : "down"}]]
