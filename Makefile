@@ -76,12 +76,14 @@ build/layout/zarbiq.gds: layout/zarbiq.tcl layout/geometry.tcl layout/build.tcl 
 	LAYOUT_CELL=zarbiq magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/zarbiq.log 2>&1 || { tail -5 build/layout/zarbiq.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# the top's wiring cell extracted alone, split at the loop breaks for the benches that need it
+# the top's wiring cell extracted alone, split at the loop breaks for the benches that need it,
+# and the phase lines' whole wiring for the switch benches
 build/layout/top_loads.spice: build/layout/zarbiq.gds layout/extract_top.tcl scripts/top_loads.py scripts/symmetry.py
 	@mkdir -p build/layout/wiring
 	cd build/layout/wiring && TOP_GDS=$(CURDIR)/build/layout/zarbiq.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/layout/extract_top.tcl > extract.log 2>&1 || { tail -5 extract.log; exit 1; }
-	python3 scripts/top_loads.py build/layout/wiring/zarbiq_wiring.spice build/layout/zarbiq_wires.tsv --out $@
+	python3 scripts/top_loads.py build/layout/wiring/zarbiq_wiring.spice build/layout/zarbiq_wires.tsv \
+		--blocks integ1=build/layout/wiring/integ1.spice integ2=build/layout/wiring/integ2.spice --out $@
 
 layout-png: build/layout/integ1.gds build/layout/integ2.gds build/layout/bias.gds build/layout/driver.gds \
 		build/layout/zarbiq.gds venv

@@ -6,6 +6,8 @@
 .include build/xschem/driver.spice
 .include build/xschem/vgswitch.spice
 .include build/xschem/tgate.spice
+.include build/xschem/cmfb.spice
+.include build/layout/top_loads.spice
 .option method=gear reltol=1e-4
 .param vdd=1.2
 .param period=5u
@@ -44,8 +46,8 @@ xdut vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
 
 * GATE LOADS
 * Every early output drives eight switch or dummy gates and every late output eight
-* transmission gates, as in the two integrators, with the same wire estimates as the
-* switch bench. The channels sit at VICM from the bias cell.
+* transmission gates, as in the two integrators, with the same wiring as the switch
+* bench. The channels sit at VICM from the bias cell.
 xl1 vicm vicm p1e p1eb 0 vgswitch
 xl2 vicm vicm p1e p1eb 0 vgswitch
 xl3 vicm vicm p1e p1eb 0 vgswitch
@@ -82,16 +84,12 @@ xt17 vocm vocm rst rstb vdd 0 tgate
 xt18 vocm vocm rst rstb vdd 0 tgate
 xt19 vocm vocm rst rstb vdd 0 tgate
 xt20 vocm vocm rst rstb vdd 0 tgate
-xw1e p1e 0 cparasitic c=25f
-xw1eb p1eb 0 cparasitic c=25f
-xw2e p2e 0 cparasitic c=25f
-xw2eb p2eb 0 cparasitic c=25f
-xw1l p1l 0 cparasitic c=65f
-xw1lb p1lb 0 cparasitic c=65f
-xw2l p2l 0 cparasitic c=65f
-xw2lb p2lb 0 cparasitic c=65f
-xwrst rst 0 cparasitic c=10f
-xwrstb rstb 0 cparasitic c=10f
+* PHASE-LINE WIRING
+* Each line's extracted wiring in the top and both integrators. Two CMFB cells add
+* their switch gates to the late and reset lines.
+xphase 0 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phase_loads
+xcmfbl1 vdd 0 vocm vocm vcmb vocm vcmb p1l p1lb p2l p2lb rst rstb cmfb
+xcmfbl2 vdd 0 vocm vocm vcmb vocm vcmb p1l p1lb p2l p2lb rst rstb cmfb
 
 .save p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb vidd#branch
 .control

@@ -6,6 +6,8 @@
 .include build/xschem/driver.spice
 .include build/xschem/vgswitch.spice
 .include build/xschem/tgate.spice
+.include build/xschem/cmfb.spice
+.include build/layout/top_loads.spice
 .param vdd=1.2
 .option method=gear reltol=1e-4
 
@@ -135,16 +137,12 @@ xt17 vocm vocm rst rstb vdd 0 tgate
 xt18 vocm vocm rst rstb vdd 0 tgate
 xt19 vocm vocm rst rstb vdd 0 tgate
 xt20 vocm vocm rst rstb vdd 0 tgate
-xwp1e p1e 0 cparasitic c=25f
-xwp1eb p1eb 0 cparasitic c=25f
-xwp2e p2e 0 cparasitic c=25f
-xwp2eb p2eb 0 cparasitic c=25f
-xwp1l p1l 0 cparasitic c=65f
-xwp1lb p1lb 0 cparasitic c=65f
-xwp2l p2l 0 cparasitic c=65f
-xwp2lb p2lb 0 cparasitic c=65f
-xwrst rst 0 cparasitic c=10f
-xwrstb rstb 0 cparasitic c=10f
+* PHASE-LINE WIRING
+* Each line's extracted wiring in the top and both integrators. Two CMFB cells add
+* their switch gates to the late and reset lines.
+xphase 0 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phase_loads
+xcmfbl1 vdd 0 vocm vocm vcmb vocm vcmb p1l p1lb p2l p2lb rst rstb cmfb
+xcmfbl2 vdd 0 vocm vocm vcmb vocm vcmb p1l p1lb p2l p2lb rst rstb cmfb
 
 .save p1e vicm level vhold#branch vhold_dm#branch vca_in#branch vca_out#branch
 .control

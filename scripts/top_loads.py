@@ -18,6 +18,8 @@ import symmetry
 # NETS
 # loop nets: (net, block pin of the OTA output); every other net is one node
 LOOP_NETS = [("V1P", "integ1.OAP"), ("V1N", "integ1.OAN"), ("OUTP", "integ2.OAP"), ("OUTN", "integ2.OAN")]
+# the phase and reset lines, which the switch benches load with their real wiring
+PHASE_NETS = ["P1E", "P1EB", "P1L", "P1LB", "P2E", "P2EB", "P2L", "P2LB", "RST", "RSTB"]
 SINGLE_NETS = ["VOCM", "INP", "INN", "VBP", "VBPC", "VBNC", "VCMB", "VICM",
                "P1E", "P1EB", "P1L", "P1LB", "P2E", "P2EB", "P2L", "P2LB", "RST", "RSTB", "PHI1", "PHI2"]
 
@@ -123,6 +125,23 @@ def subcircuit(capacitors, source):
     return "\n".join(lines) + "\n"
 
 
+def phase_subcircuit(capacitors, blocks):
+    """Each phase and reset line's whole wiring, the top's and each block's own, lumped to VSS,
+    for the switch benches, whose gate loads stand in for the two switch banks."""
+    top = node_totals(capacitors)
+    lines = ["* each phase and reset line's wiring in the top and both integrators, lumped to VSS",
+             ".subckt phase_loads VSS " + " ".join(PHASE_NETS)]
+    for index, net in enumerate(PHASE_NETS):
+        total = top[net]
+        for name, loads in blocks.items():
+            if loads.get(net.lower(), 0.0) <= 0:
+                raise LoadError(f"{name} carries no wiring on {net} in its extraction")
+            total += loads[net.lower()]
+        lines.append(f"c{index} {net} VSS {total:.4f}f")
+    lines.append(".ends phase_loads")
+    return "\n".join(lines) + "\n"
+
+
 def node_totals(capacitors):
     return {name: sum(value for key, value in capacitors.items() if name in key) for name in port_order()}
 
@@ -159,16 +178,27 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extraction", help="the top's hierarchical extraction")
     parser.add_argument("wires", help="the top's wire list")
+    parser.add_argument("--blocks", nargs="+", default=[], metavar="CELL=NETLIST",
+                        help="the integrators' own extractions, for the phase lines' wiring")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv[1:])
     try:
         elements = wiring_capacitors(options.extraction, WIRING_CELL)
         capacitors = split_capacitors(elements, shares(read_wires(options.wires)))
+        blocks = {}
+        for item in options.blocks:
+            cell, _, path = item.partition("=")
+            if not cell or not path:
+                raise LoadError(f"not CELL=NETLIST: {item}")
+            blocks[cell] = symmetry.net_loads(path, cell)[0]
+        if not blocks:
+            raise LoadError("no block extraction given for the phase lines")
+        text = subcircuit(capacitors, os.path.basename(options.extraction)) + phase_subcircuit(capacitors, blocks)
     except (LoadError, symmetry.NetlistError) as error:
         print(f"top_loads failed: {error}", file=sys.stderr)
         return 1
     with open(options.out, "w") as handle:
-        handle.write(subcircuit(capacitors, os.path.basename(options.extraction)))
+        handle.write(text)
     for name, total in node_totals(capacitors).items():
         print(f"{name} {total:.2f} fF", file=sys.stderr)
     return 0

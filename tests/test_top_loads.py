@@ -102,3 +102,25 @@ def test_wiring_gap_needs_the_whole_top(tmp_path):
         top_loads.wiring_gap(str(alone), LOADS, top_loads.read_wires(GAP_WIRES))
     with pytest.raises(symmetry.NetlistError, match="no netlist"):
         top_loads.wiring_gap("", LOADS, top_loads.read_wires(GAP_WIRES))
+
+
+def test_phase_lines_add_the_blocks_wiring():
+    elements, share = loads()
+    elements += [(net, "VSS", 1.0) for net in top_loads.SINGLE_NETS]
+    capacitors = top_loads.split_capacitors(elements, share)
+    blocks = {"integ1": {net.lower(): 5.0 for net in top_loads.PHASE_NETS},
+              "integ2": {net.lower(): 7.0 for net in top_loads.PHASE_NETS}}
+    text = top_loads.phase_subcircuit(capacitors, blocks)
+    values = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("c")}
+    # P1E: 40 to VSS and 2 to EN in the top, then 5 and 7 in the blocks
+    assert values["P1E"] == "55.0000f"
+    assert values["P1EB"] == "13.0000f"
+    del blocks["integ2"]["p2l"]
+    with pytest.raises(LoadError, match="integ2 carries no wiring on P2L"):
+        top_loads.phase_subcircuit(capacitors, blocks)
+
+
+def test_command_needs_the_blocks(tmp_path):
+    code = top_loads.main(["top_loads", WIRING, WIRES, "--out", str(tmp_path / "out.spice")])
+    assert code == 1
+    assert not (tmp_path / "out.spice").exists()
