@@ -112,7 +112,7 @@ def test_phase_lines_add_the_blocks_wiring():
               "integ2": {net.lower(): 7.0 for net in top_loads.PHASE_NETS}}
     text = top_loads.phase_subcircuit(capacitors, blocks)
     values = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("c")}
-    # P1E: 40 to VSS and 2 to EN in the top, then 5 and 7 in the blocks
+    # P1E: 40 to VSS, 2 to EN and the 1 added in the top, then 5 and 7 in the blocks
     assert values["P1E"] == "55.0000f"
     assert values["P1EB"] == "13.0000f"
     del blocks["integ2"]["p2l"]

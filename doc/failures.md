@@ -117,6 +117,20 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **Attempt 3 brought OTA2's phase-2 loop unity-gain frequency on the drawn integ2 to 1.08 MHz at slow_cold, 1.23 MHz at tt and 1.42 MHz at fast_hot** (loop bench of the models configuration, both integrators extracted, `signoff sim` at each corner on the layout of 963c5c3). Most of the plate wiring was the VSS shields 0.23 um off every lane, track and trunk. In phase 2 every B plate is switched onto its summing node and in phase 1 onto VICM, so a B plate beside another of its own side, or beside its summing node, costs nothing, and the A plates are driven from V1, V2 or VOCM in both phases. The nets of one such group now run side by side with a VSS lane or track only between groups (seven lanes in place of nine in each centre-column comb, over the same width), the A plates are unshielded, and integ2's track and trunk pitch is 1.4 um in place of 1.0 um. The eight summing-node switches moved into an n row of their own just under the top channel, which cut the B plates' trunks from 106 um to 8 um. Per side, SUM went from 305 to 206 fF, C4PB from 302 to 155 fF, C6PB from 291 to 142 fF, C6PA from 301 to 152 fF and V2 from 290 to 260 fF, and the cell from 60,244 to 70,578 um2. Little or nothing came from a pitch of 1.8 um, the switches at the right end of row 0, 0.2 um lanes, or lanes that end at their net's highest unit. Moving the A-side transmission gates to the top as well lengthened the lanes by one more channel and lost more than it gained. Running the P and N groups side by side without a shield was worse too, because that coupling counts twice on the differential loop.
 - **With the summing-node switches under the array, integ2's own loop bench failed at slow_cold.** After the transient, the tied operating point found every gmin and source step failing at once, and the transient fallback stopped on 'timestep too small' at EN. The same layout converged in the models configuration's loop bench at every corner. The integ2 configuration's node shunt is now 1e11 Ohm in place of 1e12 Ohm, which converged with an operating-point distance of 0.037 mV and read 1.09 MHz for OTA2's phase-2 loop at slow_cold (the failing deck run again by hand with only that option changed). A step limit of 10 ns in place of 20 ns failed its gmin and source steps the same way.
 
+## Drawn bias, driver and top level
+
+- **The bias cell failed LU.a at its start-up pull-up.** M11 is 100 um long, and its middle lay 50 um from an NWell tie. Three more NWell ties stand above it now, at -30, 0 and +30 um.
+- **The startup deck stopped on 'no such device' on the drawn bias,** because it probes the start-up leg's current at M11 by name and extraction renumbers the devices. The startup bench is now a command (`scripts/bench_startup.py`) that finds the pull-up in signoff's netlist as the bias cell's only PMOS over 50 um long and probes it there.
+- **The bias noise deck first read a resistor noise ratio of 1.59 at fast_hot.** The floating node between the enable inverter and M21's gate carried the inverter's leakage noise to M21, and M21's flicker noise grows with the square of the test current. EN is held high now and the test current is 10 nA in place of 100 nA, which gives 1.03.
+- **The driver's resistor arrays failed M2.d, M1.b and M2.b,** where the kit cell's head pads lie under Metal2's minimum area. The cell is made without its own vias, each head gets a Metal1 pad, the series links are Metal1 at pad height, and Via1 sits only on the heads in use. The arrays are placed by their origin, because the cell's Magic box is wider than its shapes.
+- **The first drawn driver's early fall was 3.40 ns at tt and 3.89 ns at slow_cold** with the estimated top-level wiring, because the P1E column ran the height of the cell beside other columns. The arrays and C1 moved to a row of their own under the top edge (3.23 ns at tt).
+- **With the drawn top, the early fall read 4.68 ns at tt, 5.10 ns at slow_cold and 4.40 ns at fast_hot,** against the 1 to 4 ns row, and the early-pair skew 0.26 ns. Each early line carries 46 to 57 fF of wiring in the top and both integrators, against the 25 fF estimate, and P1E and P1EB ran side by side in the top's channel, where they switch against each other (14 fF between them). A VSS shield now stands between the two lines of each early pair, and the timing resistors were re-sized in the driver bench on the whole drawn load: 20 and 24 um (4 um segments) gave a 2.0 ns fall at tt with the skew at -0.31 to -0.50 ns; 20 and 36 um did not pass LVS, because an odd count of segments leaves the far end at the bottom of the array, which the script now allows for; 20 and 40 um gave 0.18 to 0.22 ns; in 2 um segments 22 and 40 um gave 0.10 to 0.22 ns and 22 and 36 um -0.19 to 0.09 ns. 22 and 38 um in 2 um segments give a fall of 2.31, 2.56 and 2.20 ns and a skew of -0.13 to 0.15 ns at tt, slow_cold and fast_hot (`signoff sim signoff/driver.toml driver_fall`).
+- **The switch benches, the model's charge sweeps and the offset's charge-mismatch deck loaded the phase lines with wire estimates** (25 fF on the early lines, 65 fF on the late ones for their wire and two CMFB cells). Each line now carries its extracted wiring in the top and both integrators (`phase_loads`, written by `scripts/top_loads.py` from the top's own extraction), and two CMFB cells add their switch gates.
+- **The top's first LVS found no resistors and its supplies open.** Magic drops EXTBlock again when it writes blocks that it has read, so they are read with `gds readonly true`. Magic draws a TopVia2 together with its TopMetal enclosure, so a 0.9 um square made no cut, and the TopMetal2 straps joined nothing. It is drawn 2.0 um square.
+- **With the first top, OTA2's phase-2 loop unity-gain frequency read 0.987 MHz at slow_cold,** under the 1 MHz row (1.08 MHz before the top was drawn). The outputs ran to a port on the right edge, and the two sides of each output pair ran side by side: 75 fF of wiring and 29 fF of coupling between the sides. The outputs now leave at the left edge, near integ1's C5, and the two sides of v1 and of the output stand two places apart: 42 fF and 9 fF, 1.002 MHz.
+- **The joined OTA-output nets of the whole top were 5.5% apart** (V1P 370 fF against V1N 350 fF, OUTP 414 fF against OUTN 393 fF in the top's extraction). The integrators balance OAP against OAN and V1P against V1N as separate pins, but their single capacitors' lines ran V1N 1 um beside OAN (9.4 fF) and V1P beside BOTN, and once the top joins OAN to V1N that coupling lies inside one net. The single capacitors are ordered so that each line of the P side has its mirror on the N side, and the symmetry benches compare the joined nets too.
+- **The output common mode sits about 5 mV under VOCM at tt on the drawn IP,** against 0.4 mV in the last run on schematics. A run of the cmfb bench with the drawn driver and the bias schematic read +0.9 mV, and with the drawn bias -4.3 and -4.7 mV, so the drawn bias accounts for most of it and the top's wiring for about 1 mV more. The drawn bias runs 1.1% lower in current (the contact heads of its 48 segments), and its outputs move by at most 3.2 mV (VBP) at its operating point, which does not account for 5 mV by itself. The cause is not isolated. The row (within 20 mV) holds.
+
 ## CI time
 
 - **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. A shorter charge-transfer record (30 periods of lead and 50 of record, in place of 40 and 72, with the ratios the same to five digits at the three corners) brought the fault stage from 488 to 363 s and the whole run to 37 min 18 s on 35f56ee, still 2.3 minutes over. The rest of the row stage is paced by the model commands' step records, which start late because of the rows' order.
