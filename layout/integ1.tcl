@@ -45,12 +45,15 @@ set device_table [concat [amplifier_devices V1P V1N] {
 # CAPACITORS
 # unit 6.5 x 6.5 um cap_cmim; name top bottom
 set unit_cap 6.5
+# three to a row, lower row first. Each upper line runs 1 um beside a lower line for its whole
+# height, so the order puts OAN beside V1N and OAP beside V1P, the same on both sides, because
+# the top level joins each pair into one net and a coupling inside one net drops out.
 set single_caps {
     CC1  OAP  OAN
     CC2  OAN  OAP
-    CSP  CMC  V1P
-    CSN  CMC  V1N
     CRP  TOPP BOTP
+    CSN  CMC  V1N
+    CSP  CMC  V1P
     CRN  TOPN BOTN
 }
 # integrating array: columns left to right, each CA column one net pair (9 units); the centre
@@ -92,7 +95,7 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {OAN 15.3 TOPN 101.0 BOTP 167.2 SUMN 16.7 C1NB 10.6 C5NA 4.0 C5NB 6.6 V1N 19.9}
+set balance {SUMN 16.9 OAN 17.7 V1N 9.0 C1PA 1.5 C1NB 10.7 C5NA 3.9 C5NB 6.4 TOPN 112.4 BOTP 144.2}
 
 set cell_name integ1
 source layout/integrator.tcl

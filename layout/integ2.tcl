@@ -45,12 +45,15 @@ set device_table [concat [amplifier_devices V2P V2N] {
 # CAPACITORS
 # unit 6.5 x 6.5 um cap_cmim; name top bottom
 set unit_cap 6.5
+# three to a row, lower row first. Each upper line runs 1 um beside a lower line for its whole
+# height, so the order puts OAN beside V2N and OAP beside V2P, the same on both sides, because
+# the top level joins each pair into one net and a coupling inside one net drops out.
 set single_caps {
     CC1  OAP  OAN
     CC2  OAN  OAP
-    CSP  CMC  V2P
-    CSN  CMC  V2N
     CRP  TOPP BOTP
+    CSN  CMC  V2N
+    CSP  CMC  V2P
     CRN  TOPN BOTN
 }
 # integrating array: columns left to right, each CB column one net pair (9 units); the three
@@ -104,7 +107,7 @@ set ports {VDD VSS V1P V1N OAP OAN V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {OAN 49.8 BOTP 125.0 C4PA 48.5 C4NB 5.3 C6NB 20.4 V2N 2.3 C6PA 6.8 SUMP 5.5 TOPP 32.2}
+set balance {OAN 50.9 BOTP 97.9 C4PA 39.8 C4NB 6.8 C6NB 16.4 C6PA 3.8 SUMP 5.4 TOPP 21.0}
 
 set cell_name integ2
 source layout/integrator.tcl

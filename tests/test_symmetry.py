@@ -56,7 +56,26 @@ def test_netlist_from_the_environment():
     assert "worst_pct = 2" in done.stdout
 
 
+def test_joined_nets_lose_what_lies_between_them():
+    result = figures("joined.spice", "OAP:OAN", "V1P:V1N", "OAP+V1P:OAN+V1N")
+    assert result["oap_oan_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["v1p_v1n_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["oap_v1p_oan_v1n_pct"] == pytest.approx(100 * 20 / 132, rel=1e-3)
+    assert result["worst_pct"] == pytest.approx(100 * 20 / 132, rel=1e-3)
+
+
+def test_joined_nets_in_either_order():
+    forward = figures("joined.spice", "OAP+V1P:OAN+V1N")
+    backward = figures("joined.spice", "V1N+OAN:V1P+OAP")
+    assert backward["v1n_oan_v1p_oap_pct"] == forward["oap_v1p_oan_v1n_pct"]
+    assert backward["worst_pct"] == forward["worst_pct"]
+
+
 @pytest.mark.parametrize("case, arguments, cell, message", [
+    ("joined.spice", ["OAP+V9P:OAN+V1N"], "cell", "net V9P is not in the netlist"),
+    ("internal.spice", ["OAP+V1P:OAN+V1N"], "cell", "joined nets OAP+V1P carry no capacitance"),
+    ("joined.spice", ["OAP+:OAN+V1N"], "cell", "not a pair: OAP+:OAN+V1N"),
+    ("joined.spice", ["OAP+V1P:OAN+V1P"], "cell", "not a pair: OAP+V1P:OAN+V1P"),
     ("missing.spice", PAIRS, "cell", "net OAN is not in the netlist"),
     ("unloaded.spice", PAIRS, "cell", "net OAN carries no extracted capacitance"),
     ("garbled.spice", PAIRS, "cell", "not a capacitance: 1O0f"),

@@ -100,7 +100,7 @@ Layout rows, the same at every corner:
 | Area (um2) | 53,909 | 70,578 | | signoff | layout |
 | Extracted wiring (fF) | 2,909 | 2,330 | | signoff | layout |
 
-The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net.
+The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net. It also compares each OTA output joined with the network it drives (OAP with V1P, OAN with V1N), as the top level joins them, because a coupling between the two pins of one joined net drops out there.
 
 Mismatch rows, 30 fixed seeds at tt:
 

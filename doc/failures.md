@@ -98,6 +98,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Planted faults
 
 - **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
+- **The integrators' planted faults built the whole layout**, which needs the top and with it a driver layout that no rule of the Makefile draws, so each fault's build failed before its row could run. Each fault now builds its own cell's GDS alone, which is all that its configuration reads.
 
 ## Loop, headroom, offset and noise benches
 
@@ -116,6 +117,8 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The drawn integ2 lowers OTA2's phase-2 loop unity-gain frequency to 0.94 MHz at tt and 0.83 MHz at slow_cold** (bench integ2_loop of `signoff run signoff/integ2.toml` on 9033d5e; 0.93 MHz at tt in the loop bench of the models configuration with both integrators extracted), under the project's 1 MHz row (1.77 MHz with the schematic integ2). Three centre columns with shielded lanes put about 300 fF of wiring on each C4 and C6 plate net, and in phase 2 C4PB and C6PB join the summing node while C6PA loads the output. A trial build of 9033d5e with a lane pitch of 0.8 um in place of 0.5 um (gaps 8.0 um in place of 5.5 um) cut C4PB to about 243 fF and raised the slow_cold figure only from 0.83 to 0.88 MHz (integ2_loop alone, `signoff sim` at slow_cold), so it was not kept.
 - **Attempt 3 brought OTA2's phase-2 loop unity-gain frequency on the drawn integ2 to 1.08 MHz at slow_cold, 1.23 MHz at tt and 1.42 MHz at fast_hot** (loop bench of the models configuration, both integrators extracted, `signoff sim` at each corner on the layout of 963c5c3). Most of the plate wiring was the VSS shields 0.23 um off every lane, track and trunk. In phase 2 every B plate is switched onto its summing node and in phase 1 onto VICM, so a B plate beside another of its own side, or beside its summing node, costs nothing, and the A plates are driven from V1, V2 or VOCM in both phases. The nets of one such group now run side by side with a VSS lane or track only between groups (seven lanes in place of nine in each centre-column comb, over the same width), the A plates are unshielded, and integ2's track and trunk pitch is 1.4 um in place of 1.0 um. The eight summing-node switches moved into an n row of their own just under the top channel, which cut the B plates' trunks from 106 um to 8 um. Per side, SUM went from 305 to 206 fF, C4PB from 302 to 155 fF, C6PB from 291 to 142 fF, C6PA from 301 to 152 fF and V2 from 290 to 260 fF, and the cell from 60,244 to 70,578 um2. Little or nothing came from a pitch of 1.8 um, the switches at the right end of row 0, 0.2 um lanes, or lanes that end at their net's highest unit. Moving the A-side transmission gates to the top as well lengthened the lanes by one more channel and lost more than it gained. Running the P and N groups side by side without a shield was worse too, because that coupling counts twice on the differential loop.
 - **With the summing-node switches under the array, integ2's own loop bench failed at slow_cold.** After the transient, the tied operating point found every gmin and source step failing at once, and the transient fallback stopped on 'timestep too small' at EN. The same layout converged in the models configuration's loop bench at every corner. The integ2 configuration's node shunt is now 1e11 Ohm in place of 1e12 Ohm, which converged with an operating-point distance of 0.037 mV and read 1.09 MHz for OTA2's phase-2 loop at slow_cold (the failing deck run again by hand with only that option changed). A step limit of 10 ns in place of 20 ns failed its gmin and source steps the same way.
+- **The joined OTA outputs were 5.5% apart in the top's extraction (v1 at 350 against 370 fF), though every pin pair of both integrators was within 0.34%.** Each integrator keeps its OTA outputs and the network they drive as separate pins, and the balance tables were set on those. Each line of the upper row of single capacitors runs 1 um beside a lower-row line for its whole height, which put V1N beside OAN (9.4 fF) while V1P and OAP shared 0.08 fF, and V2N beside OAN in integ2 (12.1 fF against 0.23 fF). Once the top level joins them, such a coupling lies inside one net and drops out, so the N side came out lighter. The lower row now holds CC1, CC2 and CRP and the upper row CSN, CSP and CRN. OAN runs beside V1N and OAP beside V1P, CMC beside OAP in one window and beside OAN in the other, and the CMFB's TOP and BOT nets beside their own pair. CSP over CC1 would be as symmetric, but it puts each joined output beside the other (about 10 fF, which the differential loop sees twice) and left the joined outputs 18 fF (integ1) and 23 fF (integ2) heavier. The symmetry bench now also compares the joined nets (OAP+V1P against OAN+V1N), and both balance tables were set again so that the pins and the joined nets hold together. integ2 needs no V2N entry now, and its OAN entry splits the residue between the OAP pair and the joined outputs, because those nets carry OTA2's slowest loop. Joined, integ1's outputs read 303.8 and 304.0 fF (323.7 and 304.8 before), and integ2's 322.9 and 324.1 fF (347.6 and 324.2 before).
+- **integ2's loop bench failed at fast_hot on 0542c51, with the earlier capacitor order too.** Its tied operating point failed every gmin and source step, the transient fallback settled 239 mV from the record on the summing nodes, and the loop gain never fell through 0 dB. With a node shunt of 1e10 Ohm the operating point converged at fast_hot, but the tt record stopped on 'timestep too small' at the release. With 3e10 Ohm all three corners pass, with operating-point distances of 0.18 to 0.22 mV, and OTA2's phase-2 loop reads 1.071 MHz at slow_cold against 1.068 MHz with 1e11 Ohm on the same layout.
 
 ## CI time
 
