@@ -131,7 +131,6 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The switch benches, the model's charge sweeps and the offset's charge-mismatch deck loaded the phase lines with wire estimates** (25 fF on the early lines, 65 fF on the late ones for their wire and two CMFB cells). Each line now carries its extracted wiring in the top and both integrators (`phase_loads`, written by `scripts/top_loads.py` from the top's own extraction), and two CMFB cells add their switch gates.
 - **The top's first LVS found no resistors and its supplies open.** Magic drops EXTBlock again when it writes blocks that it has read, so they are read with `gds readonly true`. Magic draws a TopVia2 together with its TopMetal enclosure, so a 0.9 um square made no cut, and the TopMetal2 straps joined nothing. It is drawn 2.0 um square.
 - **With the first top, OTA2's phase-2 loop unity-gain frequency read 0.987 MHz at slow_cold,** under the 1 MHz row (1.08 MHz before the top was drawn). The outputs ran to a port on the right edge, and the two sides of each output pair ran side by side: 75 fF of wiring and 29 fF of coupling between the sides. The outputs now leave at the left edge, near integ1's C5, and the two sides of v1 and of the output stand two places apart: 42 fF and 9 fF, 1.002 MHz.
-- **The joined OTA-output nets of the whole top were 5.5% apart** (V1P 370 fF against V1N 350 fF, OUTP 414 fF against OUTN 393 fF in the top's extraction). The integrators balance OAP against OAN and V1P against V1N as separate pins, but their single capacitors' lines ran V1N 1 um beside OAN (9.4 fF) and V1P beside BOTN, and once the top joins OAN to V1N that coupling lies inside one net. The single capacitors are ordered so that each line of the P side has its mirror on the N side, and the symmetry benches compare the joined nets too.
 - **The output common mode sits about 5 mV under VOCM at tt on the drawn IP,** against 0.4 mV in the last run on schematics. A run of the cmfb bench with the drawn driver and the bias schematic read +0.9 mV, and with the drawn bias -4.3 and -4.7 mV, so the drawn bias accounts for most of it and the top's wiring for about 1 mV more. The drawn bias runs 1.1% lower in current (the contact heads of its 48 segments), and its outputs move by at most 3.2 mV (VBP) at its operating point, which does not account for 5 mV by itself. The cause is not isolated. The row (within 20 mV) holds.
 
 ## CI time
