@@ -87,12 +87,13 @@ foreach block $blocks {
 # CHANNEL TRACKS
 # top to bottom; S is a VSS shield track and - an empty place. Each pair of a differential
 # signal and each early and late phase pair lie side by side and span the same length. The
-# two sides of v1 and of the output stand two places apart, because at one place their
-# coupling alone loaded OTA2's phase-2 loop with some 60 fF a side. The two lines of an early
-# pair switch against each other, so a shield stands between them, which keeps the coupling
-# out of the fall time that the charge budget assumes.
+# two sides of v1 and of the output stand two places apart and three from the next net, with
+# no shield beside them: at one place apart their coupling loaded OTA2's phase-2 loop with
+# some 60 fF a side, and shields beside the output pair added 9 fF a side. The two lines of
+# an early pair switch against each other, so a shield stands between them, which keeps the
+# coupling out of the fall time that the charge budget assumes.
 set tracks {
-    INP INN S V1P - V1N S OUTP - OUTN S VOCM VBP VBPC VBNC VCMB S VICM S
+    INP INN - - V1P - V1N - - OUTP - OUTN - - VOCM VBP VBPC VBNC VCMB S VICM S
     P1E S P1EB S P1L P1LB S P2E S P2EB S P2L P2LB S RST RSTB EN PHI1 PHI2 VDD VSS
 }
 set pairs {INP INN V1P V1N OUTP OUTN P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RSTB}

@@ -2,7 +2,7 @@
 
 zarbiq is a fully differential switched-capacitor Butterworth low-pass biquad on IHP SG13G2, for the anti-alias and smoothing path of a bridge-sensor front end. It has its corner at 2.0 kHz, is clocked at 200 kHz, and draws under 20 uA from 1.14 to 1.26 V over -40 to 125 C. It is a Fleischer-Laker biquad of two integrators with cap_cmim unit capacitors. Charge injection of the virtual-ground switches is cancelled by dummy switches on the capacitor plates, each sized from a turn-off charge budget (see `doc/charge_budget.md`).
 
-The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. Both integrators are drawn in Magic and simulated as their extracted layouts in every bench that holds them. The bias cell is drawn too and signed off in its own configuration, while the models configuration still simulates its schematic. The driver and the top level are still schematics, and the pending list carries them as the cells not drawn yet. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the offset, THD and model-agreement rows. Its capacitor ratios come from a charge-transfer bench on the extracted integrators. Each offset sample runs the OTA offset and switch charge-mismatch decks under its seed first. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses and every cell not drawn yet.
+The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. Every block is drawn in Magic: both integrators, the bias cell, the driver and the top cell `zarbiq`, which places the four and joins them. Each drawn block is signed off in a configuration of its own, and the models configuration simulates the whole IP as extracted (capacitance only), every estimated wire load gone. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the offset, THD and model-agreement rows. Its capacitor ratios come from a charge-transfer bench on the extracted integrators. Each offset sample runs the OTA offset and switch charge-mismatch decks under its seed first. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses and every part of the specification not built yet.
 
 ## Block diagram
 
@@ -34,6 +34,8 @@ The whole circuit runs at transistor level at the three corners, with fixed-seed
 | First and second integrators, top level | `integ1`, `integ2`, `zarbiq` | `spice/*.spice`, hand-written |
 | Integrators, drawn | `integ1`, `integ2` | `layout/integ1.tcl` and `layout/integ2.tcl` (each cell's devices, rows and array), with the drawing procedures they share in `layout/integrator.tcl`, Magic scripts |
 | Bias cell, drawn | `bias` | `layout/bias.tcl`, a Magic script, then `scripts/resistor_layers.py` for the resistor layers that Magic leaves out |
+| Driver, drawn | `driver` | `layout/driver.tcl`, a Magic script, then `scripts/resistor_layers.py` |
+| Top level, drawn | `zarbiq` | `layout/zarbiq.tcl`, a Magic script that reads the four blocks' GDS, places them and lists every wire between their pins; its wires are a cell of their own, `zarbiq_wiring` |
 | Real-number model of the biquad | `zarbiq_model` | `model/zarbiq_model.sv`, run in Icarus |
 
 The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 x 6.5 um (64 fF). It gives f0 = 1997 Hz, Q = 0.7086 and -3.00 dB at 2 kHz, and keeps v1 below v2 at 1 kHz (0.884) and within 2.2% of it over the passband. The input branch is crossed, so the filter is non-inverting at DC. Each integrator brings its OTA's output (OAP, OAN), summing nodes and CMC out as pins, and the top level joins each OTA output to the network it drives, so a bench can break the loop there.
@@ -139,14 +141,14 @@ The project needs ngspice, xschem, Magic, netgen, KLayout with its Python module
 ```
 make step        # the step record at tt, with its fit
 make check       # the tests of the measurement scripts and the model's testbench
-make layout      # integ1, integ2 and bias drawn into build/layout/
+make layout      # every block and the top drawn into build/layout/, and the top's wiring extracted
 make thd-transistor  # a 1 kHz sine through the whole IP on transistors at slow_cold and fast_hot, outside CI
 make crossings   # each block's shortest bench at the nine crossings, outside CI
 make sweeps      # THD and gain sweeps on the model, charge against level on transistors, outside CI
 make plots       # the datasheet's curves
 ```
 
-`make bench BENCH=loop CORNER=slow_cold` runs any other bench at one corner. `make layout-png` redraws `doc/integ1.png`, `doc/integ2.png` and `doc/bias.png`. `.ci/run` installs what it can from Debian where it is missing, builds the netlists and the layout from source, runs `make check`, and runs `signoff run` on each configuration in `signoff/` (`zarbiq.toml` of kind models, `integ1.toml`, `integ2.toml` and `bias.toml` of kind analog), side by side.
+`make bench BENCH=loop CORNER=slow_cold` runs any other bench at one corner. `make layout-png` redraws the layout pictures in `doc/` (`integ1.png`, `integ2.png`, `bias.png`, `driver.png` and `zarbiq.png`). `.ci/run` installs what it can from Debian where it is missing, builds the netlists and the layout from source, runs `make check`, and runs `signoff run` on each configuration in `signoff/` (`zarbiq.toml` of kind models; `integ1.toml`, `integ2.toml`, `bias.toml`, `driver.toml` and `zarbiq_top.toml` of kind analog), side by side.
 
 ## Layout of the repository
 
@@ -155,9 +157,9 @@ make plots       # the datasheet's curves
 | `xschem/` | leaf cells and the scripts that type out two of them |
 | `spice/` | integrators and top level |
 | `benches/` | ngspice decks, one per bench; the crossing corners (`crossings.toml`); block benches outside sign-off (`blocks.toml` with `ota_headroom.sp`, `tgate_ron.sp` and `cap_ratio.sp`); datasheet and sweep benches (`sweeps.toml` with `driver_edges.sp`, `switch_level.sp` and the transistor sine record `sine.sp`) |
-| `layout/` | the Magic scripts that draw integ1, integ2 and bias, and the procedures they share |
+| `layout/` | the Magic scripts that draw integ1, integ2, bias, driver and the top, the procedures they share, and the top's wiring extraction |
 | `model/` | the real-number model, its run top and its self-checking testbench |
-| `scripts/` | measurements (step fit, charge split, noise estimate, common-mode settling, differential and common-mode loop margin, capacitor plan, capacitor ratios, harmonics, pair symmetry), the model's runner, figures and parameter benches, the command benches, the LU.b and wide-metal rule measurement, sweeps and plots |
+| `scripts/` | measurements (step fit, charge split, noise estimate, common-mode settling, differential and common-mode loop margin, capacitor plan, capacitor ratios, harmonics, pair symmetry, the top's wiring loads), the model's runner, figures and parameter benches, the command benches, the LU.b and wide-metal rule measurement, the resistor layers that Magic leaves out, sweeps and plots |
 | `tests/` | pytest tests, with the synthetic records in `tests/cases/` |
 | `signoff/` | the configurations (the models configuration and one for each drawn block), the locked limits and the pending list |
 | `doc/` | datasheet and its curves, charge budget, design review, design failures, crossings, sweeps |
