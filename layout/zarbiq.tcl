@@ -100,7 +100,6 @@ set pairs {INP INN V1P V1N OUTP OUTN P1E P1EB P1L P1LB P2E P2EB P2L P2LB RST RST
 # every port on the left edge; the outputs too, because their tracks must reach integ1's C5
 # at the left, and a right-edge port would add a third to their wiring
 set left_ports {INP INN OUTP OUTN VOCM EN PHI1 PHI2}
-set right_ports {}
 
 # PLACEMENT
 # integ1 and integ2 side by side on one baseline and the channel below them; the driver
@@ -217,16 +216,13 @@ foreach drop $drops {
 }
 
 # TRACKS
-# a port's track runs to its edge; the two tracks of a pair span the union of their drops
+# a port's track runs to the left edge; the two tracks of a pair span the union of their drops
 foreach net [dict keys $track_xs] {
     set xs [dict get $track_xs $net]
     set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 foreach net $left_ports {
     set span($net) [list 0.0 [lindex $span($net) 1]]
-}
-foreach net $right_ports {
-    set span($net) [list [lindex $span($net) 0] $right_edge]
 }
 foreach {p n} $pairs {
     lassign $span($p) p1 p2
@@ -281,7 +277,7 @@ foreach net {VDD VSS} {
     set ty $track_y($net)
     set sy $strap_y($net)
     set x $stack_x($net)
-    rect metal7 0 [expr {$sy - $hs}] $right_edge [expr {$sy + $hs}]
+    rect metal7 -0.2 [expr {$sy - $hs}] $right_edge [expr {$sy + $hs}]
     rect metal3 0.2 [expr {$ty - 0.15}] [expr {$right_edge - 0.2}] [expr {$ty + 0.15}]
     square via3 $x $ty $via_size
     rect metal4 [expr {$x - 0.3}] [expr {min($ty, $sy) - 0.3}] [expr {$x + 0.3}] [expr {max($ty, $sy) + 0.3}]
@@ -325,25 +321,18 @@ foreach {label block name} {S1P integ1 SUMP S1N integ1 SUMN
 }
 
 # PORTS
-# on the cell's edge: signal and control tracks at the left or right edge on Metal3, the
-# supplies on their TopMetal2 straps at the left edge
+# on the cell's left edge: signal and control tracks on Metal3, the supplies on their
+# TopMetal2 straps
 foreach net $left_ports {
     set ty $track_y($net)
-    box 0um [on_grid [expr {$ty - 0.15}]]um 0.3um [on_grid [expr {$ty + 0.15}]]um
+    box -0.2um [on_grid [expr {$ty - 0.15}]]um 0.3um [on_grid [expr {$ty + 0.15}]]um
     paint metal3
     label $net w metal3
     port make
 }
-foreach net $right_ports {
-    set ty $track_y($net)
-    box [on_grid [expr {$right_edge - 0.3}]]um [on_grid [expr {$ty - 0.15}]]um [on_grid $right_edge]um [on_grid [expr {$ty + 0.15}]]um
-    paint metal3
-    label $net e metal3
-    port make
-}
 foreach net {VDD VSS} {
     set sy $strap_y($net)
-    box 0um [on_grid [expr {$sy - $hs}]]um 2um [on_grid [expr {$sy + $hs}]]um
+    box -0.2um [on_grid [expr {$sy - $hs}]]um 2um [on_grid [expr {$sy + $hs}]]um
     paint metal7
     label $net w metal7
     port make

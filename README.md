@@ -93,6 +93,19 @@ Every figure below is from the `signoff run` of the three configurations that `.
 | Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch | schematic |
 | Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch | schematic |
 
+**What each bench simulates.** signoff writes each run's cells into the run folder's `cells.spice`. In the models configuration every block is its extraction (capacitance only) and the leaf cells inside the drawn blocks are the blocks' own devices; the leaf schematics in `cells.spice` serve only the benches that instantiate leaf cells as stand-ins.
+
+| Bench | What its `cells.spice` holds | What the deck instantiates |
+|---|---|---|
+| step, cmfb, offset (OTA offset deck), top_cmfb | zarbiq, integ1, integ2, bias and driver extracted | the whole drawn top, `zarbiq`, with its wiring |
+| loop, noise, model and THD (loop and charge-transfer decks) | the same | both extracted integrators, with their bias and driver, broken at the integrators' pins, with the top's own wiring (`top_loads`) split on each side of each break |
+| loop (wiring check) | the same | nothing more: `zarbiq`'s extraction, less the blocks' own and `top_loads`, is the figure `wiring_gap_pct` |
+| startup, bias_startup, bias_noise | bias extracted | the bias cell with the loads of its outputs |
+| switch, model (charge sweeps), offset (charge-mismatch deck) | bias and driver extracted; vgswitch, tgate and cmfb schematics | the driver into stand-in switch, transmission-gate and CMFB gates, with each phase line's extracted wiring in the top and both integrators (`phase_loads`) |
+| driver_fall | driver, integ1 and integ2 extracted; bias schematic | the drawn driver into both extracted integrators and the top's wiring |
+| integ1_loop, integ2_loop | the drawn integrator extracted; the other integrator, the bias and the driver schematics | both integrators broken at their pins, with the top's own wiring split on each side |
+| ota_gain | bias extracted; ota and cmfb schematics | one OTA with its CMFB, open loop |
+
 Layout rows, the same at every corner:
 
 | Figure | integ1 | integ2 | Limit | Bench | Source |

@@ -178,24 +178,39 @@ OTA1 is the largest term at every corner, and it grows most toward fast_hot (71 
 
 ## Area
 
-Both integrators are drawn. The figures below are from the `signoff run` of their configurations in the CI run on commit 296f2b0, which prints each cell's area, and the GDS that the same tree builds.
+Every block is drawn, and the top cell `zarbiq` places them. The figures are the areas that signoff prints for each drawn cell (the bounding box of its layout), from the configurations' runs in the CI run named in the README.
 
-| Block | Size (um) | Area (um2) | Extracted wiring (fF) | Array |
-|---|---|---|---|---|
-| integ1 | 196.9 x 273.8 | 53,909 | 2,909 | CA in 12 columns of 9 units, one centre column of C1, C5 and a dummy, inside a ring of dummy units |
-| integ2 | 223.3 x 316.1 | 70,578 | 2,330 | CB in 12 columns of 9 units, three centre columns of C4, C6 and five dummies, inside a ring of dummy units |
+| Cell | Size (um) | Area (um2) | Share of the top |
+|---|---|---|---|
+| integ1 | 196.9 x 273.8 | 53,909 | 26.7% |
+| integ2 | 223.3 x 316.1 | 70,578 | 35.0% |
+| bias | 124.5 x 88.1 | 10,960 | 5.4% |
+| driver | 115.6 x 53.2 | 6,150 | 3.0% |
+| Top-level channel, straps and the space around the blocks | | 60,143 | 29.8% |
+| zarbiq | 445.2 x 453.1 | 201,740 | 100% |
 
-Every gap between array columns is drawn alike, with plate lanes or a comb of VSS lanes beneath it, so each unit of C1, C5, C4 and C6 sees the same edges as a unit of CA or CB. The equal gaps made integ1 38% larger than its first drawing (39,125 um2). In integ2 the switches of the summing-node plates sit in a row of their own just under the array, so that the plate wiring in OTA2's phase-2 loop stays short.
+![zarbiq layout](zarbiq.png)
 
-The bias cell, the driver and the top level are not drawn yet. We estimate them from their schematics:
+The two integrators stand side by side on one baseline, with a channel of tracks under them that joins every block's pins. The driver sits under integ1 and the bias cell under integ2, each to the right of its integrator's port column, so that no wire from below crosses one from above. Each pin of an integrator is the foot of its Metal4 trunk, and the top extends the trunk straight down into the channel. VDD and VSS are TopMetal2 straps across the channel, from edge to edge.
 
-| Block | Basis | Estimate (um2) |
+Every gap between array columns is drawn alike, with plate lanes or a comb of VSS lanes beneath it, so each unit of C1, C5, C4 and C6 sees the same edges as a unit of CA or CB. In integ2 the switches of the summing-node plates sit in a row of their own just under the array, so that the plate wiring in OTA2's phase-2 loop stays short. In the bias cell the mirror devices are common-centroid with dummies at the row ends, R1 and R2 are interdigitated in 48 equal rppd segments of 25 um with a dummy at each end, and R3 is 5 rhigh segments between dummies. In the driver the two timing resistors of each early pair are 2 um rppd segments of one array, 11 and 19 in series, side by side between dummies.
+
+### Pins
+
+Every port is a pin on the cell's left edge, labelled there. The heights are from the cell's bottom edge, and the cell is 445.2 um wide and 453.1 um high.
+
+| Port | Layer, width | Height of the centre (um) |
 |---|---|---|
-| bias | 1,277 um of 0.5 um poly resistor (rppd and rhigh) folded at an assumed 1.2 um pitch (1,500 um2), a 30 x 30 um cap_cmim on VICM (1,000 um2), 21 devices and their wiring | 4,000 |
-| driver | 82 small devices (12 um2 of gate in all) in rows, and a 13 x 13 um cap_cmim | 2,000 |
-| Total with both integrators, before top-level wiring | | about 130,500 |
-
-The figures for the bias and driver are estimates, not drawn layouts, and the top-level wiring between the blocks is not counted.
+| INP | Metal3, 0.3 um | 133.56 |
+| INN | Metal3, 0.3 um | 132.56 |
+| OUTP | Metal3, 0.3 um | 124.56 |
+| VDD | TopMetal2, 4 um | 123.56 |
+| OUTN | Metal3, 0.3 um | 122.56 |
+| VOCM | Metal3, 0.3 um | 119.56 |
+| VSS | TopMetal2, 4 um | 101.56 |
+| EN | Metal3, 0.3 um | 95.56 |
+| PHI1 | Metal3, 0.3 um | 94.56 |
+| PHI2 | Metal3, 0.3 um | 93.56 |
 
 ## Supply current by block
 
