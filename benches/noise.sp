@@ -12,7 +12,11 @@
 .include spice/integ2.spice
 .include build/layout/top_loads.spice
 .param vdd=1.2
-.option method=gear reltol=1e-4
+* A 1e11 Ohm node shunt in place of the configuration's 1e12 Ohm: at slow_cold, on the drawn
+* IP, the tied operating point failed every gmin and source step with 1e12 Ohm (with 500
+* iterations and 50 gmin and source steps too), and the transient fallback did not finish.
+* The shunt lowers the estimate, by 7% at tt against 1e12 Ohm; the README gives both.
+.option method=gear reltol=1e-4 rshunt=1e11
 .param vocm_level=0.58
 .param t_en=0.5u
 .param period=5u

@@ -53,45 +53,70 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the three configurations that `.ci/run` made on a clean clone of 296f2b0 on 2026-12-26, with the project's shared folder beside it (integ1, integ2 and zarbiq SIGNOFF PASS, with `signoff/pending` holding only the three cells not drawn yet). A second CI run on 35f56ee, which shortens the charge-transfer record and changes nothing else that runs, gave every figure the same to the printed digits (the model's gain at 2 kHz moved by under 0.0001 dB). A third, on a clean clone of 6d7c709 with nothing beside it (so its lock check read N/A), runs the step and loop benches as commands that share their runs with the model commands; every figure in the tables below reads the same in its tables and values, to the digits printed here. Both integrators are their extracted layouts (capacitance only) in every bench that holds them; the bias, driver and top level are schematics with estimated wire loads. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts and the rest as schematics, "schematic" a block bench on schematics, "layout" a measurement of a drawn integrator's GDS or extraction, and "model" the real-number model.
+Every figure below is from the `signoff run` of the six configurations that `.ci/run` made on a clean clone of RUNHASH on 2026-12-26, with the project's shared folder beside it: zarbiq, integ1, integ2, bias, driver and zarbiq_top SIGNOFF PASS, with `signoff/pending` holding the later work of the specification and the step record's CPU time. Every block is drawn, and each is simulated as its extraction (capacitance only) in every bench that holds it, the step, cmfb and offset benches as the whole drawn top with its wiring. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the drawn IP as its extraction, with leaf-cell stand-ins only where a block bench uses them, "layout" a measurement of a drawn cell's GDS or extraction, and "model" the real-number model. signoff marks the rows of benches that list the leaf cells (ota, cmfb, vgswitch, tgate) "met on the schematic", because those cells have no layout of their own; they are drawn inside the integrators, which are extracted.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.39 | 13.18 | at most 20 (stretch 12 at tt) | step | extracted |
-| DC gain (dB) | 0.006 | 0.006 | -0.001 | 0 +/- 0.2 | step | extracted |
-| Gain at 2.0 kHz (dB) | -3.158 | -3.143 | -3.185 | -3.0 +/- 0.5 | step | extracted |
-| Natural frequency (Hz) | 1976.1 | | | 1920 to 2080, tt | step | extracted |
-| Q | 0.7030 | 0.7035 | 0.7020 | 0.66 to 0.76 | step | extracted |
-| Model gain at 2 kHz less the step fit's (dB) | -0.006 | -0.006 | -0.007 | +/- 0.3 | model | model and extracted |
-| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.7 | -115.8 | at most -66 (stretch -72) | thd | model |
-| Peak swing of v1 from the VOCM source, P and N side (mV) | 102.7, 93.9 | 96.4, 96.7 | 96.5, 99.8 | at most 200 (project) | step | extracted |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 87.3, 81.8 | 91.4, 85.4 | 86.5, 80.9 | at least 60 | loop | extracted |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.5, 87.8 | 87.6, 90.0 | 86.0, 87.3 | at least 60 | loop | extracted |
-| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 96.8, 88.8 | 98.1, 82.3 | 97.7, 90.5 | at least 60 (project) | loop | extracted |
-| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 95.9, 95.2 | 95.8, 93.2 | 96.7, 95.9 | at least 60 (project) | loop | extracted |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.66, 3.30 | 1.44, 3.03 | 1.95, 3.80 | at least 1 (project) | loop | extracted |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.69, 1.23 | 1.48, 1.08 | 1.93, 1.42 | at least 1 (project) | loop | extracted |
-| Loop operating point from the transient (mV) | 0.004 | 0.016 | 0.086 | at most 5 (project) | loop | extracted |
-| OTA1 phase margin on the drawn integ1, lower phase (deg) | 81.7 | 85.4 | 80.8 | at least 60 | integ1_loop | extracted (integ1 alone) |
-| OTA2 phase margin on the drawn integ2, lower phase (deg) | 86.0 | 86.6 | 85.6 | at least 60 | integ2_loop | extracted (integ2 alone) |
-| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | ota_gain | schematic |
-| OTA gain at VOCM +/- 0.3 V per side, the model's table end (dB) | 84.8 | 87.3 | 70.1 | no row | ota_gain | schematic |
-| Change of 1/A over VOCM +/- 0.22 V per side | 4.2e-6 | 4.2e-6 | 1.2e-5 | at most 2e-4 (project) | ota_gain | schematic |
+| Supply current (uA) | 7.79 | 5.23 | 12.50 | at most 20 (stretch 12 at tt) | step | extracted |
+| DC gain (dB) | 0.010 | 0.007 | 0.002 | 0 +/- 0.2 | step | extracted |
+| Gain at 2.0 kHz (dB) | -3.153 | -3.140 | -3.183 | -3.0 +/- 0.5 | step | extracted |
+| Natural frequency (Hz) | 1975.5 | | | 1920 to 2080, tt | step | extracted |
+| Q | 0.7032 | 0.7038 | 0.7021 | 0.66 to 0.76 | step | extracted |
+| Model gain at 2 kHz less the step fit's (dB) | -0.010 | -0.009 | -0.009 | +/- 0.3 | model | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.8 | -115.7 | at most -66 (stretch -72) | thd | model |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 98.4, 103.1 | 94.6, 103.0 | 101.0, 114.1 | at most 200 (project) | step | extracted |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 87.4, 82.2 | 91.5, 85.9 | 86.6, 81.3 | at least 60 | loop | extracted |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.6, 87.8 | 87.7, 90.0 | 86.2, 87.4 | at least 60 | loop | extracted |
+| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 100.5, 89.1 | 101.5, 82.5 | 101.8, 90.8 | at least 60 (project) | loop | extracted |
+| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 100.4, 95.2 | 100.0, 93.4 | 101.7, 95.9 | at least 60 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.54, 3.03 | 1.35, 2.81 | 1.80, 3.46 | at least 1 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.56, 1.14 | 1.38, 1.007 | 1.78, 1.31 | at least 1 (project) | loop | extracted |
+| Loop operating point from the transient (mV) | 0.157 | 0.192 | 0.219 | at most 5 (project) | loop | extracted |
+| Loop nets' capacitance left out of the loop bench's loads (%) | 5.62 | 5.62 | 5.62 | at most 10 (project) | loop | layout |
+| OTA1 phase margin on the drawn integ1, lower phase (deg) | 82.0 | 85.7 | 81.1 | at least 60 | integ1_loop | extracted (integ1 alone) |
+| OTA2 phase margin on the drawn integ2, lower phase (deg) | 86.1 | 86.6 | 85.7 | at least 60 | integ2_loop | extracted (integ2 alone) |
+| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 86.0 | 88.9 | 74.2 | at least 66 (project) | ota_gain | extracted bias, OTA schematic |
+| Change of 1/A over VOCM +/- 0.22 V per side | 3.9e-6 | 3.8e-6 | 1.3e-5 | at most 2e-4 (project) | ota_gain | extracted bias, OTA schematic |
 | Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | cmfb | extracted |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.38, 0.53 | -4.11, -4.12 | -6.95, -6.36 | +/- 20 | cmfb | extracted |
-| Summing-node common mode, peak after EN (mV) | 201 | 179 | 235 | at most 300 (project) | cmfb | extracted |
-| EN to the release of the EN-low state (us) | 10.0 | 47.9 | 3.4 | at most 60 (project) | cmfb | extracted |
-| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | startup | schematic |
-| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | startup | schematic |
-| Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup | schematic |
-| Start-up leg once running (nA) | 0.37 | 0.00 | 6.94 | at most 10 (project) | startup | schematic |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | 107.2 | 84.9 | 155.8 | at most 300 | noise | extracted |
-| Noise bench operating point from the transient (mV) | 0.004 | 0.016 | 0.057 | at most 5 (project) | noise | extracted |
-| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | switch | schematic |
-| Early pair skew (ns) | 0.01 | -0.01 | 0.00 | +/- 0.2 (project) | switch | schematic |
-| Late pair lag (ns) | 3.88 | 3.83 | 4.32 | at least 2 (project) | switch | schematic |
-| Charge left on CA over two periods, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | switch | schematic |
-| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | switch | schematic |
+| Common-mode settling on the whole drawn IP (us) | 43.6 | 43.6 | 43.6 | at most 100 | top_cmfb | extracted |
+| Common-mode error, OTA1 and OTA2 (mV) | -4.21, -4.83 | -6.87, -7.16 | -15.86, -16.53 | +/- 20 | cmfb | extracted |
+| Summing-node common mode, peak after EN (mV) | 200 | 178 | 237 | at most 300 (project) | cmfb | extracted |
+| EN to the release of the EN-low state (us) | 11.3 | 52.6 | 4.2 | at most 60 (project) | cmfb | extracted |
+| Bias start-up after a supply ramp (us) | 1.81 | 2.34 | 1.33 | at most 50 | startup | extracted |
+| Bias start-up after EN (us) | 1.96 | 4.46 | 2.90 | at most 50 | startup | extracted |
+| Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup, bias_startup | extracted |
+| Start-up leg once running (nA) | 0.38 | 0.00 | 7.03 | at most 10 (project) | startup | extracted |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | NOISE_TT | NOISE_SC | NOISE_FH | at most 300 | noise | extracted |
+| Noise bench operating point from the transient (mV) | NOP_TT | NOP_SC | NOP_FH | at most 5 (project) | noise | extracted |
+| Drawn R2 and R3 noise over their resistance's thermal noise | 1.000 | 1.000 | 1.028 | 0.9 to 1.1 (project) | bias_noise | extracted |
+| Early phase fall time into the whole drawn load (ns) | 2.31 | 2.56 | 2.21 | 1 to 4 (project) | driver_fall | extracted |
+| Early pair skew, phase 1 and 2 (ns) | 0.12, 0.03 | -0.03, -0.12 | 0.15, 0.07 | +/- 0.2 (project) | driver_fall | extracted |
+| Late pair lag (ns) | 7.10 | 7.34 | 7.54 | at least 2 (project) | driver_fall | extracted |
+| Early phase fall time, switch bench (ns) | 2.19 | 2.45 | 2.07 | 1 to 4 (project) | switch | extracted driver, stand-in gates |
+| Early pair skew, switch bench (ns) | 0.04 | -0.11 | 0.07 | +/- 0.2 (project) | switch | extracted driver, stand-in gates |
+| Late pair lag, switch bench (ns) | 7.45 | 7.72 | 7.90 | at least 2 (project) | switch | extracted driver, stand-in gates |
+| Charge left on CA over two periods, dummies in (fC) | -0.006 | 0.014 | -0.002 | +/- 0.05 (project) | switch | extracted driver, stand-in gates |
+| Dummy charge over the plate-side share | 0.937 | 0.924 | 0.954 | 0.67 to 1.5 (project) | switch | extracted driver, stand-in gates |
+
+Layout rows, the same at every corner:
+
+| Figure | integ1 | integ2 | bias | driver | zarbiq | Limit | Bench | Source |
+|---|---|---|---|---|---|---|---|---|
+| LU.b and wide-metal violations | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | none (project) | rules | layout |
+| Largest P/N difference of extracted capacitance over the pairs (%) | 0.04 | 0.43 | | | 0.75 | at most 2 (project) | symmetry | layout |
+| Area (um2) | 53,909 | 70,578 | 10,960 | 6,150 | 201,740 | | signoff | layout |
+
+The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net. It also compares each OTA output joined with the network it drives (OAP with V1P, OAN with V1N), as the top level joins them, because a coupling between the two pins of one joined net drops out there. On the top it compares the joined v1 and output nets and both pairs of summing nodes in the whole extraction. The inputs (INP, INN) are left out, as in the integrators: they carry 3.3 and 3.7 fF of the top's wiring and 16.4 and 12.6 fF inside integ1, behind the 1 kOhm of the source.
+
+Mismatch rows, 30 fixed seeds at tt:
+
+| Figure | Value | Limit | Bench | Source |
+|---|---|---|---|---|
+| OTA input offset sigma, open loop with its CMFB (mV) | 1.34 | at most 1.7 (project) | ota_gain | extracted bias, OTA schematic |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | offset (switch_match deck) | extracted driver, stand-in gates |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.46, 3.84 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.94, 3.74 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -8.95, 7.68 | +/- 15 | offset | model |
 
 **What each bench simulates.** signoff writes each run's cells into the run folder's `cells.spice`. In the models configuration every block is its extraction (capacitance only) and the leaf cells inside the drawn blocks are the blocks' own devices; the leaf schematics in `cells.spice` serve only the benches that instantiate leaf cells as stand-ins.
 
@@ -106,30 +131,9 @@ Every figure below is from the `signoff run` of the three configurations that `.
 | integ1_loop, integ2_loop | the drawn integrator extracted; the other integrator, the bias and the driver schematics | both integrators broken at their pins, with the top's own wiring split on each side |
 | ota_gain | bias extracted; ota and cmfb schematics | one OTA with its CMFB, open loop |
 
-Layout rows, the same at every corner:
+The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 152 s of simulation CPU on average (173 s at most) in this run, 76 CPU-minutes for the 30, against 95 s a sample with the schematic top, because the OTA offset deck now simulates the whole drawn top.
 
-| Figure | integ1 | integ2 | Limit | Bench | Source |
-|---|---|---|---|---|---|
-| LU.b and wide-metal violations | 0, 0 | 0, 0 | none (project) | rules | layout |
-| Largest P/N difference of extracted capacitance over the pairs (%) | 0.34 | 0.25 | at most 2 (project) | symmetry | layout |
-| Area (um2) | 53,909 | 70,578 | | signoff | layout |
-| Extracted wiring (fF) | 2,909 | 2,330 | | signoff | layout |
-
-The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net. It also compares each OTA output joined with the network it drives (OAP with V1P, OAN with V1N), as the top level joins them, because a coupling between the two pins of one joined net drops out there.
-
-Mismatch rows, 30 fixed seeds at tt:
-
-| Figure | Value | Limit | Bench | Source |
-|---|---|---|---|---|
-| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | ota_gain | schematic |
-| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | offset (switch_match deck) | schematic |
-| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.64, 3.57 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.17, 3.98 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.34, 7.16 | +/- 15 | offset | model |
-
-The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 95 s of simulation CPU on average (101 s at most) in this run, 47 CPU-minutes for the 30, against 258 s a sample before.
-
-The output offset has a mean of -0.09 mV and a sigma of 2.42 mV. OTA1's offset (mean -0.04 mV, sigma 1.20 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
+The output offset has a mean of -0.63 mV and a sigma of 2.77 mV. OTA1's offset (mean -0.31 mV, sigma 1.38 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
 
 ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 

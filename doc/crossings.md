@@ -22,6 +22,67 @@ The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef8
 - The OTA's gain with its inputs at 0 V falls to 57.2 to 60.5 dB at the ff hot crossings and at sf_hot_low, against 72.8 dB or more at VICM, because the input pair leaves saturation there. The plan asked for the pair's range to reach 0 V, because without the driver's hold the summing nodes would enter the loop near 0 V. With the hold they enter it later, when the driver releases, and the cmfb bench now prints their lower common mode at that moment (`sum_release_mv`): 98 mV at ff_hot_low and 105 mV at ff_passives_wcs, and 74 to 183 mV over the crossings, so the pair starts about 0.1 V above 0 V and rises with the switched capacitors (182 mV, 40 us after the release at ff_hot_low, against a settled 210 mV, in an earlier cmfb run before the resistor-timed early pairs). No row reads the gain there, the OTA keeps more than 57 dB through it, and the summing-node peak and common-mode rows hold at every crossing, so this is recorded here and is not listed as pending.
 - The gain boosters' diode loads read up to 24.9 mV below PSP's vdss at the hot ff and fs points (ff_passives_wcs, ff_hot_low, fast_hot, fs_hot_low), a reading of a diode in moderate inversion rather than a device out of saturation (see the headroom table). Every other OTA device keeps at least 10.5 mV at every corner and crossing.
 
+## The whole IP drawn
+
+`make crossings` was run again on commit 3f96214 (2026-12-26), with every block drawn: the startup, ota_gain, cmfb, loop and switch benches at the nine crossings, without mismatch samples. Each bench simulates the extractions of the blocks it holds, the cmfb bench the whole drawn top with its wiring, the loop bench both extracted integrators broken at their pins with the top's own wiring on each side of each break, and the switch bench the drawn driver with each phase line's extracted wiring. Every row of those benches is met at every crossing. The closest are the early-pair skew at ss_passives_bcs (-0.20 ns against -0.2 ns, as the bench prints it to 0.01 ns), the common-mode error at ff_passives_wcs (-16.6 and -17.3 mV against 20 mV) and OTA2's phase-2 loop at ff_passives_wcs (1.04 MHz against 1 MHz). The common-mode error is 5 to 8 mV further from zero than in the runs below, which had the bias cell's schematic (Failures, Drawn bias, driver and top level). The tables from here to the next heading are from this run; those after it are kept as they were run.
+
+### Bias (startup)
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| Start-up after the ramp, after EN (us) | 1.80 / 1.71 | 1.78 / 1.88 | 1.63 / 3.74 | 1.88 / 3.40 | 1.73 / 1.74 | 1.89 / 2.55 | 1.73 / 4.57 | 1.61 / 3.32 | 1.93 / 3.92 |
+| Final current over working point, ramp | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Bias current (uA) | 1.75 | 1.11 | 1.87 | 1.02 | 1.81 | 1.01 | 1.79 | 1.09 | 1.75 |
+| Start-up leg (nA) | 0.04 | 5.48 | 4.19 | 0.07 | 1.41 | 0.00 | 0.40 | 0.00 | 8.66 |
+
+### OTA (ota_gain)
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| Least gain over VOCM +/- 0.22 V (dB) | 73.7 | 89.4 | 72.8 | 87.8 | 72.7 | 89.1 | 73.7 | 88.5 | 73.3 |
+| Change of 1/A over the swing | 3.0e-05 | 2.9e-06 | 3.0e-05 | 4.5e-06 | 3.2e-05 | 3.8e-06 | 3.0e-05 | 4.1e-06 | 1.1e-05 |
+| Unity-gain frequency (MHz) | 2.59 | 2.64 | 2.61 | 2.54 | 2.60 | 2.60 | 2.61 | 2.91 | 2.38 |
+| Phase margin (deg) | 85.5 | 85.9 | 85.4 | 86.0 | 85.5 | 85.8 | 85.4 | 85.7 | 85.6 |
+| OTA current (uA) | 4.18 | 2.39 | 4.24 | 2.28 | 4.19 | 2.34 | 4.24 | 2.57 | 3.92 |
+
+### Common mode and release (cmfb, the whole drawn IP)
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| EN to release (us) | 14.9 | 5.9 | 4.8 | 21.5 | 10.0 | 9.6 | 6.9 | 34.3 | 5.8 |
+| Settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | 43.6 | 43.6 | 43.6 | 43.6 | 43.6 | 43.6 |
+| OTA1, OTA2 common-mode error (mV) | -11.0 / -11.4 | -6.3 / -7.2 | -15.3 / -15.9 | -8.5 / -9.1 | -14.7 / -15.2 | -4.9 / -5.4 | -10.6 / -11.0 | -6.6 / -6.9 | -16.6 / -17.3 |
+| Summing-node peak after EN (mV) | 242 | 172 | 239 | 167 | 246 | 162 | 238 | 157 | 252 |
+| Summing nodes at the release, lower (mV) | 183 | 70 | 93 | 141 | 154 | 87 | 108 | 150 | 94 |
+
+### Loops (loop)
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| OTA1 phase margin, phase 1 / 2 (deg) | 87.6 / 82.3 | 87.3 / 82.1 | 86.9 / 81.8 | 87.7 / 82.8 | 87.2 / 81.9 | 88.4 / 82.9 | 87.2 / 81.9 | 91.2 / 85.1 | 87.1 / 82.0 |
+| OTA2 phase margin, phase 1 / 2 (deg) | 86.4 / 87.9 | 86.7 / 87.8 | 86.3 / 87.5 | 86.8 / 88.1 | 86.4 / 87.7 | 86.9 / 88.3 | 86.3 / 87.6 | 87.5 / 89.8 | 86.4 / 87.6 |
+| OTA1 unity-gain, phase 1 / 2 (MHz) | 1.52 / 2.97 | 1.55 / 3.06 | 1.53 / 2.98 | 1.49 / 2.96 | 1.52 / 2.97 | 1.53 / 3.03 | 1.53 / 2.99 | 1.77 / 3.61 | 1.38 / 2.73 |
+| OTA2 unity-gain, phase 1 / 2 (MHz) | 1.54 / 1.12 | 1.57 / 1.14 | 1.55 / 1.13 | 1.52 / 1.10 | 1.54 / 1.13 | 1.55 / 1.13 | 1.56 / 1.13 | 1.72 / 1.27 | 1.43 / 1.04 |
+| OTA1 common-mode phase margin, phase 1 / 2 (deg) | 100.8 / 89.3 | 100.3 / 89.0 | 100.6 / 89.9 | 100.5 / 88.1 | 100.6 / 89.7 | 100.8 / 87.8 | 100.6 / 89.8 | 103.4 / 84.0 | 99.5 / 89.2 |
+| OTA2 common-mode phase margin, phase 1 / 2 (deg) | 100.6 / 95.2 | 100.4 / 95.2 | 100.6 / 95.3 | 100.5 / 95.1 | 100.5 / 95.3 | 100.5 / 95.1 | 100.5 / 95.3 | 102.0 / 94.2 | 99.6 / 94.9 |
+| Operating point from the transient (mV) | 0.240 | 0.143 | 0.229 | 0.148 | 0.240 | 0.147 | 0.228 | 0.132 | 0.275 |
+| Wiring left out of the loads (%) | 5.62 | 5.62 | 5.62 | 5.62 | 5.62 | 5.62 | 5.62 | 5.62 | 5.62 |
+
+### Switches and driver (switch)
+
+| Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| Early fall (ns) | 2.46 | 2.08 | 2.29 | 2.24 | 2.40 | 2.17 | 2.32 | 2.17 | 2.38 |
+| Early pair skew (ns) | -0.19 | 0.16 | 0.05 | -0.06 | -0.09 | 0.01 | -0.01 | -0.20 | 0.16 |
+| Late lag (ns) | 11.76 | 4.98 | 8.77 | 6.62 | 10.00 | 6.62 | 10.23 | 7.80 | 7.80 |
+| Charge left on CA, dummies in (fC) | -0.032 | 0.002 | -0.015 | -0.017 | -0.029 | -0.011 | -0.017 | -0.016 | -0.028 |
+| Dummy charge over the plate-side share | 0.920 | 0.951 | 0.942 | 0.928 | 0.916 | 0.952 | 0.938 | 0.940 | 0.943 |
+
+
+## Earlier runs
+
+The tables below are from the runs named at the top of this page and in each section, before the bias cell, the driver and the top level were drawn.
+
 ## Bias (startup)
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | sf_hot_low | fs_cold_low | fs_hot_low | ss_passives_bcs | ff_passives_wcs |
