@@ -53,7 +53,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the six configurations that `.ci/run` made on a clean clone of RUNHASH on 2026-12-26, with the project's shared folder beside it: zarbiq, integ1, integ2, bias, driver and zarbiq_top SIGNOFF PASS, with `signoff/pending` holding the later work of the specification and the step record's CPU time. Every block is drawn, and each is simulated as its extraction (capacitance only) in every bench that holds it, the step, cmfb and offset benches as the whole drawn top with its wiring. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the drawn IP as its extraction, with leaf-cell stand-ins only where a block bench uses them, "layout" a measurement of a drawn cell's GDS or extraction, and "model" the real-number model. signoff marks the rows of benches that list the leaf cells (ota, cmfb, vgswitch, tgate) "met on the schematic", because those cells have no layout of their own; they are drawn inside the integrators, which are extracted.
+Every figure below is from the `signoff run` of the six configurations that `.ci/run` made on a clean clone of e576d9e on 2026-12-26, with the project's shared folder beside it: zarbiq, integ1, integ2, bias, driver and zarbiq_top SIGNOFF PASS, with `signoff/pending` holding the later work of the specification and the step record's CPU time. Every block is drawn, and each is simulated as its extraction (capacitance only) in every bench that holds it, the step, cmfb and offset benches as the whole drawn top with its wiring. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the drawn IP as its extraction, with leaf-cell stand-ins only where a block bench uses them, "layout" a measurement of a drawn cell's GDS or extraction, and "model" the real-number model. signoff marks the rows of benches that list the leaf cells (ota, cmfb, vgswitch, tgate) "met on the schematic", because those cells have no layout of their own; they are drawn inside the integrators, which are extracted.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -86,16 +86,17 @@ Every figure below is from the `signoff run` of the six configurations that `.ci
 | Bias start-up after EN (us) | 1.96 | 4.46 | 2.90 | at most 50 | startup | extracted |
 | Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup, bias_startup | extracted |
 | Start-up leg once running (nA) | 0.38 | 0.00 | 7.03 | at most 10 (project) | startup | extracted |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | NOISE_TT | NOISE_SC | NOISE_FH | at most 300 | noise | extracted |
-| Noise bench operating point from the transient (mV) | NOP_TT | NOP_SC | NOP_FH | at most 5 (project) | noise | extracted |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 99.4 | 82.1 | 136.7 | at most 300 | noise | extracted |
+| Noise bench operating point from the transient (mV) | 0.168 | 0.219 | 0.075 | at most 5 (project) | noise | extracted |
 | Drawn R2 and R3 noise over their resistance's thermal noise | 1.000 | 1.000 | 1.028 | 0.9 to 1.1 (project) | bias_noise | extracted |
+| Bench rppd noise over its resistance's thermal noise | 1.003 | 1.004 | 1.002 | 0.9 to 1.1 (project) | noise | extracted |
 | Early phase fall time into the whole drawn load (ns) | 2.31 | 2.56 | 2.21 | 1 to 4 (project) | driver_fall | extracted |
 | Early pair skew, phase 1 and 2 (ns) | 0.12, 0.03 | -0.03, -0.12 | 0.15, 0.07 | +/- 0.2 (project) | driver_fall | extracted |
 | Late pair lag (ns) | 7.10 | 7.34 | 7.54 | at least 2 (project) | driver_fall | extracted |
-| Early phase fall time, switch bench (ns) | 2.19 | 2.45 | 2.07 | 1 to 4 (project) | switch | extracted driver, stand-in gates |
-| Early pair skew, switch bench (ns) | 0.04 | -0.11 | 0.07 | +/- 0.2 (project) | switch | extracted driver, stand-in gates |
-| Late pair lag, switch bench (ns) | 7.45 | 7.72 | 7.90 | at least 2 (project) | switch | extracted driver, stand-in gates |
-| Charge left on CA over two periods, dummies in (fC) | -0.006 | 0.014 | -0.002 | +/- 0.05 (project) | switch | extracted driver, stand-in gates |
+| Early phase fall time, switch bench (ns) | 2.19 | 2.44 | 2.07 | 1 to 4 (project) | switch | extracted driver, stand-in gates |
+| Early pair skew, switch bench (ns) | 0.04 | -0.10 | 0.07 | +/- 0.2 (project) | switch | extracted driver, stand-in gates |
+| Late pair lag, switch bench (ns) | 7.45 | 7.73 | 7.90 | at least 2 (project) | switch | extracted driver, stand-in gates |
+| Charge left on CA over two periods, dummies in (fC) | -0.006 | 0.013 | -0.002 | +/- 0.05 (project) | switch | extracted driver, stand-in gates |
 | Dummy charge over the plate-side share | 0.937 | 0.924 | 0.954 | 0.67 to 1.5 (project) | switch | extracted driver, stand-in gates |
 
 Layout rows, the same at every corner:
@@ -131,25 +132,27 @@ Mismatch rows, 30 fixed seeds at tt:
 | integ1_loop, integ2_loop | the drawn integrator extracted; the other integrator, the bias and the driver schematics | both integrators broken at their pins, with the top's own wiring split on each side |
 | ota_gain | bias extracted; ota and cmfb schematics | one OTA with its CMFB, open loop |
 
-The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 152 s of simulation CPU on average (173 s at most) in this run, 76 CPU-minutes for the 30, against 95 s a sample with the schematic top, because the OTA offset deck now simulates the whole drawn top.
+The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 124 s of simulation CPU on average (133 s at most) in this run, 62 CPU-minutes for the 30, against 95 s a sample with the schematic top, because the OTA offset deck now simulates the whole drawn top.
 
 The output offset has a mean of -0.63 mV and a sigma of 2.77 mV. OTA1's offset (mean -0.31 mV, sigma 1.38 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
 
 ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.164, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.158, -3.143 and -3.185 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 551 and 599 s of simulation CPU, and the model command at tt, which ran them itself, 582 s.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.163, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.153, -3.140 and -3.183 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 697 and 745 s of simulation CPU, and the model command at tt, which ran them itself, 730 s.
 
-Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. That keeps OTA2's phase-2 loop at 1.08 MHz at slow_cold, where the first drawing, with every plate shielded, gave 0.83 MHz. With both integrators drawn the gain at 2 kHz moves from -3.00 dB (schematics) to -3.16 dB and f0 to 1976 Hz at tt. `doc/integ1.png` and `doc/integ2.png` show the cells.
+Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. The bias cell and the driver are short Magic scripts of their own (`layout/bias.tcl`, `layout/driver.tcl`), and `scripts/resistor_layers.py` adds to their GDS the resistor layers that Magic leaves out. The top cell (`layout/zarbiq.tcl`) reads the four blocks' GDS, places integ1 and integ2 side by side with a channel of tracks under them and the driver and bias below it, and draws every wire that its list of nets names: each pin's Metal4 drop to its net's Metal3 track, the early and late pairs alike, a VSS shield between the two lines of each early pair and on both sides of VICM, and the TopMetal2 supply straps. Its wires are a cell of their own, `zarbiq_wiring`, which `make layout` extracts alone; `scripts/top_loads.py` writes from that extraction the loads that the loop, noise, charge-transfer and switch benches put beside the blocks. The datasheet gives the area and the pins, and `doc/zarbiq.png` shows the layout.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 31.6 and 28.8 at tt). Both OTA terms are read on the extracted integrators, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts.
+With the whole IP drawn, OTA2's phase-2 loop reads 1.007 MHz at slow_cold against its 1 MHz row (1.08 MHz with the bias, the driver and the top as schematics), the least margin of any row. The top's own wiring adds 33 fF to each output (the two sides stand two track places apart, with no shield beside them). Most of the rest comes from the drawn bias cell, which splits its 4 um mirror devices into 2 um fingers: the kit's model gives the narrower fingers a smaller threshold, VBP sits 3.2 mV nearer VDD, and each OTA draws 3.10 uA at tt in place of 3.33 uA. The same shift puts the output common mode 4 to 17 mV under VOCM against the 20 mV row, 5 to 9 mV further than with the bias schematic. Every row holds; the fix (mirror fingers of 4 um) is not made in this stage (Failures, Drawn bias, driver and top level).
 
-signoff notes that the ota_gain bench reaches an operating point only through ngspice's transient fallback. It reads that from the logs of the decks that it runs itself, so it no longer says so of the step record, which the step command now runs; that record (and the OTA offset deck inside the offset command) still starts from a supply of 0 V, and the ota_gain bench settles its CMC in a transient before it ties it. Each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 1e11 Ohm in place of 1e12 Ohm, because at slow_cold the integ2_loop deck's tied operating point failed every gmin and source step with 1e12 (`doc/failures.md`).
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 22.5 and 20.1 at tt). Both OTA terms are read on the extracted integrators with the top's wiring, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts. The noise deck sets ngspice's node shunt to 1e11 Ohm, because with the configuration's 1e12 Ohm its tied operating point did not converge at slow_cold on the drawn IP. The shunt lowers the estimate: under 1e12 Ohm the same deck read 107.0 uV at tt and 155.6 uV at fast_hot (fold factors 29.6 and 26.9 at tt) in the first CI run of this tree, on f4a9a20, against 99.4 and 136.7 uV here (Failures, Drawn bias, driver and top level). Either way the row holds with half its limit to spare.
 
-Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um fails the THD row at fast_hot (-27.8 dB), integ1 drawn without two substrate taps fails LU.b, and integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`.
+signoff notes that the ota_gain, cmfb and top_cmfb benches reach an operating point only through ngspice's transient fallback. The cmfb decks start from a supply of 0 V, as the step record and the OTA offset deck do, and the ota_gain bench settles its CMC in a transient before it ties it; each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 3e10 Ohm in place of 1e12 Ohm, because its integ2_loop deck's tied operating point failed at fast_hot with 1e11 Ohm and at slow_cold with 1e12 Ohm (`doc/failures.md`).
 
-`.ci/run` took 30 min 46 s on 8 cores on a clean clone of 6d7c709 (1,846 s; zarbiq 1,783 s, integ1 450 s and integ2 460 s, side by side), under the 35 minutes that this stage aims at. The zarbiq configuration spent 1,426 s on its rows and 355 s on its two faults. A second clean clone, of 29791fd (which changes only documents and `signoff/pending` after 6d7c709), with the project's shared folder beside it so that the lock check ran and passed, took 31 min 10 s (1,870 s; zarbiq 1,822 s, of which rows 1,386 s and faults 435 s; integ1 388 s, integ2 393 s). A third clean clone, of 2f58f23 (review mends of the two new commands, no change to what they simulate), with the shared folder beside it, took 34 min 4 s (2,044 s; zarbiq 1,989 s, of which rows 1,564 s and faults 424 s; integ1 490 s, integ2 482 s) on a machine that ran every part slower that hour: the integ configurations, which this change does not touch, took 482 to 490 s against 388 to 460 s, and each step record 3 to 4% more CPU. So the margin under 35 minutes is 1 to 4 minutes on this machine. It was 38 min 35 s on 296f2b0 and 37 min 18 s on 35f56ee, before the runs were shared.
+Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um in the bias cell fails the THD row at fast_hot (-27.5 dB), integ1 drawn without two substrate taps fails LU.b, integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`, and the top drawn with v1's N track among the control lines fails the top's `pair_symmetry` (5.85% in `signoff extract` on a patched copy).
 
-**Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 599, 576 and 620 s of simulation CPU at tt, slow_cold and fast_hot (a step record at slow_cold took 447 s of one core in `signoff sim signoff/zarbiq.toml model --corner slow_cold`, beside the model's parameter decks for its first 3 minutes, over the 6 minutes that the plan sets it, listed in `signoff/pending`; Failures, CI time), the loop command 272 to 335 s, the 30 offset samples 3,139 s (105 s each on average, 114 s at most), and the model commands at slow_cold and fast_hot 1 s each. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 17 minutes in, and end the row stage 7 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 2acef82 and the loop bench again on d2317cc with both integrators drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+`.ci/run` took 37 min 5 s on 8 cores on a clean clone of e576d9e, with the project's shared folder beside it (2,225 s; the six configurations side by side: zarbiq 2,169 s, of which rows 1,742 s and faults 426 s, integ1 628 s, integ2 583 s, zarbiq_top 545 s, driver 351 s and bias 81 s), under the 45 minutes that this stage allows. A step record took 605 s of simulation CPU at slow_cold in it, over the 6 minutes that the plan sets one, which stays in `signoff/pending` (Failures, CI time). The first clean-clone run of this tree, on f4a9a20, took 41 min 33 s (2,493 s; zarbiq 2,437 s) and failed on the noise bench at slow_cold and on the VBNC fault, both since mended (Failures, Drawn bias, driver and top level). With the schematic bias, driver and top, CI took 30 min 46 s to 34 min 4 s in three runs on 6d7c709 to 2f58f23. The whole IP extracted costs most in the offset command, whose OTA offset deck now simulates the whole drawn top: 124 s of CPU a sample in place of 95 s (152 s in the first run, on a busier machine).
+
+**Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 621, 605 and 626 s of simulation CPU at tt, slow_cold and fast_hot, the loop command 324 to 366 s, the 30 offset samples 3,730 s, and the model commands at slow_cold and fast_hot 1 s each. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 21 minutes in, and end the row stage 8 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 3f96214 with every block drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 

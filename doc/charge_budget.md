@@ -31,18 +31,18 @@ The switch bench follows the test circuit of Chen et al., Weak Inversion Charge 
 
 The fall rate U is 0.8 VDD over the measured 10-90% fall time of P1E. Charges are counted positive for electrons onto the plate.
 
-Run through `signoff sim` with the bias and driver cells, on the fall of P1E at the end of the fourth phase 1 after the driver is enabled:
+From the switch bench of the CI run on commit e576d9e, with the drawn bias and driver and each phase line's extracted wiring, on the fall of P1E at the end of the twelfth phase 1 after the driver is enabled:
 
 | part | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall time | 1.99 ns | 2.21 ns | 2.19 ns |
-| Qa, measured | 0.155 fC | 0.115 fC | 0.197 fC |
-| Qa, Sheu-Hu | 0.127 fC | 0.105 fC | 0.147 fC |
-| Qc, overlap | 0.143 fC | 0.155 fC | 0.126 fC |
-| Qb, weak inversion | 0.004 fC | 0.007 fC | 0.001 fC |
-| total, plate side | 0.302 fC | 0.277 fC | 0.323 fC |
+| fall time | 2.19 ns | 2.44 ns | 2.07 ns |
+| Qa, measured | 0.147 fC | 0.107 fC | 0.196 fC |
+| Qa, Sheu-Hu | 0.123 fC | 0.101 fC | 0.150 fC |
+| Qc, overlap | 0.146 fC | 0.158 fC | 0.126 fC |
+| Qb, weak inversion | -0.001 fC | 0.003 fC | -0.002 fC |
+| total, plate side | 0.293 fC | 0.268 fC | 0.320 fC |
 
-The Sheu-Hu value is 18% under the measured early charge at tt and 25% under at fast_hot. The weak-inversion remainder stays below 3% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
+The Sheu-Hu value is 17% under the measured early charge at tt and 24% under at fast_hot. The weak-inversion remainder stays below 3% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
 
 ## Dummy width
 
@@ -50,9 +50,9 @@ The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dummy takes | 0.277 fC | 0.250 fC | 0.308 fC |
-| dummy over share | 0.917 | 0.904 | 0.952 |
-| share less dummy | 0.025 fC | 0.027 fC | 0.016 fC |
+| dummy takes | 0.274 fC | 0.247 fC | 0.305 fC |
+| dummy over share | 0.937 | 0.924 | 0.954 |
+| share less dummy | 0.018 fC | 0.020 fC | 0.015 fC |
 
 An earlier version of the bench gave 0.303 fC for the dummy against a share of 0.282 fC at tt. It took VICM from a bench source and its split could land on the release edge of the driver's EN-low hold, not on a clocked edge.
 
@@ -101,45 +101,47 @@ The row is met with 0.008 fC to spare. Each plate's residual is the difference o
 
 ## Results
 
-Bench `switch` in the CI run on commit 81e03d1, with the bias and driver cells and their gate loads.
+Bench `switch` in the CI run on commit e576d9e, with the drawn bias and driver, stand-in gates and each phase line's extracted wiring.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall_ns | 1.99 | 2.33 | 1.73 |
-| skew_ns | 0.01 | -0.01 | 0.00 |
-| lag_ns | 3.88 | 3.83 | 4.32 |
-| vicm_v | 0.212 | 0.180 | 0.242 |
+| fall_ns | 2.19 | 2.44 | 2.07 |
+| skew_ns | 0.04 | -0.10 | 0.07 |
+| lag_ns | 7.45 | 7.73 | 7.90 |
+| vicm_v | 0.211 | 0.177 | 0.242 |
 | vth_v | 0.487 | 0.587 | 0.356 |
-| q_total_fc | 0.300 | 0.270 | 0.327 |
-| q_dummy_fc | 0.275 | 0.246 | 0.304 |
-| dummy_ratio | 0.916 | 0.913 | 0.930 |
-| dq_dummy_in_fc | -0.020 | -0.039 | -0.017 |
-| dq_dummy_out_fc | -0.032 | -0.038 | -0.012 |
-| dq_leak_fc | 0.004 | 0.004 | 0.009 |
-| peak_offset_ns | -0.39 | -0.33 | -0.51 |
+| q_total_fc | 0.293 | 0.268 | 0.320 |
+| q_dummy_fc | 0.274 | 0.247 | 0.305 |
+| dummy_ratio | 0.937 | 0.924 | 0.954 |
+| dq_dummy_in_fc | -0.006 | 0.013 | -0.002 |
+| dq_dummy_out_fc | -0.020 | -0.005 | 0.001 |
+| dq_leak_fc | 0.004 | 0.004 | 0.008 |
+| peak_offset_ns | -0.43 | -0.22 | -0.62 |
 
 The current peak comes 0.3 to 0.5 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
 
 ## Driver edges
 
-Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 52 um long on PxE and 72 um on PxEB, because the eight dummy gates load PxEB less than the eight switch gates load PxE. The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put. Note that an RC edge is steeper than its 10-90% rate near the top and shallower near the bottom. Where the gate passes Vin + Vth (about 0.57 VDD at tt), a pure RC edge falls 1.6 times faster than the 0.8 VDD over the fall time that the Sheu-Hu term takes as U.
+Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 22 um long on PxE and 38 um on PxEB, drawn as 11 and 19 segments of 2 um in one array, because the dummy gates load PxEB less than the switch gates load PxE, and the PxEB path's logic is faster. The lengths were set on the whole drawn load (the driver_fall bench: both extracted integrators and the top's extracted wiring, 46 to 58 fF of wiring on each early line), where the first drawing's 52 and 72 um gave a 4.7 ns fall at tt (Failures, Drawn bias, driver and top level). The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put. Note that an RC edge is steeper than its 10-90% rate near the top and shallower near the bottom. Where the gate passes Vin + Vth (about 0.57 VDD at tt), a pure RC edge falls 1.6 times faster than the 0.8 VDD over the fall time that the Sheu-Hu term takes as U.
 
-The switch bench was run at the three corners and the nine crossings (`signoff sim signoff/zarbiq.toml switch --corner tt,slow_cold,fast_hot --samples 0` and `signoff sim benches/crossings.toml switch --corner ... --samples 0`):
+The switch bench at the three corners is from the CI run on commit e576d9e and at the nine crossings from `make crossings` on commit 3f96214; the driver_fall bench, into the whole drawn load, is from the CI run:
 
-| corner | fall_ns | skew_ns | lag_ns |
-|---|---|---|---|
-| tt | 1.99 | 0.01 | 3.88 |
-| slow_cold | 2.33 | -0.01 | 3.83 |
-| fast_hot | 1.72 | 0.00 | 4.32 |
-| ss_hot_low | 2.09 | -0.06 | 6.04 |
-| ff_cold_high | 1.94 | 0.04 | 2.62 |
-| ff_hot_low | 2.07 | 0.00 | 4.75 |
-| sf_cold_low | 1.99 | -0.03 | 3.46 |
-| sf_hot_low | 2.08 | -0.03 | 5.36 |
-| fs_cold_low | 1.97 | -0.01 | 3.39 |
-| fs_hot_low | 2.07 | -0.01 | 5.38 |
-| ss_passives_bcs | 1.66 | -0.08 | 3.94 |
-| ff_passives_wcs | 2.42 | 0.06 | 4.15 |
+| corner | fall_ns | skew_ns | lag_ns | driver_fall fall_ns | driver_fall skew_ns, phase 1 and 2 |
+|---|---|---|---|---|---|
+| tt | 2.19 | 0.04 | 7.45 | 2.31 | 0.12, 0.03 |
+| slow_cold | 2.44 | -0.10 | 7.73 | 2.56 | -0.03, -0.12 |
+| fast_hot | 2.07 | 0.07 | 7.90 | 2.21 | 0.15, 0.07 |
+| ss_hot_low | 2.46 | -0.19 | 11.76 | | |
+| ff_cold_high | 2.08 | 0.16 | 4.98 | | |
+| ff_hot_low | 2.29 | 0.05 | 8.77 | | |
+| sf_cold_low | 2.24 | -0.06 | 6.62 | | |
+| sf_hot_low | 2.40 | -0.09 | 10.00 | | |
+| fs_cold_low | 2.17 | 0.01 | 6.62 | | |
+| fs_hot_low | 2.32 | -0.01 | 10.23 | | |
+| ss_passives_bcs | 2.17 | -0.20 | 7.80 | | |
+| ff_passives_wcs | 2.38 | 0.16 | 7.80 | | |
+
+The skew spans -0.20 to 0.16 ns over the crossings, against -0.08 to 0.06 ns with the first drawing's longer resistors, because the shorter RC edges leave more of the edge to the logic that drives them, whose delay moves with the corner. ss_passives_bcs sits on the row's edge.
 
 Note that the bench reads its edge times to 10 ps, so the skew steps by 0.01 ns.
 

@@ -24,7 +24,7 @@ The OTA, cmfb, loop and switch tables are from `make crossings` on commit 2acef8
 
 ## The whole IP drawn
 
-`make crossings` was run again on commit 3f96214 (2026-12-26), with every block drawn: the startup, ota_gain, cmfb, loop and switch benches at the nine crossings, without mismatch samples. Each bench simulates the extractions of the blocks it holds, the cmfb bench the whole drawn top with its wiring, the loop bench both extracted integrators broken at their pins with the top's own wiring on each side of each break, and the switch bench the drawn driver with each phase line's extracted wiring. Every row of those benches is met at every crossing. The closest are the early-pair skew at ss_passives_bcs (-0.20 ns against -0.2 ns, as the bench prints it to 0.01 ns), the common-mode error at ff_passives_wcs (-16.6 and -17.3 mV against 20 mV) and OTA2's phase-2 loop at ff_passives_wcs (1.04 MHz against 1 MHz). The common-mode error is 5 to 8 mV further from zero than in the runs below, which had the bias cell's schematic (Failures, Drawn bias, driver and top level). The tables from here to the next heading are from this run; those after it are kept as they were run.
+`make crossings` was run again on commit 3f96214 (2026-12-26), with every block drawn: the startup, ota_gain, cmfb, loop and switch benches at the nine crossings, without mismatch samples. Each bench simulates the extractions of the blocks it holds, the cmfb bench the whole drawn top with its wiring, the loop bench both extracted integrators broken at their pins with the top's own wiring on each side of each break, and the switch bench the drawn driver with each phase line's extracted wiring. Every row of those benches is met at every crossing. The closest are the early-pair skew at ss_passives_bcs (-0.20 ns against -0.2 ns, as the bench prints it to 0.01 ns), the common-mode error at ff_passives_wcs (-16.6 and -17.3 mV against 20 mV) and OTA2's phase-2 loop at ff_passives_wcs (1.04 MHz against 1 MHz). The common-mode error is 5 to 8 mV further from zero than in the runs below, which had the bias cell's schematic, because the drawn bias splits its mirror devices into narrower fingers and runs the OTAs 7% lower in current (Failures, Drawn bias, driver and top level). The tables from here to the next heading are from this run; those after it are kept as they were run.
 
 ### Bias (startup)
 

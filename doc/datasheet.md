@@ -1,6 +1,6 @@
 # zarbiq datasheet
 
-zarbiq is a fully differential switched-capacitor low-pass biquad on IHP SG13G2. It is a second-order Butterworth stage with its corner at 2.0 kHz, clocked at 200 kHz, for the anti-alias and smoothing path of a bridge-sensor front end. It runs from 1.14 to 1.26 V over -40 to 125 C and draws about 8 uA at 1.2 V and 27 C.
+zarbiq is a fully differential switched-capacitor low-pass biquad on IHP SG13G2. It is a second-order Butterworth stage with its corner at 2.0 kHz, clocked at 200 kHz, for the anti-alias and smoothing path of a bridge-sensor front end. It runs from 1.14 to 1.26 V over -40 to 125 C and draws about 7.8 uA at 1.2 V and 27 C.
 
 The filter is a Fleischer-Laker biquad of two integrators. Each integrator has a folded-cascode OTA with a PMOS input pair and gain-boosted NMOS cascodes, and a switched-capacitor common-mode feedback. Every capacitor is built from cap_cmim units of 6.5 x 6.5 um (64 fF):
 
@@ -48,49 +48,50 @@ VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C 
 
 ## Results
 
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of the three configurations that CI made on 2026-12-26 on a clean clone of commit 296f2b0 (each SIGNOFF PASS), and the curves below were drawn from the same run. A second CI run on commit 35f56ee, which only shortens the charge-transfer record, gave every figure the same to the printed digits. In the source column, "extracted" means the whole circuit with both integrators as their extracted layouts (capacitance only) and the bias, driver and top level as schematics with estimated wire loads, "schematic" means a block bench on schematics, and "model" means the real-number model fed at the same corner by transistor benches in the same command.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Every figure in the tables below is from the `signoff run` of the six configurations that CI made on 2026-12-26 on a clean clone of commit e576d9e (each SIGNOFF PASS). Every block is drawn, and in the source column "extracted" means the drawn IP as its extraction (capacitance only), the step, cmfb and offset benches the whole top with its wiring, "stand-ins" a block bench whose switch gates are leaf-cell stand-ins with the extracted wiring of the real lines, and "model" the real-number model fed at the same corner by transistor benches in the same command. The curves in the next sections were drawn from earlier runs, named there.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Supply current (uA) | 8.14 | 5.39 | 13.18 | at most 20 | extracted, step |
-| DC gain (dB) | 0.006 | 0.006 | -0.001 | 0 +/- 0.2 | extracted, step |
-| Gain at 2.0 kHz (dB) | -3.158 | -3.143 | -3.185 | -3.0 +/- 0.5 | extracted, step |
-| Natural frequency (Hz) | 1976.1 | | | 1920 to 2080 at tt | extracted, step |
-| Q | 0.7030 | 0.7035 | 0.7020 | 0.66 to 0.76 | extracted, step |
-| Gain at 2.0 kHz from a sine (dB) | -3.164 | -3.149 | -3.192 | | model |
-| Model less step fit at 2.0 kHz (dB) | -0.006 | -0.006 | -0.007 | +/- 0.3 | model and extracted |
-| THD at 1 kHz, 0.8 Vpp differential (dB) | | -121.7 | -115.8 | at most -66 (stretch -72) | model |
-| THD at 1 kHz, 0.8 Vpp differential (dB), transistor record | | -95.0 | -104.9 | no row | extracted, `make thd-transistor` on 968b917 |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 87.3, 81.8 | 91.4, 85.4 | 86.5, 80.9 | at least 60 | extracted, loop |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.5, 87.8 | 87.6, 90.0 | 86.0, 87.3 | at least 60 | extracted, loop |
-| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 96.8, 88.8 | 98.1, 82.3 | 97.7, 90.5 | at least 60 (project) | extracted, loop |
-| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 95.9, 95.2 | 95.8, 93.2 | 96.7, 95.9 | at least 60 (project) | extracted, loop |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.66, 3.30 | 1.44, 3.03 | 1.95, 3.80 | at least 1 (project) | extracted, loop |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.69, 1.23 | 1.48, 1.08 | 1.93, 1.42 | at least 1 (project) | extracted, loop |
-| Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | extracted, cmfb |
-| Common-mode error, OTA1 and OTA2 (mV) | 0.38, 0.53 | -4.11, -4.12 | -6.95, -6.36 | +/- 20 | extracted, cmfb |
-| Bias start-up after a supply ramp (us) | 1.77 | 2.29 | 1.30 | at most 50 | schematic, startup |
-| Bias start-up after EN (us) | 1.21 | 4.25 | 2.75 | at most 50 | schematic, startup |
-| Bias current after start-up over its working point | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | schematic, startup |
-| Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 107.2 | 84.9 | 155.8 | at most 300 | extracted, noise |
-| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 85.7 | 88.5 | 74.5 | at least 66 (project) | schematic, ota_gain |
-| Early phase fall time (ns) | 1.99 | 2.33 | 1.73 | 1 to 4 (project) | schematic, switch |
-| Charge left on CA over two periods by one plate, dummies in (fC) | -0.020 | -0.039 | -0.017 | +/- 0.05 (project) | schematic, switch |
-| Dummy charge over the plate-side share | 0.916 | 0.913 | 0.930 | 0.67 to 1.5 (project) | schematic, switch |
+| Supply current (uA) | 7.79 | 5.23 | 12.50 | at most 20 | extracted, step |
+| DC gain (dB) | 0.010 | 0.007 | 0.002 | 0 +/- 0.2 | extracted, step |
+| Gain at 2.0 kHz (dB) | -3.153 | -3.140 | -3.183 | -3.0 +/- 0.5 | extracted, step |
+| Natural frequency (Hz) | 1975.5 | | | 1920 to 2080 at tt | extracted, step |
+| Q | 0.7032 | 0.7038 | 0.7021 | 0.66 to 0.76 | extracted, step |
+| Gain at 2.0 kHz from a sine (dB) | -3.163 | -3.149 | -3.192 | | model |
+| Model less step fit at 2.0 kHz (dB) | -0.010 | -0.009 | -0.009 | +/- 0.3 | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB) | | -121.8 | -115.7 | at most -66 (stretch -72) | model |
+| THD at 1 kHz, 0.8 Vpp differential (dB), transistor record | | -95.0 | -104.9 | no row | integrators extracted, `make thd-transistor` on 968b917, before the rest was drawn |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 87.4, 82.2 | 91.5, 85.9 | 86.6, 81.3 | at least 60 | extracted, loop |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.6, 87.8 | 87.7, 90.0 | 86.2, 87.4 | at least 60 | extracted, loop |
+| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 100.5, 89.1 | 101.5, 82.5 | 101.8, 90.8 | at least 60 (project) | extracted, loop |
+| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 100.4, 95.2 | 100.0, 93.4 | 101.7, 95.9 | at least 60 (project) | extracted, loop |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.54, 3.03 | 1.35, 2.81 | 1.80, 3.46 | at least 1 (project) | extracted, loop |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.56, 1.14 | 1.38, 1.007 | 1.78, 1.31 | at least 1 (project) | extracted, loop |
+| Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | extracted, cmfb and top_cmfb |
+| Common-mode error, OTA1 and OTA2 (mV) | -4.21, -4.83 | -6.87, -7.16 | -15.86, -16.53 | +/- 20 | extracted, cmfb |
+| Bias start-up after a supply ramp (us) | 1.81 | 2.34 | 1.33 | at most 50 | extracted, startup |
+| Bias start-up after EN (us) | 1.96 | 4.46 | 2.90 | at most 50 | extracted, startup |
+| Bias current after start-up over its working point | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | extracted, startup and bias_startup |
+| Output noise, 10 Hz to 2 kHz, estimate (uV rms) | 99.4 | 82.1 | 136.7 | at most 300 | extracted, noise |
+| OTA gain over VOCM +/- 0.22 V per side, least (dB) | 86.0 | 88.9 | 74.2 | at least 66 (project) | extracted bias, OTA schematic, ota_gain |
+| Early phase fall time into the whole drawn load (ns) | 2.31 | 2.56 | 2.21 | 1 to 4 (project) | extracted, driver_fall |
+| Early pair skew, phase 1 and 2 (ns) | 0.12, 0.03 | -0.03, -0.12 | 0.15, 0.07 | +/- 0.2 (project) | extracted, driver_fall |
+| Charge left on CA over two periods by one plate, dummies in (fC) | -0.006 | 0.014 | -0.002 | +/- 0.05 (project) | stand-ins, switch |
+| Dummy charge over the plate-side share | 0.937 | 0.924 | 0.954 | 0.67 to 1.5 (project) | stand-ins, switch |
 
-Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic. CI runs the noise bench with both integrators extracted, and each OTA's term takes the density and fold of its own phase-1 loop. The model takes its capacitor ratios from a charge-transfer bench on the extracted integrators at the corner, so it reads the same loss at 2 kHz as the step fit within 0.007 dB. The model's THD is far inside its row because 1/A changes by at most 1.2e-5 over the swing, and the transistor record, which has no row, is the whole circuit's (see Distortion on transistors).
+Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic; CI runs the noise bench on the extracted IP, and each OTA's term takes the density and fold of its own phase-1 loop. The noise deck's 1e11 Ohm node shunt lowers the estimate against the configuration's 1e12 Ohm (107.0 and 155.6 uV at tt and fast_hot under 1e12 Ohm, where it converged), and the README says why. The model takes its capacitor ratios from a charge-transfer bench on the extracted integrators at the corner, so it reads the same loss at 2 kHz as the step fit within 0.010 dB. The model's THD is far inside its row because 1/A changes by at most 1.3e-5 over the swing, and the transistor record, which has no row, is the whole circuit's (see Distortion on transistors).
 
 Mismatch, 30 fixed seeds at tt:
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| OTA input offset sigma, open loop with its CMFB (mV) | 1.49 | at most 1.7 (project) | schematic, ota_gain |
-| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | schematic, switch_match deck in the offset command |
-| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.64, 3.57 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
-| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.17, 3.98 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
-| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -7.34, 7.16 | +/- 15 | model, offset command |
+| OTA input offset sigma, open loop with its CMFB (mV) | 1.34 | at most 1.7 (project) | extracted bias, OTA schematic, ota_gain |
+| P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | stand-ins, switch_match deck in the offset command |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.46, 3.84 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.94, 3.74 | +/- 5.1 (project) | extracted, ota_offset deck in the offset command |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -8.95, 7.68 | +/- 15 | model, offset command |
 
-Each of the 30 samples of the offset command runs, under its seed, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's figures. The mismatch rows above read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, once the common mode has settled. At zero input the settled output does not depend on the loop bandwidth, the gain table or the slope of the charge rows to better than 15 uV, so the model takes the rows' least bandwidth (1 MHz), an ideal gain and flat charge rows there, and the command fails if an output leaves 20 mV, where that holds. The output offset has a mean of -0.09 mV and a sigma of 2.42 mV. No deck of this run stopped on ngspice's NaN iterate, so none needed the rerun at half its step limit.
+Each of the 30 samples of the offset command runs, under its seed, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's figures. The mismatch rows above read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, once the common mode has settled. At zero input the settled output does not depend on the loop bandwidth, the gain table or the slope of the charge rows to better than 15 uV, so the model takes the rows' least bandwidth (1 MHz), an ideal gain and flat charge rows there, and the command fails if an output leaves 20 mV, where that holds. The output offset has a mean of -0.63 mV and a sigma of 2.77 mV. No deck of this run stopped on ngspice's NaN iterate, so none needed the rerun at half its step limit.
 
 ## Step and frequency response
 
@@ -160,7 +161,7 @@ The charge budget against the level at which the switches open, swept on transis
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in each OTA's own phase-1 feedback configuration (the bias cell that feeds the OTAs included), with each OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from the noise bench of the CI run on commit 296f2b0. Both OTA terms are read on the extracted integrators (the bench prints `ota1_extracted` and `ota2_extracted`, both 1), while the kT/C terms use the capacitor plan's unit counts with the kit's cap_cmim at the corner, so they are schematic figures.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate. It adds the kT/C terms of every switched capacitor, each through its own transfer to the output, to OTA .noise in each OTA's own phase-1 feedback configuration (the bias cell that feeds the OTAs included), with each OTA's thermal floor folded by sampling. Each term is the rms output noise from 10 Hz to 2 kHz, from the noise bench of the CI run on commit e576d9e. Both OTA terms are read on the extracted integrators with the top's wiring (the bench prints `ota1_extracted` and `ota2_extracted`, both 1), while the kT/C terms use the capacitor plan's unit counts with the kit's cap_cmim at the corner, so they are schematic figures. The bench runs with a 1e11 Ohm node shunt, which its tied operating point needs at slow_cold on the drawn IP; under the configuration's 1e12 Ohm the OTA terms read higher (OTA1 71.0 uV at tt and 122.0 uV at fast_hot, totals 107.0 and 155.6 uV, on f4a9a20).
 
 | Term (uV rms) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -168,13 +169,13 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | kT/C of C5 | 47.1 | 39.6 | 57.2 |
 | kT/C of C4 | 24.6 | 20.7 | 29.8 |
 | kT/C of C6 | 22.4 | 18.9 | 27.2 |
-| OTA1 | 71.2 | 51.0 | 122.1 |
-| OTA2 | 29.6 | 26.2 | 34.5 |
-| Total, root sum of squares | 107.2 | 84.9 | 155.8 |
-| Fold factor of OTA1's thermal floor | 31.6 | 31.9 | 27.7 |
-| Fold factor of OTA2's thermal floor | 28.8 | 27.1 | 28.6 |
+| OTA1 | 60.0 | 47.2 | 98.0 |
+| OTA2 | 27.0 | 24.2 | 30.3 |
+| Total, root sum of squares | 99.4 | 82.1 | 136.7 |
+| Fold factor of OTA1's thermal floor | 22.5 | 24.3 | 15.7 |
+| Fold factor of OTA2's thermal floor | 20.1 | 20.2 | 16.3 |
 
-OTA1 is the largest term at every corner, and it grows most toward fast_hot (71 uV at tt, 122 uV at fast_hot). The unit capacitance follows the corner (64 fF at tt, 71 fF at slow_cold and 58 fF at fast_hot), which moves the kT/C terms with it.
+OTA1 is the largest term at every corner, and it grows most toward fast_hot. The unit capacitance follows the corner (64 fF at tt, 71 fF at slow_cold and 58 fF at fast_hot), which moves the kT/C terms with it.
 
 ## Area
 
@@ -216,11 +217,11 @@ Every port is a pin on the cell's left edge, labelled there. The heights are fro
 
 | Block | tt (uA) | Bench |
 |---|---|---|
-| Bias, at its working point | 1.36 | startup |
-| OTA1 | 3.33 | ota_gain |
-| OTA2 | 3.33 | ota_gain (the same cell) |
-| Driver, clocked | 0.15 | driver_edges |
-| Sum | 8.17 | |
-| Whole circuit, averaged over the step record | 8.14 | step |
+| Bias, at its working point | 1.35 | startup |
+| OTA1 | 3.10 | ota_gain |
+| OTA2 | 3.10 | ota_gain (the same cell) |
+| Driver, clocked | 0.23 | driver_edges |
+| Sum | 7.78 | |
+| Whole circuit, averaged over the step record | 7.79 | step |
 
-The bias and driver figures are from `signoff sim CONFIG BENCH --corner tt --samples 0` on commit 81e03d1 (`benches/sweeps.toml` for driver_edges), the OTA figures from the same command on commit 5c23e1c, whose OTA and bias are unchanged, and the whole circuit from the CI run on commit 296f2b0 (8.14 uA, as on commit 81e03d1). Each block bench has its own loads and clocking, so the sum differs from the whole circuit by 0.03 uA. The CMFBs and switches draw no static current. The supply current over the corners is in the results table above.
+The bias, OTA and whole-circuit figures are from the CI run on commit e576d9e, with the drawn bias cell, and the driver's from `signoff sim benches/sweeps.toml driver_edges --corner tt --samples 0` on the same tree, into stand-in gates with each phase line's extracted wiring. Each block bench has its own loads and clocking, so the sum differs from the whole circuit by 0.01 uA. The CMFBs and switches draw no static current. The drawn bias runs each OTA at 3.10 uA in place of the schematic's 3.33 uA, because it splits its mirror devices into narrower fingers (the README, Results). The driver draws 0.23 uA in place of 0.15 uA, for the real wiring of its lines. The supply current over the corners is in the results table above.

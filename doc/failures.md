@@ -98,6 +98,7 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 ## Planted faults
 
 - **The first OTA bias slips hardly moved THD.** The VBPC diode 6 um long or 5.5 um wide, or both PMOS cascode gates on VBP, left the OTA's least gain over the swing at 70 to 75 dB, because the gain-boosted NMOS side sets it. The replica cascode 40 um wide raised the folding nodes by 0.12 V at fast_hot and moved THD from -115 to -82 dB, still inside the row. Its gate on VBPC broke the drawn integ1's extraction, because a slip in the OTA schematic no longer matches the layout, so the net names the parameter script reads were lost. The planted slip is now in the bias cell, which is not drawn: the VBNC diode 40 um long in place of 4 um. It raises the folding nodes to 0.42 V at fast_hot, the OTA's gain falls from 56 dB at the centre to 15 dB at 0.165 V per side, and the model's THD reads -27.8 dB there (row -66 dB), while slow_cold keeps -123 dB.
+- **The VBNC fault moved nothing once the bias cell was drawn** (first CI run this session, on f4a9a20), because its patch changed the bias schematic and the models configuration simulates the bias cell's extraction. The patch now draws the long diode in the layout too, and builds the netlists and the layout. On a patched copy the THD command read -27.5 dB at fast_hot (`signoff sim signoff/zarbiq.toml thd --corner fast_hot`).
 - **The integrators' planted faults built the whole layout**, which needs the top and with it a driver layout that no rule of the Makefile draws, so each fault's build failed before its row could run. Each fault now builds its own cell's GDS alone, which is all that its configuration reads.
 
 ## Loop, headroom, offset and noise benches
@@ -131,10 +132,13 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The switch benches, the model's charge sweeps and the offset's charge-mismatch deck loaded the phase lines with wire estimates** (25 fF on the early lines, 65 fF on the late ones for their wire and two CMFB cells). Each line now carries its extracted wiring in the top and both integrators (`phase_loads`, written by `scripts/top_loads.py` from the top's own extraction), and two CMFB cells add their switch gates.
 - **The top's first LVS found no resistors and its supplies open.** Magic drops EXTBlock again when it writes blocks that it has read, so they are read with `gds readonly true`. Magic draws a TopVia2 together with its TopMetal enclosure, so a 0.9 um square made no cut, and the TopMetal2 straps joined nothing. It is drawn 2.0 um square.
 - **With the first top, OTA2's phase-2 loop unity-gain frequency read 0.987 MHz at slow_cold,** under the 1 MHz row (1.08 MHz before the top was drawn). The outputs ran to a port on the right edge, and the two sides of each output pair ran side by side: 75 fF of wiring and 29 fF of coupling between the sides. The outputs now leave at the left edge, near integ1's C5, and the two sides of v1 and of the output stand two places apart: 42 fF and 9 fF, 1.002 MHz.
-- **The output common mode sits about 5 mV under VOCM at tt on the drawn IP,** against 0.4 mV in the last run on schematics. A run of the cmfb bench with the drawn driver and the bias schematic read +0.9 mV, and with the drawn bias -4.3 and -4.7 mV, so the drawn bias accounts for most of it and the top's wiring for about 1 mV more. The drawn bias runs 1.1% lower in current (the contact heads of its 48 segments), and its outputs move by at most 3.2 mV (VBP) at its operating point, which does not account for 5 mV by itself. The cause is not isolated. The row (within 20 mV) holds.
+- **Not mended: the drawn bias cell runs each OTA 7% below its design current, which moves the output common mode by about -5 mV and leaves OTA2's phase-2 loop 0.7% over its row at slow_cold.** The OTA draws 3.10 uA at tt in the ota_gain bench on the drawn bias, against 3.33 uA on its schematic, and the cmfb bench read +0.9 mV of common-mode error with the bias schematic against -4.3 mV with the drawn bias (the drawn driver in both). The cause is the mirror's finger width: the drawn cell splits M1, M2, M7 and M9 (4 um each in the schematic, one finger) into two 2 um fingers for its common centroid, and the kit's model gives a narrower finger a smaller threshold, so VBP sits 3.2 mV nearer VDD at its operating point (2.6 mV of it from the fingers alone, by the schematic with two fingers; the rest from the contact heads of R1's 17 segments, which lower the core current by 1.1%). The OTA's sources and tail take VBP on wider fingers, so their current falls by about exp(3.2 mV / n UT). The fix, not made in this stage: draw the four mirror devices in 4 um fingers, as the schematic sizes them (common centroid then needs two 4 um units of each, a change of the cell's sizes), or give the schematic the drawn fingers and re-centre the OTA bias. Every row holds as drawn (OTA2's phase-2 loop at 1.007 MHz, the common-mode error at -16.5 mV at fast_hot and -17.3 mV at ff_passives_wcs, against 1 MHz and 20 mV).
+
+- **The noise bench's tied operating point failed at slow_cold on the drawn IP,** every gmin and source step with the configuration's 1e12 Ohm node shunt, and ngspice's transient fallback had not finished when signoff stopped it after 10 minutes (first CI run this session, on f4a9a20). 500 Newton iterations with 50 gmin and source steps, or 1000 iterations, failed the same way. The noise deck sets a 1e11 Ohm shunt, under which it converges at the three corners. The shunt moves the estimate: on the same netlists, 1e12 Ohm gave 107.0 and 155.6 uV at tt and fast_hot, and 1e11 Ohm gives 99.4 and 136.7 uV, mostly through the OTAs' fold factors (29.6 and 22.5 for OTA1 at tt). A 3e10 Ohm shunt gave 91.3 uV. The cause of that dependence is not isolated, and the README gives both sets.
 
 ## CI time
 
 - **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. A shorter charge-transfer record (30 periods of lead and 50 of record, in place of 40 and 72, with the ratios the same to five digits at the three corners) brought the fault stage from 488 to 363 s and the whole run to 37 min 18 s on 35f56ee, still 2.3 minutes over. The rest of the row stage is paced by the model commands' step records, which start late because of the rows' order.
 - **Fix: runs shared between commands, 30 min 46 s on 6d7c709.** At each corner the model command ran the step record that the step bench had run, and the model and THD commands each ran the loop bench and the parameter decks again; only the model commands' own step records, started about 15 minutes in, kept the row stage going. A longer step limit did not help: the step record at slow_cold with a 200 ns limit in place of 100 ns took 476 s against 447 s and kept 42,855 of 44,831 record points, because the truncation error, not the limit, sets the step (ngspice's rusage over two periods: 3.8 Newton iterations a point, 23% of points rejected, 85% of the time in device evaluation). KLU in place of the default sparse solver was slower (132 s against 114 s over the first 165 us). The step and loop benches now run as commands through `scripts/model_params.py`, which keeps each finished deck run of a sign-off run under a hash of all that ngspice reads, so the model and THD commands take the step, loop and parameter runs of their corner from whichever command ran them first. The first try hashed the include lines as written, and no run was shared, because signoff gives each bench its own copy of the header and netlist; the hash now reads their content, without the comment line in which signoff names the bench. On a clean clone of 6d7c709 the row stage took 1,426 s in place of 1,830 s, and the whole run 1,846 s, with every figure the same to the printed digits. Two more clean-clone runs took 1,870 s (29791fd) and 2,044 s (2f58f23, a slower hour in which the untouched integ configurations also took 482 to 490 s against 388 to 460 s), so the margin is 1 to 4 minutes. The tail that remains is the charge-transfer deck, the longest deck of each parameter measurement: about 7 minutes at the end of the row stage (THD at slow_cold and fast_hot, model at tt) and again in the THD fault, where the loop deck takes 6 minutes beside it. Not tried: splitting the charge-transfer deck by integrator (each would then have its own bias and driver, a change to the gate loads that would need its ratios compared with today's), and splitting the loop deck into its two independent copies.
 - **Not met: the step record's CPU time.** The plan holds one step record under 6 minutes of one core at slow_cold. It takes 447 s in `signoff sim signoff/zarbiq.toml model --corner slow_cold` (beside the parameter decks for its first 3 minutes) and 576 s of CPU in CI, where all cores are busy, with both integrators extracted. The run listed above gives the reason: a 200 ns step limit moves it by under 5%. It stays listed in `signoff/pending` as `step_record_cpu`.
+- **With the whole IP extracted, `.ci/run` took 37 min 5 s on a clean clone of e576d9e** (2,225 s; zarbiq 2,169 s, of which rows 1,742 s and faults 426 s), under the 45 minutes that this stage allows. The first clean-clone run of this tree, on f4a9a20, took 41 min 33 s, of which the noise bench at slow_cold spent 10 minutes in ngspice's transient fallback before signoff stopped it. The OTA offset deck now simulates the whole drawn top, so an offset sample takes 124 s of CPU in place of 95 s, and the step record at slow_cold 605 s in place of 576 s, still over the plan's 6 minutes (`step_record_cpu` in `signoff/pending`).
