@@ -472,12 +472,6 @@ foreach net $ports {
 }
 
 # OUTPUT
-select clear
-set out build/layout
-if {[info exists env(LAYOUT_OUT)]} {
-    set out $env(LAYOUT_OUT)
-}
-file mkdir $out
-gds write $out/$cell_name.gds
+set out [write_layout $cell_name]
 select top cell
 puts "$cell_name: [box values]"

@@ -590,10 +590,4 @@ puts "driver: box $left $bottom $right $top"
 foreach net $ports {
     puts "driver: pin $net at [format %.3f [expr {$trunk_x($net) - $left}]]"
 }
-select clear
-set out build/layout
-if {[info exists env(LAYOUT_OUT)]} {
-    set out $env(LAYOUT_OUT)
-}
-file mkdir $out
-gds write $out/$cell_name.gds
+set out [write_layout $cell_name]

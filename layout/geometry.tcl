@@ -44,3 +44,16 @@ proc device_cell {type w l} {
     load $cell_name
     return $key
 }
+
+# the cell's GDS into build/layout, or into $LAYOUT_OUT where set; returns that folder
+proc write_layout {cell} {
+    global env
+    select clear
+    set out build/layout
+    if {[info exists env(LAYOUT_OUT)]} {
+        set out $env(LAYOUT_OUT)
+    }
+    file mkdir $out
+    gds write $out/$cell.gds
+    return $out
+}

@@ -151,7 +151,6 @@ load zarbiq_wiring
 snap internal
 box 0 0 0 0
 set right_edge [expr {max([lindex $origin(integ2) 0] + $cx2, [lindex $origin(bias) 0] + $bx2) + $edge_margin}]
-set top_edge [expr {$integ_bottom + max($ay2 - $ay1, $cy2 - $cy1) + $edge_margin}]
 
 # TRACK Y
 set y [expr {$channel_top - $track_pitch}]
@@ -339,13 +338,7 @@ foreach net {VDD VSS} {
 }
 
 # OUTPUT
-select clear
-set out build/layout
-if {[info exists env(LAYOUT_OUT)]} {
-    set out $env(LAYOUT_OUT)
-}
-file mkdir $out
-gds write $out/zarbiq.gds
+set out [write_layout zarbiq]
 
 # the top's own wires, a line each, for the loop benches' split of their capacitance
 set handle [open $out/zarbiq_wires.tsv w]
@@ -355,4 +348,5 @@ foreach wire $wires {
     puts $handle [format "%s\t%s\t%s\t%.3f\t%.3f" $net $piece $layer $length $width]
 }
 close $handle
-puts "zarbiq: [format %.1f $right_edge] x [format %.1f $top_edge] um, [llength $drops] drops, $track_count tracks"
+select top cell
+puts "zarbiq: box [box values], [llength $drops] drops, $track_count tracks"
