@@ -202,7 +202,7 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - The THD row had been read on the model alone, whose only distortion is the change of 1/A over the swing. Gate resistance against level with finite settling, the weak-inversion pair's settling and the CMFB were never in a record, and the model's 0.9 and 1.0 Vpp sweep points held 1/A past its table.
      - serious
      - ``make thd-transistor`` runs a 1 kHz sine through the whole IP on transistors (0.8 Vpp differential out, 1.35 ms of lead, then 2 ms sampled at the end of phase 1, coherent, no window) at slow_cold and fast_hot, with the half-step rerun of the commands. The datasheet gives its HD2, HD3 and THD beside the model's and names what the model lacks.
-     - ``make thd-transistor`` (outside CI, on commit 968b917, both integrators extracted): THD -95.0 dB at slow_cold and -104.9 dB at fast_hot against the -66 dB row; ``tests/test_sine_thd.py`` (two known harmonics in both orders, a swapped sign, a truncated and a non-coherent record).
+     - ``make thd-transistor`` (outside CI, on commit 968b917, both integrators extracted, the bias, the driver and the top as schematics): THD -95.0 dB at slow_cold and -104.9 dB at fast_hot against the -66 dB row, a record that does not hold for the drawn top, whose uneven coupling of each CMFB control node to the two sides adds HD2 at slow_cold; ``tests/test_sine_thd.py`` (two known harmonics in both orders, a swapped sign, a truncated and a non-coherent record).
    * - W2
      - The model held 1/A at the end row of its gain table for any larger swing, so a sweep past +/- 0.22 V per side read a gain that nobody measured.
      - serious

@@ -47,7 +47,7 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | EN | in | Enable, active high. Low turns the bias off, opens every signal switch, closes every virtual-ground switch and holds both OTAs' outputs and CMFBs at VOCM. VICM is pulled to VSS. The cell holds that state after EN rises until the bias and VICM are up (11 us at tt, 50 us at slow_cold) |
 | PHI1, PHI2 | in | Non-overlapping two-phase clock, 200 kHz, 0 to VDD |
-| VOCM | in | Output common-mode reference, 0.58 V, where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window |
+| VOCM | in | Output common-mode reference, 0.58 V, above the transmission gates' on-resistance peak at ss, 1.14 V, -40 C (99.8 kOhm at 0.53 V, 40 kOhm at VOCM) |
 | INP, INN | in | Differential input, common mode at VOCM |
 | OUTP, OUTN | out | Differential output, valid at the end of phase 1, load 1 pF per side |
 
@@ -138,7 +138,7 @@ The output offset has a mean of -0.63 mV and a sigma of 2.77 mV. OTA1's offset (
 
 ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.163, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.153, -3.140 and -3.183 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of the whole IP (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 697 and 745 s of simulation CPU, and the model command at tt, which ran them itself, 730 s.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.163, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.153, -3.140 and -3.183 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of both extracted integrators with the bias, the driver and the top as schematics (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The whole drawn IP distorts more at slow_cold, mainly in HD2, because the top couples each CMFB control node unequally to the two sides. The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 697 and 745 s of simulation CPU, and the model command at tt, which ran them itself, 730 s.
 
 Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. The bias cell and the driver are short Magic scripts of their own (`layout/bias.tcl`, `layout/driver.tcl`), and `scripts/resistor_layers.py` adds to their GDS the resistor layers that Magic leaves out. The top cell (`layout/zarbiq.tcl`) reads the four blocks' GDS, places integ1 and integ2 side by side with a channel of tracks under them and the driver and bias below it, and draws every wire that its list of nets names: each pin's Metal4 drop to its net's Metal3 track, the early and late pairs alike, a VSS shield between the two lines of each early pair and on both sides of VICM, and the TopMetal2 supply straps. Its wires are a cell of their own, `zarbiq_wiring`, which `make layout` extracts alone; `scripts/top_loads.py` writes from that extraction the loads that the loop, noise, charge-transfer and switch benches put beside the blocks. The datasheet gives the area and the pins, and `doc/zarbiq.png` shows the layout.
 

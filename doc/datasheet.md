@@ -44,7 +44,7 @@ The switches that join a capacitor to a summing node or to VICM are single NMOS 
 | Output load | 1 pF per side |
 | Output swing | 0.8 Vpp differential at the THD test; the OTA gain is held over VOCM +/- 0.22 V per side |
 
-VOCM is placed where the transmission gates' on-resistance at ss, 1.14 V, -40 C is least inside the OTA's output window. The output must be sampled at the end of phase 1, where H(z) holds. In phase 2 the second integrator takes its next step, so the output moves between samples.
+VOCM is 0.58 V, above the transmission gates' on-resistance peak at ss, 1.14 V, -40 C (99.8 kOhm at 0.53 V, 40 kOhm at VOCM). The output must be sampled at the end of phase 1, where H(z) holds. In phase 2 the second integrator takes its next step, so the output moves between samples.
 
 ## Results
 
@@ -79,7 +79,9 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fa
 | Charge left on CA over two periods by one plate, dummies in (fC) | -0.006 | 0.014 | -0.002 | +/- 0.05 (project) | stand-ins, switch |
 | Dummy charge over the plate-side share | 0.937 | 0.924 | 0.954 | 0.67 to 1.5 (project) | stand-ins, switch |
 
-Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic; CI runs the noise bench on the extracted IP, and each OTA's term takes the density and fold of its own phase-1 loop. The noise deck's 1e11 Ohm node shunt lowers the estimate against the configuration's 1e12 Ohm (107.0 and 155.6 uV at tt and fast_hot under 1e12 Ohm, where it converged), and the README says why. The model takes its capacitor ratios from a charge-transfer bench on the extracted integrators at the corner, so it reads the same loss at 2 kHz as the step fit within 0.010 dB. The model's THD is far inside its row because 1/A changes by at most 1.3e-5 over the swing, and the transistor record, which has no row, is the whole circuit's (see Distortion on transistors).
+The whole drawn IP distorts more at slow_cold, mainly in HD2, because the top couples each CMFB control node unequally to the two sides.
+
+Limits marked "project" are the project's own checks of the design, not the specification's. The supply current at tt also meets the 12 uA stretch row. The noise row is specified on the schematic; CI runs the noise bench on the extracted IP, and each OTA's term takes the density and fold of its own phase-1 loop. The noise deck's 1e11 Ohm node shunt lowers the estimate against the configuration's 1e12 Ohm (107.0 and 155.6 uV at tt and fast_hot under 1e12 Ohm, where it converged), and the README says why. The model takes its capacitor ratios from a charge-transfer bench on the extracted integrators at the corner, so it reads the same loss at 2 kHz as the step fit within 0.010 dB. The model's THD is far inside its row because 1/A changes by at most 1.3e-5 over the swing, and the transistor record, which has no row, is that of both extracted integrators with the rest as schematics (see Distortion on transistors).
 
 Mismatch, 30 fixed seeds at tt:
 
@@ -109,7 +111,7 @@ The model's output spectrum at fast_hot, 1 kHz and 0.8 Vpp differential (`make p
 
 ### Distortion on transistors
 
-The THD row is judged on the model, which carries one mechanism, the change of 1/A over the swing. A transistor record checks it: `make thd-transistor` drives a 1 kHz sine through the whole IP (both integrators extracted, bias, driver and top level as schematics) at 0.8 Vpp differential out, with 1.35 ms of lead and then 2 ms (two whole input periods, 400 clock periods) sampled at the end of phase 1, coherent and without a window. It ran at slow_cold and fast_hot on commit 968b917, whose circuit and layout are those of the CI run, in 2,510 s and 2,561 s of simulation CPU. Neither record needed the half-step rerun.
+The THD row is judged on the model, which carries one mechanism, the change of 1/A over the swing. A transistor record checks it: `make thd-transistor` drives a 1 kHz sine through the biquad at 0.8 Vpp differential out, with 1.35 ms of lead and then 2 ms (two whole input periods, 400 clock periods) sampled at the end of phase 1, coherent and without a window. The record below ran at slow_cold and fast_hot on commit 968b917, through both extracted integrators with the bias, the driver and the top level as schematics, in 2,510 s and 2,561 s of simulation CPU. Neither record needed the half-step rerun.
 
 | Harmonic at 1 kHz, 0.8 Vpp (dB) | slow_cold, transistors | slow_cold, model | fast_hot, transistors | fast_hot, model |
 |---|---|---|---|---|
@@ -117,7 +119,7 @@ The THD row is judged on the model, which carries one mechanism, the change of 1
 | HD3 | -97.3 | -121.7 | -109.2 | -115.8 |
 | THD | -95.0 | -121.7 | -104.9 | -115.8 |
 
-The transistors sit 29 dB inside the -66 dB row at the worse corner, but they distort more than the model, and the model's THD must be read as the OTA's share alone. Two harmonics differ by more than 6 dB:
+The transistors distort more than the model, and the model's THD must be read as the OTA's share alone. The whole drawn IP distorts more than this record at slow_cold, mainly in HD2, because the top couples each CMFB control node unequally to the two sides. Two harmonics differ by more than 6 dB:
 - HD2, by about 90 dB at both corners. The model is exactly symmetric between its P and N sides, so it makes no even order. The transistors' HD2 comes from what differs between the sides. Two earlier records at fast_hot on commit c17a2a1, where integ2 was still a schematic, gave HD2 at -102.5 dB with integ1 extracted and -130.4 dB with integ1 as its schematic, so we put it down to the drawn integrators' residual P/N differences, which the model lacks.
 - HD3, by 24 dB at slow_cold and 7 dB at fast_hot. The model settles every branch at the loop bandwidth alone and has no transmission-gate resistance. The gates' on-resistance changes with level and is highest at ss, 1.14 V, -40 C (40 kOhm at VOCM, rising to 99.8 kOhm at 0.53 V), which is where the transistors' HD3 is worst while the model's is best. We read the missing HD3 as the gates' resistance against level with finite settling. No separate run has isolated it.
 

@@ -43,7 +43,7 @@ The two sweeps took 118 s of CPU together.
 | slow_cold | -145.7 | -134.3 | -127.0 | -121.7 | -119.5 | -117.3 |
 | fast_hot | -140.6 | -129.9 | -122.5 | -115.8 | -112.2 | -106.1 |
 
-The model's THD comes from the OTA gain table alone: the charge rows are taken at the corner's fall and the summing nodes stay near VICM, so injection adds no distortion that the model carries. A transistor record at 0.8 Vpp and 1 kHz (`make thd-transistor`, see the datasheet's Distortion on transistors) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with more HD2 and HD3 than the model, so these figures are the OTA's share of the distortion and not the whole of it.
+The model's THD comes from the OTA gain table alone: the charge rows are taken at the corner's fall and the summing nodes stay near VICM, so injection adds no distortion that the model carries. A transistor record at 0.8 Vpp and 1 kHz of both extracted integrators with the bias, the driver and the top as schematics (`make thd-transistor` on 968b917, see the datasheet's Distortion on transistors) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with more HD2 and HD3 than the model, so these figures are the OTA's share of the distortion and not the whole of it.
 
 ## Charge against summing-node level
 
