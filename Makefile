@@ -15,7 +15,7 @@ CROSSING_CORNERS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist venv step check model-check bench crossings clean layout layout-png \
-	sweeps sweep-model sweep-level thd-transistor plots plot-step plot-gain plot-spectrum plot-charge
+	sweeps sweep-model sweep-level thd-transistor offset-transistor plots plot-step plot-gain plot-spectrum plot-charge
 
 all: netlist
 
@@ -126,6 +126,12 @@ sweep-level: netlist layout venv
 thd-transistor: netlist layout venv
 	signoff sim benches/sweeps.toml sine_thd --corner slow_cold,fast_hot -j 2 --out build/thd_transistor \
 		2>&1 | tee build/thd_transistor.log
+
+# Output offset on transistors: the step record under the offset row's 30 seeds at tt, about
+# ten minutes of one core each
+offset-transistor: netlist layout venv
+	signoff sim benches/sweeps.toml offset_record --corner tt --samples 30 -j $(JOBS) --out build/offset_transistor \
+		2>&1 | tee build/offset_transistor.log
 
 # DATASHEET PLOTS
 plots: plot-step plot-gain plot-spectrum plot-charge

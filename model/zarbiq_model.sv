@@ -9,6 +9,8 @@
 //   corner NAME                  printed back
 //   period, settle, vocm, vicm, unit_cap, fall, charge_mismatch    one number each
 //   units BRANCH P N             unit counts of c1 c5 ca c4 c6 cb on each side
+//   plate P N                    capacitance that integ1's OTA-side plates of C1 and C5 switch
+//                                between VICM and the summing node besides C1 and C5, per side
 //   bandwidth OTA PHASE HZ       loop unity-gain frequency of OTA 1 or 2 in phase 1 or 2
 //   gain OTA VOD GAIN            incremental open-loop gain at differential output VOD
 //   offset OTA V                 SUMP - SUMN that the OTA holds with its output at zero
@@ -41,6 +43,7 @@ module zarbiq_model (
   string corner;
   real period, settle, vocm, vicm, unit_cap, fall, charge_mismatch;
   real units [0:5][0:1];
+  real plate [0:1];
   real bandwidth [1:2][1:2];
   real offset [1:2];
   real gain_output [1:2][0:MAX_ROWS-1];
@@ -57,7 +60,7 @@ module zarbiq_model (
   // STATE
   // Charge on the OTA-side plate of each capacitor, per side
   real cap [0:5][0:1];
-  real q_ca [0:1], q_c1 [0:1], q_c5 [0:1];
+  real q_ca [0:1], q_c1 [0:1], q_c5 [0:1], q_plate [0:1];
   real q_cb [0:1], q_c4 [0:1], q_c6 [0:1];
   real sum1 [0:1], sum2 [0:1];
   real vod1 = 0.0, vod2 = 0.0;
@@ -91,6 +94,7 @@ module zarbiq_model (
     real value, second, third;
     bit seen_scalar [0:6];
     bit seen_units [0:5];
+    bit seen_plate;
     bit seen_bandwidth [1:2][1:2];
     bit seen_offset [1:2];
     string scalars [0:6];
@@ -107,6 +111,7 @@ module zarbiq_model (
     if (fd == 0) $fatal(1, "no parameter file %s", path);
     foreach (seen_scalar[i]) seen_scalar[i] = 0;
     foreach (seen_units[i]) seen_units[i] = 0;
+    seen_plate = 0;
     foreach (seen_bandwidth[i, j]) seen_bandwidth[i][j] = 0;
     seen_offset[1] = 0;
     seen_offset[2] = 0;
@@ -139,6 +144,16 @@ module zarbiq_model (
           units[index][P] = value;
           units[index][N] = second;
           seen_units[index] = 1;
+
+        end else if (key == "plate") begin
+          if ($sscanf(text, "%s %f %f %s", key, value, second, extra) != 3)
+            $fatal(1, "params line %0d: plate needs two numbers", line);
+          if (seen_plate) $fatal(1, "params line %0d: second plate record", line);
+          if (!is_finite(value) || !is_finite(second) || value < 0.0 || second < 0.0)
+            $fatal(1, "params line %0d: plate capacitance must not be negative", line);
+          plate[P] = value;
+          plate[N] = second;
+          seen_plate = 1;
 
         end else if (key == "bandwidth") begin
           if ($sscanf(text, "%s %s %s %f %s", key, field, name, value, extra) != 4)
@@ -214,6 +229,7 @@ module zarbiq_model (
     if (corner == "") $fatal(1, "params: no corner record");
     foreach (scalars[i]) if (!seen_scalar[i]) $fatal(1, "params: no %s record", scalars[i]);
     foreach (seen_units[i]) if (!seen_units[i]) $fatal(1, "params: no units record for branch %0d", i);
+    if (!seen_plate) $fatal(1, "params: no plate record");
     foreach (seen_bandwidth[i, j])
       if (!seen_bandwidth[i][j]) $fatal(1, "params: no bandwidth record for OTA %0d phase %0d", i, j);
     foreach (seen_offset[i]) if (!seen_offset[i]) $fatal(1, "params: no offset record for OTA %0d", i);
@@ -393,6 +409,7 @@ module zarbiq_model (
       q_ca[s] = cap[CA][s] * (vicm - vocm);
       q_c1[s] = cap[C1][s] * (vicm - vocm);
       q_c5[s] = cap[C5][s] * (vicm - vocm);
+      q_plate[s] = plate[s] * vicm;
       q_cb[s] = cap[CB][s] * (vicm - vocm);
       q_c4[s] = cap[C4][s] * (vicm - vocm);
       q_c6[s] = cap[C6][s] * (vicm - vocm);
@@ -420,10 +437,11 @@ module zarbiq_model (
       q_c6[s] = cap[C6][s] * (sum2[s] - side_level(vod2, s));
     end
 
-    // C1 and C5 reset to VOCM and VICM
+    // C1 and C5 reset to VOCM and VICM, their plates' own capacitance to VICM
     for (int s = 0; s < 2; s++) begin
       q_c1[s] = cap[C1][s] * (vicm - vocm);
       q_c5[s] = cap[C5][s] * (vicm - vocm);
+      q_plate[s] = plate[s] * vicm;
     end
 
     // Early switches open
@@ -443,11 +461,12 @@ module zarbiq_model (
     settle_ota(2, 1, q_cb[P], 0.0, cap[CB][P], cap[CB][P],
                      q_cb[N], 0.0, cap[CB][N], cap[CB][N], vod2, sum2[P], sum2[N]);
 
-    // OTA1 takes the crossed input on C1 and v2 on C5 onto CA
-    settle_ota(1, 1, q_ca[P] + q_c1[P] + q_c5[P], cap[C1][P] * inn + cap[C5][P] * side_level(vod2, P),
-                     cap[CA][P], cap[CA][P] + cap[C1][P] + cap[C5][P],
-                     q_ca[N] + q_c1[N] + q_c5[N], cap[C1][N] * inp + cap[C5][N] * side_level(vod2, N),
-                     cap[CA][N], cap[CA][N] + cap[C1][N] + cap[C5][N], vod1, sum1[P], sum1[N]);
+    // OTA1 takes the crossed input on C1 and v2 on C5 onto CA, with the plates' own
+    // capacitance, whose far side stays put
+    settle_ota(1, 1, q_ca[P] + q_c1[P] + q_c5[P] + q_plate[P], cap[C1][P] * inn + cap[C5][P] * side_level(vod2, P),
+                     cap[CA][P], cap[CA][P] + cap[C1][P] + cap[C5][P] + plate[P],
+                     q_ca[N] + q_c1[N] + q_c5[N] + q_plate[N], cap[C1][N] * inp + cap[C5][N] * side_level(vod2, N),
+                     cap[CA][N], cap[CA][N] + cap[C1][N] + cap[C5][N] + plate[N], vod1, sum1[P], sum1[N]);
     for (int s = 0; s < 2; s++) begin
       q_ca[s] = cap[CA][s] * (sum1[s] - side_level(vod1, s));
       q_c1[s] = cap[C1][s] * (sum1[s] - (s == P ? inn : inp));

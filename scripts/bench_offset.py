@@ -2,8 +2,9 @@
 """Model output offset at zero input, fed with one mismatch sample's OTA offsets and charge mismatch.
 
 Under the sample's seed this command runs, side by side, the OTA offset deck, the switch
-charge-mismatch deck and the unit capacitor deck, then the model at zero input. The OTA
-offsets and the charge mismatch are printed as well, for the mismatch rows of the transistors.
+charge-mismatch deck, the summing-side plate deck and the unit capacitor deck, then the model
+at zero input. The OTA offsets and the charge mismatch are printed as well, for the mismatch
+rows of the transistors.
 """
 
 import os
@@ -22,7 +23,7 @@ OTA_NAMES = ["ota1_offset_mv", "ota2_offset_mv", "ota1_change_uv", "ota2_change_
 
 # ZERO-INPUT PARAMETERS
 # These are not measured for each sample, because the settled output at zero input moves by
-# microvolts at most with them, against the row's 15 mV and the offset's sigma of 2.4 mV.
+# microvolts at most with them, against the row's 15 mV and an offset sigma of several mV.
 #
 # Bandwidth and settle: at the project rows' least loop bandwidth, 1 MHz, a phase leaves
 # exp(-2 pi 1 MHz 2.35 us) = 4e-7 of its step, and the settled output is then the same
@@ -31,7 +32,8 @@ BANDWIDTH = 1e6
 SETTLE = model_params.PHASE_HIGH
 # Gain: the outputs must stay within OUTPUT_BOUND of zero, where the OTA's 1/A (at least 74 dB
 # at every corner, ota_gain bench) holds its summing nodes within 4 uV of ideal. OTA1's
-# share reaches the output twice, so an ideal gain moves the output by under 10 uV.
+# share reaches the output times (C1 + C5 + plate)/C5, at most 2.9 by the ota1_offset_gain
+# row, so an ideal gain moves the output by under 12 uV.
 FLAT_GAIN = 1e9
 OUTPUT_BOUND = 20e-3
 GAIN_SPAN = model_params.MIN_SWING
@@ -42,16 +44,28 @@ GAIN_SPAN = model_params.MIN_SWING
 # mismatch comes from the switch-match deck, and vicm and fall only place the flat rows.
 VICM = 0.2
 FALL = 2e-9
-# Capacitor counts: the zero-input output is OTA1's offset times (C1 + C5)/C5 plus OTA2's
-# share through C6/C4, ratios of like branches. On the drawn integrators the charge-transfer
-# bench finds C1 and C5 within 0.1% of each other and C6/C4 0.8% under the counts' 5/6, which
-# moves an output of a few mV by under 40 uV against the sigma of 2.4 mV, so the netlist's
-# whole counts stand in for the bench here.
+# Capacitors: the zero-input output is OTA1's offset times (C1 + C5 + plate)/C5, where the
+# plate is all else that the summing-side plates switch between VICM and the summing node,
+# plus OTA2's share through C6/C4. C1, C5 and the plate come from the sample's own run of the
+# plate deck on the drawn integ1. C6/C4 moves only OTA2's share, and on the drawn integ2 the
+# charge-transfer bench finds it 0.8% under the counts' 5/6, which moves the output by under
+# 40 uV, so the other branches keep the netlist's whole counts.
 CHARGE_LEVELS = (VICM - model_params.LEVEL_STEP, VICM + model_params.LEVEL_STEP)
 CHARGE_FALLS = (1e-9, 4e-9)
+# The driver releases 10 to 16 us after EN at tt, so the plate deck's record starts 8 periods
+# after EN and holds one round of its drives
+PLATE_RECORD = {"lead": "8", "windows": "8"}
 
 
-def zero_input_parameters(corner, units, unit_cap, offsets, charge_mismatch):
+def plate_units(units, unit_cap, figures):
+    """Unit counts with C1 and C5 of each side from the plate deck, and the plate capacitance."""
+    measured = dict(units)
+    for branch in ("c1", "c5"):
+        measured[branch] = tuple(figures[f"{branch}_{side}_ff"] * 1e-15 / unit_cap for side in ("p", "n"))
+    return measured, (figures["plate_p_ff"] * 1e-15, figures["plate_n_ff"] * 1e-15)
+
+
+def zero_input_parameters(corner, units, unit_cap, offsets, charge_mismatch, plate):
     """Parameter file contents for the model at zero input."""
     gain = [(-GAIN_SPAN, FLAT_GAIN), (0.0, FLAT_GAIN), (GAIN_SPAN, FLAT_GAIN)]
     return {
@@ -62,6 +76,7 @@ def zero_input_parameters(corner, units, unit_cap, offsets, charge_mismatch):
         "vicm": VICM,
         "unit_cap": unit_cap,
         "units": units,
+        "plate": plate,
         "bandwidth": {(ota, phase): BANDWIDTH for ota in (1, 2) for phase in (1, 2)},
         "gain": {1: gain, 2: gain},
         "offset": offsets,
@@ -89,6 +104,7 @@ def main():
                                                             OTA_NAMES)),
             "match": (model_params.run_deck_retry, ("benches/switch_match.sp", os.path.join(folder, "switch_match"),
                                                     MATCH_NAMES)),
+            "plate": (model_params.plate_capacitance, (os.path.join(folder, "plate_charge"), PLATE_RECORD)),
             "unit": (model_params.run_deck, ("benches/unit_cap.sp", os.path.join(folder, "unit_cap"), ["unit_cap_ff"])),
         })
         offsets, limit, _ = done["offsets"]
@@ -97,10 +113,12 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise model_params.ParameterError("$SIGNOFF_CORNER is not set")
-        units = model_params.read_units(netlist, os.path.join(model_params.ROOT, "spice", "integ2.spice"))
-        parameters = zero_input_parameters(corner, units, done["unit"]["unit_cap_ff"] * 1e-15,
+        unit_cap = done["unit"]["unit_cap_ff"] * 1e-15
+        units, plate = plate_units(model_params.read_units(netlist, os.path.join(model_params.ROOT, "spice", "integ2.spice")),
+                                   unit_cap, done["plate"])
+        parameters = zero_input_parameters(corner, units, unit_cap,
                                            {1: offsets["ota1_offset_mv"] * 1e-3, 2: offsets["ota2_offset_mv"] * 1e-3},
-                                           charge_mismatch)
+                                           charge_mismatch, plate)
         params = os.path.join(folder, "params.txt")
         model_params.write(params, parameters)
 
@@ -117,6 +135,9 @@ def main():
     for name in MATCH_NAMES:
         print(f"{name} = {done['match'][name]:.6g}")
     print(f"charge_mismatch_fc = {charge_mismatch * 1e15:.6g}")
+    print(f"plate_p_ff = {done['plate']['plate_p_ff']:.6g}")
+    print(f"plate_n_ff = {done['plate']['plate_n_ff']:.6g}")
+    print(f"ota1_offset_gain = {done['plate']['ota1_offset_gain']:.6g}")
     print(f"offset_mv = {offset * 1e3:.6g}")
     model_params.report_cpu()
     return 0

@@ -34,6 +34,7 @@ SECOND_BRANCHES = {
 }
 BRANCH_ORDER = ("c1", "c5", "ca", "c4", "c6", "cb")
 RATIO_NAMES = {"c1": "c1_over_ca", "c5": "c5_over_ca", "c4": "c4_over_cb", "c6": "c6_over_cb"}
+PLATE_NAMES = ("plate_p_ff", "plate_n_ff", "c1_p_ff", "c1_n_ff", "c5_p_ff", "c5_n_ff")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -474,6 +475,16 @@ def capacitor_ratios(folder):
     return ratios
 
 
+def plate_capacitance(folder, replace=None):
+    """Per side figures of the summing-side plate bench on integ1 (scripts/plate_charge.py), in fF."""
+    _, _, run_folder = run_deck_step_limits("benches/plate_charge.sp", folder, ["record_end"], replace)
+    figures = run_script("plate_charge.py", run_folder)
+    missing = [name for name in PLATE_NAMES if name not in figures]
+    if missing:
+        raise ParameterError(f"plate_charge.py printed no {', '.join(missing)}")
+    return figures
+
+
 def effective_units(units, ratios):
     """Unit counts that carry the measured ratios, CA and CB kept at their own counts.
 
@@ -503,6 +514,7 @@ def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None
         "bandwidth": (loop_bandwidth, (os.path.join(folder, "loop"), loop_replace)),
         "switches": (charge_grid, (folder, gate_loads, sweep_replace)),
         "ratios": (capacitor_ratios, (os.path.join(folder, "cap_ratio"),)),
+        "plate": (plate_capacitance, (os.path.join(folder, "plate_charge"),)),
     })
     unit, bandwidth, switches = done["unit"], done["bandwidth"], done["switches"]
     units = effective_units(units, done["ratios"])
@@ -515,6 +527,7 @@ def measure(folder, gate_loads=GATE_LOADS, sweep_replace=None, loop_replace=None
         "vicm": switches["vicm"],
         "unit_cap": unit["unit_cap_ff"] * 1e-15,
         "units": units,
+        "plate": (done["plate"]["plate_p_ff"] * 1e-15, done["plate"]["plate_n_ff"] * 1e-15),
         "bandwidth": bandwidth,
         "gain": {1: gain, 2: gain},
         "offset": {1: 0.0, 2: 0.0},
@@ -552,6 +565,7 @@ def format_parameters(parameters):
     for branch in BRANCH_ORDER:
         p_count, n_count = parameters["units"][branch]
         lines.append(f"units {branch} {number(p_count)} {number(n_count)}")
+    lines.append(f"plate {number(parameters['plate'][0])} {number(parameters['plate'][1])}")
     for (ota, phase), value in sorted(parameters["bandwidth"].items()):
         lines.append(f"bandwidth {ota} {phase} {number(value)}")
     for ota in (1, 2):

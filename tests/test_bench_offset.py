@@ -15,6 +15,7 @@ UNITS = {"c1": (2, 2), "c5": (2, 2), "ca": (54, 54), "c4": (6, 6), "c6": (5, 5),
 UNIT_CAP = 64e-15
 OFFSETS = {1: 3.6e-3, 2: -4.2e-3}
 MISMATCH = -2e-17
+PLATE = (82e-15, 82e-15)
 
 
 def full_parameters(slope):
@@ -23,7 +24,7 @@ def full_parameters(slope):
     gain = [(-0.6, 4e3), (-0.44, 5e3), (0.0, 5.3e3), (0.44, 5e3), (0.6, 4e3)]
     return {
         "corner": "tt", "period": 5e-6, "settle": 2.34459e-6, "vocm": 0.58, "vicm": 0.21, "unit_cap": UNIT_CAP,
-        "units": UNITS,
+        "units": UNITS, "plate": PLATE,
         "bandwidth": {(1, 1): 1.86e6, (1, 2): 3.45e6, (2, 1): 2.12e6, (2, 2): 1.77e6},
         "gain": {1: gain, 2: gain}, "offset": OFFSETS, "fall": 1.99e-9,
         "charge": [(level, fall, 4e-18 + slope * (level - 0.21)) for fall in (1e-9, 4e-9) for level in (0.11, 0.21, 0.31)],
@@ -42,14 +43,15 @@ def offset_of(parameters, folder):
 @pytest.mark.parametrize("slope", [0.0, 1.3e-16, -1.3e-16])
 def test_zero_input_parameters_meet_the_measured_ones(tmp_path, slope):
     full = model_figures.offset_v(offset_of(full_parameters(slope), str(tmp_path / "full")))
-    zero = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH)
+    zero = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH, PLATE)
     reduced = bench_offset.settled_offset(offset_of(zero, str(tmp_path / "zero")))
     assert abs(full) > 5e-3
-    assert reduced == pytest.approx(full, abs=15e-6)
+    # the gain's 12 uV and the charge slope's 10 uV of bench_offset.py together
+    assert reduced == pytest.approx(full, abs=22e-6)
 
 
 def test_zero_input_offset_does_not_follow_the_bandwidth(tmp_path):
-    zero = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH)
+    zero = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH, PLATE)
     slow = dict(zero, bandwidth={key: 1e6 for key in zero["bandwidth"]})
     fast = dict(zero, bandwidth={key: 1e9 for key in zero["bandwidth"]})
     first = model_figures.offset_v(offset_of(slow, str(tmp_path / "slow")))
@@ -58,15 +60,15 @@ def test_zero_input_offset_does_not_follow_the_bandwidth(tmp_path):
 
 
 def test_charge_mismatch_moves_the_offset(tmp_path):
-    plain = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, 0.0)
+    plain = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, 0.0, PLATE)
     first = bench_offset.settled_offset(offset_of(plain, str(tmp_path / "plain")))
-    mismatched = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH)
+    mismatched = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, OFFSETS, MISMATCH, PLATE)
     second = bench_offset.settled_offset(offset_of(mismatched, str(tmp_path / "mismatched")))
     # four openings a period, over C5 (as in the model's own test)
     assert second - first == pytest.approx(-4 * MISMATCH / (2 * UNIT_CAP), rel=1e-3)
 
 
 def test_output_past_the_bound_fails(tmp_path):
-    large = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, {1: 12e-3, 2: 0.0}, 0.0)
+    large = bench_offset.zero_input_parameters("tt", UNITS, UNIT_CAP, {1: 12e-3, 2: 0.0}, 0.0, PLATE)
     with pytest.raises(model_figures.FigureError, match="past the 20 mV"):
         bench_offset.settled_offset(offset_of(large, str(tmp_path / "large")))

@@ -182,7 +182,7 @@ def example_parameters():
     gain = [(-0.44, 2e4), (0.0, 1e5), (0.44, 1e4)]
     return {
         "corner": "tt", "period": 5e-6, "settle": 2.3e-6, "vocm": 0.58, "vicm": 0.2, "unit_cap": 6.4e-14,
-        "units": units, "bandwidth": {(2, 1): 4e6, (1, 2): 2e6, (1, 1): 1e6, (2, 2): 3e6},
+        "units": units, "plate": (8.3e-14, 8.1e-14), "bandwidth": {(2, 1): 4e6, (1, 2): 2e6, (1, 1): 1e6, (2, 2): 3e6},
         "gain": {1: gain, 2: gain}, "offset": {1: 1e-3, 2: -2e-3}, "fall": 2e-9,
         "charge": [(0.25, 4e-9, -3e-18), (0.15, 2e-9, -1e-17), (0.25, 2e-9, 1e-18), (0.15, 4e-9, -4e-18)],
         "charge_mismatch": 5e-18,
@@ -193,6 +193,7 @@ def test_parameter_file_order():
     lines = model_params.format_parameters(example_parameters()).splitlines()
     assert lines[0] == "corner tt"
     assert [line.split()[1] for line in lines if line.startswith("units")] == ["c1", "c5", "ca", "c4", "c6", "cb"]
+    assert lines[lines.index("plate 8.3e-14 8.1e-14") - 1].startswith("units cb")
     assert [line for line in lines if line.startswith("bandwidth")] == [
         "bandwidth 1 1 1000000", "bandwidth 1 2 2000000", "bandwidth 2 1 4000000", "bandwidth 2 2 3000000"]
     assert [line for line in lines if line.startswith("charge ")] == [

@@ -78,6 +78,8 @@ def test_ideal_case_carries_the_netlist_plan():
 @pytest.mark.parametrize("name, reason", [
     ("missing_key.params", "no fall record"),
     ("unknown_key.params", "unknown record gain_boost"),
+    ("missing_plate.params", "no plate record"),
+    ("negative_plate.params", "plate capacitance must not be negative"),
     ("non_number.params", "vocm needs one number"),
     ("duplicate_key.params", "second vicm record"),
     ("short_units.params", "units needs a branch and two numbers"),
@@ -191,6 +193,21 @@ def test_first_phase_settles_by_its_bandwidth(tmp_path):
 def test_ota1_offset_doubles_at_the_output(tmp_path):
     samples = model_run.simulate(case("ota1_offset.params"), tmp_path, step=0.0, periods=50, lead=1000)
     assert model_figures.offset_v(samples) == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_plate_capacitance_carries_ota1_offset(tmp_path):
+    # Each phase 1 the plate capacitance, as large as C1 + C5 here, joins the summing node from
+    # VICM as C1 and C5 do, so OTA1's offset reaches the output (C1 + C5 + plate)/C5 = 3 times
+    samples = model_run.simulate(case("plate_offset.params"), tmp_path, step=0.0, periods=50, lead=1000)
+    assert model_figures.offset_v(samples) == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_plate_capacitance_of_one_side(tmp_path):
+    # With the plate on the P side alone, each side holds its own charge balance: the P side
+    # takes 3/2 C5 of the output and the N side 2/2 C5 for each volt of its summing node's
+    # share, which gives 1 mV over (1/3 + 1/2)/2, or 2.4 mV
+    samples = model_run.simulate(case("plate_offset_p.params"), tmp_path, step=0.0, periods=50, lead=1000)
+    assert model_figures.offset_v(samples) == pytest.approx(2.4e-3, abs=1e-9)
 
 
 def test_charge_mismatch_lands_over_c5(tmp_path):

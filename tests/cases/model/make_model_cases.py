@@ -26,6 +26,7 @@ def ideal_lines():
         "unit_cap 63.375e-15",
     ]
     lines += [f"units {branch} {units[branch]} {units[branch]}" for branch in BRANCHES]
+    lines += ["plate 0 0"]
     lines += [f"bandwidth {ota} {phase} 1e12" for ota in (1, 2) for phase in (1, 2)]
     lines += [f"gain {ota} {level} 1e9" for ota in (1, 2) for level in (-0.5, 0, 0.5)]
     lines += ["offset 1 0", "offset 2 0", "fall 2e-9"]
@@ -57,6 +58,8 @@ def variants(lines):
     return {
         "ca_off_by_one": (replace(lines, "units ca 54 54", "units ca 55 55"), "CA one unit over the plan"),
         "missing_key": (without(lines, "fall "), "no fall record"),
+        "missing_plate": (without(lines, "plate "), "no plate record"),
+        "negative_plate": (replace(lines, "plate 0 0", "plate -1e-15 0"), "a negative plate capacitance"),
         "unknown_key": (lines + ["gain_boost 1"], "a record the format does not have"),
         "non_number": (replace(lines, "vocm 0.58", "vocm 0.58V"), "a unit typed after a number"),
         "duplicate_key": (lines + ["vicm 0.25"], "vicm given twice"),
@@ -106,6 +109,10 @@ def known_answers(lines):
         "dc_known": (nonlinear, "OTA1 gain falling with output, offsets, charge and its mismatch"),
         "settle_tenth": (slow, "OTA1 leaves a tenth of each phase-1 step unsettled"),
         "ota1_offset": (replace(lines, "offset 1 0", "offset 1 1e-3"), "OTA1 offset of 1 mV"),
+        "plate_offset": (replace(replace(lines, "offset 1 0", "offset 1 1e-3"), "plate 0 0", "plate 126.75e-15 126.75e-15"),
+                         "OTA1 offset of 1 mV and two units' worth of plate capacitance on each side"),
+        "plate_offset_p": (replace(replace(lines, "offset 1 0", "offset 1 1e-3"), "plate 0 0", "plate 126.75e-15 0"),
+                           "OTA1 offset of 1 mV and two units' worth of plate capacitance on the P side alone"),
         "charge_mismatch": (replace(lines, "charge_mismatch 0", "charge_mismatch 1e-17"),
                             "0.01 fC more on the P side at every opening"),
         "charge_slope": (slope, "OTA1 offset of 1 mV and a charge that rises with level"),

@@ -37,6 +37,7 @@ def square_gain_params():
              "unit_cap 63.375e-15"]
     lines += [f"units {name} {count} {count}" for name, count in
               (("c1", 2), ("c5", 2), ("ca", 54), ("c4", 6), ("c6", 5), ("cb", 54))]
+    lines += ["plate 0 0"]
     lines += [f"bandwidth {ota} {phase} 1e12" for ota in (1, 2) for phase in (1, 2)]
     for ota in (1, 2):
         for level in np.round(np.arange(-0.6, 0.61, 0.05), 3):

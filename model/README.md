@@ -17,6 +17,8 @@ The gain rows span VOCM +/- 0.3 V per side (0.6 V differential either way). Betw
 
 The output then settles to that level by a first-order step, leaving exp(-2 pi f settle) of the step, where f is the loop unity-gain frequency of that OTA in that phase. The summing nodes follow from the charge at the settled output.
 
+The OTA-side plates of C1 and C5 carry capacitance of their own (wiring, shields and switch junctions) that they switch between VICM and the summing node just as C1 and C5 do. The `plate` record gives it per side, and it joins OTA1's summing node in phase 1 from VICM with its far side held. At DC it carries OTA1's offset onto CA with C1 and C5, so the offset reaches the output (C1 + C5 + plate)/C5 times. The parameter script takes it from a bench on the drawn integ1 (`benches/plate_charge.sp`).
+
 Each integrator has four virtual-ground switch openings a period. The switches to the summing node leave their charge on CA or CB at the summing-node level, and the switches to VICM leave it on their own plate at VICM, which carries it into the summing node in the next phase. `charge_mismatch` is added on the P side at every opening.
 
 ## What the model leaves out
@@ -25,7 +27,7 @@ Each integrator has four virtual-ground switch openings a period. The switches t
 - Settling is linear, with no slewing.
 - Signal switches settle fully. There is no leakage and no noise.
 - The transmission gates have no resistance, so the OTA gain is the only thing in the model that changes with level, and the P and N sides of each branch take the same ratio. The transistor sine record (`make thd-transistor`) shows more third harmonic than the model at slow_cold, where the gates' resistance is highest, and a second harmonic from the drawn integrators' residual P/N differences that the model has none of.
-- Summing-node wiring enters only through the unit counts and the loop bandwidths that the parameter file carries. The parameter script takes the counts of C1, C5, C4 and C6 from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), so they carry the wiring's share against CA and CB and need not be whole numbers. CA and CB keep their netlist counts.
+- Summing-node wiring enters only through the unit counts, the plate capacitance of integ1 and the loop bandwidths that the parameter file carries. integ2's plates have capacitance of their own too, but OTA2's offset moves only v1 at DC, so the model leaves it out. The parameter script takes the counts of C1, C5, C4 and C6 from a charge-transfer bench on both integrators (`benches/cap_ratio.sp`), so they carry the wiring's share against CA and CB and need not be whole numbers. CA and CB keep their netlist counts.
 - A direct coupling from the v2 pins to OTA1's summing nodes (about 0.2 fF on the drawn integ1) passes each step of v2 straight through. The ratio fit separates it, and the model leaves it out.
 
 ## Running
