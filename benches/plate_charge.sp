@@ -69,20 +69,23 @@ rv2p v2p_src v2p 1k
 rv2n v2n_src v2n 1k
 rinp inp_src inp 1k
 rinn inn_src inn 1k
-* The OTA's own output joins the network it drives, as in the top level, and both are
-* held at VOCM, so CA keeps its charge
+* The network that the OTA drives and the OTA's own output are each held at VOCM, as they
+* stand at DC in the biquad. With its inputs held the OTA would otherwise slew its output
+* through phase 1 with the summing nodes' drive, and couple that into the count.
 rv1p vocm_src v1p 1k
 rv1n vocm_src v1n 1k
+roap vocm_src oap 1k
+roan vocm_src oan 1k
 
 * BIAS AND DRIVER
 * As in the top level, with the top's own wiring
 xbias vdd 0 en vbp vbpc vbnc vcmb vicm bias
 xdriver vdd 0 en vcmb phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb driver
-xwire 0 v1p v1p v1n v1n v2p v2p v2n v2n vocm inp inn vbp vbpc vbnc vcmb vicm
+xwire 0 oap v1p oan v1n v2p v2p v2n v2n vocm inp inn vbp vbpc vbnc vcmb vicm
 + p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb phi1 phi2 top_loads
 
 * INTEGRATOR
-xinteg1 vdd 0 inp inn v1p v1n v1p v1n v2p v2n sump sumn cmc1 vocm vicm
+xinteg1 vdd 0 inp inn oap oan v1p v1n v2p v2n sump sumn cmc1 vocm vicm
 + vbp vbpc vbnc vcmb p1e p1eb p1l p1lb p2e p2eb p2l p2lb rst rstb integ1
 
 .save phi1_src sump_src sumn_src v2p_src v2n_src inp_src inn_src vsump#branch vsumn#branch

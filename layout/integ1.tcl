@@ -69,10 +69,14 @@ set centre_nets {C1P {C1PB C1PA} C1N {C1NB C1NA} C5P {C5PB C5PA} C5N {C5NB C5NA}
 
 # ROWS
 # bottom to top; D:NAME is a dummy shaped like NAME with every terminal on the row's dummy net,
-# T is a tap to the row's well or substrate, | starts a new well
+# T is a tap to the row's well or substrate, | starts a new well, @X moves on to X um.
+# The virtual-ground switches have the top row to themselves, under the centre column, so
+# the summing-side plates of C1 and C5 reach them in a few um. Whatever those plates carry
+# beside C1 and C5 takes OTA1's offset onto CA each period, as C1 and C5 do. The lowest row
+# starts 30 um in, which keeps the trunks of the input, v1 and v2, and with them the top
+# level's drops to those pins, apart.
 set rows {
-    {n VSS {T G1PS G1PSD G1NS G1NSD G1PR G1PRD G1NR G1NRD T G5PS G5PSD G5NS G5NSD G5PR G5PRD G5NR G5NRD T
-            S1PIN S1NIN S1PRN S1NRN S5PIN S5NIN S5PRN S5NRN RSTPN RSTNN T
+    {n VSS {@30 T S1PIN S1NIN S1PRN S1NRN S5PIN S5NIN S5PRN S5NRN RSTPN RSTNN T
             CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
     {p VDD {T S1PIP S1NIP S1PRP S1NRP S5PIP S5NIP S5PRP S5NRP RSTPP RSTNP T
             CMP1 CMP2 CMP3 CMP4 CMP5 CMP6 CMP7 CMP8 CMP12 CMP13 T}}
@@ -81,12 +85,17 @@ set rows {
     {p VDD {T D:MT MT MT MT MT D:MT T D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T
             D:MPC1 MPC1 MPC2 MPC2 MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
     {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
+    {n VSS {@75 T G1PS G1PSD G1NS G1NSD G1PR G1PRD G1NR G1NRD T G5PS G5PSD G5NS G5NSD G5PR G5PRD G5NR G5NRD T}}
 }
 
 # SHIELDED NETS
 # a VSS shield runs beside every track and trunk of these nets; any other net beside them would
 # add to a capacitor or couple charge into a summing node
 set shielded_nets {SUMP SUMN C1PA C1PB C1NA C1NB C5PA C5PB C5NA C5NB}
+
+# the summing-side plates of one side sit on VICM in phase 2 and on their summing node in
+# phase 1, so they run side by side; the far plates of one side likewise
+set shield_groups {{C1PB C5PB} {C1NB C5NB} {C1PA C5PA} {C1NA C5NA}}
 
 # PORTS
 set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP VBPC VBNC VCMB
@@ -95,7 +104,7 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {SUMN 16.9 OAN 17.7 V1N 9.0 C1PA 1.5 C1NB 10.7 C5NA 3.9 C5NB 6.4 TOPN 112.4 BOTP 144.2}
+set balance {SUMP 10.3 OAN 20.6 V1P 77.7 C1PA 7.3 C1NB 4.1 C5NA 0.9 C5NB 4.6 TOPN 72.2 BOTP 140.4}
 
 set cell_name integ1
 source layout/integrator.tcl

@@ -92,6 +92,10 @@ foreach row $rows {
     set groups {}
     set group_start $x
     foreach entry $entries {
+        if {[string match @* $entry]} {
+            set x [expr {max($x, [string range $entry 1 end])}]
+            continue
+        }
         if {$entry eq "|"} {
             lappend groups [list $well_net $group_start [expr {$x - $unit_gap}]]
             set x [expr {$x + $well_gap}]

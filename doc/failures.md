@@ -136,6 +136,15 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 
 - **The noise bench's tied operating point failed at slow_cold on the drawn IP,** every gmin and source step with the configuration's 1e12 Ohm node shunt, and ngspice's transient fallback had not finished when signoff stopped it after 10 minutes (first CI run this session, on f4a9a20). 500 Newton iterations with 50 gmin and source steps, or 1000 iterations, failed the same way. The noise deck sets a 1e11 Ohm shunt, under which it converges at the three corners. The shunt moves the estimate: on the same netlists, 1e12 Ohm gave 107.0 and 155.6 uV at tt and fast_hot, and 1e11 Ohm gives 99.4 and 136.7 uV, mostly through the OTAs' fold factors (29.6 and 22.5 for OTA1 at tt). A 3e10 Ohm shunt gave 91.3 uV. The cause of that dependence is not isolated, and the README gives both sets.
 
+## Output offset of the drawn integ1
+
+- **The offset row read about half of the drawn IP's output offset.** A mismatch record of the whole drawn top, settled over 500 us and read outside the project's benches (24 samples, not repeated here), gave 20.2 mV at mean plus three sigma, with the output following OTA1's summing-node offset at a slope of 4.6 where the model took 2. The summing-side plates of C1 and C5 carried 130 to 140 fF each to VSS in integ1's extraction: their Metal4 lanes ran the height of the array between VSS shield lanes, and their trunks ran down the whole cell to the switch row at its foot, with a shield on each side. That capacitance moves between VICM and the summing node every period as C1 and C5 do, so OTA1's offset reaches the output (C1 + C5 + plate)/C5 times. The offset command took the ratio from the unit counts, and the charge-transfer bench drives the far plates, which a capacitance on the near plate does not change.
+- **First the checks were made to show it.** A bench on the drawn integ1 (`benches/plate_charge.sp`) holds the summing nodes and counts the charge that each takes in phase 1 while the summing nodes, v2 and the input step in turn, and the model carries the plate capacitance it finds. On the layout of f7ffb02 it read 332 fF of plate a side and a gain of 4.70 from OTA1's offset to the output at tt, and the offset command, fed with each sample's plate, read -20.9 and +18.0 mV at mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml offset --samples 30` on 369e854 with the bench as it stands now).
+- **The bench's first version read the gain 3% high and drifted with its count window.** It joined the OTA's output to v1, as the top level does, and held both through 1 kOhm. With its inputs held by the bench the OTA slews its output through phase 1 with the summing-node drive, and a joined v1 carried that into the count (S 348 fF against 337 fF on the same layout, and 4 fF more for 50 ns more window). The OTA's output and v1 are now each held at VOCM apart, which leaves S within 0.5% over windows of 25 to 100 ns past the edges.
+- **Fix: the virtual-ground switches in a row of their own under the centre column.** The sixteen switches and dummies left the bottom row for a new row just under the top channel, starting 75 um in so that it sits under the centre column, and the summing-side plates of one side, which stand at the same level in both phases, run side by side with a shield only between the sides. Their trunks went from about 250 um to a few um. The bench now reads 92 fF of plate a side and a gain of 2.75 at tt (2.66 at slow_cold, 2.85 at fast_hot). Wider lane pitch (0.7 um) saved 3 fF of the rest, and a track pitch of 1.4 um nothing on the plates while it grew the cell by 16%, so neither was kept. Of the 92 fF, about 83 fF is wiring (lanes beside their VSS shields, and the channel tracks' shields, which are worth about 10 fF a side but keep the plates off v1 and the phase lines) and the rest the switches' junctions and channels.
+- **Moving the switches out of the bottom row moved the trunks of that row's nets,** so the top's drops to v2 and v1 ran 1 um apart, OUTN took 5.2 fF from V1P, and the top's output pair read 1.43% apart (0.74% before). The bottom row now starts 30 um in, where its transmission gates stood, and after the balance table was set again the top reads 0.56% on v1 and 0.28% on the output.
+- **integ1's own loop bench failed at slow_cold with the switches under the array,** as integ2's had: the tied operating point failed every gmin and source step, the transient fallback took EN at its time-zero level, and the loop gain never fell through 0 dB. The integ1 configuration's node shunt is 1e11 Ohm now, which converged with an operating-point distance of 0.23 mV and a least phase margin of 86.3 degrees there.
+
 ## CI time
 
 - **`.ci/run` took 38 min 35 s on 296f2b0, against the 35 minutes this stage aims at.** The offset command now costs 47 CPU-minutes in place of 129, but the charge-transfer bench that the model and THD commands run at every corner (about 6 minutes of one core on both extracted integrators) and the wiring of two extracted integrators in every bench added about as much. signoff starts benches in the order of their rows, so the three model commands start after the 30 offset samples, about 15 minutes in, and end the row stage at 29.7 minutes. The THD fault then reruns the THD command at two corners for 8 minutes, most of it the charge-transfer bench alone on a machine that is otherwise idle. The three configurations run side by side, so the integ configurations (about 6 minutes each beside the models configuration) add no time of their own; how long they would take one after the other was not measured. A shorter charge-transfer record (30 periods of lead and 50 of record, in place of 40 and 72, with the ratios the same to five digits at the three corners) brought the fault stage from 488 to 363 s and the whole run to 37 min 18 s on 35f56ee, still 2.3 minutes over. The rest of the row stage is paced by the model commands' step records, which start late because of the rows' order.
