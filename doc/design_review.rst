@@ -278,3 +278,8 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - lesser
      - The startup bench is a command that finds the pull-up in signoff's netlist by its length.
      - row ``startup_leg``; ``tests/test_bench_startup.py``.
+   * - O1
+     - integ1's summing-side plates switched 332 fF a side beside C1 and C5; OTA1's offset reached the output 4.7 times.
+     - serious
+     - Switches under the centre column.
+     - Row ``ota1_offset_gain``; offset model fed the plate; ``make offset-transistor``.

@@ -72,9 +72,13 @@ set centre_nets {C1P {C1PB C1PA} C1N {C1NB C1NA} C5P {C5PB C5PA} C5N {C5NB C5NA}
 # T is a tap to the row's well or substrate, | starts a new well, @X moves on to X um.
 # The virtual-ground switches have the top row to themselves, under the centre column, so
 # the summing-side plates of C1 and C5 reach them in a few um. Whatever those plates carry
-# beside C1 and C5 takes OTA1's offset onto CA each period, as C1 and C5 do. The lowest row
-# starts 30 um in, which keeps the trunks of the input, v1 and v2, and with them the top
-# level's drops to those pins, apart.
+# beside C1 and C5 takes OTA1's offset onto CA each period, as C1 and C5 do. Each plate's
+# four devices stand in the order that puts the trunks of P1E, P2E, VICM, P2EB and P1EB side
+# by side in that order: the top level runs them up the cell from its channel, and there the
+# two lines of each early pair, which switch against each other, must not be neighbours, while
+# P2E and P2EB on either side of VICM cancel their kicks on it. The lowest row starts 30 um
+# in, which keeps the trunks of the input, v1 and v2, and with them the top level's drops to
+# those pins, apart.
 set rows {
     {n VSS {@30 T S1PIN S1NIN S1PRN S1NRN S5PIN S5NIN S5PRN S5NRN RSTPN RSTNN T
             CMN1 CMN2 CMN3 CMN4 CMN5 CMN6 CMN7 CMN8 T CMN9 CMN10 CMN11 CMN12 CMN13 T}}
@@ -85,7 +89,7 @@ set rows {
     {p VDD {T D:MT MT MT MT MT D:MT T D:MPS1 MPS1 MPS2 MPS2 MPS1 D:MPS1 T
             D:MPC1 MPC1 MPC2 MPC2 MPC1 MPC1 MPC2 MPC2 MPC1 D:MPC1 T MBT1 MBT2 T}}
     {p TAIL {T D:M1 M1 M2 M2 M1 M1 M2 M2 M1 D:M1 T | BTN T MBA1 MBR1 T | BTP T MBR2 MBA2 T}}
-    {n VSS {@75 T G1PS G1PSD G1NS G1NSD G1PR G1PRD G1NR G1NRD T G5PS G5PSD G5NS G5NSD G5PR G5PRD G5NR G5NRD T}}
+    {n VSS {@75 T G1PS G1PR G1PRD G1PSD G1NS G1NR G1NRD G1NSD T G5PS G5PR G5PRD G5PSD G5NS G5NR G5NRD G5NSD T}}
 }
 
 # SHIELDED NETS
@@ -104,7 +108,7 @@ set ports {VDD VSS INP INN OAP OAN V1P V1N V2P V2N SUMP SUMN CMC VOCM VICM VBP V
 
 # TRACK BALANCE
 # extra track length in um for the lighter net of a pair, set from the extracted loads
-set balance {SUMP 10.3 OAN 20.6 V1P 77.7 C1PA 7.3 C1NB 4.1 C5NA 0.9 C5NB 4.6 TOPN 72.2 BOTP 140.4}
+set balance {SUMP 14.9 OAN 20.5 V1P 77.7 C1PA 7.3 C1NB 8.0 C5NA 0.9 C5NB 4.6 TOPN 72.2 BOTP 140.4}
 
 set cell_name integ1
 source layout/integrator.tcl
