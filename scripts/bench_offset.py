@@ -2,9 +2,9 @@
 """Model output offset at zero input, fed with one mismatch sample's OTA offsets and charge mismatch.
 
 Under the sample's seed this command runs, side by side, the OTA offset deck, the switch
-charge-mismatch deck, the summing-side plate deck and the unit capacitor deck, then the model
-at zero input. The OTA offsets and the charge mismatch are printed as well, for the mismatch
-rows of the transistors.
+charge-mismatch deck and the unit capacitor deck, and the summing-side plate deck without
+mismatch, then the model at zero input. The OTA offsets and the charge mismatch are printed as
+well, for the mismatch rows of the transistors.
 """
 
 import os
@@ -46,15 +46,14 @@ VICM = 0.2
 FALL = 2e-9
 # Capacitors: the zero-input output is OTA1's offset times (C1 + C5 + plate)/C5, where the
 # plate is all else that the summing-side plates switch between VICM and the summing node,
-# plus OTA2's share through C6/C4. C1, C5 and the plate come from the sample's own run of the
-# plate deck on the drawn integ1. C6/C4 moves only OTA2's share, and on the drawn integ2 the
-# charge-transfer bench finds it 0.8% under the counts' 5/6, which moves the output by under
-# 40 uV, so the other branches keep the netlist's whole counts.
+# plus OTA2's share through C6/C4. C1, C5 and the plate come from the plate deck on the drawn
+# integ1, run once for all samples without mismatch: run under each of 30 seeds at tt, it gave
+# the gain (C1 + C5 + plate)/C5 with a sigma of 0.18%, which moves an output of 10 mV by under
+# 20 uV. C6/C4 moves only OTA2's share, and on the drawn integ2 the charge-transfer bench finds
+# it 0.8% under the counts' 5/6, which moves the output by under 40 uV, so the other branches
+# keep the netlist's whole counts.
 CHARGE_LEVELS = (VICM - model_params.LEVEL_STEP, VICM + model_params.LEVEL_STEP)
 CHARGE_FALLS = (1e-9, 4e-9)
-# The driver releases 10 to 16 us after EN at tt, so the plate deck's record starts 8 periods
-# after EN and holds one round of its drives
-PLATE_RECORD = {"lead": "8", "windows": "8"}
 
 
 def plate_units(units, unit_cap, figures):
@@ -98,13 +97,20 @@ def settled_offset(samples):
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
+        # every sample composes the same plate deck, so one of them simulates it and the others
+        # take its run (model_params.py, SHARED RUNS)
+        header, _ = model_params.environment_paths()
+        nominal = os.path.join(folder, "nominal_header.spice")
+        with open(header) as source, open(nominal, "w") as target:
+            target.write(model_params.nominal_header(source.read()))
+        plate_environment = dict(os.environ, SIGNOFF_HEADER=nominal)
         done = model_params.parallel({
             # under 100 ns, and 50 ns after a NaN stop (model_params.run_deck_step_limits)
             "offsets": (model_params.run_deck_step_limits, ("benches/ota_offset.sp", os.path.join(folder, "ota_offset"),
                                                             OTA_NAMES)),
             "match": (model_params.run_deck_retry, ("benches/switch_match.sp", os.path.join(folder, "switch_match"),
                                                     MATCH_NAMES)),
-            "plate": (model_params.plate_capacitance, (os.path.join(folder, "plate_charge"), PLATE_RECORD)),
+            "plate": (model_params.plate_capacitance, (os.path.join(folder, "plate_charge"), None, plate_environment)),
             "unit": (model_params.run_deck, ("benches/unit_cap.sp", os.path.join(folder, "unit_cap"), ["unit_cap_ff"])),
         })
         offsets, limit, _ = done["offsets"]

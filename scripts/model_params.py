@@ -390,6 +390,23 @@ def run_script(script, folder):
     return read_figures(result.stdout, [])
 
 
+def nominal_header(text):
+    """A mismatch sample's header with the kit's mismatch sections taken at their nominal values
+    and no seed, so that every sample of a corner composes the same deck from it."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".lib" and len(fields) == 3 and fields[2].lower().endswith("_mismatch"):
+            line = f"{fields[0]} {fields[1]} {fields[2][:-len('_mismatch')]}"
+        elif keyword == ".option":
+            line = " ".join(field for field in fields if not field.lower().startswith("seed="))
+        if not keyword.startswith("*") and "mismatch" in line.lower():
+            raise ParameterError(f"header line with mismatch left in it: {line.strip()}")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def environment_paths(environment=None):
     environment = os.environ if environment is None else environment
     paths = []
@@ -475,9 +492,9 @@ def capacitor_ratios(folder):
     return ratios
 
 
-def plate_capacitance(folder, replace=None):
+def plate_capacitance(folder, replace=None, environment=None):
     """Per side figures of the summing-side plate bench on integ1 (scripts/plate_charge.py), in fF."""
-    _, _, run_folder = run_deck_step_limits("benches/plate_charge.sp", folder, ["record_end"], replace)
+    _, _, run_folder = run_deck_step_limits("benches/plate_charge.sp", folder, ["record_end"], replace, environment)
     figures = run_script("plate_charge.py", run_folder)
     missing = [name for name in PLATE_NAMES if name not in figures]
     if missing:

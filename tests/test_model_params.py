@@ -202,6 +202,27 @@ def test_parameter_file_order():
     assert lines[-1] == "charge_mismatch 5e-18"
 
 
+def test_nominal_header_of_a_sample():
+    lines = model_params.nominal_header(case("sample_header.spice")).splitlines()
+    assert lines[1:5] == [".lib /kit/models/cornerMOSlv.lib mos_tt", ".lib /kit/models/cornerRES.lib res_typ",
+                          ".lib /kit/models/cornerCAP.lib cap_typ", ".lib /kit/models/cornerDIO.lib dio_tt"]
+    assert lines[6] == ".option method=gear reltol=1e-4 rshunt=1e12"
+    assert lines[7:] == [".temp 27", ".param vdd=1.2"]
+
+
+def test_nominal_header_is_the_same_for_every_seed():
+    other = case("sample_header.spice").replace("seed=7", "seed=23").replace("sample 7", "sample 23")
+    first = model_params.nominal_header(case("sample_header.spice"))
+    second = model_params.nominal_header(other)
+    assert [line for line in first.splitlines() if not line.startswith("*")] == \
+           [line for line in second.splitlines() if not line.startswith("*")]
+
+
+def test_nominal_header_refuses_mismatch_it_cannot_map():
+    with pytest.raises(ParameterError, match="mismatch left in it"):
+        model_params.nominal_header(case("mismatch_include_header.spice"))
+
+
 def test_switch_mismatch_sign_and_share():
     # 0.02 fC more electrons on the P side per period, two switches a plate
     assert model_params.switch_mismatch(0.02) == pytest.approx(-1e-17)
