@@ -247,17 +247,17 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - The drawn top joins each OTA output to the network it drives, so its extraction makes them one net and no loop can be broken there, and the phase-margin rows could no longer be measured.
      - serious
      - The top's wires are a cell of their own (``zarbiq_wiring``), extracted alone at build time; ``scripts/top_loads.py`` splits each loop net's capacitance at the break, the OTA output's drop on the OTA side and the rest on the network side. The loop, noise and charge-transfer benches instantiate the extracted integrators with those loads on each side, and the loop command compares them with signoff's extraction of the whole top.
-     - loop bench rows (phase margins, unity-gain frequencies, common-mode margins); project row ``loop_wiring_loads`` (share of a loop net's capacitance in the whole top's extraction left out by the blocks and the loads, at most 10%: 5.62% in the CI run on e576d9e); ``tests/test_top_loads.py``.
+     - loop bench rows (phase margins, unity-gain frequencies, common-mode margins); project row ``loop_wiring_loads`` (share of a loop net's capacitance in the whole top's extraction left out by the blocks and the loads, at most 10%: 5.65% in the CI run on f8b5599); ``tests/test_top_loads.py``.
    * - D5
      - With the whole IP extracted and, later, the cascade, CI time grows past the 35 minutes of the previous stage.
      - lesser
      - The drawn blocks' configurations run beside the models configuration, and the runs stay shared between commands.
-     - The CI time of the run named in the README: 37 min 5 s on e576d9e, against 45 minutes.
+     - The CI time of the run named in the README: 71 min 36 s on f8b5599, against 45 minutes, listed in ``signoff/pending`` as ``ci_time``.
    * - T1
      - With the drawn top, each early phase line carries 46 to 57 fF of wiring against the 25 fF estimate, and P1E ran beside P1EB, which switches against it. The early fall read 4.7 ns at tt and 5.1 ns at slow_cold against the 1 to 4 ns row, and the dummies are sized at about 2 ns.
      - serious
      - A VSS shield between the two lines of each early pair in the top's channel, and the timing resistors re-sized on the whole drawn load (22 and 38 um of rppd in 2 um segments).
-     - ``driver`` configuration, rows ``driver_early_fall``, ``driver_early_skew_phase1``, ``driver_early_skew_phase2`` and ``driver_late_lag``, into both extracted integrators and the top's extracted wiring (fall 2.31, 2.56 and 2.21 ns, skew -0.12 to 0.15 ns at tt, slow_cold and fast_hot, CI run on e576d9e); the switch bench's rows in the models configuration and at the nine crossings (``doc/crossings.md``).
+     - ``driver`` configuration, rows ``driver_early_fall``, ``driver_early_skew_phase1``, ``driver_early_skew_phase2`` and ``driver_late_lag``, into both extracted integrators and the top's extracted wiring (fall 2.52, 2.80 and 2.39 ns, skew -0.05 to 0.16 ns at tt, slow_cold and fast_hot, CI run on f8b5599); the switch bench's rows in the models configuration and at the nine crossings (``doc/crossings.md``).
    * - T2
      - The switch benches, the model's charge sweeps and the offset's charge-mismatch deck loaded the phase lines with wire estimates, so their fall times and charges no longer matched the drawn IP.
      - serious
@@ -267,12 +267,12 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - The first top ran the outputs to the right edge with the two sides of each pair side by side, so OTA2's phase-2 loop unity-gain frequency fell to 0.987 MHz at slow_cold.
      - serious
      - The outputs leave at the left edge, near integ1's C5, and the two sides of v1 and of the output stand two track places apart.
-     - loop bench, row ``ota2_loop_ugf_phase2`` (at least 1 MHz): 1.007 MHz at slow_cold in the CI run on e576d9e, the least margin of any row, and 1.04 MHz at ff_passives_wcs in ``make crossings``.
+     - loop bench, row ``ota2_loop_ugf_phase2`` (at least 1 MHz): 1.007 MHz at slow_cold in the CI run on f8b5599, the least margin of any row, and 1.04 MHz at ff_passives_wcs in ``make crossings``.
    * - T4
      - The integrators balanced their OTA output and output pins as separate nets, but the top joins them, and the single capacitors' lines coupled V1N to OAN (9.4 fF) and V2N to OAN (12.1 fF) with no match on the P side, so the joined nets were 5.5% apart.
      - serious
      - The single capacitors are ordered so that every line of the P side has its mirror on the N side, and the balance tables hold the joined nets as well as the pins.
-     - ``symmetry`` benches of the integ1, integ2 and zarbiq_top configurations, row ``pair_symmetry`` (at most 2%), with the joined pairs: 0.04%, 0.43% and 0.75% (CI run on e576d9e); the planted ``top_v1n_track`` fails the top's row.
+     - ``symmetry`` benches of the integ1, integ2 and zarbiq_top configurations, row ``pair_symmetry`` (at most 2%), with the joined pairs: 0.04%, 0.43% and 0.53% (CI run on f8b5599); the planted ``top_v1n_track`` fails the top's row.
    * - T5
      - The startup deck probed the start-up leg by its device name, which extraction renumbers, so the drawn bias could not be simulated in it.
      - lesser
@@ -282,4 +282,4 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - integ1's summing-side plates switched 332 fF a side beside C1 and C5; OTA1's offset reached the output 4.7 times.
      - serious
      - Switches under the centre column.
-     - Row ``ota1_offset_gain``; offset model fed the plate; ``make offset-transistor``.
+     - Row ``ota1_offset_gain`` (2.70 at tt); offset model fed the plate; ``make offset-transistor``.

@@ -2,7 +2,7 @@
 
 zarbiq is a fully differential switched-capacitor Butterworth low-pass biquad on IHP SG13G2, for the anti-alias and smoothing path of a bridge-sensor front end. It has its corner at 2.0 kHz, is clocked at 200 kHz, and draws under 20 uA from 1.14 to 1.26 V over -40 to 125 C. It is a Fleischer-Laker biquad of two integrators with cap_cmim unit capacitors. Charge injection of the virtual-ground switches is cancelled by dummy switches on the capacitor plates, each sized from a turn-off charge budget (see `doc/charge_budget.md`).
 
-The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. Every block is drawn in Magic: both integrators, the bias cell, the driver and the top cell `zarbiq`, which places the four and joins them. Each drawn block is signed off in a configuration of its own, and the models configuration simulates the whole IP as extracted (capacitance only), every estimated wire load gone. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the offset, THD and model-agreement rows. Its capacitor ratios come from a charge-transfer bench on the extracted integrators. Each offset sample runs the OTA offset and switch charge-mismatch decks under its seed first. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses and every part of the specification not built yet.
+The whole circuit runs at transistor level at the three corners, with fixed-seed mismatch runs where matching matters. Every block is drawn in Magic: both integrators, the bias cell, the driver and the top cell `zarbiq`, which places the four and joins them. Each drawn block is signed off in a configuration of its own, and the models configuration simulates the whole IP as extracted (capacitance only), every estimated wire load gone. A real-number SystemVerilog model (`model/`), fed at each corner from transistor block benches run in the same command, carries the offset, THD and model-agreement rows. Its capacitor ratios come from a charge-transfer bench on the extracted integrators. Each offset sample runs the OTA offset and switch charge-mismatch decks under its seed first, and the model carries the capacitance that integ1's summing-side plates switch, measured on the drawn integ1. The datasheet is `doc/datasheet.md`. `signoff/pending` lists every figure that still misses and every part of the specification not built yet.
 
 ## Block diagram
 
@@ -53,61 +53,63 @@ The capacitor plan is C1 = C5 = 2, C4 = 6, C6 = 5 and CA = CB = 54 units of 6.5 
 
 ## Results
 
-Every figure below is from the `signoff run` of the six configurations that `.ci/run` made on a clean clone of e576d9e on 2026-12-26, with the project's shared folder beside it: zarbiq, integ1, integ2, bias, driver and zarbiq_top SIGNOFF PASS, with `signoff/pending` holding the later work of the specification and the step record's CPU time. Every block is drawn, and each is simulated as its extraction (capacitance only) in every bench that holds it, the step, cmfb and offset benches as the whole drawn top with its wiring. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the drawn IP as its extraction, with leaf-cell stand-ins only where a block bench uses them, "layout" a measurement of a drawn cell's GDS or extraction, and "model" the real-number model. signoff marks the rows of benches that list the leaf cells (ota, cmfb, vgswitch, tgate) "met on the schematic", because those cells have no layout of their own; they are drawn inside the integrators, which are extracted.
+Every figure below is from the `signoff run` of the six configurations that `.ci/run` made on a clean clone of f8b5599 on 2026-12-27, with the project's shared folder beside it: zarbiq, integ1, integ2, bias, driver and zarbiq_top SIGNOFF PASS, with `signoff/pending` holding the later work of the specification, the step record's CPU time and CI's time. Every block is drawn, and each is simulated as its extraction (capacitance only) in every bench that holds it, the step, cmfb and offset benches as the whole drawn top with its wiring. The model rows come from the real-number model fed at the same corner by transistor benches in the same command. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, passives wcs) and fast_hot (ff, 1.26 V, 125 C, passives bcs). Rows marked "project" are the project's own. In the source column, "extracted" means the drawn IP as its extraction, with leaf-cell stand-ins only where a block bench uses them, "layout" a measurement of a drawn cell's GDS or extraction, and "model" the real-number model. signoff marks the rows of benches that list the leaf cells (ota, cmfb, vgswitch, tgate) "met on the schematic", because those cells have no layout of their own; they are drawn inside the integrators, which are extracted.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| Supply current (uA) | 7.79 | 5.23 | 12.50 | at most 20 (stretch 12 at tt) | step | extracted |
-| DC gain (dB) | 0.010 | 0.007 | 0.002 | 0 +/- 0.2 | step | extracted |
-| Gain at 2.0 kHz (dB) | -3.153 | -3.140 | -3.183 | -3.0 +/- 0.5 | step | extracted |
-| Natural frequency (Hz) | 1975.5 | | | 1920 to 2080, tt | step | extracted |
-| Q | 0.7032 | 0.7038 | 0.7021 | 0.66 to 0.76 | step | extracted |
-| Model gain at 2 kHz less the step fit's (dB) | -0.010 | -0.009 | -0.009 | +/- 0.3 | model | model and extracted |
-| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.8 | -115.7 | at most -66 (stretch -72) | thd | model |
-| Peak swing of v1 from the VOCM source, P and N side (mV) | 98.4, 103.1 | 94.6, 103.0 | 101.0, 114.1 | at most 200 (project) | step | extracted |
-| Phase margin, OTA1 phase 1 and 2 (deg) | 87.4, 82.2 | 91.5, 85.9 | 86.6, 81.3 | at least 60 | loop | extracted |
-| Phase margin, OTA2 phase 1 and 2 (deg) | 86.6, 87.8 | 87.7, 90.0 | 86.2, 87.4 | at least 60 | loop | extracted |
-| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 100.5, 89.1 | 101.5, 82.5 | 101.8, 90.8 | at least 60 (project) | loop | extracted |
-| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 100.4, 95.2 | 100.0, 93.4 | 101.7, 95.9 | at least 60 (project) | loop | extracted |
-| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.54, 3.03 | 1.35, 2.81 | 1.80, 3.46 | at least 1 (project) | loop | extracted |
-| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.56, 1.14 | 1.38, 1.007 | 1.78, 1.31 | at least 1 (project) | loop | extracted |
-| Loop operating point from the transient (mV) | 0.157 | 0.192 | 0.219 | at most 5 (project) | loop | extracted |
-| Loop nets' capacitance left out of the loop bench's loads (%) | 5.62 | 5.62 | 5.62 | at most 10 (project) | loop | layout |
-| OTA1 phase margin on the drawn integ1, lower phase (deg) | 82.0 | 85.7 | 81.1 | at least 60 | integ1_loop | extracted (integ1 alone) |
+| Supply current (uA) | 7.80 | 5.24 | 12.51 | at most 20 (stretch 12 at tt) | step | extracted |
+| DC gain (dB) | 0.002 | -0.001 | -0.003 | 0 +/- 0.2 | step | extracted |
+| Gain at 2.0 kHz (dB) | -3.157 | -3.145 | -3.186 | -3.0 +/- 0.5 | step | extracted |
+| Natural frequency (Hz) | 1975.9 | | | 1920 to 2080, tt | step | extracted |
+| Q | 0.7034 | 0.7039 | 0.7022 | 0.66 to 0.76 | step | extracted |
+| Model gain at 2 kHz less the step fit's (dB) | -0.011 | -0.009 | -0.011 | +/- 0.3 | model | model and extracted |
+| THD at 1 kHz, 0.8 Vpp differential (dB, model) | | -121.5 | -115.4 | at most -66 (stretch -72) | thd | model |
+| Peak swing of v1 from the VOCM source, P and N side (mV) | 101.9, 102.1 | 97.9, 101.8 | 104.5, 113.0 | at most 200 (project) | step | extracted |
+| Phase margin, OTA1 phase 1 and 2 (deg) | 86.8, 82.5 | 91.9, 86.4 | 85.8, 81.6 | at least 60 | loop | extracted |
+| Phase margin, OTA2 phase 1 and 2 (deg) | 86.5, 87.8 | 87.5, 90.0 | 86.1, 87.4 | at least 60 | loop | extracted |
+| Common-mode phase margin, OTA1 phase 1 and 2 (deg) | 100.9, 89.0 | 102.5, 82.6 | 102.1, 90.7 | at least 60 (project) | loop | extracted |
+| Common-mode phase margin, OTA2 phase 1 and 2 (deg) | 100.5, 95.2 | 100.0, 93.4 | 101.7, 95.9 | at least 60 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA1 phase 1 and 2 (MHz) | 1.78, 2.98 | 1.56, 2.77 | 2.08, 3.39 | at least 1 (project) | loop | extracted |
+| Loop unity-gain frequency, OTA2 phase 1 and 2 (MHz) | 1.59, 1.14 | 1.40, 1.007 | 1.80, 1.31 | at least 1 (project) | loop | extracted |
+| Loop operating point from the transient (mV) | 0.182 | 0.216 | 0.238 | at most 5 (project) | loop | extracted |
+| Loop nets' capacitance left out of the loop bench's loads (%) | 5.65 | 5.65 | 5.65 | at most 10 (project) | loop | layout |
+| OTA1 phase margin on the drawn integ1, lower phase (deg) | 82.3 | 86.3 | 81.4 | at least 60 | integ1_loop | extracted (integ1 alone) |
 | OTA2 phase margin on the drawn integ2, lower phase (deg) | 86.1 | 86.6 | 85.7 | at least 60 | integ2_loop | extracted (integ2 alone) |
 | OTA gain over VOCM +/- 0.22 V per side, least (dB) | 86.0 | 88.9 | 74.2 | at least 66 (project) | ota_gain | extracted bias, OTA schematic |
 | Change of 1/A over VOCM +/- 0.22 V per side | 3.9e-6 | 3.8e-6 | 1.3e-5 | at most 2e-4 (project) | ota_gain | extracted bias, OTA schematic |
 | Common-mode settling after a 50 mV VOCM step (us) | 43.6 | 43.6 | 43.6 | at most 100 | cmfb | extracted |
 | Common-mode settling on the whole drawn IP (us) | 43.6 | 43.6 | 43.6 | at most 100 | top_cmfb | extracted |
-| Common-mode error, OTA1 and OTA2 (mV) | -4.21, -4.83 | -6.87, -7.16 | -15.86, -16.53 | +/- 20 | cmfb | extracted |
-| Summing-node common mode, peak after EN (mV) | 200 | 178 | 237 | at most 300 (project) | cmfb | extracted |
-| EN to the release of the EN-low state (us) | 11.3 | 52.6 | 4.2 | at most 60 (project) | cmfb | extracted |
+| Common-mode error, OTA1 and OTA2 (mV) | -4.99, -4.85 | -7.21, -7.24 | -16.55, -16.61 | +/- 20 | cmfb | extracted |
+| Summing-node common mode, peak after EN (mV) | 201 | 179 | 238 | at most 300 (project) | cmfb | extracted |
+| EN to the release of the EN-low state (us) | 11.3 | 52.6 | 4.1 | at most 60 (project) | cmfb | extracted |
 | Bias start-up after a supply ramp (us) | 1.81 | 2.34 | 1.33 | at most 50 | startup | extracted |
 | Bias start-up after EN (us) | 1.96 | 4.46 | 2.90 | at most 50 | startup | extracted |
 | Bias current over its working point, ramp and EN | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup, bias_startup | extracted |
 | Start-up leg once running (nA) | 0.38 | 0.00 | 7.03 | at most 10 (project) | startup | extracted |
-| Output noise, 10 Hz to 2 kHz, estimate (uV) | 99.4 | 82.1 | 136.7 | at most 300 | noise | extracted |
-| Noise bench operating point from the transient (mV) | 0.168 | 0.219 | 0.075 | at most 5 (project) | noise | extracted |
+| Output noise, 10 Hz to 2 kHz, estimate (uV) | 100.4 | 82.8 | 139.5 | at most 300 | noise | extracted |
+| Noise bench operating point from the transient (mV) | 0.193 | 0.241 | 0.096 | at most 5 (project) | noise | extracted |
 | Drawn R2 and R3 noise over their resistance's thermal noise | 1.000 | 1.000 | 1.028 | 0.9 to 1.1 (project) | bias_noise | extracted |
 | Bench rppd noise over its resistance's thermal noise | 1.003 | 1.004 | 1.002 | 0.9 to 1.1 (project) | noise | extracted |
-| Early phase fall time into the whole drawn load (ns) | 2.31 | 2.56 | 2.21 | 1 to 4 (project) | driver_fall | extracted |
-| Early pair skew, phase 1 and 2 (ns) | 0.12, 0.03 | -0.03, -0.12 | 0.15, 0.07 | +/- 0.2 (project) | driver_fall | extracted |
-| Late pair lag (ns) | 7.10 | 7.34 | 7.54 | at least 2 (project) | driver_fall | extracted |
-| Early phase fall time, switch bench (ns) | 2.19 | 2.44 | 2.07 | 1 to 4 (project) | switch | extracted driver, stand-in gates |
-| Early pair skew, switch bench (ns) | 0.04 | -0.10 | 0.07 | +/- 0.2 (project) | switch | extracted driver, stand-in gates |
-| Late pair lag, switch bench (ns) | 7.45 | 7.73 | 7.90 | at least 2 (project) | switch | extracted driver, stand-in gates |
-| Charge left on CA over two periods, dummies in (fC) | -0.006 | 0.013 | -0.002 | +/- 0.05 (project) | switch | extracted driver, stand-in gates |
-| Dummy charge over the plate-side share | 0.937 | 0.924 | 0.954 | 0.67 to 1.5 (project) | switch | extracted driver, stand-in gates |
+| Early phase fall time into the whole drawn load (ns) | 2.52 | 2.80 | 2.39 | 1 to 4 (project) | driver_fall | extracted |
+| Early pair skew, phase 1 and 2 (ns) | 0.14, 0.10 | -0.00, -0.05 | 0.16, 0.13 | +/- 0.2 (project) | driver_fall | extracted |
+| Late pair lag (ns) | 6.99 | 7.22 | 7.43 | at least 2 (project) | driver_fall | extracted |
+| Early phase fall time, switch bench (ns) | 2.33 | 2.60 | 2.21 | 1 to 4 (project) | switch | extracted driver, stand-in gates |
+| Early pair skew, switch bench (ns) | 0.07 | -0.07 | 0.10 | +/- 0.2 (project) | switch | extracted driver, stand-in gates |
+| Late pair lag, switch bench (ns) | 7.40 | 7.68 | 7.85 | at least 2 (project) | switch | extracted driver, stand-in gates |
+| Charge left on CA over two periods, dummies in (fC) | -0.005 | 0.016 | 0.001 | +/- 0.05 (project) | switch | extracted driver, stand-in gates |
+| Dummy charge over the plate-side share | 0.938 | 0.926 | 0.956 | 0.67 to 1.5 (project) | switch | extracted driver, stand-in gates |
+| Gain from OTA1's offset to the output, (C1 + C5 + plate)/C5 | 2.705 | 2.627 | 2.804 | at most 2.9 (project) | offset_gain | extracted (integ1 alone) |
+| Plate capacitance of integ1's summing-side plates beside C1 and C5, P and N side (fF) | 86.7, 86.4 | 86.1, 85.7 | 87.8, 88.6 | | offset_gain | extracted (integ1 alone) |
 
 Layout rows, the same at every corner:
 
 | Figure | integ1 | integ2 | bias | driver | zarbiq | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
 | LU.b and wide-metal violations | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | none (project) | rules | layout |
-| Largest P/N difference of extracted capacitance over the pairs (%) | 0.04 | 0.43 | | | 0.75 | at most 2 (project) | symmetry | layout |
-| Area (um2) | 53,909 | 70,578 | 10,960 | 6,150 | 201,740 | | signoff | layout |
+| Largest P/N difference of extracted capacitance over the pairs (%) | 0.04 | 0.43 | | | 0.53 | at most 2 (project) | symmetry | layout |
+| Area (um2) | 54,594 | 70,578 | 10,960 | 6,150 | 204,853 | | signoff | layout |
 
-The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net. It also compares each OTA output joined with the network it drives (OAP with V1P, OAN with V1N), as the top level joins them, because a coupling between the two pins of one joined net drops out there. On the top it compares the joined v1 and output nets and both pairs of summing nodes in the whole extraction. The inputs (INP, INN) are left out, as in the integrators: they carry 3.3 and 3.7 fF of the top's wiring and 16.4 and 12.6 fF inside integ1, behind the 1 kOhm of the source.
+The symmetry bench reads signoff's extraction of each integrator and compares the summing nodes, the OTA outputs, the integrator outputs, every capacitor plate and the CMFB's plates, each P net with its N net. It also compares each OTA output joined with the network it drives (OAP with V1P, OAN with V1N), as the top level joins them, because a coupling between the two pins of one joined net drops out there. On the top it compares the joined v1 and output nets and both pairs of summing nodes in the whole extraction. The inputs (INP, INN) are left out, as in the integrators: they carry 2.5 and 3.7 fF of the top's wiring and 17.0 and 10.7 fF inside integ1, behind the 1 kOhm of the source.
 
 Mismatch rows, 30 fixed seeds at tt:
 
@@ -115,9 +117,10 @@ Mismatch rows, 30 fixed seeds at tt:
 |---|---|---|---|---|
 | OTA input offset sigma, open loop with its CMFB (mV) | 1.34 | at most 1.7 (project) | ota_gain | extracted bias, OTA schematic |
 | P-side less N-side charge left on CA per period, mean -/+ 3 sigma (fC) | -0.042, 0.040 | +/- 0.05 (project) | offset (switch_match deck) | extracted driver, stand-in gates |
-| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -4.46, 3.84 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.94, 3.74 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
-| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -8.95, 7.68 | +/- 15 | offset | model |
+| OTA1 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.82, 3.30 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| OTA2 offset in its feedback configuration, mean -/+ 3 sigma (mV) | -3.23, 2.98 | +/- 5.1 (project) | offset (ota_offset deck) | extracted |
+| Untrimmed differential output offset, mean -/+ 3 sigma (mV) | -10.52, 9.07 | +/- 15 | offset | model |
+| Settled differential output offset of the whole drawn top on transistors, mean -/+ 3 sigma (mV) | -10.24, 8.28 | +/- 15, outside CI | offset_record, `make offset-transistor` on f8b5599 | extracted |
 
 **What each bench simulates.** signoff writes each run's cells into the run folder's `cells.spice`. In the models configuration every block is its extraction (capacitance only) and the leaf cells inside the drawn blocks are the blocks' own devices; the leaf schematics in `cells.spice` serve only the benches that instantiate leaf cells as stand-ins.
 
@@ -130,29 +133,32 @@ Mismatch rows, 30 fixed seeds at tt:
 | switch, model (charge sweeps), offset (charge-mismatch deck) | bias and driver extracted; vgswitch, tgate and cmfb schematics | the driver into stand-in switch, transmission-gate and CMFB gates, with each phase line's extracted wiring in the top and both integrators (`phase_loads`) |
 | driver_fall | driver, integ1 and integ2 extracted; bias schematic | the drawn driver into both extracted integrators and the top's wiring |
 | integ1_loop, integ2_loop | the drawn integrator extracted; the other integrator, the bias and the driver schematics | both integrators broken at their pins, with the top's own wiring split on each side |
+| offset_gain, model, THD and offset (plate deck) | integ1, bias and driver extracted | integ1 alone, its summing nodes, v2 pins and input driven from the bench through 1 kOhm, its OTA output and v1 each held at VOCM, with the top's own wiring |
 | ota_gain | bias extracted; ota and cmfb schematics | one OTA with its CMFB, open loop |
 
-The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 15 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 2.4 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 124 s of simulation CPU on average (133 s at most) in this run, 62 CPU-minutes for the 30, against 95 s a sample with the schematic top, because the OTA offset deck now simulates the whole drawn top.
+The offset command (`scripts/bench_offset.py`) runs once for each of the 30 seeds. Under that seed it runs, side by side, the OTA offset deck, the switch charge-mismatch deck and the unit capacitor deck, then the model at zero input with that sample's OTA offsets and charge mismatch. The OTA offset and charge-mismatch rows read the same runs. The model also takes C1, C5 and the plate capacitance of integ1's summing-side plates from the plate deck (`benches/plate_charge.sp`), which the command runs on the drawn integ1 without mismatch, once for all 30 samples: run under each of the 30 seeds on bea8eb9, with the same layout, it gave the gain from OTA1's offset to the output with a sigma of 0.18%. The OTA offset deck reads at the end of the twelfth phase 1 after EN, about 49 us after the driver's release at tt, when the common mode has settled. The settled output at zero input moves by under 22 uV with the loop bandwidth, the gain table and the slope of the charge rows, against a sigma of 3.3 mV, so the zero-input model takes the loop rows' least bandwidth (1 MHz), an ideal gain and flat charge rows in place of re-measuring them under each seed, and the command fails if an output leaves 20 mV, where that holds (`tests/test_bench_offset.py`). A sample took 248 s of simulation CPU on average in this run (397 s for the one that ran the plate deck), 124 CPU-minutes for the 30.
 
-The output offset has a mean of -0.63 mV and a sigma of 2.77 mV. OTA1's offset (mean -0.31 mV, sigma 1.38 mV) reaches the output twice, because both C1 and C5 sample it onto CA, which accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
+The output offset has a mean of -0.72 mV and a sigma of 3.27 mV. OTA1's offset (mean -0.26 mV, sigma 1.19 mV) reaches the output (C1 + C5 + plate)/C5 = 2.70 times, because C1, C5 and the 86.7 and 86.4 fF that integ1's summing-side plates carry beside them on the P and N sides move between VICM and the summing node each period, and that accounts for nearly all of it. The charge mismatch adds little (sigma 0.014 fC per plate pair).
+
+A transistor record checks the model's offset row: `make offset-transistor` runs the step record of the whole drawn top (0.5 ms, the input stepping from -0.2 to +0.2 V) under each of the offset row's 30 seeds at tt, and takes from each record's second-order fit its offset term, the output that the fit settles to at zero input (fit residual at most 1.0 uV rms). On f8b5599 it reads a mean of -0.98 mV and a sigma of 3.09 mV, -10.24 and +8.28 mV at mean -/+ 3 sigma. Sample by sample it follows the model of this CI run with a correlation of 0.997: the transistors less the model have a mean of -0.26 mV and a sigma of 0.29 mV, and 0.86 mV at most. Against OTA1's offset from the same sample's OTA offset deck, the transistors' output has a slope of 2.60 and the model's 2.74. The record took 29,028 s of simulation CPU (968 s a sample), 66 minutes on 8 cores, and one sample needed the rerun at half the step limit.
 
 ngspice's OSDI devices (the kit's PSP103 among them) restart each Newton try from the last iterate, so one iterate that evaluates to NaN ends a run on 'timestep too small' however far the step is cut (`doc/failures.md`). In some mismatch draws this happens near the driver's release. Every deck that a command runs therefore sets its step limit in `.param t_max`, and a run that stops this way is run once more at half that limit. A stop under both limits, or any other failure, fails the command. In this CI run no deck of the offset command needed the second run.
 
-The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.163, -3.149 and -3.192 dB at 2 kHz against the step fit's -3.153, -3.140 and -3.183 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of both extracted integrators with the bias, the driver and the top as schematics (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The whole drawn IP distorts more at slow_cold, mainly in HD2, because the top couples each CMFB control node unequally to the two sides. The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 697 and 745 s of simulation CPU, and the model command at tt, which ran them itself, 730 s.
+The model matches the capacitor plan's H(z) with ideal parameters (its testbench, run by `make check`). At each corner it takes C1/CA, C5/CA, C4/CB and C6/CB from a charge-transfer bench on both extracted integrators (`benches/cap_ratio.sp`), so it follows the drawn wiring, and reads -3.169, -3.154 and -3.197 dB at 2 kHz against the step fit's -3.157, -3.145 and -3.186 dB. Its OTA gain table reaches VOCM +/- 0.3 V per side, and it stops with an error when an output leaves that table or a plate level leaves its charge rows. The model's THD is far inside its row because the OTA's gain changes by less than 1.2e-5 in 1/A over the swing. A transistor sine record of both extracted integrators with the bias, the driver and the top as schematics (`make thd-transistor`, outside CI, on 968b917) gives -95.0 dB at slow_cold and -104.9 dB at fast_hot, with HD2 from the residual P/N differences and more HD3 than the model, so the model's THD is the OTA's share alone (the datasheet's Distortion on transistors). The whole drawn IP distorts more at slow_cold, mainly in HD2, because the top couples each CMFB control node unequally to the two sides. The model and THD commands take their decks' runs from the step and loop commands and from each other (Shared runs below); where the THD command ran the parameter decks (slow_cold and fast_hot), it took 1,760 and 1,853 s of simulation CPU, and the model command at tt, which ran them itself, 1,797 s.
 
-Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups, and the summing-node switches sit in a row just under the array. The bias cell and the driver are short Magic scripts of their own (`layout/bias.tcl`, `layout/driver.tcl`), and `scripts/resistor_layers.py` adds to their GDS the resistor layers that Magic leaves out. The top cell (`layout/zarbiq.tcl`) reads the four blocks' GDS, places integ1 and integ2 side by side with a channel of tracks under them and the driver and bias below it, and draws every wire that its list of nets names: each pin's Metal4 drop to its net's Metal3 track, the early and late pairs alike, a VSS shield between the two lines of each early pair and on both sides of VICM, and the TopMetal2 supply straps. Its wires are a cell of their own, `zarbiq_wiring`, which `make layout` extracts alone; `scripts/top_loads.py` writes from that extraction the loads that the loop, noise, charge-transfer and switch benches put beside the blocks. The datasheet gives the area and the pins, and `doc/zarbiq.png` shows the layout.
+Both integrators are drawn by Magic scripts that share their procedures and device lists (`layout/integrator.tcl`, `layout/amplifier.tcl`). Every gap of each capacitor array is drawn alike, with lanes or a VSS comb beneath it, so C1, C5, C4 and C6 see the same edges as CA and CB, and the lighter net of each pair is lengthened by a balance table in the cell's script. In integ2 the nets that share a node in both phases (a summing node and its B plates, or the A plates of one side) run side by side with VSS shields only between groups. In both integrators the virtual-ground switches and their dummies sit in a row of their own just under the array, in integ1 under the centre column, and the B plates of one side run side by side, because whatever a B plate carries beside its capacitor takes the OTA's offset onto the integrating capacitor each period. The bias cell and the driver are short Magic scripts of their own (`layout/bias.tcl`, `layout/driver.tcl`), and `scripts/resistor_layers.py` adds to their GDS the resistor layers that Magic leaves out. The top cell (`layout/zarbiq.tcl`) reads the four blocks' GDS, places integ1 and integ2 side by side with a channel of tracks under them and the driver and bias below it, and draws every wire that its list of nets names: each pin's Metal4 drop to its net's Metal3 track, the early and late pairs alike, a VSS shield between the two lines of each early pair and on both sides of VICM, and the TopMetal2 supply straps. Its wires are a cell of their own, `zarbiq_wiring`, which `make layout` extracts alone; `scripts/top_loads.py` writes from that extraction the loads that the loop, noise, charge-transfer and switch benches put beside the blocks. The datasheet gives the area and the pins, and `doc/zarbiq.png` shows the layout.
 
 With the whole IP drawn, OTA2's phase-2 loop reads 1.007 MHz at slow_cold against its 1 MHz row (1.08 MHz with the bias, the driver and the top as schematics), the least margin of any row. The top's own wiring adds 33 fF to each output (the two sides stand two track places apart, with no shield beside them). Most of the rest comes from the drawn bias cell, which splits its 4 um mirror devices into 2 um fingers: the kit's model gives the narrower fingers a smaller threshold, VBP sits 3.2 mV nearer VDD, and each OTA draws 3.10 uA at tt in place of 3.33 uA. The same shift puts the output common mode 4 to 17 mV under VOCM against the 20 mV row, 5 to 9 mV further than with the bias schematic. Every row holds; the fix (mirror fingers of 4 um) is not made in this stage (Failures, Drawn bias, driver and top level).
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 22.5 and 20.1 at tt). Both OTA terms are read on the extracted integrators with the top's wiring, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts. The noise deck sets ngspice's node shunt to 1e11 Ohm, because with the configuration's 1e12 Ohm its tied operating point did not converge at slow_cold on the drawn IP. The shunt lowers the estimate: under 1e12 Ohm the same deck read 107.0 uV at tt and 155.6 uV at fast_hot (fold factors 29.6 and 26.9 at tt) in the first CI run of this tree, on f4a9a20, against 99.4 and 136.7 uV here (Failures, Drawn bias, driver and top level). Either way the row holds with half its limit to spare.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the kT/C terms of every switched capacitor, each through its own transfer, to OTA .noise in each OTA's own phase-1 feedback configuration, with each OTA's thermal floor folded by sampling (fold factors 25.0 and 20.3 at tt). Both OTA terms are read on the extracted integrators with the top's wiring, as the bench prints (`ota1_extracted`, `ota2_extracted`), and the kT/C terms on the capacitor plan's unit counts. The noise deck sets ngspice's node shunt to 1e11 Ohm, because with the configuration's 1e12 Ohm its tied operating point did not converge at slow_cold on the drawn IP. The shunt lowers the estimate: under 1e12 Ohm the same deck read 107.0 uV at tt and 155.6 uV at fast_hot (fold factors 29.6 and 26.9 at tt) in the first CI run of this tree, on f4a9a20, against 100.4 and 139.5 uV here (Failures, Drawn bias, driver and top level). Either way the row holds with half its limit to spare.
 
-signoff notes that the ota_gain, cmfb and top_cmfb benches reach an operating point only through ngspice's transient fallback. The cmfb decks start from a supply of 0 V, as the step record and the OTA offset deck do, and the ota_gain bench settles its CMC in a transient before it ties it; each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 3e10 Ohm in place of 1e12 Ohm, because its integ2_loop deck's tied operating point failed at fast_hot with 1e11 Ohm and at slow_cold with 1e12 Ohm (`doc/failures.md`).
+signoff notes that the ota_gain, cmfb and top_cmfb benches reach an operating point only through ngspice's transient fallback. The cmfb decks start from a supply of 0 V, as the step record and the OTA offset deck do, and the ota_gain bench settles its CMC in a transient before it ties it; each record is taken well after that start. The integ2 configuration sets ngspice's node shunt to 3e10 Ohm in place of 1e12 Ohm, because its integ2_loop deck's tied operating point failed at fast_hot with 1e11 Ohm and at slow_cold with 1e12 Ohm, and the integ1 configuration sets it to 1e11 Ohm, because its integ1_loop deck's failed at slow_cold with 1e12 Ohm once the virtual-ground switches stood under the array (`doc/failures.md`).
 
-Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um in the bias cell fails the THD row at fast_hot (-27.5 dB), integ1 drawn without two substrate taps fails LU.b, integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`, and the top drawn with v1's N track among the control lines fails the top's `pair_symmetry` (5.85% in `signoff extract` on a patched copy).
+Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um in the bias cell fails the THD row at fast_hot (-27.5 dB), integ1 drawn without two substrate taps fails LU.b, integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`, and the top drawn with v1's N track among the control lines fails the top's `pair_symmetry` (5.34% in this run).
 
-`.ci/run` took 37 min 5 s on 8 cores on a clean clone of e576d9e, with the project's shared folder beside it (2,225 s; the six configurations side by side: zarbiq 2,169 s, of which rows 1,742 s and faults 426 s, integ1 628 s, integ2 583 s, zarbiq_top 545 s, driver 351 s and bias 81 s), under the 45 minutes that this stage allows. A step record took 605 s of simulation CPU at slow_cold in it, over the 6 minutes that the plan sets one, which stays in `signoff/pending` (Failures, CI time). The first clean-clone run of this tree, on f4a9a20, took 41 min 33 s (2,493 s; zarbiq 2,437 s) and failed on the noise bench at slow_cold and on the VBNC fault, both since mended (Failures, Drawn bias, driver and top level). With the schematic bias, driver and top, CI took 30 min 46 s to 34 min 4 s in three runs on 6d7c709 to 2f58f23. The whole IP extracted costs most in the offset command, whose OTA offset deck now simulates the whole drawn top: 124 s of CPU a sample in place of 95 s (152 s in the first run, on a busier machine).
+`.ci/run` took 71 min 36 s on 8 cores on a clean clone of f8b5599, with the project's shared folder beside it (4,296 s; the six configurations side by side: zarbiq 4,220 s, of which rows 3,380 s and faults 840 s, integ1 920 s, integ2 880 s, zarbiq_top 838 s, driver 496 s and bias 115 s), over the 45 minutes that this stage allows; the same commit took 3,277 s in the CI run of its landing. CI's time stays in `signoff/pending` as `ci_time`. A step record took 1,078 s of simulation CPU at slow_cold in this run, over the 6 minutes that the plan sets one (`step_record_cpu`). On e576d9e, before the virtual-ground switches of integ1 moved under its array and the plate deck came in, CI took 37 min 5 s (2,225 s), with 605 s for that step record and 124 s for an offset sample. Most of the growth is the machine's, not the benches': the step record of e576d9e's layout took 864 s at tt alone, outside CI, in the session before this run's, against 621 s in e576d9e's CI (Failures, CI time).
 
-**Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 621, 605 and 626 s of simulation CPU at tt, slow_cold and fast_hot, the loop command 324 to 366 s, the 30 offset samples 3,730 s, and the model commands at slow_cold and fast_hot 1 s each. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 21 minutes in, and end the row stage 8 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 3f96214 with every block drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
+**Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 1,120, 1,078 and 1,116 s of simulation CPU at tt, slow_cold and fast_hot, the loop command 526 to 614 s, the offset_gain command 160 to 175 s, the 30 offset samples 7,445 s, and the model commands at slow_cold and fast_hot 2 and 1 s. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 36 minutes in, and end the row stage 19 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 3f96214 with every block drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 
 ## Use
 
@@ -163,6 +169,7 @@ make step        # the step record at tt, with its fit
 make check       # the tests of the measurement scripts and the model's testbench
 make layout      # every block and the top drawn into build/layout/, and the top's wiring extracted
 make thd-transistor  # a 1 kHz sine through the whole IP on transistors at slow_cold and fast_hot, outside CI
+make offset-transistor  # the step record of the whole drawn top under the offset row's 30 seeds at tt, outside CI
 make crossings   # each block's shortest bench at the nine crossings, outside CI
 make sweeps      # THD and gain sweeps on the model, charge against level on transistors, outside CI
 make plots       # the datasheet's curves

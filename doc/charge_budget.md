@@ -31,18 +31,18 @@ The switch bench follows the test circuit of Chen et al., Weak Inversion Charge 
 
 The fall rate U is 0.8 VDD over the measured 10-90% fall time of P1E. Charges are counted positive for electrons onto the plate.
 
-From the switch bench of the CI run on commit e576d9e, with the drawn bias and driver and each phase line's extracted wiring, on the fall of P1E at the end of the twelfth phase 1 after the driver is enabled:
+From the switch bench of the CI run on commit f8b5599, with the drawn bias and driver and each phase line's extracted wiring, on the fall of P1E at the end of the twelfth phase 1 after the driver is enabled:
 
 | part | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall time | 2.19 ns | 2.44 ns | 2.07 ns |
-| Qa, measured | 0.147 fC | 0.107 fC | 0.196 fC |
-| Qa, Sheu-Hu | 0.123 fC | 0.101 fC | 0.150 fC |
+| fall time | 2.33 ns | 2.60 ns | 2.21 ns |
+| Qa, measured | 0.148 fC | 0.107 fC | 0.196 fC |
+| Qa, Sheu-Hu | 0.121 fC | 0.100 fC | 0.146 fC |
 | Qc, overlap | 0.146 fC | 0.158 fC | 0.126 fC |
-| Qb, weak inversion | -0.001 fC | 0.003 fC | -0.002 fC |
-| total, plate side | 0.293 fC | 0.268 fC | 0.320 fC |
+| Qb, weak inversion | -0.001 fC | 0.002 fC | -0.003 fC |
+| total, plate side | 0.292 fC | 0.267 fC | 0.319 fC |
 
-The Sheu-Hu value is 17% under the measured early charge at tt and 24% under at fast_hot. The weak-inversion remainder stays below 3% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
+The Sheu-Hu value is 18% under the measured early charge at tt and 26% under at fast_hot. The weak-inversion remainder stays below 3% of the total at this fall rate, far less than the 20% that Chen et al. report for their slower edges.
 
 ## Dummy width
 
@@ -51,8 +51,8 @@ The dummy takes a fixed charge, W_d L Cox' VHT + 2 Col_d (VH - VL), whatever the
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | dummy takes | 0.274 fC | 0.247 fC | 0.305 fC |
-| dummy over share | 0.937 | 0.924 | 0.954 |
-| share less dummy | 0.018 fC | 0.020 fC | 0.015 fC |
+| dummy over share | 0.938 | 0.926 | 0.956 |
+| share less dummy | 0.018 fC | 0.020 fC | 0.014 fC |
 
 An earlier version of the bench gave 0.303 fC for the dummy against a share of 0.282 fC at tt. It took VICM from a bench source and its split could land on the release edge of the driver's EN-low hold, not on a clocked edge.
 
@@ -77,11 +77,11 @@ Without dummies the residual is small because each plate has two switches. The V
 
 | over two periods | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dummies in (`dq_dummy_in_fc`) | -0.020 fC | -0.039 fC | -0.017 fC |
-| dummies out (`dq_dummy_out_fc`) | -0.032 fC | -0.038 fC | -0.012 fC |
-| gates held off (`dq_leak_fc`) | 0.004 fC | 0.004 fC | 0.009 fC |
+| dummies in (`dq_dummy_in_fc`) | -0.005 fC | 0.016 fC | 0.001 fC |
+| dummies out (`dq_dummy_out_fc`) | -0.020 fC | -0.002 fC | 0.002 fC |
+| gates held off (`dq_leak_fc`) | 0.004 fC | 0.004 fC | 0.008 fC |
 
-These are from the switch bench of the CI run on commit 81e03d1, with the resistor-timed early pairs.
+These are from the switch bench of the CI run on commit f8b5599, with the drawn bias and driver and each phase line's extracted wiring.
 
 The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_hot. Leakage is not the cause, since the held-off copy takes at most 0.004 fC at 125 C. In that bench the driver released its hold in the gap between the phases, so both switches of each plate opened together while the plate was still joined to its stand-in summing node. The traces show the stand-ins left 0.12 mV (dummies in) and 0.14 mV (dummies out) below VICM by that edge. Their level at the same point of each period then rose by about 17 uV a period, which is 0.06 fC a period on CA, and the count took in that return. The present bench still releases the hold two to three periods ahead of the count. Moving EN by half a period, so that the release falls in the other phase, changes the count with the dummies by at most 0.0015 fC and without them by up to 0.018 fC (`--at t_en=3u` at tt and fast_hot), so the dummies also cancel most of what the release leaves. In the integrators the same release edge only sets the starting charge of CA.
 
@@ -89,48 +89,48 @@ The earlier bench read -0.094 fC with the dummies and -0.103 fC without at fast_
 
 The bench `switch_match` has one C1 plate for each side, with the switch sizes, stand-in summing nodes and gate loads of the integrators, fed from the bias and driver cells. It prints the charge left on each stand-in per period, counted over two periods, and their difference `dq_pn_fc`. The kit's mismatch models give each device its own draw. The project row holds the mean plus and minus three sigma of `dq_pn_fc` over 30 fixed seeds at tt within +/-0.05 fC, the plan's charge-mismatch budget.
 
-The count starts at 24.9 us, past the driver's release, which mismatch moves from about 10 to 16 us at tt. The figures below are from the CI run on commit 81e03d1, which takes the kit's mismatch sections and one seed a sample:
+The count starts at 24.9 us, past the driver's release, which mismatch moves from about 10 to 16 us at tt. The figures below are from the offset command of the CI run on commit f8b5599, which takes the kit's mismatch sections and one seed a sample:
 
 | figure, per period | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| dq_p_fc | -0.0057 fC | 0.0105 fC | -0.0373 fC | 0.0258 fC |
-| dq_n_fc | -0.0047 fC | 0.0116 fC | -0.0394 fC | 0.0300 fC |
-| dq_pn_fc | -0.0010 fC | 0.0138 fC | -0.0424 fC | 0.0403 fC |
+| dq_p_fc | -0.0024 fC | 0.0108 fC | -0.0349 fC | 0.0301 fC |
+| dq_n_fc | -0.0015 fC | 0.0100 fC | -0.0314 fC | 0.0284 fC |
+| dq_pn_fc | -0.0009 fC | 0.0137 fC | -0.0419 fC | 0.0400 fC |
 
 The row is met with 0.008 fC to spare. Each plate's residual is the difference of two shares and two dummy charges, four devices with independent threshold draws of about 18 mV (switch) and 28 mV (dummy), so the sigma is close to what the 0.05 fC budget allows.
 
 ## Results
 
-Bench `switch` in the CI run on commit e576d9e, with the drawn bias and driver, stand-in gates and each phase line's extracted wiring.
+Bench `switch` in the CI run on commit f8b5599, with the drawn bias and driver, stand-in gates and each phase line's extracted wiring.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| fall_ns | 2.19 | 2.44 | 2.07 |
-| skew_ns | 0.04 | -0.10 | 0.07 |
-| lag_ns | 7.45 | 7.73 | 7.90 |
+| fall_ns | 2.33 | 2.60 | 2.21 |
+| skew_ns | 0.07 | -0.07 | 0.10 |
+| lag_ns | 7.40 | 7.68 | 7.85 |
 | vicm_v | 0.211 | 0.177 | 0.242 |
-| vth_v | 0.487 | 0.587 | 0.356 |
-| q_total_fc | 0.293 | 0.268 | 0.320 |
+| vth_v | 0.487 | 0.587 | 0.355 |
+| q_total_fc | 0.292 | 0.267 | 0.319 |
 | q_dummy_fc | 0.274 | 0.247 | 0.305 |
-| dummy_ratio | 0.937 | 0.924 | 0.954 |
-| dq_dummy_in_fc | -0.006 | 0.013 | -0.002 |
-| dq_dummy_out_fc | -0.020 | -0.005 | 0.001 |
+| dummy_ratio | 0.938 | 0.926 | 0.956 |
+| dq_dummy_in_fc | -0.005 | 0.016 | 0.001 |
+| dq_dummy_out_fc | -0.020 | -0.002 | 0.002 |
 | dq_leak_fc | 0.004 | 0.004 | 0.008 |
-| peak_offset_ns | -0.43 | -0.22 | -0.62 |
+| peak_offset_ns | -0.45 | -0.30 | -0.63 |
 
-The current peak comes 0.3 to 0.5 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
+The current peak comes 0.3 to 0.6 ns ahead of the split. Chen et al. place it at Vin + Vth for slow edges, where the channel follows the gate. At a 2 ns fall the channel lags the gate, so we split at the replica threshold and report the peak only as a cross-check.
 
 ## Driver edges
 
 Each early output is driven by a strong inverter (NMOS 0.3u/0.13u, PMOS 0.9u/0.13u) through a poly resistor (rppd, 0.5 um wide) into its gate load. The resistor is 22 um long on PxE and 38 um on PxEB, drawn as 11 and 19 segments of 2 um in one array, because the dummy gates load PxEB less than the switch gates load PxE, and the PxEB path's logic is faster. The lengths were set on the whole drawn load (the driver_fall bench: both extracted integrators and the top's extracted wiring, 46 to 58 fF of wiring on each early line), where the first drawing's 52 and 72 um gave a 4.7 ns fall at tt (Failures, Drawn bias, driver and top level). The edge is then an RC edge, set by the resistor and the load rather than by one MOS type, so the skewed processes move PxE and PxEB together. The resistor's spread between the wcs and bcs passives (10%) moves the fall time, but both resistors move alike and the skew stays put. Note that an RC edge is steeper than its 10-90% rate near the top and shallower near the bottom. Where the gate passes Vin + Vth (about 0.57 VDD at tt), a pure RC edge falls 1.6 times faster than the 0.8 VDD over the fall time that the Sheu-Hu term takes as U.
 
-The switch bench at the three corners is from the CI run on commit e576d9e and at the nine crossings from `make crossings` on commit 3f96214; the driver_fall bench, into the whole drawn load, is from the CI run:
+The switch bench at the three corners is from the CI run on commit f8b5599 and at the nine crossings from `make crossings` on commit 3f96214; the driver_fall bench, into the whole drawn load, is from the CI run:
 
 | corner | fall_ns | skew_ns | lag_ns | driver_fall fall_ns | driver_fall skew_ns, phase 1 and 2 |
 |---|---|---|---|---|---|
-| tt | 2.19 | 0.04 | 7.45 | 2.31 | 0.12, 0.03 |
-| slow_cold | 2.44 | -0.10 | 7.73 | 2.56 | -0.03, -0.12 |
-| fast_hot | 2.07 | 0.07 | 7.90 | 2.21 | 0.15, 0.07 |
+| tt | 2.33 | 0.07 | 7.40 | 2.52 | 0.14, 0.10 |
+| slow_cold | 2.60 | -0.07 | 7.68 | 2.80 | -0.00, -0.05 |
+| fast_hot | 2.21 | 0.10 | 7.85 | 2.39 | 0.16, 0.13 |
 | ss_hot_low | 2.46 | -0.19 | 11.76 | | |
 | ff_cold_high | 2.08 | 0.16 | 4.98 | | |
 | ff_hot_low | 2.29 | 0.05 | 8.77 | | |

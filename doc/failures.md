@@ -141,9 +141,11 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **The offset row read about half of the drawn IP's output offset.** A mismatch record of the whole drawn top, settled over 500 us and read outside the project's benches (24 samples, not repeated here), gave 20.2 mV at mean plus three sigma, with the output following OTA1's summing-node offset at a slope of 4.6 where the model took 2. The summing-side plates of C1 and C5 carried 130 to 140 fF each to VSS in integ1's extraction: their Metal4 lanes ran the height of the array between VSS shield lanes, and their trunks ran down the whole cell to the switch row at its foot, with a shield on each side. That capacitance moves between VICM and the summing node every period as C1 and C5 do, so OTA1's offset reaches the output (C1 + C5 + plate)/C5 times. The offset command took the ratio from the unit counts, and the charge-transfer bench drives the far plates, which a capacitance on the near plate does not change.
 - **First the checks were made to show it.** A bench on the drawn integ1 (`benches/plate_charge.sp`) holds the summing nodes and counts the charge that each takes in phase 1 while the summing nodes, v2 and the input step in turn, and the model carries the plate capacitance it finds. On the layout of f7ffb02 it read 332 fF of plate a side and a gain of 4.70 from OTA1's offset to the output at tt, and the offset command, fed with each sample's plate, read -20.9 and +18.0 mV at mean -/+ 3 sigma (`signoff sim signoff/zarbiq.toml offset --samples 30` on 369e854 with the bench as it stands now).
 - **The bench's first version read the gain 3% high and drifted with its count window.** It joined the OTA's output to v1, as the top level does, and held both through 1 kOhm. With its inputs held by the bench the OTA slews its output through phase 1 with the summing-node drive, and a joined v1 carried that into the count (S 348 fF against 337 fF on the same layout, and 4 fF more for 50 ns more window). The OTA's output and v1 are now each held at VOCM apart, which leaves S within 0.5% over windows of 25 to 100 ns past the edges.
-- **Fix: the virtual-ground switches in a row of their own under the centre column.** The sixteen switches and dummies left the bottom row for a new row just under the top channel, starting 75 um in so that it sits under the centre column, and the summing-side plates of one side, which stand at the same level in both phases, run side by side with a shield only between the sides. Their trunks went from about 250 um to a few um. The bench now reads 92 fF of plate a side and a gain of 2.75 at tt (2.66 at slow_cold, 2.85 at fast_hot). Wider lane pitch (0.7 um) saved 3 fF of the rest, and a track pitch of 1.4 um nothing on the plates while it grew the cell by 16%, so neither was kept. Of the 92 fF, about 83 fF is wiring (lanes beside their VSS shields, and the channel tracks' shields, which are worth about 10 fF a side but keep the plates off v1 and the phase lines) and the rest the switches' junctions and channels.
-- **Moving the switches out of the bottom row moved the trunks of that row's nets,** so the top's drops to v2 and v1 ran 1 um apart, OUTN took 5.2 fF from V1P, and the top's output pair read 1.43% apart (0.74% before). The bottom row now starts 30 um in, where its transmission gates stood, and after the balance table was set again the top reads 0.56% on v1 and 0.28% on the output.
+- **Fix: the virtual-ground switches in a row of their own under the centre column.** The sixteen switches and dummies left the bottom row for a new row just under the top channel, starting 75 um in so that it sits under the centre column, and the summing-side plates of one side, which stand at the same level in both phases, run side by side with a shield only between the sides. Their trunks went from about 250 um to a few um. Each plate's four devices stand in the order given below. The bench now reads 86.7 fF of plate a side and a gain of 2.70 at tt (2.63 at slow_cold, 2.80 at fast_hot). Wider lane pitch (0.7 um) saved 3 fF of the rest, and a track pitch of 1.4 um nothing on the plates while it grew the cell by 16%, so neither was kept. Of the 86.7 fF, about 77 fF is wiring (lanes beside their VSS shields, and the channel tracks' shields, which are worth about 10 fF a side but keep the plates off v1 and the phase lines) and the rest the switches' junctions and channels.
+- **Moving the switches out of the bottom row moved the trunks of that row's nets,** so the top's drops to v2 and v1 ran 1 um apart, OUTN took 5.2 fF from V1P, and the top's output pair read 1.43% apart (0.74% before). The bottom row now starts 30 um in, where its transmission gates stood, and with the balance table set again the top's largest pair difference is 0.53% (CI run on f8b5599).
+- **With the switches under the array, the early phase pair P1E and P1EB read 0.29 ns of skew at tt and 0.30 ns at fast_hot** in driver_fall, against the 0.2 ns row (0.12 and 0.15 ns before). The top level now runs the early lines up the cell from its channel to integ1's pins, and as first placed P1E and P1EB ran there side by side, 15.9 fF between them in the top's extraction (6.1 fF before), switching against each other. Each plate's devices now stand switch to the summing node, switch to VICM, its dummy, then the first switch's dummy, so the trunks come out P1E, P2E, VICM, P2EB, P1EB. P1E and P1EB then share 5.0 fF, and VICM lies between P2E and P2EB, whose opposite edges cancel on it. driver_fall reads skews of -0.05 to 0.16 ns and falls of 2.39 to 2.80 ns.
 - **integ1's own loop bench failed at slow_cold with the switches under the array,** as integ2's had: the tied operating point failed every gmin and source step, the transient fallback took EN at its time-zero level, and the loop gain never fell through 0 dB. The integ1 configuration's node shunt is 1e11 Ohm now, which converged with an operating-point distance of 0.23 mV and a least phase margin of 86.3 degrees there.
+- **Outcome.** In the CI run on f8b5599 the offset row reads -10.52 and +9.07 mV at mean -/+ 3 sigma against 15 mV, with the gain from OTA1's offset at 2.70 (row `ota1_offset_gain`, at most 2.9). `make offset-transistor` on the same commit reads -10.24 and +8.28 mV on the whole drawn top, within 0.86 mV of the model sample by sample.
 
 ## CI time
 
@@ -151,3 +153,4 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **Fix: runs shared between commands, 30 min 46 s on 6d7c709.** At each corner the model command ran the step record that the step bench had run, and the model and THD commands each ran the loop bench and the parameter decks again; only the model commands' own step records, started about 15 minutes in, kept the row stage going. A longer step limit did not help: the step record at slow_cold with a 200 ns limit in place of 100 ns took 476 s against 447 s and kept 42,855 of 44,831 record points, because the truncation error, not the limit, sets the step (ngspice's rusage over two periods: 3.8 Newton iterations a point, 23% of points rejected, 85% of the time in device evaluation). KLU in place of the default sparse solver was slower (132 s against 114 s over the first 165 us). The step and loop benches now run as commands through `scripts/model_params.py`, which keeps each finished deck run of a sign-off run under a hash of all that ngspice reads, so the model and THD commands take the step, loop and parameter runs of their corner from whichever command ran them first. The first try hashed the include lines as written, and no run was shared, because signoff gives each bench its own copy of the header and netlist; the hash now reads their content, without the comment line in which signoff names the bench. On a clean clone of 6d7c709 the row stage took 1,426 s in place of 1,830 s, and the whole run 1,846 s, with every figure the same to the printed digits. Two more clean-clone runs took 1,870 s (29791fd) and 2,044 s (2f58f23, a slower hour in which the untouched integ configurations also took 482 to 490 s against 388 to 460 s), so the margin is 1 to 4 minutes. The tail that remains is the charge-transfer deck, the longest deck of each parameter measurement: about 7 minutes at the end of the row stage (THD at slow_cold and fast_hot, model at tt) and again in the THD fault, where the loop deck takes 6 minutes beside it. Not tried: splitting the charge-transfer deck by integrator (each would then have its own bias and driver, a change to the gate loads that would need its ratios compared with today's), and splitting the loop deck into its two independent copies.
 - **Not met: the step record's CPU time.** The plan holds one step record under 6 minutes of one core at slow_cold. It takes 447 s in `signoff sim signoff/zarbiq.toml model --corner slow_cold` (beside the parameter decks for its first 3 minutes) and 576 s of CPU in CI, where all cores are busy, with both integrators extracted. The run listed above gives the reason: a 200 ns step limit moves it by under 5%. It stays listed in `signoff/pending` as `step_record_cpu`.
 - **With the whole IP extracted, `.ci/run` took 37 min 5 s on a clean clone of e576d9e** (2,225 s; zarbiq 2,169 s, of which rows 1,742 s and faults 426 s), under the 45 minutes that this stage allows. The first clean-clone run of this tree, on f4a9a20, took 41 min 33 s, of which the noise bench at slow_cold spent 10 minutes in ngspice's transient fallback before signoff stopped it. The OTA offset deck now simulates the whole drawn top, so an offset sample takes 124 s of CPU in place of 95 s, and the step record at slow_cold 605 s in place of 576 s, still over the plan's 6 minutes (`step_record_cpu` in `signoff/pending`).
+- **`.ci/run` went past the 45 minutes once the virtual-ground switches of integ1 stood under its array.** On a clean clone of bea8eb9 it took 65 minutes and failed: the loop bench ran past its 15 minutes at tt and fast_hot, and the step record took 28 of its 30. The benches had changed little (the plate deck adds about 170 s of CPU at each corner), but the decks took longer on the machine of that session: the step record of e576d9e's layout took 864 s at tt alone, outside CI, against 621 s in e576d9e's CI, and in CI, where the six configurations start together, a record takes about twice its own CPU time. Fix: the step command's time-out is 45 minutes, the loop and THD commands' 30 and the integrators' loop benches' 25, and the offset command runs the plate deck once without mismatch for all 30 samples in place of under each seed (its gain had a sigma of 0.18% over the seeds). f8b5599 then passed in 3,277 s at its landing and in 4,296 s on a clean clone in the next session (zarbiq 4,220 s, rows 3,380 s, faults 840 s), where the step record at slow_cold took 1,078 s of CPU and an offset sample 248 s on average. Not met: CI's time stays listed in `signoff/pending` as `ci_time`.
