@@ -252,7 +252,7 @@ Items D2 and D5 are the review's findings on the plan for the drawn biquad that 
      - With the whole IP extracted and, later, the cascade, CI time grows past the 35 minutes of the previous stage.
      - lesser
      - The drawn blocks' configurations run beside the models configuration, and the runs stay shared between commands.
-     - The CI time of the run named in the README: 71 min 36 s on f8b5599, against 45 minutes, listed in ``signoff/pending`` as ``ci_time``.
+     - The CI time of the runs named in the README: 71 min 36 s on f8b5599 and 44 min 43 s on c1b22a6, the same benches, against 45 minutes, listed in ``signoff/pending`` as ``ci_time``.
    * - T1
      - With the drawn top, each early phase line carries 46 to 57 fF of wiring against the 25 fF estimate, and P1E ran beside P1EB, which switches against it. The early fall read 4.7 ns at tt and 5.1 ns at slow_cold against the 1 to 4 ns row, and the dummies are sized at about 2 ns.
      - serious

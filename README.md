@@ -156,7 +156,7 @@ signoff notes that the ota_gain, cmfb and top_cmfb benches reach an operating po
 
 Every planted fault is caught: a dummy tied to the summing node fails `dummy_share`, the VBNC diode drawn 40 um long in place of 4 um in the bias cell fails the THD row at fast_hot (-27.5 dB), integ1 drawn without two substrate taps fails LU.b, integ2 drawn with one top plate of C4 left out of the shielded nets fails `pair_symmetry`, and the top drawn with v1's N track among the control lines fails the top's `pair_symmetry` (5.34% in this run).
 
-`.ci/run` took 71 min 36 s on 8 cores on a clean clone of f8b5599, with the project's shared folder beside it (4,296 s; the six configurations side by side: zarbiq 4,220 s, of which rows 3,380 s and faults 840 s, integ1 920 s, integ2 880 s, zarbiq_top 838 s, driver 496 s and bias 115 s), over the 45 minutes that this stage allows; the same commit took 3,277 s in the CI run of its landing. CI's time stays in `signoff/pending` as `ci_time`. A step record took 1,078 s of simulation CPU at slow_cold in this run, over the 6 minutes that the plan sets one (`step_record_cpu`). On e576d9e, before the virtual-ground switches of integ1 moved under its array and the plate deck came in, CI took 37 min 5 s (2,225 s), with 605 s for that step record and 124 s for an offset sample. Most of the growth is the machine's, not the benches': the step record of e576d9e's layout took 864 s at tt alone, outside CI, in the session before this run's, against 621 s in e576d9e's CI (Failures, CI time).
+`.ci/run` took 71 min 36 s on 8 cores on a clean clone of f8b5599, with the project's shared folder beside it (4,296 s; the six configurations side by side: zarbiq 4,220 s, of which rows 3,380 s and faults 840 s, integ1 920 s, integ2 880 s, zarbiq_top 838 s, driver 496 s and bias 115 s), over the 45 minutes that this stage allows; the same commit took 3,277 s in the CI run of its landing, and a clean clone of c1b22a6, which changes only documents, 44 min 43 s (2,683 s; zarbiq 2,621 s, of which rows 2,060 s and faults 560 s), with every figure the same to the printed digits. CI's time stays in `signoff/pending` as `ci_time`, because two of those three runs of the same benches went over. A step record took 1,078 s of simulation CPU at slow_cold in this run and 627 s in the run on c1b22a6, over the 6 minutes that the plan sets one (`step_record_cpu`), and an offset sample 248 and 146 s on average. On e576d9e, before the virtual-ground switches of integ1 moved under its array and the plate deck came in, CI took 37 min 5 s (2,225 s), with 605 s for that step record and 124 s for an offset sample. Most of the growth is the machine's, not the benches': the step record of e576d9e's layout took 864 s at tt alone, outside CI, in the session before this run's, against 621 s in e576d9e's CI (Failures, CI time).
 
 **Shared runs.** The step, loop, model and THD benches are commands (`scripts/bench_step.py`, `scripts/bench_loop.py`, `scripts/bench_model.py`, `scripts/bench_thd.py`) that compose their decks through `scripts/model_params.py`. A finished run is kept under a hash of all that ngspice reads: the composed deck, the content of each file that it includes (without its comment lines, where signoff names the bench), and the `.spiceinit` that signoff writes afresh for each sign-off run, so no kept run outlives its sign-off run. A command that composes the same deck over the same files waits for the first run and takes a copy of its folder, with a `reused.txt` that names where it was simulated. So each corner's step record runs once in place of twice, its loop bench once in place of two or three times, and its parameter decks once in place of twice where the THD command runs too (`tests/test_model_params.py`: one simulation for two equal decks, a new one for another netlist, other settings or a new sign-off run, a kept failure fails again, and no sharing outside signoff). A planted fault changes the netlist that ngspice reads, so its runs are simulated anew (no fault run of this CI run found a kept run). In this run the step command took 1,120, 1,078 and 1,116 s of simulation CPU at tt, slow_cold and fast_hot, the loop command 526 to 614 s, the offset_gain command 160 to 175 s, the 30 offset samples 7,445 s, and the model commands at slow_cold and fast_hot 2 and 1 s. signoff takes the figures of every command as printed, so its checks for a figure that meets a lone maximum only by being negative, or that lacks its unit's prefix, no longer run on the step and loop figures, as they never ran on the offset, THD and model figures. signoff starts benches in the order of their rows, locked rows first, so the THD and model commands start after the 30 offset samples, about 36 minutes in, and end the row stage 19 minutes later; the THD fault then reruns the THD command at two corners on the patched netlist. The crossings are recorded in `doc/crossings.md` (`make crossings` on 3f96214 with every block drawn, every row met at all nine), and the long sweeps in `doc/sweeps.md`.
 

@@ -153,4 +153,4 @@ Each entry gives what failed, its cause and the fix. Runs are at tt unless a cor
 - **Fix: runs shared between commands, 30 min 46 s on 6d7c709.** At each corner the model command ran the step record that the step bench had run, and the model and THD commands each ran the loop bench and the parameter decks again; only the model commands' own step records, started about 15 minutes in, kept the row stage going. A longer step limit did not help: the step record at slow_cold with a 200 ns limit in place of 100 ns took 476 s against 447 s and kept 42,855 of 44,831 record points, because the truncation error, not the limit, sets the step (ngspice's rusage over two periods: 3.8 Newton iterations a point, 23% of points rejected, 85% of the time in device evaluation). KLU in place of the default sparse solver was slower (132 s against 114 s over the first 165 us). The step and loop benches now run as commands through `scripts/model_params.py`, which keeps each finished deck run of a sign-off run under a hash of all that ngspice reads, so the model and THD commands take the step, loop and parameter runs of their corner from whichever command ran them first. The first try hashed the include lines as written, and no run was shared, because signoff gives each bench its own copy of the header and netlist; the hash now reads their content, without the comment line in which signoff names the bench. On a clean clone of 6d7c709 the row stage took 1,426 s in place of 1,830 s, and the whole run 1,846 s, with every figure the same to the printed digits. Two more clean-clone runs took 1,870 s (29791fd) and 2,044 s (2f58f23, a slower hour in which the untouched integ configurations also took 482 to 490 s against 388 to 460 s), so the margin is 1 to 4 minutes. The tail that remains is the charge-transfer deck, the longest deck of each parameter measurement: about 7 minutes at the end of the row stage (THD at slow_cold and fast_hot, model at tt) and again in the THD fault, where the loop deck takes 6 minutes beside it. Not tried: splitting the charge-transfer deck by integrator (each would then have its own bias and driver, a change to the gate loads that would need its ratios compared with today's), and splitting the loop deck into its two independent copies.
 - **Not met: the step record's CPU time.** The plan holds one step record under 6 minutes of one core at slow_cold. It takes 447 s in `signoff sim signoff/zarbiq.toml model --corner slow_cold` (beside the parameter decks for its first 3 minutes) and 576 s of CPU in CI, where all cores are busy, with both integrators extracted. The run listed above gives the reason: a 200 ns step limit moves it by under 5%. It stays listed in `signoff/pending` as `step_record_cpu`.
 - **With the whole IP extracted, `.ci/run` took 37 min 5 s on a clean clone of e576d9e** (2,225 s; zarbiq 2,169 s, of which rows 1,742 s and faults 426 s), under the 45 minutes that this stage allows. The first clean-clone run of this tree, on f4a9a20, took 41 min 33 s, of which the noise bench at slow_cold spent 10 minutes in ngspice's transient fallback before signoff stopped it. The OTA offset deck now simulates the whole drawn top, so an offset sample takes 124 s of CPU in place of 95 s, and the step record at slow_cold 605 s in place of 576 s, still over the plan's 6 minutes (`step_record_cpu` in `signoff/pending`).
-- **`.ci/run` went past the 45 minutes once the virtual-ground switches of integ1 stood under its array.** On a clean clone of bea8eb9 it took 65 minutes and failed: the loop bench ran past its 15 minutes at tt and fast_hot, and the step record took 28 of its 30. The benches had changed little (the plate deck adds about 170 s of CPU at each corner), but the decks took longer on the machine of that session: the step record of e576d9e's layout took 864 s at tt alone, outside CI, against 621 s in e576d9e's CI, and in CI, where the six configurations start together, a record takes about twice its own CPU time. Fix: the step command's time-out is 45 minutes, the loop and THD commands' 30 and the integrators' loop benches' 25, and the offset command runs the plate deck once without mismatch for all 30 samples in place of under each seed (its gain had a sigma of 0.18% over the seeds). f8b5599 then passed in 3,277 s at its landing and in 4,296 s on a clean clone in the next session (zarbiq 4,220 s, rows 3,380 s, faults 840 s), where the step record at slow_cold took 1,078 s of CPU and an offset sample 248 s on average. Not met: CI's time stays listed in `signoff/pending` as `ci_time`.
+- **`.ci/run` went past the 45 minutes once the virtual-ground switches of integ1 stood under its array.** On a clean clone of bea8eb9 it took 65 minutes and failed: the loop bench ran past its 15 minutes at tt and fast_hot, and the step record took 28 of its 30. The benches had changed little (the plate deck adds about 170 s of CPU at each corner), but the decks took longer on the machine of that session: the step record of e576d9e's layout took 864 s at tt alone, outside CI, against 621 s in e576d9e's CI, and in CI, where the six configurations start together, a record takes about twice its own CPU time. Fix: the step command's time-out is 45 minutes, the loop and THD commands' 30 and the integrators' loop benches' 25, and the offset command runs the plate deck once without mismatch for all 30 samples in place of under each seed (its gain had a sigma of 0.18% over the seeds). f8b5599 then passed in 3,277 s at its landing and in 4,296 s on a clean clone in the next session (zarbiq 4,220 s, rows 3,380 s, faults 840 s), where the step record at slow_cold took 1,078 s of CPU and an offset sample 248 s on average. A clean clone of c1b22a6, which changes only documents, then took 2,683 s, with 627 s for that step record and 146 s for an offset sample and every figure the same to the printed digits, so the machine's speed moves the same run by about 1.6 times. Not met: over the 45 minutes in two of those three runs, CI's time stays listed in `signoff/pending` as `ci_time`.
